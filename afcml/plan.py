@@ -1,0 +1,602 @@
+"""Plan a cell: place the CDL's devices on the template and wire them.
+
+CDL + template + rule table + probed PCell geometry -> plan JSON (PCell instances,
+rectangles, labels, pins) that klayout/draw_cell.rb turns into GDS.
+
+Placement: P band (NWell/ThickGateOx strip under VDD) takes pmos and ntap; the Q band
+takes npn13G2, nmos, resistors and ptap. Wiring: Metal1 straps to the rails, Metal2
+vertical stubs from each terminal to one Metal3 horizontal trunk per net; the template's
+bias/sleep nets use their fixed full-width Metal3 tracks. Every shape is checked against
+the kit spacing rules before it is committed; a net that cannot be wired stops the plan
+with the CDL file and line of a device on it.
+"""
+import argparse
+import json
+import math
+import os
+import sys
+import tempfile
+
+import networkx as nx
+import yaml
+
+from afcml import cdl
+from afcml.geom import Board, Rect, rect, span
+
+RAILS = ("VDD", "VSS")
+
+
+class PlanError(Exception):
+    pass
+
+
+class Tech:
+    def __init__(self, rules_path, template_path):
+        try:
+            self.r = json.load(open(rules_path))["rules"]
+        except (OSError, ValueError, KeyError) as exc:
+            raise PlanError(f"{rules_path}: rule table does not parse: {exc}")
+        try:
+            self.t = yaml.safe_load(open(template_path))
+        except (OSError, yaml.YAMLError) as exc:
+            raise PlanError(f"{template_path}: template does not parse: {exc}")
+        s = self.t["site"]
+        self.pitch = s["track_pitch_um"]
+        self.height = round(s["height_tracks"] * self.pitch, 4)
+        self.wgrid = s["width_grid_um"]
+        self.grid = self.r["grid"]
+
+    def __getitem__(self, key):
+        return self.r[key]
+
+    def track_y(self, k):
+        return self.t["site"]["track_offset_um"] + k * self.pitch
+
+    def snap(self, v):
+        return round(round(v / self.grid) * self.grid, 4)
+
+    @property
+    def ntracks(self):
+        return self.t["site"]["height_tracks"]
+
+
+# ---------------------------------------------------------------- device geometry
+
+def um(v):
+    return f"{round(v * 1e6, 4):g}u"
+
+
+def pcell_params(dev):
+    p = dev.params
+    if dev.model == "npn13G2":
+        return {"Nx": int(p.get("nx", 1))}
+    if dev.model in ("sg13_hv_pmos", "sg13_hv_nmos"):
+        return {"w": um(p["w"]), "l": um(p["l"]), "ng": int(p.get("ng", 1))}
+    if dev.model in ("rsil", "rppd"):
+        return {"w": um(p["w"]), "l": um(p["l"])}
+    if dev.model in ("ptap1", "ntap1"):
+        if "w" in p:
+            return {"w": um(p["w"]), "l": um(p["l"])}
+        a, per = p["a"], p["p"]          # w + l = P/2, w*l = A
+        s = per / 2
+        d = math.sqrt(max(s * s - 4 * a, 0.0))
+        return {"w": um((s + d) / 2), "l": um((s - d) / 2)}
+    raise PlanError(f"{dev.model}: no PCell mapping")
+
+
+def probe(specs, out, workdir):
+    """Run klayout/probe_devices.rb on the device variants; returns their geometry."""
+    spec_path = os.path.join(workdir, "probe_spec.json")
+    json.dump(specs, open(spec_path, "w"))
+    macro = os.path.join(os.path.dirname(__file__), "..", "klayout", "probe_devices.rb")
+    cmd = f"klayout -zz -rd spec={spec_path} -rd out={out} -r {macro}"
+    if os.system(cmd) != 0 or not os.path.exists(out):
+        raise PlanError(f"PCell probe failed: {cmd}")
+    return json.load(open(out))
+
+
+def terminals(dev, geo):
+    """Terminal shapes in PCell coordinates: {term: [(layer, box), ...]}."""
+    m1 = sorted(geo["shapes"].get("Metal1", []), key=lambda b: (b[0], b[1]))
+    if dev.model == "npn13G2":
+        by_y = sorted(m1, key=lambda b: b[1])
+        return {"B": [("Metal1", by_y[0])], "C": [("Metal1", by_y[-1])],
+                "E": [("Metal2", b) for b in geo["shapes"]["Metal2"]]}
+    if dev.band and dev.model.startswith("sg13_hv"):
+        t = {"S": [], "D": []}
+        for i, b in enumerate(m1):
+            t["S" if i % 2 == 0 else "D"].append(("Metal1", b))
+        return t
+    if dev.model in ("rsil", "rppd"):
+        by_y = sorted(m1, key=lambda b: (b[1], b[0]))
+        return {"MINUS": [("Metal1", by_y[0])], "PLUS": [("Metal1", by_y[-1])]}
+    return {"T": [("Metal1", b) for b in m1]}
+
+
+# ---------------------------------------------------------------- placement
+
+def rotate90(geo):
+    """The geometry of a PCell turned by 90 degrees (counter-clockwise) about its origin."""
+    turn = lambda b: [-b[3], b[0], -b[1], b[2]]
+    return {"bbox": turn(geo["bbox"]),
+            "shapes": {k: [turn(b) for b in v] for k, v in geo["shapes"].items()}}
+
+
+class Placed:
+    def __init__(self, dev, geo, x, y, rot=0):
+        self.dev, self.geo, self.x, self.y, self.rot = dev, geo, x, y, rot
+
+    def box(self, b):
+        return (b[0] + self.x, b[1] + self.y, b[2] + self.x, b[3] + self.y)
+
+    @property
+    def bbox(self):
+        return self.box(self.geo["bbox"])
+
+    @property
+    def active(self):
+        a = self.geo["shapes"]["Activ"]
+        return self.box((min(b[0] for b in a), min(b[1] for b in a),
+                         max(b[2] for b in a), max(b[3] for b in a)))
+
+
+def order_devices(circuit, names, fixed_nets):
+    """Linear order of devices that keeps shared-net devices close (spectral ordering)."""
+    g = nx.Graph()
+    g.add_nodes_from(names)
+    for net, conns in circuit.nets().items():
+        if net in fixed_nets or net in cdl.GLOBAL_NETS:
+            continue
+        devs = sorted({d for d, _ in conns if d in names})
+        for i, a in enumerate(devs):
+            for b in devs[i + 1:]:
+                w = g[a][b]["weight"] + 1 if g.has_edge(a, b) else 1
+                g.add_edge(a, b, weight=w)
+    order = []
+    for comp in sorted(nx.connected_components(g), key=lambda c: sorted(c)):
+        sub = g.subgraph(comp)
+        order += nx.spectral_ordering(sub, seed=1) if len(comp) > 2 else sorted(comp)
+    return order
+
+
+def gate_below(dev, tech):
+    """The gate bar goes on the side of the gate net's template track, else toward the
+    middle of the cell (below a P-band device, above a Q-band one)."""
+    spec = tech.t["tracks"].get(dev.nets.get("G"))
+    nw = tech.t["wells"]["nwell_bottom_um"]
+    if spec is not None:
+        mid = (nw + tech.height) / 2 if dev.band == "P" else nw / 2
+        return tech.track_y(spec["track"]) < mid
+    return dev.band == "P"
+
+
+def npn_clearance(prev, dev, geo, tech):
+    """Extra x gap so N+ Activ stays npnG2.d.N_Activ from an npn13G2's TRANS."""
+    def margin(model, g, side):   # from bbox edge inward to the TRANS or N+ Activ edge
+        layer = "TRANS" if model == "npn13G2" else "Activ"
+        if model not in ("npn13G2", "sg13_hv_nmos") or not g["shapes"].get(layer):
+            return None
+        edge = (max(b[2] for b in g["shapes"][layer]) if side == "right"
+                else min(b[0] for b in g["shapes"][layer]))
+        return abs(g["bbox"][2 if side == "right" else 0] - edge)
+    a = margin(prev.dev.model, prev.geo, "right")
+    b = margin(dev.model, geo, "left")
+    if a is None or b is None or "npn13G2" not in (prev.dev.model, dev.model) \
+            or prev.dev.model == dev.model:
+        return 0.0
+    gap = tech.t["placement"]["device_gap_um"]
+    return max(0.0, tech["npnG2.d.N_Activ"] - a - b - gap)
+
+
+def place(circuit, geos, tech):
+    t = tech.t
+    fixed = set(t["tracks"]) | set(RAILS)
+    qdev = [d for d in circuit.devices if d.band == "Q"]
+    pdev = [d for d in circuit.devices if d.band == "P"]
+    by_name = {d.name: d for d in circuit.devices}
+    gap = t["placement"]["device_gap_um"]
+    margin = tech["TGO_e"] / 2
+    placed, x, prev = {}, margin, None
+    q_bottom = t["placement"]["q_band_bottom_um"]
+    q_top = t["wells"]["nwell_bottom_um"] - tech["TGO_e"]
+    for name in order_devices(circuit, [d.name for d in qdev], fixed):
+        d = by_name[name]
+        g = geos[d.name]
+        bb = g["bbox"]
+        rot = 0
+        if d.model in ("rsil", "rppd") and bb[3] - bb[1] > q_top - q_bottom:
+            g, rot = rotate90(g), 1        # a long resistor lies along the row
+            bb = g["bbox"]
+        if d.model == "npn13G2":
+            y = tech.track_y(t["placement"]["npn_emitter_track"])
+        elif d.model.startswith("sg13_hv") and gate_below(d, tech):
+            act_bottom = min(b[1] for b in g["shapes"]["Activ"])
+            y = q_bottom + tech["M1_b"] + t["placement"]["gate_pad_um"] - act_bottom
+        else:
+            y = q_bottom - bb[1]
+        top = y + bb[3]
+        limit = q_top
+        if d.model == "npn13G2":   # the kit keeps NWell npnG2.d.NWell away from TRANS
+            top = y + max(b[3] for b in g["shapes"]["TRANS"])
+            limit = t["wells"]["nwell_bottom_um"] - tech["npnG2.d.NWell"]
+        if top > limit + 1e-6:
+            raise PlanError(f"{circuit.path}:{d.line}: {d.name} ({d.model}) is "
+                            f"{bb[3]-bb[1]:.2f} um tall; the Q band holds {q_top-q_bottom:.2f} um")
+        if prev is not None:
+            x += npn_clearance(prev, d, g, tech)
+        placed[name] = Placed(d, g, tech.snap(x - bb[0]), tech.snap(y), rot)
+        x = placed[name].bbox[2] + gap
+        prev = placed[name]
+    # P band: each device above the mean x of the Q devices it shares a net with
+    want = {}
+    for d in pdev:
+        xs = [placed[o].x for net in d.nets.values() if net not in fixed
+              for o, _ in circuit.nets()[net] if o in placed]
+        want[d.name] = sum(xs) / len(xs) if xs else 0.0
+    xp = margin
+    for name in sorted(want, key=lambda n: (want[n], n)):
+        d = by_name[name]
+        g = geos[name]
+        bb = g["bbox"]
+        act_top = max(b[3] for b in g["shapes"]["Activ"])
+        y = t["placement"]["p_active_top_um"] - act_top
+        if y + bb[1] < t["wells"]["nwell_bottom_um"] - 1e-6 and d.model != "ntap1":
+            raise PlanError(f"{circuit.path}:{d.line}: {d.name} is too tall for the P band "
+                            f"(its well starts {t['wells']['nwell_bottom_um'] - y - bb[1]:.2f} um "
+                            f"below the band); use more fingers (ng)")
+        xx = max(xp, want[name] + bb[0])
+        placed[name] = Placed(d, g, tech.snap(xx - bb[0]), tech.snap(y))
+        xp = placed[name].bbox[2] + gap
+    right = max(p.bbox[2] for p in placed.values()) + margin
+    width = math.ceil(right / tech.wgrid - 1e-9) * tech.wgrid
+    return placed, round(width, 4)
+
+
+# ---------------------------------------------------------------- wiring
+
+class Router:
+    def __init__(self, circuit, tech, placed, width):
+        self.c, self.tech, self.placed, self.width = circuit, tech, placed, width
+        r = tech
+        self.board = Board({"Metal1.drawing": r["M1_b"], "Metal2.drawing": r["Mn_b"],
+                            "Metal3.drawing": r["Mn_b"], "Via1.drawing": r["V1_b"],
+                            "Via2.drawing": r["Vn_b"], "GatPoly.drawing": r["Gat_b"]},
+                           {"Via1.drawing": r["V1_b"], "Via2.drawing": r["Vn_b"]})
+        self.extra = []          # poly bars, contacts: committed with their pads
+        self.labels, self.pins = [], []
+        self.access = {}         # (device, term) -> list of access points
+        self.wm = r["Mn_a"]
+        self.v1, self.v2 = r["V1_a"], r["Vn_a"]
+
+    # -- fixed shapes
+    def device_shapes(self):
+        for p in self.placed.values():
+            terms = _orig_terminals(p.dev, p.geo)
+            owned = set()
+            for term, shapes in terms.items():
+                net = p.dev.nets.get(term, p.dev.nets.get("T"))
+                for layer, b in shapes:
+                    self.board.add(Rect(layer + ".drawing", *p.box(b), net))
+                    owned.add((layer, tuple(b)))
+            for layer in ("Metal1", "Metal2"):
+                for b in p.geo["shapes"].get(layer, []):
+                    if (layer, tuple(b)) not in owned:
+                        self.board.add(Rect(layer + ".drawing", *p.box(b), f"{p.dev.name}.int"))
+            for b in p.geo["shapes"].get("GatPoly", []):
+                self.board.add(Rect("GatPoly.drawing", *p.box(b),
+                                    p.dev.nets.get("G", f"{p.dev.name}.poly")))
+
+    def rails(self):
+        hw = self.tech.t["rails"]["width_um"] / 2
+        h = self.tech.height
+        for net, y in (("VSS", 0.0), ("VDD", h)):
+            r = Rect("Metal1.drawing", 0.0, y - hw, self.width, y + hw, net)
+            self.board.add(r)
+            self.pin(net, r, "Metal1")
+
+    def tracks(self):
+        used = set(self.c.nets())
+        for net, spec in self.tech.t["tracks"].items():
+            y = self.tech.track_y(spec["track"])
+            r = Rect("Metal3.drawing", 0.0, y - self.wm / 2, self.width, y + self.wm / 2, net)
+            self.board.add(r)
+            if net in used:
+                self.pin(net, r, "Metal3")
+
+    def pin(self, net, r, layer):
+        self.pins.append({"net": net, "layer": layer, "box": r.box()})
+        self.labels.append({"layer": layer + ".text", "text": net,
+                            "x": round((r.x1 + r.x2) / 2, 3), "y": round((r.y1 + r.y2) / 2, 3)})
+
+    # -- access points
+    def gate_access(self, p):
+        """Poly bar joining the fingers on the side facing the Q band's middle, and candidate
+        contact pads along it (x positions); the pad is drawn when chosen."""
+        tech = self.tech
+        fingers = [p.box(b) for b in p.geo["shapes"]["GatPoly"]]
+        act = p.active
+        pad = tech.t["placement"]["gate_pad_um"]
+        below = gate_below(p.dev, tech)
+        off = tech["M1_b"] + pad / 2
+        yc = act[1] - off if below else act[3] + off
+        half = tech["Cnt_a"] / 2 + tech["Cnt_d"]
+        fx1, fx2 = min(f[0] for f in fingers), max(f[2] for f in fingers)
+        cands = []
+        step = tech.wgrid / 4
+        n = int((fx2 - fx1) / step) + 1
+        for i in range(-2, n + 3):
+            cands.append(tech.snap(fx1 + i * step))
+        return yc, half, (fx1, fx2), fingers, cands
+
+    def term_access(self, p, term):
+        """Candidate (x, y, layer) points for a via onto this terminal."""
+        pts = []
+        if term == "G":
+            yc, _, _, _, xs = self.gate_access(p)
+            return [(x, yc, "gate") for x in xs]
+        for layer, b in terminals(p.dev, p.geo)[term]:
+            x1, y1, x2, y2 = p.box(b)
+            if layer == "Metal2":
+                for k in range(self.tech.ntracks):
+                    y = self.tech.track_y(k)
+                    if y1 + self.v2 / 2 + self.tech["Vn_c1"] <= y <= y2 - self.v2 / 2 - self.tech["Vn_c1"]:
+                        for x in (x1 + x2) / 2, x1 + 0.3, x2 - 0.3:
+                            pts.append((self.tech.snap(x), y, "Metal2"))
+                continue
+            end = self.v1 / 2 + self.tech["V1_c1"]
+            if x2 - x1 >= y2 - y1:           # horizontal bar: slide along x
+                y = (y1 + y2) / 2
+                n = max(int((x2 - x1 - 2 * end) / 0.1), 0)
+                for i in range(n + 1):
+                    pts.append((self.tech.snap(x1 + end + i * 0.1), self.tech.snap(y), "Metal1"))
+            else:                            # vertical strip: slide along y
+                x = (x1 + x2) / 2
+                n = max(int((y2 - y1 - 2 * end) / 0.1), 0)
+                for i in range(n + 1):
+                    pts.append((self.tech.snap(x), self.tech.snap(y1 + end + i * 0.1), "Metal1"))
+        return pts
+
+    # -- shapes of one connection
+    def via_stack(self, x, y, kind, net, p=None):
+        """Shapes that bring an access point up to Metal2 at (x, y)."""
+        t = self.tech
+        out = []
+        if kind == "Metal2":
+            return out
+        out.append(rect("Via1.drawing", x, y, self.v1, self.v1, net))
+        out.append(rect("Metal2.drawing", x, y, self.wm, self.v1 + 2 * t["V1_c1"], net))
+        if kind == "gate":
+            pad = t.t["placement"]["gate_pad_um"]
+            out.append(rect("Metal1.drawing", x, y, pad, pad, net))
+        else:   # narrow PCell strips (0.16 um) do not enclose a Via1 by themselves
+            out.append(rect("Metal1.drawing", x, y, self.v1 + 2 * t["V1_c"],
+                            self.v1 + 2 * t["V1_c1"], net))
+        return out
+
+    def gate_extra(self, p, x, net):
+        yc, half, (fx1, fx2), fingers, _ = self.gate_access(p)
+        t = self.tech
+        below = gate_below(p.dev, t)
+        edge = min(f[1] for f in fingers) if below else max(f[3] for f in fingers)
+        bx1, bx2 = min(fx1, x - half), max(fx2, x + half)
+        if below:
+            bar = Rect("GatPoly.drawing", bx1, yc - half, bx2, edge, net)
+        else:
+            bar = Rect("GatPoly.drawing", bx1, edge, bx2, yc + half, net)
+        cont = rect("Cont.drawing", x, yc, t["Cnt_a"], t["Cnt_a"], net)
+        return [bar], [cont]
+
+    def stub(self, x, y1, y2, net):
+        end = self.v1 / 2 + self.tech["Vn_c1"]
+        lo, hi = min(y1, y2) - end, max(y1, y2) + end
+        short = self.tech["Mn_d"] / self.wm - (hi - lo)
+        if short > 0:                      # Mn_d: minimum Metal2 area
+            lo, hi = lo - short / 2 - 0.005, hi + short / 2 + 0.005
+        return Rect("Metal2.drawing", x - self.wm / 2, self.tech.snap(lo), x + self.wm / 2,
+                    self.tech.snap(hi), net)
+
+    def connect(self, p, term, net, ytrunk, layer_trunk):
+        """Best access for one terminal to a trunk at ytrunk; returns shapes or None."""
+        best = None
+        for x, y, kind in self.term_access(p, term):
+            shapes = self.via_stack(x, y, kind, net)
+            poly = []
+            if kind == "gate":
+                bar, cont = self.gate_extra(p, x, net)
+                poly = bar
+                shapes += cont
+            if layer_trunk == "Metal3":
+                shapes.append(self.stub(x, y, ytrunk, net))
+                shapes.append(rect("Via2.drawing", x, ytrunk, self.v2, self.v2, net))
+            else:                              # the rail: Metal1, reached with a Via1
+                shapes.append(self.stub(x, y, ytrunk, net))
+                shapes.append(rect("Via1.drawing", x, ytrunk, self.v1, self.v1, net))
+            cost = abs(ytrunk - y)
+            if best is not None and cost >= best[0]:
+                continue
+            if self.board.all_clear(shapes + poly) and self.inside(shapes):
+                best = (cost, shapes, poly, x)
+        return best
+
+    def inside(self, shapes):
+        m = self.tech["Mn_b"] / 2
+        return all(s.x1 >= m - 1e-6 and s.x2 <= self.width - m + 1e-6 for s in shapes
+                   if s.layer.startswith(("Metal2", "Metal3")))
+
+    def rail_strap(self, p, term, net):
+        """Metal1 straight from a terminal to its rail, if nothing of another net is in the way."""
+        y_rail = self.tech.height if net == "VDD" else 0.0
+        for layer, b in terminals(p.dev, p.geo)[term]:
+            x1, y1, x2, y2 = p.box(b)
+            if layer != "Metal1":
+                continue
+            strap = span("Metal1.drawing", x1, y2 if net == "VDD" else y1, x2, y_rail, net)
+            if self.board.clear(strap):
+                self.board.add(strap)
+            else:
+                r = self.connect(p, term, net, y_rail, "Metal1")
+                if r is None:
+                    raise PlanError(f"{self.c.path}:{p.dev.line}: {p.dev.name}.{term} cannot "
+                                    f"reach the {net} rail")
+                self.commit(r)
+
+    def commit(self, r):
+        _, shapes, poly, _ = r
+        self.board.add(*shapes, *poly)
+
+    def route_net(self, net, conns):
+        t = self.tech
+        fixed = t.t["tracks"].get(net)
+        tracks = [fixed["track"]] if fixed else [
+            k for k in range(1, t.ntracks - 1)
+            if all(s["track"] != k for s in t.t["tracks"].values())]
+        ys = [self.term_access(self.placed[d], term)[0][1] for d, term in conns]
+        ymid = sum(ys) / len(ys)
+        tracks.sort(key=lambda k: abs(t.track_y(k) - ymid))
+        for k in tracks:
+            y = t.track_y(k)
+            saved = len(self.board.shapes)
+            xs, ok = [], True
+            for d, term in conns:
+                r = self.connect(self.placed[d], term, net, y, "Metal3")
+                if r is None:
+                    ok = False
+                    break
+                self.commit(r)
+                xs.append(r[3])
+            if ok and not fixed:
+                end = self.v2 / 2 + t["Vn_c1"]
+                x1, x2 = min(xs) - end, max(xs) + end
+                if net in self.c.pins and x2 - x1 < 2 * t.wgrid:
+                    x2 = x1 + 2 * t.wgrid
+                trunk = Rect("Metal3.drawing", x1, y - self.wm / 2, x2, y + self.wm / 2, net)
+                if self.board.clear(trunk) and self.inside([trunk]):
+                    self.board.add(trunk)
+                    if net in self.c.pins:
+                        self.pin(net, trunk, "Metal3")
+                    return
+                ok = False
+            if ok:
+                return
+            del self.board.shapes[saved:]
+        d, _ = conns[0]
+        raise PlanError(f"{self.c.path}:{self.placed[d].dev.line}: net {net} cannot be routed "
+                        f"(no free Metal3 track with clear Metal2 stubs)")
+
+    def run(self):
+        self.device_shapes()
+        self.rails()
+        self.tracks()
+        nets = {}
+        for d in self.c.devices:
+            for term, net in d.nets.items():
+                if net in cdl.GLOBAL_NETS or term in ("BULK", "BN", "WELL"):
+                    continue
+                nets.setdefault(net, []).append((d.name, term))
+        for net in RAILS:
+            for d, term in nets.pop(net, []):
+                self.rail_strap(self.placed[d], term, net)
+        for net in sorted(nets, key=lambda n: (n not in self.tech.t["tracks"], -len(nets[n]), n)):
+            self.route_net(net, self.expand(nets[net]))
+
+    def expand(self, conns):
+        """A multi-finger terminal has one access list per strip: route each strip."""
+        out = []
+        for d, term in conns:
+            p = self.placed[d]
+            if term in ("S", "D"):
+                for i, _ in enumerate(terminals(p.dev, p.geo)[term]):
+                    out.append((d, f"{term}#{i}"))
+            else:
+                out.append((d, term))
+        return out
+
+
+def _split_term(term):
+    return term.split("#")
+
+
+_orig_terminals = terminals
+
+
+def terminals(dev, geo):  # noqa: F811  (strip-indexed terminals for multi-finger MOS)
+    t = _orig_terminals(dev, geo)
+    for base in ("S", "D"):
+        for i, s in enumerate(t.get(base, [])):
+            t[f"{base}#{i}"] = [s]
+    return t
+
+
+# ---------------------------------------------------------------- wells and output
+
+def wells(tech, width, placed):
+    t = tech.t
+    y0 = t["wells"]["nwell_bottom_um"]
+    y1 = tech.height + t["wells"]["well_overhang_um"]
+    out = [Rect("NWell.drawing", 0.0, y0, width, y1, "VDD"),
+           Rect("ThickGateOx.drawing", 0.0, y0, width, y1, "-")]
+    return out
+
+
+def plan(cdl_path, rules, template, workdir, expect_pins=None):
+    tech = Tech(rules, template)
+    circuit = cdl.read(cdl_path, expect_pins)
+    specs, keyof = [], {}
+    for d in circuit.devices:
+        params = pcell_params(d)
+        key = d.pcell + json.dumps(params, sort_keys=True)
+        keyof[d.name] = key
+        if key not in [s["key"] for s in specs]:
+            specs.append({"key": key, "pcell": d.pcell, "params": params})
+    os.makedirs(workdir, exist_ok=True)
+    geo = probe(specs, os.path.join(workdir, "devices.json"), workdir)
+    geos = {d.name: geo[keyof[d.name]] for d in circuit.devices}
+    placed, width = place(circuit, geos, tech)
+    router = Router(circuit, tech, placed, width)
+    router.run()
+    shapes = [s for s in router.board.shapes if s.net and not s.net.endswith((".int", ".poly"))
+              or s.layer.startswith(("Via", "Cont"))]
+    drawn = set()
+    for p in placed.values():   # device shapes are drawn by the PCells
+        terms = _orig_terminals(p.dev, p.geo)
+        for layer in ("Metal1", "Metal2", "GatPoly"):
+            for b in p.geo["shapes"].get(layer, []):
+                drawn.add((layer + ".drawing", tuple(round(v, 4) for v in p.box(b))))
+    rects = []
+    for s in shapes + wells(tech, width, placed):
+        if (s.layer, tuple(s.box())) in drawn:
+            continue
+        rects.append({"layer": s.layer, "box": s.box(), "net": s.net})
+    return {
+        "cell": circuit.name, "cdl": cdl_path, "width": width, "height": tech.height,
+        "instances": [{"name": p.dev.name, "pcell": p.dev.pcell, "params": pcell_params(p.dev),
+                       "x": p.x, "y": p.y, "rot": p.rot} for p in placed.values()],
+        "rects": rects, "labels": router.labels, "pins": router.pins,
+    }
+
+
+def main(argv=None):
+    ap = argparse.ArgumentParser(description=__doc__)
+    ap.add_argument("--cdl", required=True)
+    ap.add_argument("--rules", required=True)
+    ap.add_argument("--template", required=True)
+    ap.add_argument("--out", required=True)
+    a = ap.parse_args(argv)
+    workdir = os.path.join(os.path.dirname(os.path.abspath(a.out)), "work_" +
+                           os.path.basename(a.out).rsplit(".", 1)[0])
+    try:
+        result = plan(a.cdl, a.rules, a.template, workdir)
+    except (PlanError, cdl.CdlError) as exc:
+        print(f"plan: {exc}", file=sys.stderr)
+        if os.path.exists(a.out):
+            os.remove(a.out)
+        return 1
+    fd, tmp = tempfile.mkstemp(dir=os.path.dirname(os.path.abspath(a.out)))
+    with os.fdopen(fd, "w") as fh:
+        json.dump(result, fh, indent=1)
+    os.replace(tmp, a.out)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
