@@ -435,10 +435,40 @@ class Router:
                 self.board.add(strap)
             else:
                 r = self.connect(p, term, net, y_rail, "Metal1")
-                if r is None:
+                if r is not None:
+                    self.commit(r)
+                elif not self.rail_by_trunk(p, term, net, y_rail):
                     raise PlanError(f"{self.c.path}:{p.dev.line}: {p.dev.name}.{term} cannot "
                                     f"reach the {net} rail")
-                self.commit(r)
+
+    def rail_by_trunk(self, p, term, net, y_rail):
+        """Terminal -> Metal2 stub -> Metal3 trunk along a free track -> Metal2 stub -> rail."""
+        t = self.tech
+        y0 = self.term_access(p, term)[0][1]
+        free = [k for k in range(1, t.ntracks - 1)
+                if all(s["track"] != k for s in t.t["tracks"].values())]
+        end = self.v2 / 2 + t["Vn_c1"]
+        for k in sorted(free, key=lambda k: abs(t.track_y(k) - y0)):
+            y = t.track_y(k)
+            r = self.connect(p, term, net, y, "Metal3")
+            if r is None:
+                continue
+            x0 = r[3]
+            saved = len(self.board.shapes)
+            self.commit(r)
+            for i in range(1, int(self.width / 0.24)):
+                for x in (x0 + i * 0.24, x0 - i * 0.24):
+                    x = t.snap(x)
+                    drop = [self.stub(x, y, y_rail, net),
+                            rect("Via2.drawing", x, y, self.v2, self.v2, net),
+                            rect("Via1.drawing", x, y_rail, self.v1, self.v1, net),
+                            Rect("Metal3.drawing", min(x, x0) - end, y - self.wm / 2,
+                                 max(x, x0) + end, y + self.wm / 2, net)]
+                    if self.board.all_clear(drop) and self.inside(drop):
+                        self.board.add(*drop)
+                        return True
+            del self.board.shapes[saved:]
+        return False
 
     def commit(self, r):
         _, shapes, poly, _ = r
@@ -481,12 +511,33 @@ class Router:
             del self.board.shapes[saved:]
         d, _ = conns[0]
         raise PlanError(f"{self.c.path}:{self.placed[d].dev.line}: net {net} cannot be routed "
-                        f"(no free Metal3 track with clear Metal2 stubs)")
+                        f"(no free Metal3 track with clear Metal2 stubs for "
+                        f"{', '.join(f'{a}.{b}' for a, b in self.blocked(net, conns))})")
+
+    def blocked(self, net, conns):
+        """Terminals of a net that reach no track at all (for the error message)."""
+        out = []
+        for d, term in conns:
+            if not any(self.connect(self.placed[d], term, net, self.tech.track_y(k), "Metal3")
+                       for k in range(self.tech.ntracks)):
+                out.append((d, term))
+        return out or conns
+
+    def well_label(self):
+        """The P band's NWell is the net on the pmos bulks (and ntap wells): label it so LVS
+        names it, at the middle of the band."""
+        nets = {n for d in self.c.devices for term, n in d.nets.items() if term in ("BULK", "WELL")
+                and d.band == "P"}
+        t = self.tech.t["wells"]
+        for net in sorted(nets - {"VDD"}):
+            self.labels.append({"layer": "NWell.text", "text": net, "x": round(self.width / 2, 3),
+                                "y": round((t["nwell_bottom_um"] + self.tech.height) / 2, 3)})
 
     def run(self):
         self.device_shapes()
         self.rails()
         self.tracks()
+        self.well_label()
         nets = {}
         for d in self.c.devices:
             for term, net in d.nets.items():
@@ -553,7 +604,17 @@ def plan(cdl_path, rules, template, workdir, expect_pins=None):
     geos = {d.name: geo[keyof[d.name]] for d in circuit.devices}
     placed, width = place(circuit, geos, tech)
     router = Router(circuit, tech, placed, width)
-    router.run()
+    try:
+        router.run()
+    except PlanError:
+        if os.environ.get("AFCML_DEBUG_PLAN"):      # what was wired so far, to look at
+            json.dump(emit(circuit, cdl_path, tech, placed, width, router),
+                      open(os.environ["AFCML_DEBUG_PLAN"], "w"), indent=1)
+        raise
+    return emit(circuit, cdl_path, tech, placed, width, router)
+
+
+def emit(circuit, cdl_path, tech, placed, width, router):
     shapes = [s for s in router.board.shapes if s.net and not s.net.endswith((".int", ".poly"))
               or s.layer.startswith(("Via", "Cont"))]
     drawn = set()

@@ -1,0 +1,80 @@
+# afcml_synth: CDL -> plan -> layout -> kit DRC/LVS -> extraction -> ngspice -> records.
+# `make` builds and verifies every cell; `make test` runs the test suite (README.md).
+include mk/tools.mk
+MAKEFLAGS += -j$(NPROC) --no-print-directory
+
+CELLS   := afcml_tap afcml_buf_1 afcml_buf_4 afcml_bias
+LOGIC   := afcml_buf_1 afcml_buf_4
+CORNERS := typ slow
+B       := build
+
+.PHONY: all venv rules cells drc lvs pex sim records test clean help
+all: records                                   ## build and verify every cell, print the table
+
+help:                                          ## list the targets
+	@grep -E '^[a-z]+:.*##' Makefile | sed 's/:.*##/\t/'
+
+venv: .venv/ok                                 ## Python venv with the project's packages
+.venv/ok: requirements.txt
+	python3 -m venv .venv && .venv/bin/pip install -q -r requirements.txt && touch $@
+
+rules: $(B)/kit/rules.json                     ## the rule table generated from the kit
+$(B)/kit/rules.json: kit/rules.py kit/rule_keys.txt | .venv/ok
+	$(PY) -m kit.rules --out $@
+
+# ---- plan and layout ---------------------------------------------------------------------
+cells: $(CELLS:%=$(B)/gds/%.gds)               ## plan and draw every cell
+define PLAN_RULE
+$(B)/plan/$(1).json: cells/$(1)/$(1).cdl cells/$(1)/cell.yaml tech/template.yaml $(B)/kit/rules.json afcml/plan.py
+	@echo "[plan] $(1)"; mkdir -p $$(@D)
+	$$(KLTMP) $(PY) -m afcml.plan --cdl $$< --rules $(B)/kit/rules.json --template tech/template.yaml --out $$@
+endef
+$(foreach c,$(CELLS),$(eval $(call PLAN_RULE,$(c))))
+$(B)/gds/%.gds: $(B)/plan/%.json klayout/draw_cell.rb
+	@echo "[layout] $*"; mkdir -p $(@D)
+	$(KLTMP) $(KLAYOUT) -rd plan=$< -rd rules=$(B)/kit/rules.json -rd out=$@ -r klayout/draw_cell.rb
+	$(KLTMP) $(KLAYOUT) -rd gds=$@ -rd out=$(B)/gds/$*.png -r klayout/render.rb
+
+# ---- the device under test: a tapless cell between two tap cells --------------------------
+$(B)/dut/%.gds: $(B)/gds/%.gds $(B)/gds/afcml_tap.gds afcml/sandwich.py
+	@mkdir -p $(@D)
+	$(KLTMP) $(PY) -m afcml.sandwich --cell $* --build $(B) --gds $@ > $(B)/dut/$*.top
+$(B)/dut/%_flat.gds: $(B)/gds/%.gds $(B)/gds/afcml_tap.gds afcml/sandwich.py
+	@mkdir -p $(@D)
+	$(KLTMP) $(PY) -m afcml.sandwich --cell $* --build $(B) --gds $@ --flat --cdl $(B)/dut/$*.cdl > $(B)/dut/$*_flat.top
+
+# ---- kit DRC and LVS ---------------------------------------------------------------------
+drc: $(CELLS:%=$(B)/reports/drc/%.json)        ## kit DRC (full deck, --no_density)
+$(B)/reports/drc/%.json: $(B)/dut/%.gds
+	@echo "[drc] $*"; mkdir -p $(@D)
+	$(KLTMP) $(PY) -m afcml.drc --gds $< --top $$(cat $(B)/dut/$*.top) --run-dir $(B)/drc/$* --report $@ || true
+lvs: $(CELLS:%=$(B)/reports/lvs/%.json)        ## kit LVS against the hand-written CDL
+$(B)/reports/lvs/%.json: $(B)/dut/%_flat.gds
+	@echo "[lvs] $*"; mkdir -p $(@D)
+	$(KLTMP) $(PY) -m afcml.lvs --gds $< --cdl $(B)/dut/$*.cdl --top $$(cat $(B)/dut/$*_flat.top) --run-dir $(B)/lvs/$* --report $@ || true
+
+# ---- extraction and simulation -----------------------------------------------------------
+pex: $(LOGIC:%=$(B)/pex/%.spice) $(B)/pex/afcml_bias.spice   ## klayout-pex 2.5D (CC)
+$(B)/venv-pex/bin/kpex:
+	mk/pex_venv.sh
+$(B)/pex/%.spice: $(B)/gds/%.gds | $(B)/venv-pex/bin/kpex
+	@echo "[pex] $*"; mkdir -p $(@D)
+	$(KLTMP) $(PY) -m afcml.pex --gds $< --top $* --out-dir $(B)/pex/$*_run --netlist $@
+
+sim: $(foreach c,$(LOGIC),$(foreach k,$(CORNERS),$(B)/sim/$(c)_$(k).json))   ## ngspice, both corners
+define SIM_RULE
+$(B)/sim/$(1)_$(2).json: $(B)/pex/$(1).spice $(B)/pex/afcml_bias.spice afcml/sim.py tech/supply.yaml
+	@echo "[sim] $(1) $(2)"; mkdir -p $$(@D)
+	$(PY) -m afcml.sim --cell $(1) --netlist $$< --corner $(2) --out $$@ || true
+endef
+$(foreach c,$(LOGIC),$(foreach k,$(CORNERS),$(eval $(call SIM_RULE,$(c),$(k)))))
+
+# ---- records ----------------------------------------------------------------------------
+records: drc lvs sim                           ## per-cell sign-off records and the table
+	$(PY) -m afcml.records --build $(B) --cells "$(CELLS)" --corners "$(CORNERS)"
+
+test: venv                                     ## the test suite (runs the flow from scratch)
+	$(PY) -m pytest -q tests/cases
+
+clean:
+	rm -rf $(B)

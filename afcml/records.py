@@ -1,0 +1,98 @@
+"""Per-cell sign-off records (build/reports/CELL.json) and the table of cells x gates.
+
+Reads the reports each gate wrote (DRC, LVS, simulation per corner), writes one record per
+cell and prints the table. Exits non-zero if any gate of any cell failed or has no report.
+"""
+import argparse
+import json
+import os
+import sys
+
+import yaml
+
+
+def load(path):
+    try:
+        with open(path) as fh:
+            return json.load(fh)
+    except (OSError, ValueError):
+        return None
+
+
+def drc_gate(r):
+    if r is None:
+        return {"verdict": "missing"}
+    return {"verdict": "pass" if r.get("errors_total") == 0 else "fail",
+            "errors": r.get("errors_total"), "by_rule": r.get("by_rule", {}),
+            "checked_as": r.get("cell")}
+
+
+def lvs_gate(r):
+    if r is None:
+        return {"verdict": "missing"}
+    return {"verdict": "pass" if r.get("match") is True else "fail",
+            "devices": r.get("devices"), "checked_as": r.get("cell")}
+
+
+def sim_gate(r):
+    if r is None:
+        return {"verdict": "missing"}
+    return {"verdict": "pass" if r.get("pass") is True else "fail", **{
+        k: r.get(k) for k in ("swing", "delay_ps", "vce_max", "power_mw", "failures") if k in r}}
+
+
+def record(build, cell, corners, root="."):
+    desc = yaml.safe_load(open(os.path.join(root, "cells", cell, "cell.yaml")))
+    plan = load(os.path.join(build, "plan", f"{cell}.json")) or {}
+    rec = {"cell": cell, "kind": desc.get("kind"),
+           "size_um": [plan.get("width"), plan.get("height")],
+           "gates": {"drc": drc_gate(load(os.path.join(build, "reports", "drc", f"{cell}.json"))),
+                     "lvs": lvs_gate(load(os.path.join(build, "reports", "lvs", f"{cell}.json")))}}
+    if desc.get("kind") == "logic":
+        for k in corners:
+            rec["gates"][f"sim_{k}"] = sim_gate(load(os.path.join(build, "sim", f"{cell}_{k}.json")))
+    if desc.get("kind") == "bias":
+        rec["gates"]["sim_bias"] = sim_gate(load(os.path.join(build, "sim", f"{cell}_bias.json")))
+    rec["pass"] = all(g["verdict"] == "pass" for g in rec["gates"].values())
+    return rec
+
+
+def table(recs):
+    gates = []
+    for r in recs:
+        gates += [g for g in r["gates"] if g not in gates]
+    head = ["cell", "size um"] + gates
+    rows = [head]
+    for r in recs:
+        size = "x".join(f"{v:g}" for v in r["size_um"] if v is not None) or "-"
+        rows.append([r["cell"], size] + [r["gates"].get(g, {}).get("verdict", "") for g in gates])
+    w = [max(len(str(row[i])) for row in rows) for i in range(len(head))]
+    return "\n".join("  ".join(str(c).ljust(w[i]) for i, c in enumerate(row)) for row in rows)
+
+
+def main(argv=None):
+    ap = argparse.ArgumentParser(description=__doc__)
+    ap.add_argument("--build", default="build")
+    ap.add_argument("--cells", required=True)
+    ap.add_argument("--corners", default="typ slow")
+    a = ap.parse_args(argv)
+    recs = []
+    os.makedirs(os.path.join(a.build, "reports"), exist_ok=True)
+    for cell in a.cells.split():
+        rec = record(a.build, cell, a.corners.split())
+        with open(os.path.join(a.build, "reports", f"{cell}.json"), "w") as fh:
+            json.dump(rec, fh, indent=1)
+        recs.append(rec)
+    text = table(recs)
+    with open(os.path.join(a.build, "reports", "table.txt"), "w") as fh:
+        fh.write(text + "\n")
+    print(text)
+    bad = [r["cell"] for r in recs if not r["pass"]]
+    if bad:
+        print(f"FAILED: {' '.join(bad)}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,8 @@
+# Tools and paths, in one place. Everything else in the Makefile is relative to the repo.
+export PDK_ROOT ?= /opt/pdk
+export PDK := ihp-sg13g2
+export KLAYOUT_PATH := $(PDK_ROOT)/$(PDK)/libs.tech/klayout
+PY      := .venv/bin/python
+KLAYOUT := klayout -zz
+NPROC   := $(shell nproc)
+KLTMP    = TMPDIR=$$(mktemp -d /tmp/afcml.XXXXXX)   # the kit PCell library writes into $$TMPDIR: one per job
