@@ -1,0 +1,774 @@
+"""Simulation stage: schematic (CDL) or extracted (klayout-pex) cell netlist -> ngspice checks.
+
+    python -m afcml.sim --cell afcml_buf_1 --netlist cells/afcml_buf_1/afcml_buf_1.cdl
+        --corner typ --out build/sim/afcml_buf_1_typ.json
+
+One ngspice process per cell x corner.  Every bench includes the replica bias cell
+(cells/afcml_bias/afcml_bias.cdl by default) driving VBP/VBN/VREF, so the bias loop is part of
+every check.
+
+Buffer cells (pins A Y YB VBP VBN VREF VDD VSS) get
+  * a DC bench: ideal A = VDD-dV and A = VDD, each output loaded by a copy of the cell;
+  * a transient bench: a copy of the cell drives A (from an ideal PWL), the DUT drives one copy of
+    the cell on Y and one on YB.
+and the checks: truth table, swing per output vs dV (tolerance from tech/supply.yaml), delay
+A->Y and A->YB (rise and fall, at the mid level of each waveform), largest Vce of every HBT of
+the deck in every DC state and over the transient, ngspice SOA warnings, power from VDD.
+
+The bias cell itself (--cell afcml_bias) gets a start-up / stability bench: three copies with
+different VBP line capacitances, a VDD ramp, a current kick on VBP, and DC checks of its outputs.
+
+Exit status: 0 all checks pass, 1 a check failed, 2 netlist / usage / simulator error.
+"""
+from __future__ import annotations
+
+import argparse
+import json
+import os
+import re
+import shutil
+import subprocess
+import sys
+import time
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import yaml
+
+REPO = Path(__file__).resolve().parent.parent
+SUPPLY_YAML = REPO / "tech" / "supply.yaml"
+BIAS_CDL = REPO / "cells" / "afcml_bias" / "afcml_bias.cdl"
+
+BUFFER_PINS = ["A", "Y", "YB", "VBP", "VBN", "VREF", "VDD", "VSS"]
+BIAS_PINS = ["VBP", "VBN", "VREF", "VDD", "VSS"]
+HBT_MODELS = {"npn13g2", "npn13g2l", "npn13g2v"}
+MOS_MODELS = {"sg13_hv_nmos", "sg13_hv_pmos", "sg13_lv_nmos", "sg13_lv_pmos"}
+RES_MODELS = {"rsil", "rppd", "rhigh"}
+TAP_MODELS = {"ptap1", "ntap1"}
+# nets that mean "substrate": mapped to the global ground node 0 (VSS is 0 in every bench)
+SUBSTRATE_NETS = {"sub!", "vsubs", "vsub", "gnd!"}
+
+
+class NetlistError(Exception):
+    """The netlist cannot be used (missing subckt or pin, unknown device line)."""
+
+
+class SimError(Exception):
+    """ngspice failed or produced no usable result."""
+
+
+# --------------------------------------------------------------------------------------------
+# netlist handling
+# --------------------------------------------------------------------------------------------
+@dataclass
+class Subckt:
+    name: str
+    pins: list[str]
+    body: list[str] = field(default_factory=list)   # ngspice lines
+    hbts: list[tuple[str, str, str, str]] = field(default_factory=list)  # (inst, c, b, e)
+    children: list[tuple[str, str, list[str]]] = field(default_factory=list)  # (inst, subckt, nodes)
+
+
+def _logical_lines(text: str) -> list[str]:
+    out: list[str] = []
+    for raw in text.splitlines():
+        line = raw.rstrip()
+        s = line.strip()
+        if not s or s.startswith("*"):
+            continue
+        if s.startswith("+"):
+            if out:
+                out[-1] += " " + s[1:].strip()
+            continue
+        # inline comments ($ in CDL/ngspice, ; in ngspice)
+        s = re.split(r"\s[$;]", s, maxsplit=1)[0]
+        out.append(s)
+    return out
+
+
+def _map_node(n: str) -> str:
+    return "0" if n.lower() in SUBSTRATE_NETS else n
+
+
+def _split_params(tokens: list[str]) -> tuple[list[str], list[str]]:
+    """Split tokens into positional part and key=value part (tokens may be 'k', '=', 'v')."""
+    joined = " ".join(tokens)
+    joined = re.sub(r"\s*=\s*", "=", joined)
+    toks = joined.split()
+    pos = [t for t in toks if "=" not in t]
+    par = [t for t in toks if "=" in t]
+    return pos, par
+
+
+def _fmt_params(par: list[str]) -> str:
+    out = []
+    for p in par:
+        k, v = p.split("=", 1)
+        out.append(f"{k.lower()}={v}")
+    return " ".join(out)
+
+
+def _convert_line(line: str, lineno_hint: str) -> tuple[str | None, tuple | None]:
+    """Convert one CDL / ngspice device line to ngspice.  Returns (line, info) where info is
+    ('hbt', inst, c, b, e) or ('x', inst, subckt, nodes) or None."""
+    toks = line.split()
+    name = toks[0]
+    kind = name[0].upper()
+    pos, par = _split_params(toks[1:])
+    low = [p.lower() for p in pos]
+    if kind == "Q":
+        idx = next((i for i, t in enumerate(low) if t in HBT_MODELS), None)
+        if idx is None:
+            raise NetlistError(f"{lineno_hint}: bipolar line without a known HBT model: {line}")
+        nodes = [_map_node(n) for n in pos[:idx]]
+        if len(nodes) == 3:
+            nodes.append("0")
+        if len(nodes) != 4:
+            raise NetlistError(f"{lineno_hint}: bipolar line needs C B E [S]: {line}")
+        inst = "X" + name
+        return (f"{inst} {' '.join(nodes)} {low[idx]} {_fmt_params(par)}",
+                ("hbt", inst.lower(), nodes[0], nodes[1], nodes[2]))
+    if kind == "M":
+        if len(pos) < 5:
+            raise NetlistError(f"{lineno_hint}: MOS line needs D G S B MODEL: {line}")
+        nodes = [_map_node(n) for n in pos[:4]]
+        return f"X{name} {' '.join(nodes)} {low[4]} {_fmt_params(par)}", None
+    if kind == "R" and len(pos) >= 4 and low[3] in RES_MODELS:
+        nodes = [_map_node(n) for n in pos[:3]]
+        return f"X{name} {' '.join(nodes)} {low[3]} {_fmt_params(par)}", None
+    if kind == "R" and len(pos) >= 3 and any(t in TAP_MODELS for t in low):
+        # substrate / well tap: an ideal connection
+        a, b = _map_node(pos[0]), _map_node(pos[1])
+        return f"R{name}_tap {a} {b} 1m", None
+    if kind == "X":
+        # ngspice subckt instance (extracted netlists): last positional is the subckt/model name
+        sub = low[-1]
+        nodes = [_map_node(n) for n in pos[:-1]]
+        if sub in HBT_MODELS:
+            if len(nodes) == 3:
+                nodes.append("0")
+            return (f"{name} {' '.join(nodes)} {sub} {_fmt_params(par)}",
+                    ("hbt", name.lower(), nodes[0], nodes[1], nodes[2]))
+        return f"{name} {' '.join(nodes)} {pos[-1]} {_fmt_params(par)}", ("x", name.lower(), sub, nodes)
+    if kind in "RCLDVI":
+        toks2 = [toks[0]] + [_map_node(t) if "=" not in t else t for t in toks[1:]]
+        return " ".join(toks2), None
+    raise NetlistError(f"{lineno_hint}: unsupported device line: {line}")
+
+
+def read_netlist(path: Path) -> dict[str, Subckt]:
+    """Read a CDL or ngspice netlist and return its subckts (keys lower case), converted."""
+    try:
+        text = Path(path).read_text()
+    except OSError as e:
+        raise NetlistError(f"cannot read netlist {path}: {e}") from e
+    subs: dict[str, Subckt] = {}
+    cur: Subckt | None = None
+    for i, line in enumerate(_logical_lines(text)):
+        hint = f"{path}"
+        low = line.lower()
+        if low.startswith(".subckt"):
+            toks = line.split()
+            if len(toks) < 2:
+                raise NetlistError(f"{hint}: bad .SUBCKT line: {line}")
+            pins = [t for t in toks[2:] if "=" not in t]
+            cur = Subckt(toks[1], pins)
+            continue
+        if low.startswith(".ends"):
+            if cur is not None:
+                subs[cur.name.lower()] = cur
+            cur = None
+            continue
+        if low.startswith("."):
+            continue  # .global, .param, .end ...
+        if cur is None:
+            continue  # top-level device lines are ignored
+        conv, info = _convert_line(line, hint)
+        cur.body.append(conv)
+        if info and info[0] == "hbt":
+            cur.hbts.append(info[1:])
+        elif info and info[0] == "x":
+            cur.children.append(info[1:])
+    return subs
+
+
+def get_subckt(subs: dict[str, Subckt], name: str, pins_needed: list[str], path) -> Subckt:
+    sc = subs.get(name.lower())
+    if sc is None:
+        raise NetlistError(f"{path}: no .SUBCKT {name} (found: {', '.join(s.name for s in subs.values()) or 'none'})")
+    have = {p.upper() for p in sc.pins}
+    missing = [p for p in pins_needed if p not in have]
+    if missing:
+        raise NetlistError(f"{path}: subckt {sc.name} lacks pin(s) {', '.join(missing)} "
+                           f"(has {' '.join(sc.pins)}; needs {' '.join(pins_needed)})")
+    return sc
+
+
+# pins a cell may have beyond the required ones, and the pin whose net they take in a bench
+# (the NWell net VNW is tied to VDD by the tap cells, the substrate to VSS)
+OPTIONAL_PINS = {"VNW": "VDD", "VSUB": "VSS", "VSUBS": "VSS", "SUB": "VSS", "SUB!": "VSS", "GND!": "VSS"}
+
+
+def full_conn(sc: Subckt, conn: dict[str, str], where) -> dict[str, str]:
+    """conn completed with the optional pins; an unknown extra pin is an error, not a floating net."""
+    out = dict(conn)
+    for p in sc.pins:
+        P = p.upper()
+        if P in out:
+            continue
+        if P in OPTIONAL_PINS and OPTIONAL_PINS[P] in conn:
+            out[P] = conn[OPTIONAL_PINS[P]]
+        else:
+            raise NetlistError(f"{where}: subckt {sc.name} has pin {p} that the bench does not know "
+                               f"(known: {', '.join(list(conn) + list(OPTIONAL_PINS))})")
+    return out
+
+
+def instance(inst: str, sc: Subckt, conn: dict[str, str]) -> str:
+    """X line connecting sc's pins by name (conn must come from full_conn)."""
+    return f"{inst} {' '.join(conn[p.upper()] for p in sc.pins)} {sc.name}"
+
+
+def hbt_paths(inst: str, sc: Subckt, conn: dict[str, str], subs: dict[str, Subckt],
+              prefix: str = "") -> list[tuple[str, str, str, str]]:
+    """(hbt path, c-net, b-net, e-net) with nets as they appear in the ngspice raw file."""
+    path = (prefix + "." if prefix else "") + inst.lower()
+    pinmap = {p.lower(): conn[p.upper()] for p in sc.pins}
+
+    def net(n: str) -> str:
+        n = n.lower()
+        if n == "0":
+            return "0"
+        if n in pinmap:
+            return pinmap[n].lower()
+        return f"{path}.{n}"
+
+    out = [(f"{path}.{h[0]}", net(h[1]), net(h[2]), net(h[3])) for h in sc.hbts]
+    for cinst, csub, cnodes in sc.children:
+        child = subs.get(csub)
+        if child is None:
+            continue
+        cconn = {p.upper(): net(n) for p, n in zip(child.pins, cnodes)}
+        out += hbt_paths(cinst, child, cconn, subs, path)
+    return out
+
+
+def subckt_text(sc: Subckt, subs: dict[str, Subckt], done: set[str] | None = None) -> str:
+    done = done if done is not None else set()
+    parts = []
+    for _, csub, _ in sc.children:
+        if csub in subs and csub not in done:
+            done.add(csub)
+            parts.append(subckt_text(subs[csub], subs, done))
+    parts.append(f".subckt {sc.name} {' '.join(sc.pins)}\n" + "\n".join(sc.body) + f"\n.ends {sc.name}")
+    return "\n".join(parts)
+
+
+# --------------------------------------------------------------------------------------------
+# ngspice raw (ascii) reader
+# --------------------------------------------------------------------------------------------
+def read_raw(path: Path) -> dict[str, list[float]]:
+    lines = Path(path).read_text().splitlines()
+    nvar = npts = 0
+    names: list[str] = []
+    i = 0
+    while i < len(lines):
+        l = lines[i]
+        if l.startswith("No. Variables:"):
+            nvar = int(l.split(":")[1])
+        elif l.startswith("No. Points:"):
+            npts = int(l.split(":")[1])
+        elif l.startswith("Variables:"):
+            for j in range(nvar):
+                names.append(lines[i + 1 + j].split()[1])
+            i += nvar
+        elif l.startswith("Values:"):
+            i += 1
+            break
+        i += 1
+    vals = " ".join(lines[i:]).split()
+    data = {n: [] for n in names}
+    k = 0
+    for _ in range(npts):
+        k += 1  # point index
+        for n in names:
+            data[n].append(float(vals[k].split(",")[0]))
+            k += 1
+    out = {}
+    for n, v in data.items():
+        key = n.lower()
+        m = re.fullmatch(r"v\((.*)\)", key)
+        if m:
+            key = m.group(1)
+        out[key] = v
+    return out
+
+
+def nv(data: dict[str, list[float]], net: str) -> list[float] | float:
+    if net == "0":
+        n = len(next(iter(data.values())))
+        return [0.0] * n
+    if net not in data:
+        raise SimError(f"node {net} missing from simulator output")
+    return data[net]
+
+
+# --------------------------------------------------------------------------------------------
+# waveform helpers
+# --------------------------------------------------------------------------------------------
+def crossing(t: list[float], v: list[float], level: float, rising: bool, t0: float, t1: float):
+    for i in range(1, len(t)):
+        if t[i] < t0 or t[i - 1] > t1:
+            continue
+        a, b = v[i - 1], v[i]
+        if rising and a < level <= b or (not rising) and a > level >= b:
+            return t[i - 1] + (level - a) * (t[i] - t[i - 1]) / (b - a)
+    return None
+
+
+def value_at(t: list[float], v: list[float], tx: float) -> float:
+    for i in range(1, len(t)):
+        if t[i] >= tx:
+            a = (tx - t[i - 1]) / (t[i] - t[i - 1]) if t[i] > t[i - 1] else 1.0
+            return v[i - 1] + a * (v[i] - v[i - 1])
+    return v[-1]
+
+
+def window(t, v, t0, t1):
+    return [x for tt, x in zip(t, v) if t0 <= tt <= t1]
+
+
+def integrate(t, v, t0, t1):
+    s = 0.0
+    for i in range(1, len(t)):
+        if t[i - 1] >= t0 and t[i] <= t1:
+            s += 0.5 * (v[i] + v[i - 1]) * (t[i] - t[i - 1])
+    return s
+
+
+# --------------------------------------------------------------------------------------------
+# deck building
+# --------------------------------------------------------------------------------------------
+def load_supply(path: Path = SUPPLY_YAML) -> dict:
+    with open(path) as f:
+        return yaml.safe_load(f)
+
+
+def header(sup: dict, corner: str) -> str:
+    c = sup["corners"][corner]
+    return (f"* afcml.sim deck, corner {corner}\n"
+            f".lib cornerHBT.lib {c['hbt']}\n.lib cornerMOShv.lib {c['mos']}\n"
+            f".lib cornerRES.lib {c['res']}\n.temp {c['temp']}\n"
+            f".option warn=1 maxwarns=400\n")
+
+
+T_EDGE1, T_EDGE2, T_STOP, T_SLEW = 0.4e-9, 1.4e-9, 2.4e-9, 20e-12
+
+# operating-point hints for the bias cell's internal nets (used only where the net exists);
+# offsets from VDD (positive numbers are below VDD) or absolute (key with "abs")
+BIAS_NODESET = {"vl": ("vdd", 1.0), "cr": ("vdd", 1.0), "ta": ("vdd", 1.0, -0.82), "tr": ("vdd", 0.0, -0.85),
+                "n1": ("vdd", 0.0, -0.5), "n2": ("vdd", 0.0, -0.5), "m1": ("abs", 1.3)}
+
+
+def bias_nodesets(inst: str, bias: Subckt, vdd: float, dv: float, pins: dict[str, str]) -> list[str]:
+    """.nodeset lines for the bias cell outputs and its known internal nets."""
+    out = [f".nodeset v({pins['VBP']})={vdd - 1.9:.3f} v({pins['VBN']})=1.4 v({pins['VREF']})={vdd - dv / 2:.3f}"]
+    nets = set()
+    for line in bias.body:
+        nets.update(t.lower() for t in line.split()[1:] if "=" not in t)
+    pinset = {p.lower() for p in bias.pins}
+    for n, spec in BIAS_NODESET.items():
+        if n not in nets or n in pinset:
+            continue
+        if spec[0] == "abs":
+            v = spec[1]
+        else:
+            v = vdd - spec[1] * dv + (spec[2] if len(spec) > 2 else 0.0)
+        out.append(f".nodeset v({inst.lower()}.{n})={v:.3f}")
+    return out
+
+
+def buffer_deck(cell: Subckt, bias: Subckt, sup: dict, corner: str, subs_all: dict) -> tuple[str, list]:
+    vdd, dv = sup["vdd"], sup["dv"]
+    lo, hi = vdd - dv, vdd
+    b = [header(sup, corner)]
+    b.append(subckt_text(bias, subs_all))
+    if cell.name.lower() != bias.name.lower():
+        b.append(subckt_text(cell, subs_all))
+    b.append(f"VDD vdd 0 {vdd}\nVDDB vddb 0 {vdd}\nVDDD vddd 0 {vdd}\nVDDT vddt 0 {vdd}")
+    bconn = full_conn(bias, {"VBP": "vbp", "VBN": "vbn", "VREF": "vref", "VDD": "vddb", "VSS": "0"}, "bias")
+    b.append(instance("XBIAS", bias, bconn))
+    b += bias_nodesets("XBIAS", bias, vdd, dv, bconn)
+
+    def conn(a, y, yb, supply="vdd"):
+        return {"A": a, "Y": y, "YB": yb, "VBP": "vbp", "VBN": "vbn", "VREF": "vref",
+                "VDD": supply, "VSS": "0"}
+
+    insts = {
+        # DC bench: ideal input, DUT on its own supply, one copy of the cell on each output
+        "XDUT": conn("a", "y", "yb", "vddd"),
+        "XLY": conn("y", "ly_y", "ly_yb"),
+        "XLYB": conn("yb", "lyb_y", "lyb_yb"),
+        # transient bench: driver -> DUT -> a copy on each output
+        "XDRV": conn("in", "ta", "drv_yb"),
+        "XTDUT": conn("ta", "ty", "tyb", "vddt"),
+        "XTLY": conn("ty", "tly_y", "tly_yb"),
+        "XTLYB": conn("tyb", "tlyb_y", "tlyb_yb"),
+    }
+    insts = {name: full_conn(cell, cn, "cell") for name, cn in insts.items()}
+    for name, cn in insts.items():
+        b.append(instance(name, cell, cn))
+    b.append(f"VA a 0 {lo}")
+    b.append(f".nodeset v(y)={lo} v(yb)={hi} v(ly_y)={hi} v(ly_yb)={lo} v(lyb_y)={lo} v(lyb_yb)={hi} "
+             f"v(ta)={lo} v(drv_yb)={hi} v(ty)={lo} v(tyb)={hi} v(tly_y)={hi} v(tly_yb)={lo} "
+             f"v(tlyb_y)={lo} v(tlyb_yb)={hi}")
+    b.append(f"VIN in 0 PWL(0 {lo} {T_EDGE1} {lo} {T_EDGE1 + T_SLEW} {hi} {T_EDGE2} {hi} "
+             f"{T_EDGE2 + T_SLEW} {lo} {T_STOP} {lo})")
+    hbts = []
+    for name, cn in insts.items():
+        hbts += hbt_paths(name, cell, cn, subs_all)
+    hbts += hbt_paths("XBIAS", bias, bconn, subs_all)
+    b.append(".control\nset filetype=ascii\nop\nwrite dc_lo.raw all\n"
+             f"alter VA dc={hi}\nop\nwrite dc_hi.raw all\n"
+             f"tran 0.5p {T_STOP} 0 1p\nwrite tran.raw all\n.endc\n.end\n")
+    return "\n".join(b), hbts
+
+
+BIAS_CLINES = [0.0, 2e-12, 20e-12]
+B_RAMP, B_KICK, B_STOP = 50e-9, 1500e-9, 2500e-9
+
+
+def bias_deck(bias: Subckt, sup: dict, corner: str, subs_all: dict) -> tuple[str, list]:
+    vdd = sup["vdd"]
+    b = [header(sup, corner), subckt_text(bias, subs_all)]
+    b.append(f"VDD vdd 0 DC {vdd} PWL(0 0 {B_RAMP} {vdd})")
+    hbts = []
+    for k, cl in enumerate(BIAS_CLINES):
+        cn = full_conn(bias, {"VBP": f"vbp{k}", "VBN": f"vbn{k}", "VREF": f"vref{k}", "VDD": "vdd",
+                              "VSS": "0"}, "bias")
+        b.append(instance(f"XB{k}", bias, cn))
+        b += bias_nodesets(f"XB{k}", bias, vdd, sup["dv"], cn)
+        if cl > 0:
+            b.append(f"CL{k} vbp{k} vdd {cl}")
+        # a 20 uA, 2 ns current kick into VBP to look at the loop's settling
+        b.append(f"IK{k} vbp{k} 0 PULSE(0 20u {B_KICK} 100p 100p 2n 1)")
+        hbts += hbt_paths(f"XB{k}", bias, cn, subs_all)
+    b.append(f".control\nset filetype=ascii\nop\nwrite dc.raw all\n"
+             f"tran 0.1n {B_STOP} 0 0.5n uic\nwrite tran.raw all\n.endc\n.end\n")
+    return "\n".join(b), hbts
+
+
+# --------------------------------------------------------------------------------------------
+# running
+# --------------------------------------------------------------------------------------------
+def run_ngspice(deck: str, work: Path, timeout: float = 300) -> tuple[str, float]:
+    work.mkdir(parents=True, exist_ok=True)
+    pdk_root = os.environ.get("PDK_ROOT", "/opt/pdk")
+    pdk = os.environ.get("PDK", "ihp-sg13g2")
+    spiceinit = Path(pdk_root) / "ihp-sg13g2" / "libs.tech" / "ngspice" / ".spiceinit"
+    if not spiceinit.exists():
+        raise SimError(f"missing {spiceinit} (set PDK_ROOT)")
+    shutil.copy(spiceinit, work / ".spiceinit")
+    for f in work.glob("*.raw"):
+        f.unlink()
+    (work / "deck.sp").write_text(deck)
+    env = dict(os.environ, PDK_ROOT=pdk_root, PDK=pdk)
+    t0 = time.time()
+    try:
+        p = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=work, env=env, capture_output=True,
+                           text=True, timeout=timeout)
+    except FileNotFoundError as e:
+        raise SimError("ngspice not found on PATH") from e
+    except subprocess.TimeoutExpired as e:
+        raise SimError(f"ngspice timed out after {timeout} s") from e
+    dt = time.time() - t0
+    log = p.stdout + "\n" + p.stderr
+    (work / "ngspice.log").write_text(log)
+    fatal = [l for l in log.splitlines()
+             if re.search(r"(?i)\berror\b|timestep too small|aborted|unknown subckt|could not find|"
+                          r"cannot open", l)
+             and "exceeded" not in l]
+    if p.returncode != 0 or fatal:
+        raise SimError(f"ngspice failed (rc {p.returncode}) in {work}: " + "; ".join(fatal[:5]))
+    return log, dt
+
+
+def raw(work: Path, name: str) -> dict[str, list[float]]:
+    p = work / name
+    if not p.exists():
+        raise SimError(f"ngspice wrote no {name} in {work} (analysis failed; see ngspice.log)")
+    return read_raw(p)
+
+
+def soa_lines(log: str) -> list[str]:
+    return [l.strip() for l in log.splitlines() if "exceeded" in l or re.search(r"\bSOA\b", l)]
+
+
+def vce_report(hbts, states: dict[str, dict]) -> dict:
+    per = {}
+    for path, c, b, e in hbts:
+        rec = {}
+        for sname, data in states.items():
+            vc, ve, vb = nv(data, c), nv(data, e), nv(data, b)
+            vce = [x - y for x, y in zip(vc, ve)]
+            vbe = [x - y for x, y in zip(vb, ve)]
+            rec[sname] = {"vce_max": max(vce), "vce_min": min(vce), "vbe_max": max(vbe)}
+        per[path] = rec
+    return per
+
+
+def r6(x):
+    return None if x is None else float(f"{x:.6g}")
+
+
+def check_buffer(args, sup, cell, bias, subs_all) -> dict:
+    corner = args.corner
+    vdd, dv = sup["vdd"], sup["dv"]
+    chk = sup["checks"]
+    tol = chk["swing_tol"] * dv
+    deck, hbts = buffer_deck(cell, bias, sup, corner, subs_all)
+    work = Path(args.work) if args.work else Path(args.out).with_suffix("")
+    log, dt = run_ngspice(deck, work)
+    dc = {"A_lo": raw(work, "dc_lo.raw"), "A_hi": raw(work, "dc_hi.raw")}
+    tr = raw(work, "tran.raw")
+    fails: list[str] = []
+    res: dict = {"cell": cell.name, "corner": corner, "corner_def": sup["corners"][corner],
+                 "netlist": str(args.netlist), "bias_netlist": str(args.bias),
+                 "ngspice_seconds": round(dt, 2), "work_dir": str(work)}
+
+    # ---- DC truth table, swing, power
+    lv = {s: {"Y": dc[s]["y"][0], "YB": dc[s]["yb"][0]} for s in dc}
+    pw = {s: -dc[s]["i(vddd)"][0] * vdd for s in dc}
+    pb = -dc["A_lo"]["i(vddb)"][0] * vdd
+    res["dc"] = {s: {"A": (vdd - dv) if s == "A_lo" else vdd, "Y": r6(lv[s]["Y"]), "YB": r6(lv[s]["YB"]),
+                     "power_uW": r6(pw[s] * 1e6)} for s in dc}
+    expect = {"A_lo": {"Y": vdd - dv, "YB": vdd}, "A_hi": {"Y": vdd, "YB": vdd - dv}}
+    for s in dc:
+        for o in ("Y", "YB"):
+            if abs(lv[s][o] - expect[s][o]) > tol:
+                fails.append(f"DC {s}: {o} = {lv[s][o]:.4f} V, expected {expect[s][o]:.4f} +- {tol:.4f} V")
+    swing = {"Y": lv["A_hi"]["Y"] - lv["A_lo"]["Y"], "YB": lv["A_lo"]["YB"] - lv["A_hi"]["YB"]}
+    res["swing"] = {o: r6(v) for o, v in swing.items()}
+    res["swing_target"] = dv
+    res["swing_tol"] = tol
+    for o, v in swing.items():
+        if abs(v - dv) > tol:
+            fails.append(f"swing {o} = {v:.4f} V (signed, true polarity), expected {dv} +- {tol:.4f} V")
+    # tail current (VDD current of the DUT) against the stated one
+    i_meas = 0.5 * (pw["A_lo"] + pw["A_hi"]) / vdd
+    i_stated = (sup.get("cells", {}).get(cell.name, {}) or {}).get("i_tail")
+    res["i_tail_uA"] = r6(i_meas * 1e6)
+    if i_stated:
+        res["i_tail_stated_uA"] = r6(float(i_stated) * 1e6)
+        ttol = chk.get("i_tail_tol", 0.25)
+        if abs(i_meas / float(i_stated) - 1) > ttol:
+            fails.append(f"tail current {i_meas * 1e6:.1f} uA vs stated {float(i_stated) * 1e6:.1f} uA "
+                         f"(more than {ttol:.0%} off)")
+    # bias outputs as the DUT sees them
+    res["bias"] = {k: r6(dc["A_lo"][k][0]) for k in ("vbp", "vbn", "vref")}
+    res["bias"]["internal"] = {k.split(".", 1)[1]: r6(v[0]) for k, v in dc["A_lo"].items()
+                               if k.startswith("xbias.") and k.count(".") == 1}
+    res["bias"]["power_uW"] = r6(pb * 1e6)
+    res["dut_internal"] = {s: {k.split(".", 1)[1]: r6(v[0]) for k, v in dc[s].items()
+                               if k.startswith("xdut.") and k.count(".") == 1 and "#" not in k} for s in dc}
+
+    # ---- transient delays
+    t = tr["time"]
+    a, y, yb = tr["ta"], tr["ty"], tr["tyb"]
+    m1, m2 = T_EDGE1 - 20e-12, T_EDGE2 - 20e-12   # settled points before each edge
+
+    def mid(v):
+        return 0.5 * (value_at(t, v, m1) + value_at(t, v, m2))
+
+    ma, my, myb = mid(a), mid(y), mid(yb)
+    ta_r = crossing(t, a, ma, True, T_EDGE1, T_EDGE2)
+    ta_f = crossing(t, a, ma, False, T_EDGE2, T_STOP)
+    ty_r = crossing(t, y, my, True, T_EDGE1, T_EDGE2)
+    ty_f = crossing(t, y, my, False, T_EDGE2, T_STOP)
+    tyb_f = crossing(t, yb, myb, False, T_EDGE1, T_EDGE2)
+    tyb_r = crossing(t, yb, myb, True, T_EDGE2, T_STOP)
+
+    def d(t_out, t_in):
+        return None if t_out is None or t_in is None else (t_out - t_in) * 1e12
+
+    delays = {"A_to_Y_rise": d(ty_r, ta_r), "A_to_Y_fall": d(ty_f, ta_f),
+              "A_to_YB_fall": d(tyb_f, ta_r), "A_to_YB_rise": d(tyb_r, ta_f)}
+    res["delay_ps"] = {k: r6(v) for k, v in delays.items()}
+    for k, v in delays.items():
+        if v is None:
+            fails.append(f"transient: {k}: no output transition found")
+        elif v <= 0 or v > chk["delay_max_ps"]:
+            fails.append(f"transient: {k} = {v:.1f} ps outside (0, {chk['delay_max_ps']}] ps")
+    # transient levels (end of each half period) and swing of the driven input
+    res["tran_levels"] = {
+        "A": [r6(value_at(t, a, m1)), r6(value_at(t, a, m2))],
+        "Y": [r6(value_at(t, y, m1)), r6(value_at(t, y, m2)), r6(value_at(t, y, T_STOP))],
+        "YB": [r6(value_at(t, yb, m1)), r6(value_at(t, yb, m2)), r6(value_at(t, yb, T_STOP))],
+        "mid": {"A": r6(ma), "Y": r6(my), "YB": r6(myb)}}
+    tol_tr = chk.get("swing_tol_tran", 2 * chk["swing_tol"]) * dv
+    res["swing_tran"] = {}
+    res["swing_tol_tran"] = tol_tr
+    for o, v in (("Y", y), ("YB", yb)):
+        sw = abs(value_at(t, v, m2) - value_at(t, v, m1))
+        res["swing_tran"][o] = r6(sw)
+        if abs(sw - dv) > tol_tr:
+            fails.append(f"transient: swing of {o} = {sw:.4f} V, expected {dv} +- {tol_tr:.4f} V")
+    ptr = [-i * vdd for i in tr["i(vddt)"]]
+    res["tran_power_uW"] = r6(integrate(t, ptr, t[0], t[-1]) / (t[-1] - t[0]) * 1e6)
+
+    # ---- HBT Vce in every state
+    per = vce_report(hbts, {"A_lo": dc["A_lo"], "A_hi": dc["A_hi"], "tran": tr})
+    res["hbt"] = {k: {s: {kk: r6(vv) for kk, vv in r.items()} for s, r in v.items()} for k, v in per.items()}
+    vmax = max(r["vce_max"] for v in per.values() for r in v.values())
+    worst = max(per, key=lambda k: max(r["vce_max"] for r in per[k].values()))
+    vmin_dc = min(r["vce_min"] for v in per.values() for s, r in v.items() if s != "tran")
+    res["vce_max"] = r6(vmax)
+    res["vce_max_device"] = worst
+    res["vce_min_dc"] = r6(vmin_dc)
+    res["vce_max_dut"] = r6(max(r["vce_max"] for k, v in per.items() if k.startswith("xdut.") for r in v.values()))
+    if vmax > chk["vce_max"]:
+        fails.append(f"HBT Vce max {vmax:.3f} V ({worst}) > {chk['vce_max']} V")
+    if vmin_dc < chk["vce_min_dc"]:
+        fails.append(f"HBT Vce min (DC) {vmin_dc:.3f} V < {chk['vce_min_dc']} V (saturation)")
+    soa = soa_lines(log)
+    res["soa_warnings"] = soa[:50]
+    if soa:
+        fails.append(f"ngspice SOA warnings: {len(soa)} (first: {soa[0]})")
+    res["failures"] = fails
+    res["pass"] = not fails
+    return res
+
+
+def check_bias(args, sup, bias, subs_all) -> dict:
+    corner = args.corner
+    vdd, dv = sup["vdd"], sup["dv"]
+    chk = sup["checks"]
+    tol = chk["swing_tol"] * dv
+    deck, hbts = bias_deck(bias, sup, corner, subs_all)
+    work = Path(args.work) if args.work else Path(args.out).with_suffix("")
+    log, dt = run_ngspice(deck, work)
+    dc = raw(work, "dc.raw")
+    tr = raw(work, "tran.raw")
+    fails = []
+    res = {"cell": bias.name, "corner": corner, "corner_def": sup["corners"][corner],
+           "netlist": str(args.netlist), "ngspice_seconds": round(dt, 2), "work_dir": str(work)}
+    res["dc"] = {k.split(".", 1)[1]: r6(v[0]) for k, v in dc.items()
+                 if k.startswith("xb0.") and k.count(".") == 1 and "#" not in k}
+    for k in ("vbp0", "vbn0", "vref0"):
+        res["dc"][k[:-1]] = r6(dc[k][0])
+    res["dc"]["power_uW"] = r6(-dc["i(vdd)"][0] * vdd / len(BIAS_CLINES) * 1e6)
+    if abs(dc["vref0"][0] - sup["vref"]) > tol / 2:
+        fails.append(f"DC VREF {dc['vref0'][0]:.4f} V, expected {sup['vref']} +- {tol / 2:.4f}")
+    if "xb0.vl" in dc and "xb0.cr" in dc:
+        err = dc["xb0.cr"][0] - dc["xb0.vl"][0]
+        res["dc"]["replica_error_mV"] = r6(err * 1e3)
+        if abs(err) > tol / 2:
+            fails.append(f"DC replica collector misses VL by {err * 1e3:.1f} mV")
+    t = tr["time"]
+    res["tran"] = {}
+    for k, cl in enumerate(BIAS_CLINES):
+        v = tr[f"vbp{k}"]
+        fin = value_at(t, v, B_KICK - 1e-9)
+        # settle: last time before the kick that VBP is outside +-2 mV of its pre-kick value
+        ts = None
+        for tt, x in zip(t, v):
+            if tt > B_KICK - 1e-9:
+                break
+            if abs(x - fin) > 2e-3:
+                ts = tt
+        # after the kick: peak deviation and residual ringing in the last 100 ns
+        after = window(t, v, B_KICK, B_STOP)
+        late = window(t, v, B_STOP - 100e-9, B_STOP)
+        pp_late = max(late) - min(late)
+        t_back = None
+        for tt, x in zip(t, v):
+            if tt > B_KICK + 2e-9 and abs(x - fin) > 2e-3:
+                t_back = tt
+        rec = {"c_line_pF": cl * 1e12, "vbp_final": r6(fin), "dc_vbp": r6(dc[f"vbp{k}"][0]),
+               "startup_settle_ns": r6(None if ts is None else (ts) * 1e9),
+               "kick_peak_mV": r6(max(abs(x - fin) for x in after) * 1e3),
+               "kick_settle_ns": r6(None if t_back is None else (t_back - B_KICK) * 1e9),
+               "late_pp_mV": r6(pp_late * 1e3)}
+        res["tran"][f"XB{k}"] = rec
+        if abs(fin - dc[f"vbp{k}"][0]) > 5e-3:
+            fails.append(f"XB{k} (Cline {cl * 1e12:g} pF): start-up ends at VBP {fin:.4f}, DC op says "
+                         f"{dc[f'vbp{k}'][0]:.4f} (did not start up / settle)")
+        if pp_late > 1e-3:
+            fails.append(f"XB{k} (Cline {cl * 1e12:g} pF): VBP still moving {pp_late * 1e3:.2f} mV p-p "
+                         f"after the kick (unstable or too slow)")
+    per = vce_report(hbts, {"dc": dc})
+    vmax = max(r["vce_max"] for v in per.values() for r in v.values())
+    vmin = min(r["vce_min"] for v in per.values() for r in v.values())
+    res["hbt"] = {k: {s: {kk: r6(vv) for kk, vv in r.items()} for s, r in v.items()}
+                  for k, v in per.items() if k.startswith("xb0.")}
+    res["vce_max"], res["vce_min_dc"] = r6(vmax), r6(vmin)
+    if vmax > chk["vce_max"]:
+        fails.append(f"HBT Vce max {vmax:.3f} V > {chk['vce_max']} V")
+    if vmin < chk["vce_min_dc"]:
+        fails.append(f"HBT Vce min {vmin:.3f} V < {chk['vce_min_dc']} V (saturation)")
+    # SOA warnings during the VDD ramp (t < ramp) are the ramp itself, not the circuit
+    soa = [l for l in soa_lines(log)]
+    soa_run = [l for l in soa if not _soa_in_ramp(l)]
+    res["soa_warnings"] = soa_run[:50]
+    if soa_run:
+        fails.append(f"ngspice SOA warnings: {len(soa_run)} (first: {soa_run[0]})")
+    res["failures"] = fails
+    res["pass"] = not fails
+    return res
+
+
+def _soa_in_ramp(line: str) -> bool:
+    m = re.search(r"Time:\s*([0-9.eE+-]+)", line)
+    return bool(m) and float(m.group(1)) <= B_RAMP * 1.5
+
+
+def main(argv=None) -> int:
+    ap = argparse.ArgumentParser(prog="python -m afcml.sim", description=__doc__.split("\n\n")[0])
+    ap.add_argument("--cell", required=True)
+    ap.add_argument("--netlist", required=True, help="CDL (kit form) or extracted ngspice netlist")
+    ap.add_argument("--corner", required=True)
+    ap.add_argument("--out", required=True, help="JSON result file")
+    ap.add_argument("--bias", default=str(BIAS_CDL), help="bias cell netlist (default %(default)s)")
+    ap.add_argument("--supply", default=str(SUPPLY_YAML))
+    ap.add_argument("--work", default=None, help="run directory (default: --out without .json)")
+    args = ap.parse_args(argv)
+    out = Path(args.out)
+    out.parent.mkdir(parents=True, exist_ok=True)
+    try:
+        sup = load_supply(Path(args.supply))
+        if args.corner not in sup["corners"]:
+            raise NetlistError(f"unknown corner {args.corner} (supply file has {', '.join(sup['corners'])})")
+        subs = read_netlist(Path(args.netlist))
+        is_bias = args.cell.lower() == Path(args.bias).stem.lower()
+        if is_bias:
+            bias = get_subckt(subs, args.cell, BIAS_PINS, args.netlist)
+            res = check_bias(args, sup, bias, subs)
+        else:
+            cell = get_subckt(subs, args.cell, BUFFER_PINS, args.netlist)
+            bsubs = read_netlist(Path(args.bias))
+            bname = Path(args.bias).stem
+            bias = get_subckt(bsubs, bname if bname.lower() in bsubs else next(iter(bsubs)), BIAS_PINS, args.bias)
+            clash = set(bsubs) & set(subs)
+            if clash:
+                raise NetlistError(f"subckt name clash between cell and bias netlists: {sorted(clash)}")
+            res = check_buffer(args, sup, cell, bias, {**bsubs, **subs})
+    except NetlistError as e:
+        print(f"afcml.sim: netlist error: {e}", file=sys.stderr)
+        out.write_text(json.dumps({"cell": args.cell, "corner": args.corner, "pass": False,
+                                   "error": str(e)}, indent=1))
+        return 2
+    except SimError as e:
+        print(f"afcml.sim: simulation error: {e}", file=sys.stderr)
+        out.write_text(json.dumps({"cell": args.cell, "corner": args.corner, "pass": False,
+                                   "error": str(e)}, indent=1))
+        return 2
+    out.write_text(json.dumps(res, indent=1))
+    verdict = "PASS" if res["pass"] else "FAIL"
+    print(f"afcml.sim: {res['cell']} {args.corner}: {verdict} ({res['ngspice_seconds']} s ngspice) -> {out}")
+    for f in res["failures"]:
+        print(f"  FAIL: {f}")
+    return 0 if res["pass"] else 1
+
+
+if __name__ == "__main__":
+    sys.exit(main())
