@@ -8,6 +8,7 @@ LOGIC   := afcml_buf_1 afcml_buf_4
 CORNERS := typ slow
 B       := build
 
+.SECONDARY:
 .PHONY: all venv rules cells drc lvs pex sim records test clean help
 all: records                                   ## build and verify every cell, print the table
 
@@ -24,8 +25,9 @@ $(B)/kit/rules.json: kit/rules.py kit/rule_keys.txt | .venv/ok
 
 # ---- plan and layout ---------------------------------------------------------------------
 cells: $(CELLS:%=$(B)/gds/%.gds)               ## plan and draw every cell
+PLAN_SRC := afcml/plan.py afcml/geom.py afcml/cdl.py klayout/probe_devices.rb
 define PLAN_RULE
-$(B)/plan/$(1).json: cells/$(1)/$(1).cdl cells/$(1)/cell.yaml tech/template.yaml $(B)/kit/rules.json afcml/plan.py
+$(B)/plan/$(1).json: cells/$(1)/$(1).cdl cells/$(1)/cell.yaml tech/template.yaml $(B)/kit/rules.json $(PLAN_SRC)
 	@echo "[plan] $(1)"; mkdir -p $$(@D)
 	$$(KLTMP) $(PY) -m afcml.plan --cdl $$< --rules $(B)/kit/rules.json --template tech/template.yaml --out $$@
 endef
@@ -54,20 +56,21 @@ $(B)/reports/lvs/%.json: $(B)/dut/%_flat.gds
 	$(KLTMP) $(PY) -m afcml.lvs --gds $< --cdl $(B)/dut/$*.cdl --top $$(cat $(B)/dut/$*_flat.top) --run-dir $(B)/lvs/$* --report $@ || true
 
 # ---- extraction and simulation -----------------------------------------------------------
-pex: $(LOGIC:%=$(B)/pex/%.spice) $(B)/pex/afcml_bias.spice   ## klayout-pex 2.5D (CC)
+pex: $(SIMCELLS:%=$(B)/pex/%.spice)            ## klayout-pex 2.5D (CC)
 $(B)/venv-pex/bin/kpex:
 	mk/pex_venv.sh
 $(B)/pex/%.spice: $(B)/gds/%.gds | $(B)/venv-pex/bin/kpex
 	@echo "[pex] $*"; mkdir -p $(@D)
 	$(KLTMP) $(PY) -m afcml.pex --gds $< --top $* --out-dir $(B)/pex/$*_run --netlist $@
 
-sim: $(foreach c,$(LOGIC),$(foreach k,$(CORNERS),$(B)/sim/$(c)_$(k).json))   ## ngspice, both corners
+SIMCELLS := $(LOGIC) afcml_bias
+sim: $(foreach c,$(SIMCELLS),$(foreach k,$(CORNERS),$(B)/sim/$(c)_$(k).json))   ## ngspice on extracted netlists, both corners
 define SIM_RULE
 $(B)/sim/$(1)_$(2).json: $(B)/pex/$(1).spice $(B)/pex/afcml_bias.spice afcml/sim.py tech/supply.yaml
 	@echo "[sim] $(1) $(2)"; mkdir -p $$(@D)
-	$(PY) -m afcml.sim --cell $(1) --netlist $$< --corner $(2) --out $$@ || true
+	$(PY) -m afcml.sim --cell $(1) --netlist $$< --bias $(B)/pex/afcml_bias.spice --corner $(2) --out $$@ || true
 endef
-$(foreach c,$(LOGIC),$(foreach k,$(CORNERS),$(eval $(call SIM_RULE,$(c),$(k)))))
+$(foreach c,$(SIMCELLS),$(foreach k,$(CORNERS),$(eval $(call SIM_RULE,$(c),$(k)))))
 
 # ---- records ----------------------------------------------------------------------------
 records: drc lvs sim                           ## per-cell sign-off records and the table

@@ -37,7 +37,8 @@ def span(layer, x1, y1, x2, y2, net):
 class Board:
     """All shapes of one cell, with per-layer spacing rules for shapes of different nets.
 
-    Via layers also keep their spacing between shapes of the same net.
+    Shapes of one net that do not touch keep the same spacing (the kit's space rules are
+    also notch rules); via layers keep theirs even when they would merge.
     """
 
     def __init__(self, spacing, same_net_spacing):
@@ -53,8 +54,9 @@ class Board:
             if o.layer != r.layer:
                 continue
             if o.net == r.net:
-                if r.layer in self.same and not (o == r) and o.gap(r) < self.same[r.layer] - EPS \
-                        and not o.overlaps(r):
+                # same net: touching merges; apart, the space (and notch) rule still holds
+                same = self.same.get(r.layer, need)
+                if not (o == r) and EPS < o.gap(r) < same - EPS:
                     return False
                 continue
             if o.gap(r) < need - EPS or o.overlaps(r):

@@ -18,6 +18,7 @@ import sys
 import tempfile
 
 import networkx as nx
+import numpy as np
 import yaml
 
 from afcml import cdl
@@ -154,8 +155,15 @@ def order_devices(circuit, names, fixed_nets):
                 g.add_edge(a, b, weight=w)
     order = []
     for comp in sorted(nx.connected_components(g), key=lambda c: sorted(c)):
-        sub = g.subgraph(comp)
-        order += nx.spectral_ordering(sub, seed=1) if len(comp) > 2 else sorted(comp)
+        nodes = sorted(comp)
+        if len(nodes) <= 2:
+            order += nodes
+            continue
+        lap = nx.laplacian_matrix(g, nodelist=nodes, weight="weight").toarray().astype(float)
+        fiedler = np.linalg.eigh(lap)[1][:, 1]
+        if fiedler[0] > 0:                 # the sign of an eigenvector is arbitrary: fix it
+            fiedler = -fiedler
+        order += [n for _, n in sorted(zip(np.round(fiedler, 9), nodes))]
     return order
 
 
@@ -188,54 +196,133 @@ def npn_clearance(prev, dev, geo, tech):
     return max(0.0, tech["npnG2.d.N_Activ"] - a - b - gap)
 
 
-def place(circuit, geos, tech):
+def q_y(circuit, d, g, tech):
+    """y of a Q-band device: npn13G2 on the template's emitter track, the rest from the band
+    bottom (leaving room for a gate bar below); stops if the device does not fit the band."""
     t = tech.t
-    fixed = set(t["tracks"]) | set(RAILS)
-    qdev = [d for d in circuit.devices if d.band == "Q"]
-    pdev = [d for d in circuit.devices if d.band == "P"]
-    by_name = {d.name: d for d in circuit.devices}
-    gap = t["placement"]["device_gap_um"]
-    margin = tech["TGO_e"] / 2
-    placed, x, prev = {}, margin, None
     q_bottom = t["placement"]["q_band_bottom_um"]
     q_top = t["wells"]["nwell_bottom_um"] - tech["TGO_e"]
-    for name in order_devices(circuit, [d.name for d in qdev], fixed):
-        d = by_name[name]
-        g = geos[d.name]
-        bb = g["bbox"]
-        rot = 0
-        if d.model in ("rsil", "rppd") and bb[3] - bb[1] > q_top - q_bottom:
-            g, rot = rotate90(g), 1        # a long resistor lies along the row
-            bb = g["bbox"]
-        if d.model == "npn13G2":
-            y = tech.track_y(t["placement"]["npn_emitter_track"])
-        elif d.model.startswith("sg13_hv") and gate_below(d, tech):
+    bb = g["bbox"]
+    if d.model == "npn13G2":
+        y = tech.track_y(t["placement"]["npn_emitter_track"])
+        top = y + max(b[3] for b in g["shapes"]["TRANS"])
+        limit = t["wells"]["nwell_bottom_um"] - tech["npnG2.d.NWell"]
+    else:
+        if d.model.startswith("sg13_hv") and gate_below(d, tech):
             act_bottom = min(b[1] for b in g["shapes"]["Activ"])
             y = q_bottom + tech["M1_b"] + t["placement"]["gate_pad_um"] - act_bottom
         else:
             y = q_bottom - bb[1]
-        top = y + bb[3]
-        limit = q_top
-        if d.model == "npn13G2":   # the kit keeps NWell npnG2.d.NWell away from TRANS
-            top = y + max(b[3] for b in g["shapes"]["TRANS"])
-            limit = t["wells"]["nwell_bottom_um"] - tech["npnG2.d.NWell"]
-        if top > limit + 1e-6:
-            raise PlanError(f"{circuit.path}:{d.line}: {d.name} ({d.model}) is "
-                            f"{bb[3]-bb[1]:.2f} um tall; the Q band holds {q_top-q_bottom:.2f} um")
+        top, limit = y + bb[3], q_top
+    if top > limit + 1e-6:
+        raise PlanError(f"{circuit.path}:{d.line}: {d.name} ({d.model}) is "
+                        f"{bb[3]-bb[1]:.2f} um tall; the Q band holds {q_top-q_bottom:.2f} um")
+    return y
+
+
+def spread(items, into):
+    """Insert items evenly into a list (taps among the devices they tie)."""
+    out = list(into)
+    for i, item in enumerate(items):
+        out.insert(round((i + 0.5) * len(into) / len(items)) + i, item)
+    return out
+
+
+def place(circuit, geos, tech):
+    t = tech.t
+    fixed = set(t["tracks"]) | set(RAILS)
+    by_name = {d.name: d for d in circuit.devices}
+    gap = t["placement"]["device_gap_um"]
+    margin = tech["TGO_e"] / 2
+    q_room = t["wells"]["nwell_bottom_um"] - tech["TGO_e"] - t["placement"]["q_band_bottom_um"]
+    qdev = [d.name for d in circuit.devices if d.band == "Q" and d.model != "ptap1"]
+    order = order_devices(circuit, qdev, fixed)
+    ptaps = [d.name for d in circuit.devices if d.model == "ptap1"]
+    anchor = margin                        # x up to which the last tie covers (LU_b)
+    if not order:
+        order, ptaps = ptaps, []
+    lying = {n for n in order if by_name[n].model in ("rsil", "rppd")
+             and geos[n]["bbox"][3] - geos[n]["bbox"][1] > q_room}
+    placed, x, prev = {}, margin, None
+    while order:
+        name = order.pop(0)
+        d = by_name[name]
+        shelf = [name] + [n for n in order if n in lying] if name in lying else None
+        w = (max(geos[n]["bbox"][3] - geos[n]["bbox"][1] for n in shelf) + 2 * t["placement"]
+             ["shelf_stagger_um"]) if shelf else geos[name]["bbox"][2] - geos[name]["bbox"][0]
+        if ptaps and x + w > anchor + tech["LU_b"] and (prev is None or prev.dev.model != "ptap1"):
+            order.insert(0, name)          # a tie first, so nothing is left uncovered
+            name, shelf = ptaps.pop(0), None
+            d = by_name[name]
+        if shelf:                          # long resistors lie along the row, stacked
+            x, prev = place_shelf(circuit, shelf, by_name, geos, tech, placed, x)
+            order = [n for n in order if n not in placed]
+            continue
+        g = geos[name]
         if prev is not None:
             x += npn_clearance(prev, d, g, tech)
-        placed[name] = Placed(d, g, tech.snap(x - bb[0]), tech.snap(y), rot)
+        placed[name] = Placed(d, g, tech.snap(x - g["bbox"][0]), tech.snap(q_y(circuit, d, g, tech)))
         x = placed[name].bbox[2] + gap
         prev = placed[name]
-    # P band: each device above the mean x of the Q devices it shares a net with
+        if d.model == "ptap1":
+            anchor = placed[name].bbox[2]
+        if not order and ptaps:
+            order.append(ptaps.pop(0))
+    q_right = x
+    span = place_p_band(circuit, geos, tech, placed, q_right)
+    if span > q_right:                     # spread the ntaps over the row the P band made
+        for d in circuit.devices:
+            if d.band == "P":
+                del placed[d.name]
+        place_p_band(circuit, geos, tech, placed, span)
+    check_latchup(circuit, tech, placed)
+    right = max(p.bbox[2] for p in placed.values()) + margin
+    width = math.ceil(right / tech.wgrid - 1e-9) * tech.wgrid
+    return placed, round(width, 4)
+
+
+def place_shelf(circuit, names, by_name, geos, tech, placed, x):
+    """Stack turned resistors from the band bottom up while they fit; ends staggered so
+    their Metal2 stubs do not line up."""
+    t = tech.t
+    y = t["placement"]["q_band_bottom_um"]
+    top = t["wells"]["nwell_bottom_um"] - tech["TGO_e"]
+    right, last = x, None
+    for i, name in enumerate(names):
+        g = rotate90(geos[name])
+        bb = g["bbox"]
+        if y + bb[3] - bb[1] > top + 1e-6:
+            break
+        stagger = (i % 3) * t["placement"]["shelf_stagger_um"]
+        last = placed[name] = Placed(by_name[name], g, tech.snap(x + stagger - bb[0]),
+                                     tech.snap(y - bb[1]), 1)
+        y = last.bbox[3] + max(tech["EXTB_b"], tech["pSD_b"], tech["Sal_b"])  # implant, EXTBlock, SalBlock
+        right = max(right, last.bbox[2])
+    return right + t["placement"]["device_gap_um"], last
+
+
+def by_model(devs, name):
+    return next(d.model for d in devs if d.name == name)
+
+
+def place_p_band(circuit, geos, tech, placed, q_right):
+    """Each P-band device above the mean x of the Q devices it shares a net with; ntaps
+    spread evenly along the row (latch-up)."""
+    t = tech.t
+    fixed = set(t["tracks"]) | set(RAILS)
+    gap = t["placement"]["device_gap_um"]
+    pdev = [d for d in circuit.devices if d.band == "P"]
+    taps = [d for d in pdev if d.model == "ntap1"]
     want = {}
     for d in pdev:
         xs = [placed[o].x for net in d.nets.values() if net not in fixed
               for o, _ in circuit.nets()[net] if o in placed]
         want[d.name] = sum(xs) / len(xs) if xs else 0.0
-    xp = margin
-    for name in sorted(want, key=lambda n: (want[n], n)):
-        d = by_name[name]
+    for i, d in enumerate(taps):
+        want[d.name] = (i + 0.5) * q_right / len(taps)
+    busy = []                              # taps first, where latch-up wants them
+    for name in sorted(want, key=lambda n: (by_model(pdev, n) != "ntap1", want[n], n)):
+        d = next(d for d in pdev if d.name == name)
         g = geos[name]
         bb = g["bbox"]
         act_top = max(b[3] for b in g["shapes"]["Activ"])
@@ -244,12 +331,36 @@ def place(circuit, geos, tech):
             raise PlanError(f"{circuit.path}:{d.line}: {d.name} is too tall for the P band "
                             f"(its well starts {t['wells']['nwell_bottom_um'] - y - bb[1]:.2f} um "
                             f"below the band); use more fingers (ng)")
-        xx = max(xp, want[name] + bb[0])
+        xx = free_spot(busy, want[name] + bb[0], bb[2] - bb[0], gap, tech["TGO_e"] / 2)
         placed[name] = Placed(d, g, tech.snap(xx - bb[0]), tech.snap(y))
-        xp = placed[name].bbox[2] + gap
-    right = max(p.bbox[2] for p in placed.values()) + margin
-    width = math.ceil(right / tech.wgrid - 1e-9) * tech.wgrid
-    return placed, round(width, 4)
+        busy.append((placed[name].bbox[0], placed[name].bbox[2]))
+    return max(x2 for _, x2 in busy)
+
+
+def free_spot(busy, x, w, gap, left_limit):
+    """Left edge nearest x for an outline of width w that keeps gap to every busy interval."""
+    fits = lambda c: c >= left_limit - 1e-9 and all(c + w <= b1 - gap + 1e-9 or c >= b2 + gap - 1e-9
+                                                  for b1, b2 in busy)
+    cands = [max(x, left_limit)] + [b2 + gap for _, b2 in busy] + [b1 - gap - w for b1, _ in busy]
+    return min((c for c in cands if fits(c)), key=lambda c: (abs(c - x), c))
+
+
+def check_latchup(circuit, tech, placed):
+    """Self-tapped cells: every MOS Activ within LU_a/LU_b of a tap of its own (along x).
+    Tapless cells are checked placed between tap cells by the kit DRC instead."""
+    for tap, kind, rule in (("ntap1", "sg13_hv_pmos", "LU_a"), ("ptap1", "sg13_hv_nmos", "LU_b")):
+        taps = [p.active for p in placed.values() if p.dev.model == tap]
+        if not taps:
+            continue
+        for p in placed.values():
+            if p.dev.model != kind:
+                continue
+            a = p.active
+            xs = np.linspace(a[0], a[2], int((a[2] - a[0]) / 0.1) + 2)
+            worst = max(min(max(t[0] - x, x - t[2], 0.0) for t in taps) for x in xs)
+            if worst > tech[rule]:
+                raise PlanError(f"{circuit.path}:{p.dev.line}: {p.dev.name} is more than "
+                                f"{tech[rule]} um ({rule}) from a {tap}: add ties to the CDL")
 
 
 # ---------------------------------------------------------------- wiring
@@ -264,7 +375,7 @@ class Router:
                            {"Via1.drawing": r["V1_b"], "Via2.drawing": r["Vn_b"]})
         self.extra = []          # poly bars, contacts: committed with their pads
         self.labels, self.pins = [], []
-        self.access = {}         # (device, term) -> list of access points
+        self.deferred = []       # rail connections that need Metal2/Metal3
         self.wm = r["Mn_a"]
         self.v1, self.v2 = r["V1_a"], r["Vn_a"]
 
@@ -433,13 +544,20 @@ class Router:
             strap = span("Metal1.drawing", x1, y2 if net == "VDD" else y1, x2, y_rail, net)
             if self.board.clear(strap):
                 self.board.add(strap)
-            else:
-                r = self.connect(p, term, net, y_rail, "Metal1")
-                if r is not None:
-                    self.commit(r)
-                elif not self.rail_by_trunk(p, term, net, y_rail):
-                    raise PlanError(f"{self.c.path}:{p.dev.line}: {p.dev.name}.{term} cannot "
-                                    f"reach the {net} rail")
+            else:       # wired after the signal nets; its pad is kept free of their Metal2
+                keep = Rect("Metal2.drawing", x1, y1, x2, y2, net)
+                self.board.add(keep)
+                self.deferred.append((p, term, net, keep))
+
+    def rail_late(self, p, term, net, keep):
+        self.board.shapes.remove(keep)
+        y_rail = self.tech.height if net == "VDD" else 0.0
+        r = self.connect(p, term, net, y_rail, "Metal1")
+        if r is not None:
+            self.commit(r)
+        elif not self.rail_by_trunk(p, term, net, y_rail):
+            raise PlanError(f"{self.c.path}:{p.dev.line}: {p.dev.name}.{term} cannot "
+                            f"reach the {net} rail")
 
     def rail_by_trunk(self, p, term, net, y_rail):
         """Terminal -> Metal2 stub -> Metal3 trunk along a free track -> Metal2 stub -> rail."""
@@ -474,45 +592,112 @@ class Router:
         _, shapes, poly, _ = r
         self.board.add(*shapes, *poly)
 
-    def route_net(self, net, conns):
+    def free_tracks(self, net):
         t = self.tech
         fixed = t.t["tracks"].get(net)
-        tracks = [fixed["track"]] if fixed else [
-            k for k in range(1, t.ntracks - 1)
-            if all(s["track"] != k for s in t.t["tracks"].values())]
+        if fixed:
+            return [fixed["track"]]
+        return [k for k in range(1, t.ntracks - 1)
+                if all(s["track"] != k for s in t.t["tracks"].values())]
+
+    def trunk(self, net, y, xs):
+        t = self.tech
+        end = self.v2 / 2 + t["Vn_c1"]
+        x1, x2 = min(xs) - end, max(xs) + end
+        if net in self.c.pins and x2 - x1 < 2 * t.wgrid:
+            x2 = x1 + 2 * t.wgrid
+        return Rect("Metal3.drawing", x1, y - self.wm / 2, x2, y + self.wm / 2, net)
+
+    def on_tracks(self, net, conns, assign):
+        """Commit stubs of each terminal to its track (assign: index -> track y) and one trunk
+        per track; returns {y: [x...]} or None (board restored) if anything is blocked."""
+        saved = len(self.board.shapes)
+        xs = {}
+        for i, (d, term) in enumerate(conns):
+            r = self.connect(self.placed[d], term, net, assign[i], "Metal3")
+            if r is None:
+                del self.board.shapes[saved:]
+                return None
+            self.commit(r)
+            xs.setdefault(assign[i], []).append(r[3])
+        if not self.tech.t["tracks"].get(net):
+            for y, x in xs.items():
+                tr = self.trunk(net, y, x)
+                if not (self.board.clear(tr) and self.inside([tr])):
+                    del self.board.shapes[saved:]
+                    return None
+                self.board.add(tr)
+        return xs
+
+    def route_net(self, net, conns):
+        t = self.tech
+        tracks = self.free_tracks(net)
         ys = [self.term_access(self.placed[d], term)[0][1] for d, term in conns]
         ymid = sum(ys) / len(ys)
         tracks.sort(key=lambda k: abs(t.track_y(k) - ymid))
         for k in tracks:
             y = t.track_y(k)
-            saved = len(self.board.shapes)
-            xs, ok = [], True
-            for d, term in conns:
-                r = self.connect(self.placed[d], term, net, y, "Metal3")
-                if r is None:
-                    ok = False
-                    break
-                self.commit(r)
-                xs.append(r[3])
-            if ok and not fixed:
-                end = self.v2 / 2 + t["Vn_c1"]
-                x1, x2 = min(xs) - end, max(xs) + end
-                if net in self.c.pins and x2 - x1 < 2 * t.wgrid:
-                    x2 = x1 + 2 * t.wgrid
-                trunk = Rect("Metal3.drawing", x1, y - self.wm / 2, x2, y + self.wm / 2, net)
-                if self.board.clear(trunk) and self.inside([trunk]):
-                    self.board.add(trunk)
-                    if net in self.c.pins:
-                        self.pin(net, trunk, "Metal3")
-                    return
-                ok = False
-            if ok:
+            got = self.on_tracks(net, conns, [y] * len(conns))
+            if got is not None:
+                self.label_trunk(net, y, got[y])
                 return
-            del self.board.shapes[saved:]
+        if not t.t["tracks"].get(net) and self.route_split(net, conns, tracks):
+            return
         d, _ = conns[0]
         raise PlanError(f"{self.c.path}:{self.placed[d].dev.line}: net {net} cannot be routed "
                         f"(no free Metal3 track with clear Metal2 stubs for "
                         f"{', '.join(f'{a}.{b}' for a, b in self.blocked(net, conns))})")
+
+    def label_trunk(self, net, y, xs):
+        if net in self.c.pins and not self.tech.t["tracks"].get(net):
+            self.pin(net, self.trunk(net, y, xs), "Metal3")
+
+    def route_split(self, net, conns, tracks):
+        """Two trunks joined by a Metal2 riser, for nets whose terminals face opposite ways
+        (an npn collector reaches up only, a base down only)."""
+        t = self.tech
+        reach = [{k for k in tracks if self.connect(self.placed[d], term, net, t.track_y(k),
+                                                    "Metal3")} for d, term in conns]
+        pairs = sorted(((a, b) for a in tracks for b in tracks if a < b),
+                       key=lambda ab: abs(ab[0] - ab[1]))
+        for a, b in pairs:
+            if not all(a in r or b in r for r in reach):
+                continue
+            ya, yb = t.track_y(a), t.track_y(b)
+            ys = [sum(self.term_access(self.placed[d], term)[0][1] for d, term in conns)]
+            assign = [ya if (a in r and (b not in r or abs(self.term_access(self.placed[d], term)[0][1] - ya)
+                                         <= abs(self.term_access(self.placed[d], term)[0][1] - yb)))
+                      else yb for r, (d, term) in zip(reach, conns)]
+            if len(set(assign)) < 2:
+                continue
+            saved = len(self.board.shapes)
+            xs = self.on_tracks(net, conns, assign)
+            if xs is None:
+                continue
+            if self.riser(net, ya, yb, xs):
+                for y, x in xs.items():
+                    self.label_trunk(net, y, x)
+                    break
+                return True
+            del self.board.shapes[saved:]
+        return False
+
+    def riser(self, net, ya, yb, xs):
+        """A Metal2 riser between two trunks at the x nearest their middles, trunks stretched."""
+        t = self.tech
+        end = self.v2 / 2 + t["Vn_c1"]
+        mid = (sum(xs[ya]) / len(xs[ya]) + sum(xs[yb]) / len(xs[yb])) / 2
+        for i in range(int(self.width / 0.12)):
+            for x in (mid + i * 0.12, mid - i * 0.12):
+                x = t.snap(x)
+                shapes = [self.stub(x, ya, yb, net),
+                          rect("Via2.drawing", x, ya, self.v2, self.v2, net),
+                          rect("Via2.drawing", x, yb, self.v2, self.v2, net),
+                          self.trunk(net, ya, xs[ya] + [x]), self.trunk(net, yb, xs[yb] + [x])]
+                if self.board.all_clear(shapes) and self.inside(shapes):
+                    self.board.add(*shapes)
+                    return True
+        return False
 
     def blocked(self, net, conns):
         """Terminals of a net that reach no track at all (for the error message)."""
@@ -549,6 +734,8 @@ class Router:
                 self.rail_strap(self.placed[d], term, net)
         for net in sorted(nets, key=lambda n: (n not in self.tech.t["tracks"], -len(nets[n]), n)):
             self.route_net(net, self.expand(nets[net]))
+        for item in self.deferred:
+            self.rail_late(*item)
 
     def expand(self, conns):
         """A multi-finger terminal has one access list per strip: route each strip."""

@@ -48,11 +48,9 @@ def record(build, cell, corners, root="."):
            "size_um": [plan.get("width"), plan.get("height")],
            "gates": {"drc": drc_gate(load(os.path.join(build, "reports", "drc", f"{cell}.json"))),
                      "lvs": lvs_gate(load(os.path.join(build, "reports", "lvs", f"{cell}.json")))}}
-    if desc.get("kind") == "logic":
+    if desc.get("kind") in ("logic", "bias"):
         for k in corners:
             rec["gates"][f"sim_{k}"] = sim_gate(load(os.path.join(build, "sim", f"{cell}_{k}.json")))
-    if desc.get("kind") == "bias":
-        rec["gates"]["sim_bias"] = sim_gate(load(os.path.join(build, "sim", f"{cell}_bias.json")))
     rec["pass"] = all(g["verdict"] == "pass" for g in rec["gates"].values())
     return rec
 

@@ -144,6 +144,9 @@ def _convert_line(line: str, lineno_hint: str) -> tuple[str | None, tuple | None
         # ngspice subckt instance (extracted netlists): last positional is the subckt/model name
         sub = low[-1]
         nodes = [_map_node(n) for n in pos[:-1]]
+        if sub in TAP_MODELS and len(nodes) == 2:
+            # extracted substrate / well tap: an ideal connection, as for the CDL form
+            return f"R{name[1:].replace('$', '_')}_tap {nodes[0]} {nodes[1]} 1m", None
         if sub in HBT_MODELS:
             if len(nodes) == 3:
                 nodes.append("0")
@@ -359,7 +362,12 @@ def header(sup: dict, corner: str) -> str:
     return (f"* afcml.sim deck, corner {corner}\n"
             f".lib cornerHBT.lib {c['hbt']}\n.lib cornerMOShv.lib {c['mos']}\n"
             f".lib cornerRES.lib {c['res']}\n.temp {c['temp']}\n"
-            f".option warn=1 maxwarns=400\n")
+            f".option warn=1 maxwarns=400\n"
+            # extracted cells carry metal that touches no device (a pass-through track such
+            # as SLEEP): 10 Gohm to ground (0.33 nA per node at VDD) keeps those capacitor-only
+            # nodes from making the DC matrix singular; with gmin 1e-11 the extracted bias cell
+            # finds its operating point at the slow corner (1e12 alone did not)
+            f".option rshunt=1e10 gmin=1e-11\n")
 
 
 T_EDGE1, T_EDGE2, T_STOP, T_SLEW = 0.4e-9, 1.4e-9, 2.4e-9, 20e-12
@@ -464,7 +472,7 @@ def bias_deck(bias: Subckt, sup: dict, corner: str, subs_all: dict) -> tuple[str
 def run_ngspice(deck: str, work: Path, timeout: float = 300) -> tuple[str, float]:
     work.mkdir(parents=True, exist_ok=True)
     pdk_root = os.environ.get("PDK_ROOT", "/opt/pdk")
-    pdk = os.environ.get("PDK", "ihp-sg13g2")
+    pdk = "ihp-sg13g2"      # the machine default PDK is sky130A: never inherit it
     spiceinit = Path(pdk_root) / "ihp-sg13g2" / "libs.tech" / "ngspice" / ".spiceinit"
     if not spiceinit.exists():
         raise SimError(f"missing {spiceinit} (set PDK_ROOT)")

@@ -26,5 +26,17 @@ MPF1 M1 VBN N1 VNW sg13_hv_pmos W=4u L=0.5u ng=2 m=1
 MPF2 VBP VBN N2 VNW sg13_hv_pmos W=4u L=0.5u ng=2 m=1
 MN1 M1 M1 VSS sub! sg13_hv_nmos W=2u L=1u m=1
 MN2 VBP M1 VSS sub! sg13_hv_nmos W=2u L=1u m=1
-MPC VDD VBP VDD VNW sg13_hv_pmos W=10u L=10u ng=4 m=1
+* MPC1-5: the compensation cap as five parallel 2u/10u gates, so ntaps can sit between them
+MPC1 VDD VBP VDD VNW sg13_hv_pmos W=2u L=10u m=1
+MPC2 VDD VBP VDD VNW sg13_hv_pmos W=2u L=10u m=1
+MPC3 VDD VBP VDD VNW sg13_hv_pmos W=2u L=10u m=1
+MPC4 VDD VBP VDD VNW sg13_hv_pmos W=2u L=10u m=1
+MPC5 VDD VBP VDD VNW sg13_hv_pmos W=2u L=10u m=1
+* Ties: the bias cell is wider than a tap spacing allows, so it carries its own (LU_a/LU_b).
+RTP1 VSS sub! ptap1 w=0.78u l=0.78u m=1
+RTP2 VSS sub! ptap1 w=0.78u l=0.78u m=1
+RTP3 VSS sub! ptap1 w=0.78u l=0.78u m=1
+RTN1 VDD VNW ntap1 w=0.78u l=0.78u m=1
+RTN2 VDD VNW ntap1 w=0.78u l=0.78u m=1
+RTN3 VDD VNW ntap1 w=0.78u l=0.78u m=1
 .ENDS
