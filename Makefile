@@ -28,12 +28,12 @@ cells: $(CELLS:%=$(B)/gds/%.gds)               ## plan and draw every cell
 PLAN_SRC := afcml/plan.py afcml/geom.py afcml/cdl.py klayout/probe_devices.rb
 define PLAN_RULE
 $(B)/plan/$(1).json: cells/$(1)/$(1).cdl cells/$(1)/cell.yaml tech/template.yaml $(B)/kit/rules.json $(PLAN_SRC)
-	@echo "[plan] $(1)"; mkdir -p $$(@D)
+	@mkdir -p $$(@D); mk/progress.sh plan $(1) $(B)/plan $(words $(CELLS))
 	$$(KLTMP) $(PY) -m afcml.plan --cdl $$< --rules $(B)/kit/rules.json --template tech/template.yaml --out $$@
 endef
 $(foreach c,$(CELLS),$(eval $(call PLAN_RULE,$(c))))
 $(B)/gds/%.gds: $(B)/plan/%.json klayout/draw_cell.rb
-	@echo "[layout] $*"; mkdir -p $(@D)
+	@mkdir -p $(@D); echo "[layout] $*"
 	$(KLTMP) $(KLAYOUT) -rd plan=$< -rd rules=$(B)/kit/rules.json -rd out=$@ -r klayout/draw_cell.rb
 	$(KLTMP) $(KLAYOUT) -rd gds=$@ -rd out=$(B)/gds/$*.png -r klayout/render.rb
 
@@ -48,11 +48,11 @@ $(B)/dut/%_flat.gds: $(B)/gds/%.gds $(B)/gds/afcml_tap.gds afcml/sandwich.py
 # ---- kit DRC and LVS ---------------------------------------------------------------------
 drc: $(CELLS:%=$(B)/reports/drc/%.json)        ## kit DRC (full deck, --no_density)
 $(B)/reports/drc/%.json: $(B)/dut/%.gds
-	@echo "[drc] $*"; mkdir -p $(@D)
+	@mkdir -p $(@D); mk/progress.sh drc $* $(@D) $(words $(CELLS))
 	$(KLTMP) $(PY) -m afcml.drc --gds $< --top $$(cat $(B)/dut/$*.top) --run-dir $(B)/drc/$* --report $@ || true
 lvs: $(CELLS:%=$(B)/reports/lvs/%.json)        ## kit LVS against the hand-written CDL
 $(B)/reports/lvs/%.json: $(B)/dut/%_flat.gds
-	@echo "[lvs] $*"; mkdir -p $(@D)
+	@mkdir -p $(@D); mk/progress.sh lvs $* $(@D) $(words $(CELLS))
 	$(KLTMP) $(PY) -m afcml.lvs --gds $< --cdl $(B)/dut/$*.cdl --top $$(cat $(B)/dut/$*_flat.top) --run-dir $(B)/lvs/$* --report $@ || true
 
 # ---- extraction and simulation -----------------------------------------------------------
@@ -60,14 +60,14 @@ pex: $(SIMCELLS:%=$(B)/pex/%.spice)            ## klayout-pex 2.5D (CC)
 $(B)/venv-pex/bin/kpex:
 	mk/pex_venv.sh
 $(B)/pex/%.spice: $(B)/gds/%.gds | $(B)/venv-pex/bin/kpex
-	@echo "[pex] $*"; mkdir -p $(@D)
-	$(KLTMP) $(PY) -m afcml.pex --gds $< --top $* --out-dir $(B)/pex/$*_run --netlist $@
+	@mkdir -p $(@D); mk/progress.sh pex $* $(@D) $(words $(SIMCELLS))
+	$(KLTMP) $(PY) -m afcml.pex --gds $< --top $* --out-dir $(B)/pex/$*_run --netlist $@ --report $(B)/pex/$*.json
 
 SIMCELLS := $(LOGIC) afcml_bias
 sim: $(foreach c,$(SIMCELLS),$(foreach k,$(CORNERS),$(B)/sim/$(c)_$(k).json))   ## ngspice on extracted netlists, both corners
 define SIM_RULE
 $(B)/sim/$(1)_$(2).json: $(B)/pex/$(1).spice $(B)/pex/afcml_bias.spice afcml/sim.py tech/supply.yaml
-	@echo "[sim] $(1) $(2)"; mkdir -p $$(@D)
+	@mkdir -p $$(@D); mk/progress.sh sim "$(1) $(2)" $$(@D) $(words $(SIMCELLS) $(SIMCELLS))
 	$(PY) -m afcml.sim --cell $(1) --netlist $$< --bias $(B)/pex/afcml_bias.spice --corner $(2) --out $$@ || true
 endef
 $(foreach c,$(SIMCELLS),$(foreach k,$(CORNERS),$(eval $(call SIM_RULE,$(c),$(k)))))
@@ -76,8 +76,8 @@ $(foreach c,$(SIMCELLS),$(foreach k,$(CORNERS),$(eval $(call SIM_RULE,$(c),$(k))
 records: drc lvs sim                           ## per-cell sign-off records and the table
 	$(PY) -m afcml.records --build $(B) --cells "$(CELLS)" --corners "$(CORNERS)"
 
-test: venv                                     ## the test suite (runs the flow from scratch)
-	$(PY) -m pytest -q tests/cases
+test: all                                      ## build and verify every cell, then the test suite
+	$(PY) -m pytest -q -p no:cacheprovider tests/cases
 
 clean:
 	rm -rf $(B)

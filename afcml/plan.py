@@ -14,6 +14,7 @@ import argparse
 import json
 import math
 import os
+import subprocess
 import sys
 import tempfile
 
@@ -90,10 +91,24 @@ def probe(specs, out, workdir):
     spec_path = os.path.join(workdir, "probe_spec.json")
     json.dump(specs, open(spec_path, "w"))
     macro = os.path.join(os.path.dirname(__file__), "..", "klayout", "probe_devices.rb")
-    cmd = f"klayout -zz -rd spec={spec_path} -rd out={out} -r {macro}"
-    if os.system(cmd) != 0 or not os.path.exists(out):
-        raise PlanError(f"PCell probe failed: {cmd}")
+    cmd = ["klayout", "-zz", "-rd", f"spec={spec_path}", "-rd", f"out={out}", "-r", macro]
+    if os.path.exists(out):
+        os.remove(out)
+    r = subprocess.run(cmd, env=kit_env(workdir), capture_output=True, text=True)
+    if r.returncode != 0 or not os.path.exists(out):
+        raise PlanError(f"PCell probe failed: {' '.join(cmd)}\n{r.stdout}{r.stderr}")
     return json.load(open(out))
+
+
+def kit_env(workdir):
+    """Environment for klayout with the kit's PCells. The kit's PCell library writes scratch
+    files into $TMPDIR, so each run gets its own (parallel jobs collided in /tmp)."""
+    env = dict(os.environ)
+    root = env.setdefault("PDK_ROOT", "/opt/pdk")
+    env["PDK"] = "ihp-sg13g2"
+    env["KLAYOUT_PATH"] = os.path.join(root, "ihp-sg13g2", "libs.tech", "klayout")
+    env["TMPDIR"] = tempfile.mkdtemp(prefix="kl", dir=workdir)
+    return env
 
 
 def terminals(dev, geo):

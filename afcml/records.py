@@ -38,7 +38,15 @@ def sim_gate(r):
     if r is None:
         return {"verdict": "missing"}
     return {"verdict": "pass" if r.get("pass") is True else "fail", **{
-        k: r.get(k) for k in ("swing", "delay_ps", "vce_max", "power_mw", "failures") if k in r}}
+        k: r.get(k) for k in ("swing", "delay_ps", "vce_max", "vce_max_dut", "i_tail_uA",
+                              "tran_power_uW", "bias", "failures") if k in r}}
+
+
+def pex_gate(r):
+    if r is None:
+        return {"verdict": "missing"}
+    return {"verdict": "pass" if r.get("status") == "pass" else "fail",
+            **{k: r[k] for k in ("parasitics", "counts") if k in r}}
 
 
 def record(build, cell, corners, root="."):
@@ -49,21 +57,31 @@ def record(build, cell, corners, root="."):
            "gates": {"drc": drc_gate(load(os.path.join(build, "reports", "drc", f"{cell}.json"))),
                      "lvs": lvs_gate(load(os.path.join(build, "reports", "lvs", f"{cell}.json")))}}
     if desc.get("kind") in ("logic", "bias"):
+        rec["gates"]["pex"] = pex_gate(load(os.path.join(build, "pex", f"{cell}.json")))
         for k in corners:
             rec["gates"][f"sim_{k}"] = sim_gate(load(os.path.join(build, "sim", f"{cell}_{k}.json")))
     rec["pass"] = all(g["verdict"] == "pass" for g in rec["gates"].values())
     return rec
 
 
+def figures(r, corner):
+    g = r["gates"].get(f"sim_{corner}", {})
+    if "delay_ps" not in g or not g.get("swing"):
+        return ""
+    return (f"{min(g['swing'].values()):.3f}V/{max(g['delay_ps'].values()):.1f}ps/"
+            f"{g.get('vce_max', 0):.2f}V")
+
+
 def table(recs):
     gates = []
     for r in recs:
         gates += [g for g in r["gates"] if g not in gates]
-    head = ["cell", "size um"] + gates
+    head = ["cell", "size um"] + gates + ["typ swing/delay/Vce", "slow swing/delay/Vce"]
     rows = [head]
     for r in recs:
         size = "x".join(f"{v:g}" for v in r["size_um"] if v is not None) or "-"
-        rows.append([r["cell"], size] + [r["gates"].get(g, {}).get("verdict", "") for g in gates])
+        rows.append([r["cell"], size] + [r["gates"].get(g, {}).get("verdict", "") for g in gates]
+                    + [figures(r, "typ"), figures(r, "slow")])
     w = [max(len(str(row[i])) for row in rows) for i in range(len(head))]
     return "\n".join("  ".join(str(c).ljust(w[i]) for i, c in enumerate(row)) for row in rows)
 

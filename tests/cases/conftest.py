@@ -1,0 +1,32 @@
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[2]
+BUILD = ROOT / "build"
+PY = sys.executable
+KIT_PY = "/opt/eda/bin/python"
+
+
+def kit_env():
+    env = dict(os.environ)
+    env["PDK_ROOT"] = env.get("PDK_ROOT", "/opt/pdk")
+    env["PDK"] = "ihp-sg13g2"
+    env["KLAYOUT_PATH"] = f"{env['PDK_ROOT']}/ihp-sg13g2/libs.tech/klayout"
+    return env
+
+
+def run(cmd, **kw):
+    return subprocess.run(cmd, cwd=ROOT, env=kit_env(), capture_output=True, text=True, **kw)
+
+
+@pytest.fixture(scope="session")
+def built():
+    """The flow's outputs the mutation tests start from (make brings them up to date)."""
+    r = run(["make", "build/gds/afcml_buf_1.gds", "build/gds/afcml_tap.gds",
+             "build/kit/rules.json", "build/plan/afcml_buf_1.json"])
+    assert r.returncode == 0, r.stdout + r.stderr
+    return BUILD

@@ -1,0 +1,89 @@
+"""Each checker of the flow is shown to catch a damaged input before it is trusted."""
+import json
+import shutil
+
+import pytest
+
+from conftest import BUILD, KIT_PY, PY, ROOT, run
+
+pytestmark = pytest.mark.slow
+EDIT = str(ROOT / "tests/cases/gds_edit.py")
+
+
+def drc(gds, top, tmp_path, name):
+    rep = tmp_path / f"{name}.json"
+    r = run([PY, "-m", "afcml.drc", "--gds", str(gds), "--top", top, "--run-dir",
+             str(tmp_path / name), "--report", str(rep)])
+    assert rep.exists(), r.stdout + r.stderr
+    return json.loads(rep.read_text())
+
+
+def lvs(gds, cdl, top, tmp_path, name):
+    rep = tmp_path / f"{name}.json"
+    run([PY, "-m", "afcml.lvs", "--gds", str(gds), "--cdl", str(cdl), "--top", top,
+         "--run-dir", str(tmp_path / name), "--report", str(rep)])
+    return json.loads(rep.read_text())
+
+
+def test_rule_table_entry_lowered_is_caught_by_kit_drc(tmp_path, built):
+    """M1_b lowered in the generated table: the generator draws to it, the kit DRC objects."""
+    rules = tmp_path / "rules.json"
+    assert run([PY, "-m", "kit.rules", "--out", str(rules), "--override", "M1_b=0.12"]).returncode == 0
+    assert json.loads(rules.read_text())["rules"]["M1_b"] == 0.12
+    outs = {}
+    for name, table in (("good", BUILD / "kit/rules.json"), ("low", rules)):
+        plan, gds = tmp_path / f"{name}.json", tmp_path / f"{name}.gds"
+        r = run([PY, "-m", "afcml.plan", "--cdl", "cells/afcml_buf_1/afcml_buf_1.cdl",
+                 "--rules", str(table), "--template", "tech/template.yaml", "--out", str(plan)])
+        assert r.returncode == 0, r.stderr
+        r = run(["klayout", "-zz", "-rd", f"plan={plan}", "-rd", f"rules={table}", "-rd",
+                 f"out={gds}", "-r", "klayout/draw_cell.rb"])
+        assert r.returncode == 0, r.stderr
+        outs[name] = drc(gds, "afcml_buf_1", tmp_path, f"drc_{name}")
+    assert "M1.b" not in outs["good"]["by_rule"]
+    assert outs["low"]["by_rule"].get("M1.b", 0) > 0
+
+
+def test_metal1_space_cut_fails_drc(tmp_path, built):
+    """A Metal1 shape 0.10 um above the VSS rail (rule M1_b 0.18) in the cell between taps."""
+    gds = tmp_path / "row.gds"
+    r = run([PY, "-m", "afcml.sandwich", "--cell", "afcml_buf_1", "--build", str(BUILD),
+             "--gds", str(gds)])
+    assert r.returncode == 0, r.stderr
+    top = r.stdout.strip()
+    rails = json.loads((BUILD / "plan/afcml_buf_1.json").read_text())["pins"]
+    vss_top = next(p["box"][3] for p in rails if p["net"] == "VSS" and p["layer"] == "Metal1")
+    y = vss_top + 0.10
+    x = run([KIT_PY, EDIT, str(gds), "-", top, "free", "8", "0", "1.0", "0.3", str(y), "0.3",
+              str(vss_top + 0.001)])
+    assert x.returncode == 0, x.stderr
+    x0 = float(x.stdout)
+    bad = tmp_path / "bad.gds"
+    r = run([KIT_PY, EDIT, str(gds), str(bad), top, "add", "8", "0", str(x0), str(y),
+             str(x0 + 1.0), str(y + 0.3)])
+    assert r.returncode == 0, r.stderr
+    assert drc(gds, top, tmp_path, "good")["errors_total"] == 0
+    assert drc(bad, top, tmp_path, "bad")["by_rule"].get("M1.b", 0) > 0
+
+
+def test_tail_contact_removed_fails_lvs(tmp_path, built):
+    """The Via1 landings that join the tail mirror's drain to the TAIL net taken out."""
+    gds, cdl = tmp_path / "row.gds", tmp_path / "row.cdl"
+    r = run([PY, "-m", "afcml.sandwich", "--cell", "afcml_buf_1", "--build", str(BUILD),
+             "--gds", str(gds), "--flat", "--cdl", str(cdl)])
+    assert r.returncode == 0, r.stderr
+    top = r.stdout.strip()
+    plan = json.loads((BUILD / "plan/afcml_buf_1.json").read_text())
+    tap_w = json.loads((BUILD / "plan/afcml_tap.json").read_text())["width"]
+    mnt = next(i for i in plan["instances"] if i["name"] == "MNT")
+    vias = [r["box"] for r in plan["rects"] if r["layer"] == "Via1.drawing" and r["net"] == "TAIL"
+            and r["box"][1] < mnt["y"] + 4]     # the ones on the nmos strips, not the stubs' tops
+    assert vias, "no Via1 on the tail node in the plan"
+    bad = tmp_path / "bad.gds"
+    shutil.copy(gds, bad)
+    for b in vias:
+        r = run([KIT_PY, EDIT, str(bad), str(bad), top, "remove", "19", "0",
+                 str(b[0] + tap_w - 0.01), str(b[1] - 0.01), str(b[2] + tap_w + 0.01), str(b[3] + 0.01)])
+        assert r.returncode == 0 and int(r.stdout) == 1, r.stdout + r.stderr
+    assert lvs(gds, cdl, top, tmp_path, "good")["match"] is True
+    assert lvs(bad, cdl, top, tmp_path, "bad")["match"] is False

@@ -1,0 +1,37 @@
+# afcml_synth
+
+An open current-mode (single-ended ECL) cell library for IHP SG13G2, generated from hand-written
+CDL: `CDL -> plan (Python) -> layout (KLayout Ruby on the kit's SG13_dev PCells) -> kit DRC/LVS ->
+klayout-pex extraction -> ngspice at two corners -> sign-off records`.
+
+## Set-up and use (a fresh machine of this kind)
+
+```
+make          # builds and verifies every cell, ends with the table of cells x gates
+make test     # the test command (CI runs it): the whole flow from scratch, then pytest
+```
+
+`make` creates `.venv` (requirements.txt) and `build/venv-pex` (klayout-pex on Python 3.12) itself;
+the EDA tools and the kit come from the machine (`PDK_ROOT=/opt/pdk`, kit `ihp-sg13g2`).
+Everything generated goes under `build/` (git-ignored). `make help` lists the stage targets
+(`rules cells drc lvs pex sim records`).
+
+## Layout of the repository
+
+| path | what |
+|---|---|
+| `kit/rules.py`, `kit/rule_keys.txt` | the one rule table, generated from the kit's `sg13g2_tech_default.json` (and two npn spacings the kit states only in `sg13g2_maximal.drc`) into `build/kit/rules.json` |
+| `tech/template.yaml` | the cell template: height, grids, rails, Metal3 bias/sleep tracks, wells, tap policy |
+| `tech/supply.yaml` | VDD, swing, reference, tail currents, corners, headroom budget per series level |
+| `cells/<cell>/` | the hand-written CDL and `cell.yaml` (kind, tap policy, pins) |
+| `afcml/` | CDL reader, planner/router, tap sandwich, kit DRC/LVS/PEX wrappers, ngspice bench, records |
+| `klayout/` | Ruby macros: PCell probe, cell drawing, row abutment, PNG render |
+| `tests/cases/` | pytest: CDL/plan errors, sim checks, and a mutation test for every checker |
+
+## Cells (this stage)
+
+`afcml_tap` (ptap1 + ntap1), `afcml_buf_1` and `afcml_buf_4` (buffer/inverter, Y and YB, tail
+0.25 mA and 1.0 mA), `afcml_bias` (replica bias: VBP, VBN, VREF). Cells are 11.34 um tall (three
+kit rows, own site `EclSite3`). Tapless cells are verified between two tap cells, as a row places
+them; cells wider than the latch-up distance carry their own ties. The table `make` prints is
+generated from `build/reports/<cell>.json`.
