@@ -15,7 +15,6 @@ Only --no_density is passed. No rule is waived, no table skipped, no rule value 
 """
 import argparse
 import json
-import os
 import subprocess
 import sys
 import time
@@ -23,18 +22,6 @@ import xml.etree.ElementTree as ET
 from pathlib import Path
 
 KIT_PYTHON = "/opt/eda/bin/python"
-DEFAULT_PDK_ROOT = "/opt/pdk"
-DEFAULT_PDK = "ihp-sg13g2"
-
-
-def kit_env():
-    """Environment for the kit's scripts: PDK_ROOT, PDK, KLAYOUT_PATH (kept if already set)."""
-    env = dict(os.environ)
-    env.setdefault("PDK_ROOT", DEFAULT_PDK_ROOT)
-    env["PDK"] = env.get("PDK") if env.get("PDK", "").startswith("ihp-sg13g2") else DEFAULT_PDK
-    if "ihp-sg13g2" not in env.get("KLAYOUT_PATH", ""):
-        env["KLAYOUT_PATH"] = os.path.join(env["PDK_ROOT"], env["PDK"], "libs.tech", "klayout")
-    return env
 
 
 def kit_script(env, kind):
@@ -102,6 +89,7 @@ def run_drc(gds, top, run_dir, timeout=1800):
         return report, 2
     run_dir.mkdir(parents=True, exist_ok=True)
     _clear_stale(run_dir, gds.stem, top)
+    from afcml.kitenv import kit_env
     env = kit_env()
     script = kit_script(env, "drc")
     cmd = [KIT_PYTHON, str(script), f"--path={gds}", f"--topcell={top}", f"--run_dir={run_dir}",

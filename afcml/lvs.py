@@ -16,7 +16,6 @@ Exit status: 0 match, 1 mismatch (or the sources disagree), 2 missing output / t
 """
 import argparse
 import json
-import os
 import re
 import subprocess
 import sys
@@ -122,13 +121,6 @@ def _parse_lvsdb(path, top):
 # ----------------------------------------------------------------------------------------------
 # Part run in the project Python.
 # ----------------------------------------------------------------------------------------------
-def kit_env():
-    env = dict(os.environ)
-    env.setdefault("PDK_ROOT", "/opt/pdk")
-    env["PDK"] = "ihp-sg13g2"
-    if "ihp-sg13g2" not in env.get("KLAYOUT_PATH", ""):
-        env["KLAYOUT_PATH"] = os.path.join(env["PDK_ROOT"], "ihp-sg13g2", "libs.tech", "klayout")
-    return env
 
 
 _LOG_ENTRY = re.compile(r"M\(([EWI])\s+B\('((?:\\.|[^'\\])*)'\)\)")
@@ -161,6 +153,7 @@ def run_lvs(gds, cdl, top, run_dir, timeout=1800):
             return rep, 2
     run_dir.mkdir(parents=True, exist_ok=True)
     _clear_stale(run_dir, stem)
+    from afcml.kitenv import kit_env   # here: this file also runs under the kit's Python
     env = kit_env()
     script = Path(env["KLAYOUT_PATH"]) / "tech" / "lvs" / "run_lvs.py"
     cmd = [KIT_PYTHON, str(script), f"--layout={gds}", f"--netlist={cdl}", f"--topcell={top}",

@@ -29,6 +29,8 @@ import sys
 import time
 from pathlib import Path
 
+from afcml.kitenv import kit_env
+
 REPO = Path(__file__).resolve().parent.parent
 PEX_VENV = Path(os.environ.get("PEX_VENV", REPO / "build" / "venv-pex"))
 SUBSTRATE_NAMES = {"sub!", "vsubs", "sub", "0", "gnd!"}
@@ -49,13 +51,6 @@ def ensure_kpex():
     return kpex
 
 
-def kit_env():
-    env = dict(os.environ)
-    env.setdefault("PDK_ROOT", "/opt/pdk")
-    env["PDK"] = "ihp-sg13g2"
-    if "ihp-sg13g2" not in env.get("KLAYOUT_PATH", ""):
-        env["KLAYOUT_PATH"] = os.path.join(env["PDK_ROOT"], "ihp-sg13g2", "libs.tech", "klayout")
-    return env
 
 
 _LABEL_SCRIPT = r"""

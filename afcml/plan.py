@@ -24,6 +24,7 @@ import yaml
 
 from afcml import cdl
 from afcml.geom import Board, Rect, rect, span
+from afcml.kitenv import kit_env
 
 RAILS = ("VDD", "VSS")
 
@@ -47,6 +48,7 @@ class Tech:
         self.height = round(s["height_tracks"] * self.pitch, 4)
         self.wgrid = s["width_grid_um"]
         self.grid = self.r["grid"]
+        self.step = self.t["placement"]["search_step_um"]
 
     def __getitem__(self, key):
         return self.r[key]
@@ -100,18 +102,9 @@ def probe(specs, out, workdir):
     return json.load(open(out))
 
 
-def kit_env(workdir):
-    """Environment for klayout with the kit's PCells. The kit's PCell library writes scratch
-    files into $TMPDIR, so each run gets its own (parallel jobs collided in /tmp)."""
-    env = dict(os.environ)
-    root = env.setdefault("PDK_ROOT", "/opt/pdk")
-    env["PDK"] = "ihp-sg13g2"
-    env["KLAYOUT_PATH"] = os.path.join(root, "ihp-sg13g2", "libs.tech", "klayout")
-    env["TMPDIR"] = tempfile.mkdtemp(prefix="kl", dir=workdir)
-    return env
 
 
-def terminals(dev, geo):
+def base_terminals(dev, geo):
     """Terminal shapes in PCell coordinates: {term: [(layer, box), ...]}."""
     m1 = sorted(geo["shapes"].get("Metal1", []), key=lambda b: (b[0], b[1]))
     if dev.model == "npn13G2":
@@ -127,6 +120,16 @@ def terminals(dev, geo):
         by_y = sorted(m1, key=lambda b: (b[1], b[0]))
         return {"MINUS": [("Metal1", by_y[0])], "PLUS": [("Metal1", by_y[-1])]}
     return {"T": [("Metal1", b) for b in m1]}
+
+
+def terminals(dev, geo):
+    """base_terminals plus one entry per strip of a multi-finger MOS ("S#0", "D#1", ...):
+    every strip is wired on its own."""
+    t = base_terminals(dev, geo)
+    for base in ("S", "D"):
+        for i, s in enumerate(t.get(base, [])):
+            t[f"{base}#{i}"] = [s]
+    return t
 
 
 # ---------------------------------------------------------------- placement
@@ -233,14 +236,6 @@ def q_y(circuit, d, g, tech):
         raise PlanError(f"{circuit.path}:{d.line}: {d.name} ({d.model}) is "
                         f"{bb[3]-bb[1]:.2f} um tall; the Q band holds {q_top-q_bottom:.2f} um")
     return y
-
-
-def spread(items, into):
-    """Insert items evenly into a list (taps among the devices they tie)."""
-    out = list(into)
-    for i, item in enumerate(items):
-        out.insert(round((i + 0.5) * len(into) / len(items)) + i, item)
-    return out
 
 
 def place(circuit, geos, tech):
@@ -371,7 +366,7 @@ def check_latchup(circuit, tech, placed):
             if p.dev.model != kind:
                 continue
             a = p.active
-            xs = np.linspace(a[0], a[2], int((a[2] - a[0]) / 0.1) + 2)
+            xs = np.linspace(a[0], a[2], int((a[2] - a[0]) / tech.step) + 2)
             worst = max(min(max(t[0] - x, x - t[2], 0.0) for t in taps) for x in xs)
             if worst > tech[rule]:
                 raise PlanError(f"{circuit.path}:{p.dev.line}: {p.dev.name} is more than "
@@ -397,7 +392,7 @@ class Router:
     # -- fixed shapes
     def device_shapes(self):
         for p in self.placed.values():
-            terms = _orig_terminals(p.dev, p.geo)
+            terms = base_terminals(p.dev, p.geo)
             owned = set()
             for term, shapes in terms.items():
                 net = p.dev.nets.get(term, p.dev.nets.get("T"))
@@ -466,20 +461,22 @@ class Router:
                 for k in range(self.tech.ntracks):
                     y = self.tech.track_y(k)
                     if y1 + self.v2 / 2 + self.tech["Vn_c1"] <= y <= y2 - self.v2 / 2 - self.tech["Vn_c1"]:
-                        for x in (x1 + x2) / 2, x1 + 0.3, x2 - 0.3:
+                        for x in (x1 + x2) / 2, x1 + 2 * self.tech.step, x2 - 2 * self.tech.step:
                             pts.append((self.tech.snap(x), y, "Metal2"))
                 continue
             end = self.v1 / 2 + self.tech["V1_c1"]
             if x2 - x1 >= y2 - y1:           # horizontal bar: slide along x
                 y = (y1 + y2) / 2
-                n = max(int((x2 - x1 - 2 * end) / 0.1), 0)
+                n = max(int((x2 - x1 - 2 * end) / self.tech.step), 0)
                 for i in range(n + 1):
-                    pts.append((self.tech.snap(x1 + end + i * 0.1), self.tech.snap(y), "Metal1"))
+                    pts.append((self.tech.snap(x1 + end + i * self.tech.step), self.tech.snap(y),
+                                "Metal1"))
             else:                            # vertical strip: slide along y
                 x = (x1 + x2) / 2
-                n = max(int((y2 - y1 - 2 * end) / 0.1), 0)
+                n = max(int((y2 - y1 - 2 * end) / self.tech.step), 0)
                 for i in range(n + 1):
-                    pts.append((self.tech.snap(x), self.tech.snap(y1 + end + i * 0.1), "Metal1"))
+                    pts.append((self.tech.snap(x), self.tech.snap(y1 + end + i * self.tech.step),
+                                "Metal1"))
         return pts
 
     # -- shapes of one connection
@@ -517,7 +514,7 @@ class Router:
         lo, hi = min(y1, y2) - end, max(y1, y2) + end
         short = self.tech["Mn_d"] / self.wm - (hi - lo)
         if short > 0:                      # Mn_d: minimum Metal2 area
-            lo, hi = lo - short / 2 - 0.005, hi + short / 2 + 0.005
+            lo, hi = lo - short / 2 - self.tech.grid, hi + short / 2 + self.tech.grid
         return Rect("Metal2.drawing", x - self.wm / 2, self.tech.snap(lo), x + self.wm / 2,
                     self.tech.snap(hi), net)
 
@@ -589,8 +586,8 @@ class Router:
             x0 = r[3]
             saved = len(self.board.shapes)
             self.commit(r)
-            for i in range(1, int(self.width / 0.24)):
-                for x in (x0 + i * 0.24, x0 - i * 0.24):
+            for i in range(1, int(self.width / t.step)):
+                for x in (x0 + i * t.step, x0 - i * t.step):
                     x = t.snap(x)
                     drop = [self.stub(x, y, y_rail, net),
                             rect("Via2.drawing", x, y, self.v2, self.v2, net),
@@ -679,7 +676,6 @@ class Router:
             if not all(a in r or b in r for r in reach):
                 continue
             ya, yb = t.track_y(a), t.track_y(b)
-            ys = [sum(self.term_access(self.placed[d], term)[0][1] for d, term in conns)]
             assign = [ya if (a in r and (b not in r or abs(self.term_access(self.placed[d], term)[0][1] - ya)
                                          <= abs(self.term_access(self.placed[d], term)[0][1] - yb)))
                       else yb for r, (d, term) in zip(reach, conns)]
@@ -700,10 +696,10 @@ class Router:
     def riser(self, net, ya, yb, xs):
         """A Metal2 riser between two trunks at the x nearest their middles, trunks stretched."""
         t = self.tech
-        end = self.v2 / 2 + t["Vn_c1"]
         mid = (sum(xs[ya]) / len(xs[ya]) + sum(xs[yb]) / len(xs[yb])) / 2
-        for i in range(int(self.width / 0.12)):
-            for x in (mid + i * 0.12, mid - i * 0.12):
+        step = t.step
+        for i in range(int(self.width / step)):
+            for x in (mid + i * step, mid - i * step):
                 x = t.snap(x)
                 shapes = [self.stub(x, ya, yb, net),
                           rect("Via2.drawing", x, ya, self.v2, self.v2, net),
@@ -765,21 +761,6 @@ class Router:
         return out
 
 
-def _split_term(term):
-    return term.split("#")
-
-
-_orig_terminals = terminals
-
-
-def terminals(dev, geo):  # noqa: F811  (strip-indexed terminals for multi-finger MOS)
-    t = _orig_terminals(dev, geo)
-    for base in ("S", "D"):
-        for i, s in enumerate(t.get(base, [])):
-            t[f"{base}#{i}"] = [s]
-    return t
-
-
 # ---------------------------------------------------------------- wells and output
 
 def wells(tech, width, placed):
@@ -821,7 +802,6 @@ def emit(circuit, cdl_path, tech, placed, width, router):
               or s.layer.startswith(("Via", "Cont"))]
     drawn = set()
     for p in placed.values():   # device shapes are drawn by the PCells
-        terms = _orig_terminals(p.dev, p.geo)
         for layer in ("Metal1", "Metal2", "GatPoly"):
             for b in p.geo["shapes"].get(layer, []):
                 drawn.add((layer + ".drawing", tuple(round(v, 4) for v in p.box(b))))

@@ -1,6 +1,4 @@
 """The CDL reader and the planner stop with the file and line on bad input."""
-import json
-import shutil
 
 import pytest
 
