@@ -73,7 +73,7 @@ endef
 $(foreach c,$(SIMCELLS),$(foreach k,$(CORNERS),$(eval $(call SIM_RULE,$(c),$(k)))))
 
 # ---- records ----------------------------------------------------------------------------
-records: drc lvs sim                           ## per-cell sign-off records and the table
+records: drc lvs sim array                           ## per-cell sign-off records and the table
 	$(PY) -m afcml.records --build $(B) --cells "$(CELLS)" --corners "$(CORNERS)"
 
 test: all                                      ## build and verify every cell, then the test suite
@@ -81,3 +81,10 @@ test: all                                      ## build and verify every cell, t
 
 clean:
 	rm -rf $(B)
+
+# ---- abutment: every cell in rows N/FS/N, some mirrored, tapless cells between taps ------
+array: $(B)/reports/array.json                 ## abutment array through the kit DRC
+$(B)/reports/array.json: $(CELLS:%=$(B)/gds/%.gds) afcml/array.py klayout/array.rb
+	@mkdir -p $(@D); echo "[array] $(words $(CELLS)) cells in 3 rows"
+	$(KLTMP) $(PY) -m afcml.array --build $(B) --cells "$(CELLS)" --out $(B)/array/array.gds
+	$(KLTMP) $(PY) -m afcml.drc --gds $(B)/array/array.gds --top afcml_array --run-dir $(B)/array/drc --report $@ || true

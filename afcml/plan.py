@@ -337,6 +337,9 @@ def place_p_band(circuit, geos, tech, placed, q_right):
         bb = g["bbox"]
         act_top = max(b[3] for b in g["shapes"]["Activ"])
         y = t["placement"]["p_active_top_um"] - act_top
+        if g["shapes"].get("pSD"):         # the row above, flipped, has its pSD as close
+            psd_top = max(b[3] for b in g["shapes"]["pSD"])
+            y = min(y, tech.height - tech["pSD_b"] / 2 - psd_top)
         if y + bb[1] < t["wells"]["nwell_bottom_um"] - 1e-6 and d.model != "ntap1":
             raise PlanError(f"{circuit.path}:{d.line}: {d.name} is too tall for the P band "
                             f"(its well starts {t['wells']['nwell_bottom_um'] - y - bb[1]:.2f} um "

@@ -100,10 +100,13 @@ def main(argv=None):
             json.dump(rec, fh, indent=1)
         recs.append(rec)
     text = table(recs)
+    arr = drc_gate(load(os.path.join(a.build, "reports", "array.json")))
+    text += (f"\nabutment array (all cells, rows N/FS/N, mirrored in x, between taps): kit DRC "
+             f"{arr['verdict']}" + (f", {arr.get('errors')} errors" if arr.get("errors") else ""))
     with open(os.path.join(a.build, "reports", "table.txt"), "w") as fh:
         fh.write(text + "\n")
     print(text)
-    bad = [r["cell"] for r in recs if not r["pass"]]
+    bad = [r["cell"] for r in recs if not r["pass"]] + ([] if arr["verdict"] == "pass" else ["array"])
     if bad:
         print(f"FAILED: {' '.join(bad)}", file=sys.stderr)
         return 1
