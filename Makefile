@@ -9,7 +9,7 @@ CORNERS := typ slow
 B       := build
 
 .SECONDARY:
-.PHONY: all venv rules cells drc lvs pex sim records test clean help
+.PHONY: all venv rules cells drc lvs pex sim records test clean help lef array
 all: records                                   ## build and verify every cell, print the table
 
 help:                                          ## list the targets
@@ -73,7 +73,7 @@ endef
 $(foreach c,$(SIMCELLS),$(foreach k,$(CORNERS),$(eval $(call SIM_RULE,$(c),$(k)))))
 
 # ---- records ----------------------------------------------------------------------------
-records: drc lvs sim array                           ## per-cell sign-off records and the table
+records: drc lvs sim array $(CELLS:%=$(B)/reports/lef/%.json) $(CELLS:%=$(B)/reports/orig/%.json)                           ## per-cell sign-off records and the table
 	$(PY) -m afcml.records --build $(B) --cells "$(CELLS)" --corners "$(CORNERS)"
 
 test: all                                      ## build and verify every cell, then the test suite
@@ -88,3 +88,21 @@ $(B)/reports/array.json: $(CELLS:%=$(B)/gds/%.gds) afcml/array.py klayout/array.
 	@mkdir -p $(@D); echo "[array] $(words $(CELLS)) cells in 3 rows"
 	$(KLTMP) $(PY) -m afcml.array --build $(B) --cells "$(CELLS)" --out $(B)/array/array.gds
 	$(KLTMP) $(PY) -m afcml.drc --gds $(B)/array/array.gds --top afcml_array --run-dir $(B)/array/drc --report $@ || true
+
+# ---- views: LEF (committed, regenerated with `make lef`), checked against the layout ----------
+lef: cells                                     ## regenerate the committed LEF abstracts (then commit them)
+	for c in $(CELLS); do $(PY) -m afcml.lef --gds $(B)/gds/$$c.gds --cell $$c --out cells/$$c/$$c.lef || exit 1; done
+	$(PY) -m afcml.lef --site-out cells/afcml_site.lef
+# the check never rewrites the committed file: a layout change without `make lef` fails here
+define LEF_RULE
+$(B)/reports/lef/$(1).json: $(B)/gds/$(1).gds afcml/lef.py
+	@mkdir -p $$(@D)
+	$(PY) -m afcml.lef --gds $$< --cell $(1) --check cells/$(1)/$(1).lef > $$@.log 2>&1; \
+	  echo "{\"cell\": \"$(1)\", \"match\": $$$$([ $$$$? -eq 0 ] && echo true || echo false)}" > $$@
+endef
+$(foreach c,$(CELLS),$(eval $(call LEF_RULE,$(c))))
+
+# ---- originality: no cell equals a kit sg13g2_stdcell cell (Activ, GatPoly, Metal1 XOR) ------
+$(B)/reports/orig/%.json: $(B)/gds/%.gds afcml/originality.py
+	@mkdir -p $(@D)
+	$(PY) -m afcml.originality --gds $< --cell $* --report $@ || true

@@ -56,6 +56,12 @@ def record(build, cell, corners, root="."):
            "size_um": [plan.get("width"), plan.get("height")],
            "gates": {"drc": drc_gate(load(os.path.join(build, "reports", "drc", f"{cell}.json"))),
                      "lvs": lvs_gate(load(os.path.join(build, "reports", "lvs", f"{cell}.json")))}}
+    lef = load(os.path.join(build, "reports", "lef", f"{cell}.json"))
+    rec["gates"]["lef"] = {"verdict": "missing" if lef is None else
+                           ("pass" if lef.get("match") is True else "fail")}
+    orig = load(os.path.join(build, "reports", "orig", f"{cell}.json"))
+    rec["gates"]["orig"] = {"verdict": "missing" if orig is None else
+                            ("pass" if orig.get("original") is True else "fail")}
     if desc.get("kind") in ("logic", "bias"):
         rec["gates"]["pex"] = pex_gate(load(os.path.join(build, "pex", f"{cell}.json")))
         for k in corners:
