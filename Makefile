@@ -9,7 +9,7 @@ CORNERS := typ slow
 B       := build
 
 .SECONDARY:
-.PHONY: all venv rules cells drc lvs pex sim records test clean help lef array
+.PHONY: all venv rules cells drc lvs pex sim records test clean help lef array qa
 all: records                                   ## build and verify every cell, print the table
 
 help:                                          ## list the targets
@@ -73,7 +73,7 @@ endef
 $(foreach c,$(SIMCELLS),$(foreach k,$(CORNERS),$(eval $(call SIM_RULE,$(c),$(k)))))
 
 # ---- records ----------------------------------------------------------------------------
-records: drc lvs sim array $(CELLS:%=$(B)/reports/lef/%.json) $(CELLS:%=$(B)/reports/orig/%.json)                           ## per-cell sign-off records and the table
+records: drc lvs sim array qa $(CELLS:%=$(B)/reports/lef/%.json) $(CELLS:%=$(B)/reports/orig/%.json)                           ## per-cell sign-off records and the table
 	$(PY) -m afcml.records --build $(B) --cells "$(CELLS)" --corners "$(CORNERS)"
 
 test: all                                      ## build and verify every cell, then the test suite
@@ -106,3 +106,9 @@ $(foreach c,$(CELLS),$(eval $(call LEF_RULE,$(c))))
 $(B)/reports/orig/%.json: $(B)/gds/%.gds afcml/originality.py
 	@mkdir -p $(@D)
 	$(PY) -m afcml.originality --gds $< --cell $* --report $@ || true
+
+# ---- template QA: our own deck checks each cell against tech/template.yaml -----------------
+qa: $(CELLS:%=$(B)/reports/qa/%.json)          ## template QA deck (height, grid, rails, tracks, wells, edges, pins)
+$(B)/reports/qa/%.json: $(B)/gds/%.gds klayout/template_qa.drc tech/template.yaml afcml/qa.py
+	@mkdir -p $(@D)
+	$(KLTMP) $(PY) -m afcml.qa --gds $< --top $* --rules $(B)/kit/rules.json --report $@ || true

@@ -56,6 +56,9 @@ def record(build, cell, corners, root="."):
            "size_um": [plan.get("width"), plan.get("height")],
            "gates": {"drc": drc_gate(load(os.path.join(build, "reports", "drc", f"{cell}.json"))),
                      "lvs": lvs_gate(load(os.path.join(build, "reports", "lvs", f"{cell}.json")))}}
+    qa = load(os.path.join(build, "reports", "qa", f"{cell}.json"))
+    rec["gates"]["qa"] = {"verdict": "missing"} if qa is None else {
+        "verdict": "pass" if qa.get("errors_total") == 0 else "fail", "by_check": qa.get("by_check")}
     lef = load(os.path.join(build, "reports", "lef", f"{cell}.json"))
     rec["gates"]["lef"] = {"verdict": "missing" if lef is None else
                            ("pass" if lef.get("match") is True else "fail")}
