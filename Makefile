@@ -95,7 +95,7 @@ lef: cells                                     ## regenerate the committed LEF a
 	$(PY) -m afcml.lef --site-out cells/afcml_site.lef
 # the check never rewrites the committed file: a layout change without `make lef` fails here
 define LEF_RULE
-$(B)/reports/lef/$(1).json: $(B)/gds/$(1).gds afcml/lef.py
+$(B)/reports/lef/$(1).json: $(B)/gds/$(1).gds cells/$(1)/$(1).lef afcml/lef.py
 	@mkdir -p $$(@D)
 	$(PY) -m afcml.lef --gds $$< --cell $(1) --check cells/$(1)/$(1).lef > $$@.log 2>&1; \
 	  echo "{\"cell\": \"$(1)\", \"match\": $$$$([ $$$$? -eq 0 ] && echo true || echo false)}" > $$@

@@ -214,6 +214,30 @@ def npn_clearance(prev, dev, geo, tech):
     return max(0.0, tech["npnG2.d.N_Activ"] - a - b - gap)
 
 
+class TieCover:
+    """Where a tie must go so every device lies within `reach` (LU_a / LU_b) of one, walking
+    left to right: a device is placed first if a tie right after it would still reach the
+    leftmost part not yet covered, else the tie comes first."""
+
+    def __init__(self, reach, gap):
+        self.reach, self.gap = reach, gap
+        self.covered_to = -math.inf       # right end of what the last tie reaches
+        self.uncovered = None              # leftmost x no tie reaches yet
+
+    def tie_first(self, s, e):
+        if e <= self.covered_to:
+            return False
+        first = self.uncovered if self.uncovered is not None else max(s, self.covered_to)
+        return e + self.gap - self.reach > first
+
+    def device(self, s, e):
+        if e > self.covered_to and self.uncovered is None:
+            self.uncovered = max(s, self.covered_to)
+
+    def tie(self, right):
+        self.covered_to, self.uncovered = right + self.reach, None
+
+
 def q_y(circuit, d, g, tech):
     """y of a Q-band device: npn13G2 on the template's emitter track, the rest from the band
     bottom (leaving room for a gate bar below); stops if the device does not fit the band."""
@@ -248,11 +272,11 @@ def place(circuit, geos, tech):
     qdev = [d.name for d in circuit.devices if d.band == "Q" and d.model != "ptap1"]
     order = order_devices(circuit, qdev, fixed)
     ptaps = [d.name for d in circuit.devices if d.model == "ptap1"]
-    anchor = margin                        # x up to which the last tie covers (LU_b)
-    if not order:
-        order, ptaps = ptaps, []
     lying = {n for n in order if by_name[n].model in ("rsil", "rppd")
              and geos[n]["bbox"][3] - geos[n]["bbox"][1] > q_room}
+    cover = TieCover(tech["LU_b"] - gap, gap)    # outlines, not Activ: keep a gap in hand
+    if not order:
+        order, ptaps = ptaps, []
     placed, x, prev = {}, margin, None
     while order:
         name = order.pop(0)
@@ -260,31 +284,30 @@ def place(circuit, geos, tech):
         shelf = [name] + [n for n in order if n in lying] if name in lying else None
         w = (max(geos[n]["bbox"][3] - geos[n]["bbox"][1] for n in shelf) + 2 * t["placement"]
              ["shelf_stagger_um"]) if shelf else geos[name]["bbox"][2] - geos[name]["bbox"][0]
-        if ptaps and x + w > anchor + tech["LU_b"] and (prev is None or prev.dev.model != "ptap1"):
+        if ptaps and cover.tie_first(x, x + w):
             order.insert(0, name)          # a tie first, so nothing is left uncovered
             name, shelf = ptaps.pop(0), None
             d = by_name[name]
         if shelf:                          # long resistors lie along the row, stacked
+            x0 = x
             x, prev = place_shelf(circuit, shelf, by_name, geos, tech, placed, x)
+            cover.device(x0, x - gap)
             order = [n for n in order if n not in placed]
-            continue
-        g = geos[name]
-        if prev is not None:
-            x += npn_clearance(prev, d, g, tech)
-        placed[name] = Placed(d, g, tech.snap(x - g["bbox"][0]), tech.snap(q_y(circuit, d, g, tech)))
-        x = placed[name].bbox[2] + gap
-        prev = placed[name]
-        if d.model == "ptap1":
-            anchor = placed[name].bbox[2]
-        if not order and ptaps:
+        else:
+            g = geos[name]
+            if prev is not None:
+                x += npn_clearance(prev, d, g, tech)
+            placed[name] = Placed(d, g, tech.snap(x - g["bbox"][0]),
+                                  tech.snap(q_y(circuit, d, g, tech)))
+            prev = placed[name]
+            x = prev.bbox[2] + gap
+            if d.model == "ptap1":
+                cover.tie(prev.bbox[2])
+            else:
+                cover.device(prev.bbox[0], prev.bbox[2])
+        if not order and ptaps:            # every tie in the CDL is placed
             order.append(ptaps.pop(0))
-    q_right = x
-    span = place_p_band(circuit, geos, tech, placed, q_right)
-    if span > q_right:                     # spread the ntaps over the row the P band made
-        for d in circuit.devices:
-            if d.band == "P":
-                del placed[d.name]
-        place_p_band(circuit, geos, tech, placed, span)
+    place_p_band(circuit, geos, tech, placed)
     check_latchup(circuit, tech, placed)
     right = max(p.bbox[2] for p in placed.values()) + margin
     width = math.ceil(right / tech.wgrid - 1e-9) * tech.wgrid
@@ -311,51 +334,61 @@ def place_shelf(circuit, names, by_name, geos, tech, placed, x):
     return right + t["placement"]["device_gap_um"], last
 
 
-def by_model(devs, name):
-    return next(d.model for d in devs if d.name == name)
+def p_y(circuit, d, g, tech):
+    """y of a P-band device: Activ top at the template's limit, pSD kept pSD_b/2 from the
+    VDD edge (the row above is flipped); stops if its well would leave the band."""
+    t = tech.t
+    bb = g["bbox"]
+    y = t["placement"]["p_active_top_um"] - max(b[3] for b in g["shapes"]["Activ"])
+    if g["shapes"].get("pSD"):
+        y = min(y, tech.height - tech["pSD_b"] / 2 - max(b[3] for b in g["shapes"]["pSD"]))
+    if g["shapes"].get("nBuLay"):          # an ntap's buried layer: the flipped row's is as close
+        y = min(y, tech.height - tech["NBL_b"] / 2 - max(b[3] for b in g["shapes"]["nBuLay"]))
+    if y + bb[1] < t["wells"]["nwell_bottom_um"] - 1e-6 and d.model != "ntap1":
+        raise PlanError(f"{circuit.path}:{d.line}: {d.name} is too tall for the P band "
+                        f"(its well starts {t['wells']['nwell_bottom_um'] - y - bb[1]:.2f} um "
+                        f"below the band); use more fingers (ng)")
+    return y
 
 
-def place_p_band(circuit, geos, tech, placed, q_right):
-    """Each P-band device above the mean x of the Q devices it shares a net with; ntaps
-    spread evenly along the row (latch-up)."""
+def place_p_band(circuit, geos, tech, placed):
+    """Left to right, each P-band device at or right of the mean x of the Q devices it shares
+    a net with; an ntap goes in first wherever the next device would reach past LU_a from
+    the last one. Returns the right end."""
     t = tech.t
     fixed = set(t["tracks"]) | set(RAILS)
     gap = t["placement"]["device_gap_um"]
-    pdev = [d for d in circuit.devices if d.band == "P"]
-    taps = [d for d in pdev if d.model == "ntap1"]
+    pdev = [d for d in circuit.devices if d.band == "P" and d.model != "ntap1"]
+    taps = [d for d in circuit.devices if d.model == "ntap1"]
     want = {}
     for d in pdev:
         xs = [placed[o].x for net in d.nets.values() if net not in fixed
               for o, _ in circuit.nets()[net] if o in placed]
         want[d.name] = sum(xs) / len(xs) if xs else 0.0
-    for i, d in enumerate(taps):
-        want[d.name] = (i + 0.5) * q_right / len(taps)
-    busy = []                              # taps first, where latch-up wants them
-    for name in sorted(want, key=lambda n: (by_model(pdev, n) != "ntap1", want[n], n)):
-        d = next(d for d in pdev if d.name == name)
-        g = geos[name]
-        bb = g["bbox"]
-        act_top = max(b[3] for b in g["shapes"]["Activ"])
-        y = t["placement"]["p_active_top_um"] - act_top
-        if g["shapes"].get("pSD"):         # the row above, flipped, has its pSD as close
-            psd_top = max(b[3] for b in g["shapes"]["pSD"])
-            y = min(y, tech.height - tech["pSD_b"] / 2 - psd_top)
-        if y + bb[1] < t["wells"]["nwell_bottom_um"] - 1e-6 and d.model != "ntap1":
-            raise PlanError(f"{circuit.path}:{d.line}: {d.name} is too tall for the P band "
-                            f"(its well starts {t['wells']['nwell_bottom_um'] - y - bb[1]:.2f} um "
-                            f"below the band); use more fingers (ng)")
-        xx = free_spot(busy, want[name] + bb[0], bb[2] - bb[0], gap, tech["TGO_e"] / 2)
-        placed[name] = Placed(d, g, tech.snap(xx - bb[0]), tech.snap(y))
-        busy.append((placed[name].bbox[0], placed[name].bbox[2]))
-    return max(x2 for _, x2 in busy)
-
-
-def free_spot(busy, x, w, gap, left_limit):
-    """Left edge nearest x for an outline of width w that keeps gap to every busy interval."""
-    fits = lambda c: c >= left_limit - 1e-9 and all(c + w <= b1 - gap + 1e-9 or c >= b2 + gap - 1e-9
-                                                  for b1, b2 in busy)
-    cands = [max(x, left_limit)] + [b2 + gap for _, b2 in busy] + [b1 - gap - w for b1, _ in busy]
-    return min((c for c in cands if fits(c)), key=lambda c: (abs(c - x), c))
+    order = sorted(pdev, key=lambda d: (want[d.name], d.name))
+    cover = TieCover(tech["LU_a"] - gap, gap)    # outlines, not Activ: keep a gap in hand
+    x = tech["TGO_e"] / 2
+    while order or taps:                   # every tie in the CDL is placed
+        d = order[0] if order else None
+        if d is not None:
+            g = geos[d.name]
+            start = max(x, want[d.name] + g["bbox"][0])
+        if d is None or (taps and cover.tie_first(start, start + g["bbox"][2] - g["bbox"][0])):
+            tap = taps.pop(0)
+            tw = geos[tap.name]["bbox"][2] - geos[tap.name]["bbox"][0]
+            start = x if d is None else max(x, start - tw - gap)   # right before the device
+            d = tap
+        else:
+            order.pop(0)
+        g = geos[d.name]
+        placed[d.name] = Placed(d, g, tech.snap(start - g["bbox"][0]),
+                                tech.snap(p_y(circuit, d, g, tech)))
+        x = placed[d.name].bbox[2] + gap
+        if d.model == "ntap1":
+            cover.tie(placed[d.name].bbox[2])
+        else:
+            cover.device(placed[d.name].bbox[0], placed[d.name].bbox[2])
+    return x
 
 
 def check_latchup(circuit, tech, placed):
@@ -775,6 +808,18 @@ def wells(tech, width, placed):
     return out
 
 
+def keep_nbl_apart(geo, tech):
+    """An ntap1 draws nBuLay (NBL_b apart from any other): its outline for placement is the
+    nBuLay grown by NBL_b/2, so neighbours inside the cell and across its edges keep clear."""
+    nbl = geo["shapes"].get("nBuLay")
+    if not nbl:
+        return geo
+    m = tech["NBL_b"] / 2
+    b = geo["bbox"]
+    box = [min(b[0], min(n[0] for n in nbl) - m), b[1], max(b[2], max(n[2] for n in nbl) + m), b[3]]
+    return dict(geo, bbox=box)
+
+
 def plan(cdl_path, rules, template, workdir, expect_pins=None):
     tech = Tech(rules, template)
     circuit = cdl.read(cdl_path, expect_pins)
@@ -787,7 +832,7 @@ def plan(cdl_path, rules, template, workdir, expect_pins=None):
             specs.append({"key": key, "pcell": d.pcell, "params": params})
     os.makedirs(workdir, exist_ok=True)
     geo = probe(specs, os.path.join(workdir, "devices.json"), workdir)
-    geos = {d.name: geo[keyof[d.name]] for d in circuit.devices}
+    geos = {d.name: keep_nbl_apart(geo[keyof[d.name]], tech) for d in circuit.devices}
     placed, width = place(circuit, geos, tech)
     router = Router(circuit, tech, placed, width)
     try:

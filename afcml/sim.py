@@ -461,8 +461,10 @@ def bias_deck(bias: Subckt, sup: dict, corner: str, subs_all: dict) -> tuple[str
         # a 20 uA, 2 ns current kick into VBP to look at the loop's settling
         b.append(f"IK{k} vbp{k} 0 PULSE(0 20u {B_KICK} 100p 100p 2n 1)")
         hbts += hbt_paths(f"XB{k}", bias, cn, subs_all)
+    # start-up: VDD ramps from 0 V, so the transient's own t=0 operating point is the all-off
+    # state; `uic` (every capacitor at 0 V) stalled ngspice at 1 ps on the extracted netlist
     b.append(f".control\nset filetype=ascii\nop\nwrite dc.raw all\n"
-             f"tran 0.1n {B_STOP} 0 0.5n uic\nwrite tran.raw all\n.endc\n.end\n")
+             f"tran 0.1n {B_STOP} 0 0.5n\nwrite tran.raw all\n.endc\n.end\n")
     return "\n".join(b), hbts
 
 
@@ -647,6 +649,419 @@ def check_buffer(args, sup, cell, bias, subs_all) -> dict:
     return res
 
 
+# --------------------------------------------------------------------------------------------
+# logic cells: bench driven by the cell.yaml function
+# --------------------------------------------------------------------------------------------
+class FunctionError(NetlistError):
+    """A cell.yaml function expression cannot be parsed."""
+
+
+def parse_expr(text: str):
+    """Boolean expression with ! & ^ | (that precedence, as in C) and parentheses -> AST.
+    AST: ('var', name) | ('not', a) | (op, a, b) with op in '&^|'."""
+    toks = re.findall(r"[A-Za-z_][A-Za-z0-9_]*|[!&|^()]|\S", text)
+    pos = 0
+
+    def peek():
+        return toks[pos] if pos < len(toks) else None
+
+    def take(t=None):
+        nonlocal pos
+        tok = peek()
+        if tok is None or (t is not None and tok != t):
+            raise FunctionError(f"function '{text}': expected {t or 'a term'} at token {pos} ({tok})")
+        pos += 1
+        return tok
+
+    def unary():
+        tok = peek()
+        if tok == "!":
+            take()
+            return ("not", unary())
+        if tok == "(":
+            take()
+            e = binary(0)
+            take(")")
+            return e
+        if tok is not None and re.fullmatch(r"[A-Za-z_]\w*", tok):
+            take()
+            return ("var", tok)
+        raise FunctionError(f"function '{text}': unexpected token {tok!r}")
+
+    ops = ["|", "^", "&"]
+
+    def binary(level):
+        if level == len(ops):
+            return unary()
+        e = binary(level + 1)
+        while peek() == ops[level]:
+            take()
+            e = (ops[level], e, binary(level + 1))
+        return e
+
+    ast = binary(0)
+    if pos != len(toks):
+        raise FunctionError(f"function '{text}': trailing tokens {toks[pos:]}")
+    return ast
+
+
+def expr_vars(ast) -> set[str]:
+    if ast[0] == "var":
+        return {ast[1]}
+    return set().union(*(expr_vars(a) for a in ast[1:]))
+
+
+def eval_expr(ast, env: dict[str, int]) -> int:
+    k = ast[0]
+    if k == "var":
+        return env[ast[1]]
+    if k == "not":
+        return 1 - eval_expr(ast[1], env)
+    a, b = eval_expr(ast[1], env), eval_expr(ast[2], env)
+    return {"&": a & b, "|": a | b, "^": a ^ b}[k]
+
+
+@dataclass
+class LogicSpec:
+    inputs: list[str]          # in pin order of the subckt
+    outputs: list[str]
+    funcs: dict[str, tuple]    # output -> AST
+
+    def value(self, out: str, env: dict[str, int]) -> int:
+        return eval_expr(self.funcs[out], env)
+
+    def states(self) -> list[dict[str, int]]:
+        n = len(self.inputs)
+        return [{x: (k >> (n - 1 - i)) & 1 for i, x in enumerate(self.inputs)} for k in range(2 ** n)]
+
+
+def state_name(env: dict[str, int]) -> str:
+    return "_".join(f"{x}{v}" for x, v in env.items())
+
+
+def cell_desc(cell: str, path: Path | None = None) -> dict | None:
+    p = Path(path) if path else REPO / "cells" / cell / "cell.yaml"
+    if not p.exists():
+        return None
+    with open(p) as f:
+        return yaml.safe_load(f)
+
+
+def logic_spec(desc: dict, sc: Subckt | None = None) -> LogicSpec:
+    fn = desc.get("function") or {}
+    if not fn:
+        raise FunctionError("cell.yaml has no function")
+    funcs = {o: parse_expr(str(e)) for o, e in fn.items()}
+    ins = sorted(set().union(*(expr_vars(a) for a in funcs.values())))
+    pins = desc.get("pins") or {}
+    order = [p for p in pins if p in ins] + [p for p in ins if p not in pins]
+    if sc is not None:
+        sp = [p.upper() for p in sc.pins]
+        order = sorted(ins, key=lambda p: sp.index(p.upper()) if p.upper() in sp else 99)
+    return LogicSpec(order, list(fn), funcs)
+
+
+def is_plain_buffer(spec: LogicSpec) -> bool:
+    if spec.inputs != ["A"] or sorted(spec.outputs) != ["Y", "YB"]:
+        return False
+    return all(spec.value("Y", {"A": a}) == a and spec.value("YB", {"A": a}) == 1 - a for a in (0, 1))
+
+
+def driver_setting(spec: LogicSpec, x: str) -> tuple[dict[str, int], str, bool]:
+    """Other inputs held so that some output follows input x: (held, output, inverted).
+    A copy of the cell in that setting is a buffer from x (a driver or a load of the bench)."""
+    others = [i for i in spec.inputs if i != x]
+    for k in range(2 ** len(others)):
+        held = {o: (k >> i) & 1 for i, o in enumerate(others)}
+        for out in spec.outputs:
+            v0 = spec.value(out, {**held, x: 0})
+            v1 = spec.value(out, {**held, x: 1})
+            if v0 != v1:
+                return held, out, v1 == 0
+    raise FunctionError(f"no output depends on input {x}")
+
+
+def sensitising_segments(spec: LogicSpec) -> list[tuple[str, dict[str, int], list[str]]]:
+    """For every input x, settings of the other inputs that make outputs depend on x; greedy cover
+    of all outputs that depend on x at all.  -> [(x, held, outputs measured)]"""
+    segs = []
+    for x in spec.inputs:
+        others = [i for i in spec.inputs if i != x]
+        cands = []
+        for k in range(2 ** len(others)):
+            held = {o: (k >> (len(others) - 1 - i)) & 1 for i, o in enumerate(others)}
+            sens = [o for o in spec.outputs
+                    if spec.value(o, {**held, x: 0}) != spec.value(o, {**held, x: 1})]
+            cands.append((held, sens))
+        todo = set().union(*(set(s) for _, s in cands))
+        while todo:
+            held, sens = max(cands, key=lambda c: len(todo & set(c[1])))
+            segs.append((x, held, [o for o in spec.outputs if o in sens and o in todo]))
+            todo -= set(sens)
+    return segs
+
+
+# transient schedule of a logic bench: per segment the held inputs change at its start,
+# the measured input rises at +L_RISE and falls at +L_FALL
+L_SEG, L_RISE, L_FALL, L_TMAX = 0.9e-9, 0.3e-9, 0.6e-9, 2e-12
+
+
+def _pwl(points: list[tuple[float, float]], t_stop: float) -> str:
+    """PWL from (t, level) steps: each step ramps over T_SLEW starting at t."""
+    t0, v0 = points[0]
+    out = [(0.0, v0)]
+    cur = v0
+    for t, v in points[1:]:
+        if v == cur:
+            continue
+        out.append((t, cur))
+        out.append((t + T_SLEW, v))
+        cur = v
+    out.append((t_stop, cur))
+    return "PWL(" + " ".join(f"{t:.4g} {v:.6g}" for t, v in out) + ")"
+
+
+def logic_deck(cell: Subckt, bias: Subckt, sup: dict, corner: str, subs_all: dict,
+               spec: LogicSpec) -> tuple[str, list, dict]:
+    vdd, dv = sup["vdd"], sup["dv"]
+    lo, hi = vdd - dv, vdd
+    lv = {0: lo, 1: hi}
+    b = [header(sup, corner), subckt_text(bias, subs_all)]
+    if cell.name.lower() != bias.name.lower():
+        b.append(subckt_text(cell, subs_all))
+    b.append(f"VDD vdd 0 {vdd}\nVDDB vddb 0 {vdd}\nVDDD vddd 0 {vdd}\nVDDT vddt 0 {vdd}\n"
+             f"VKHI khi 0 {hi}\nVKLO klo 0 {lo}")
+    bconn = full_conn(bias, {"VBP": "vbp", "VBN": "vbn", "VREF": "vref", "VDD": "vddb", "VSS": "0"}, "bias")
+    b.append(instance("XBIAS", bias, bconn))
+    b += bias_nodesets("XBIAS", bias, vdd, dv, bconn)
+    common = {"VBP": "vbp", "VBN": "vbn", "VREF": "vref", "VSS": "0"}
+    x0 = spec.inputs[0]
+    held0, _, _ = driver_setting(spec, x0)
+
+    def as_buffer(inp_net: str, prefix: str, held: dict[str, int]) -> dict[str, str]:
+        cn = {**common, "VDD": "vdd", x0: inp_net}
+        cn.update({i: ("khi" if v else "klo") for i, v in held.items()})
+        cn.update({o: f"{prefix}_{o.lower()}" for o in spec.outputs})
+        return cn
+
+    insts: dict[str, dict[str, str]] = {}
+    # DC bench: ideal inputs, DUT on its own supply, each output loaded by a copy of the cell
+    # (its first input, the others held so that the copy is active)
+    insts["XDUT"] = {**common, "VDD": "vddd", **{i: f"in_{i.lower()}" for i in spec.inputs},
+                     **{o: f"o_{o.lower()}" for o in spec.outputs}}
+    for o in spec.outputs:
+        insts[f"XL{o}"] = as_buffer(f"o_{o.lower()}", f"l{o.lower()}", held0)
+    # transient bench: a copy of the cell drives each input (ideal PWL into its first input,
+    # the copy set up as a buffer), the DUT drives a copy of the cell on each output
+    segs = sensitising_segments(spec)
+    t_stop = L_SEG * len(segs)
+    steps: dict[str, list[tuple[float, int]]] = {i: [] for i in spec.inputs}
+    for k, (x, held, _) in enumerate(segs):
+        t0 = k * L_SEG
+        for i in spec.inputs:
+            if i == x:
+                steps[i] += [(t0, 0), (t0 + L_RISE, 1), (t0 + L_FALL, 0)]
+            else:
+                steps[i].append((t0, held[i]))
+    for i in spec.inputs:
+        dheld, dout, dinv = driver_setting(spec, x0)
+        net = f"t_{i.lower()}"
+        cn = as_buffer(f"p_{i.lower()}", f"d{i.lower()}", dheld)
+        cn[dout] = net
+        insts[f"XD{i}"] = cn
+        pts = [(t, lv[(1 - v) if dinv else v]) for t, v in steps[i]]
+        b.append(f"VP{i} p_{i.lower()} 0 {_pwl(pts, t_stop)}")
+    insts["XTDUT"] = {**common, "VDD": "vddt", **{i: f"t_{i.lower()}" for i in spec.inputs},
+                      **{o: f"to_{o.lower()}" for o in spec.outputs}}
+    for o in spec.outputs:
+        insts[f"XTL{o}"] = as_buffer(f"to_{o.lower()}", f"tl{o.lower()}", held0)
+    insts = {n: full_conn(cell, cn, "cell") for n, cn in insts.items()}
+    for n, cn in insts.items():
+        b.append(instance(n, cell, cn))
+    # DC states: one sweep of a state index (continuation from one state to the next instead
+    # of a fresh operating point per state); input k is bit k of the index, MSB first
+    nin = len(spec.inputs)
+    b.append(f"VSIDX sidx 0 0")
+    for k, i in enumerate(spec.inputs):
+        w = 2 ** (nin - 1 - k)
+        pts = []
+        for j in range(2 ** nin):
+            v = lv[(j // w) % 2]
+            pts += [f"{j - 0.3:g},{v:g}", f"{j + 0.3:g},{v:g}"]
+        b.append(f"BI{i} in_{i.lower()} 0 V = pwl(v(sidx), {', '.join(pts)})")
+    hbts = []
+    for n, cn in insts.items():
+        hbts += hbt_paths(n, cell, cn, subs_all)
+    hbts += hbt_paths("XBIAS", bias, bconn, subs_all)
+    names = [state_name(st) for st in spec.states()]
+    # the transient writes only what the checks read: bench nets, supply current, HBT terminals
+    keep = {f"t_{i.lower()}" for i in spec.inputs} | {f"to_{o.lower()}" for o in spec.outputs}
+    for _, c, b_, e in hbts:
+        keep |= {c, b_, e}
+    keep.discard("0")
+    vecs = " ".join(["i(vddt)"] + [f"v({x})" for x in sorted(keep)])
+    ctl = [".control", "set filetype=ascii", f"dc VSIDX 0 {2 ** nin - 1} 1", "write dc.raw all",
+           f"tran 0.5p {t_stop} 0 {L_TMAX}", f"write tran.raw {vecs}", ".endc", ".end", ""]
+    b.append("\n".join(ctl))
+    meta = {"segments": segs, "t_stop": t_stop, "states": names}
+    return "\n".join(b), hbts, meta
+
+
+def conducting_vce_min(hbts, states: dict[str, dict], vbe_on: float) -> tuple[float, str]:
+    """Smallest Vce among HBTs that conduct (Vbe within 0.1 V of a conducting one) in DC states."""
+    best, where = 1e9, ""
+    for path, c, b_, e in hbts:
+        for s, data in states.items():
+            vce = nv(data, c)[0] - nv(data, e)[0]
+            vbe = nv(data, b_)[0] - nv(data, e)[0]
+            if vbe >= vbe_on - 0.1 and vce < best:
+                best, where = vce, f"{path} in {s}"
+    return best, where
+
+
+def check_logic(args, sup, cell, bias, subs_all, spec: LogicSpec) -> dict:
+    corner = args.corner
+    vdd, dv = sup["vdd"], sup["dv"]
+    chk = sup["checks"]
+    tol = chk["swing_tol"] * dv
+    deck, hbts, meta = logic_deck(cell, bias, sup, corner, subs_all, spec)
+    work = Path(args.work) if args.work else Path(args.out).with_suffix("")
+    log, dt = run_ngspice(deck, work)
+    dcall = raw(work, "dc.raw")
+    npts = len(dcall["v-sweep"]) if "v-sweep" in dcall else len(next(iter(dcall.values())))
+    if npts != len(meta["states"]):
+        raise SimError(f"DC sweep gave {npts} points for {len(meta['states'])} states (see ngspice.log)")
+    dc = {s: {k: [v[j]] for k, v in dcall.items()} for j, s in enumerate(meta["states"])}
+    tr = raw(work, "tran.raw")
+    fails: list[str] = []
+    res: dict = {"cell": cell.name, "corner": corner, "corner_def": sup["corners"][corner],
+                 "netlist": str(args.netlist), "bias_netlist": str(args.bias),
+                 "ngspice_seconds": round(dt, 2), "work_dir": str(work),
+                 "inputs": spec.inputs, "outputs": spec.outputs}
+    envs = dict(zip(meta["states"], spec.states()))
+
+    # ---- DC truth table, levels, swing (worst eye per output), power
+    res["dc"] = {}
+    highs: dict[str, list[float]] = {o: [] for o in spec.outputs}
+    lows: dict[str, list[float]] = {o: [] for o in spec.outputs}
+    pw = {}
+    for s, env in envs.items():
+        d = dc[s]
+        rec = {i: (vdd if env[i] else vdd - dv) for i in spec.inputs}
+        for o in spec.outputs:
+            v = d[f"o_{o.lower()}"][0]
+            want = spec.value(o, env)
+            (highs if want else lows)[o].append(v)
+            rec[o] = r6(v)
+            exp = vdd if want else vdd - dv
+            if abs(v - exp) > tol:
+                fails.append(f"DC {s}: {o} = {v:.4f} V, expected {exp:.4f} +- {tol:.4f} V")
+        pw[s] = -d["i(vddd)"][0] * vdd
+        rec["power_uW"] = r6(pw[s] * 1e6)
+        res["dc"][s] = rec
+    swing = {o: (min(highs[o]) - max(lows[o])) if highs[o] and lows[o] else None for o in spec.outputs}
+    res["swing"] = {o: r6(v) for o, v in swing.items()}
+    res["swing_target"] = dv
+    res["swing_tol"] = tol
+    for o, v in swing.items():
+        if v is None:
+            fails.append(f"swing {o}: output is constant over the truth table")
+        elif abs(v - dv) > tol:
+            fails.append(f"swing {o} = {v:.4f} V (worst eye over the truth table), expected {dv} +- {tol:.4f} V")
+    i_meas = sum(pw.values()) / len(pw) / vdd
+    i_stated = (sup.get("cells", {}).get(cell.name, {}) or {}).get("i_tail")
+    res["i_tail_uA"] = r6(i_meas * 1e6)
+    res["power_uW"] = r6(i_meas * vdd * 1e6)
+    if i_stated:
+        res["i_tail_stated_uA"] = r6(float(i_stated) * 1e6)
+        ttol = chk.get("i_tail_tol", 0.25)
+        if abs(i_meas / float(i_stated) - 1) > ttol:
+            fails.append(f"supply current {i_meas * 1e6:.1f} uA vs stated {float(i_stated) * 1e6:.1f} uA "
+                         f"(more than {ttol:.0%} off)")
+    s0 = meta["states"][0]
+    res["bias"] = {k: r6(dc[s0][k][0]) for k in ("vbp", "vbn", "vref")}
+    res["bias"]["internal"] = {k.split(".", 1)[1]: r6(v[0]) for k, v in dc[s0].items()
+                               if k.startswith("xbias.") and k.count(".") == 1}
+    res["bias"]["power_uW"] = r6(-dc[s0]["i(vddb)"][0] * vdd * 1e6)
+    res["dut_internal"] = {s: {k.split(".", 1)[1]: r6(v[0]) for k, v in dc[s].items()
+                               if k.startswith("xdut.") and k.count(".") == 1 and "#" not in k} for s in dc}
+
+    # ---- transient: every input to every output it controls, rise and fall
+    t = tr["time"]
+    delays: dict[str, float | None] = {}
+    res["tran_levels"] = {}
+    res["swing_tran"] = {}
+    tol_tr = chk.get("swing_tol_tran", 2 * chk["swing_tol"]) * dv
+    res["swing_tol_tran"] = tol_tr
+
+    def d(t_out, t_in):
+        return None if t_out is None or t_in is None else (t_out - t_in) * 1e12
+
+    res["segments"] = []
+    for k, (x, held, outs) in enumerate(meta["segments"]):
+        t0 = k * L_SEG
+        tr_, tf_, te = t0 + L_RISE, t0 + L_FALL, t0 + L_SEG
+        m1, m2 = tr_ - 20e-12, tf_ - 20e-12
+        vin = tr[f"t_{x.lower()}"]
+        min_ = 0.5 * (value_at(t, vin, m1) + value_at(t, vin, m2))
+        tin_r = crossing(t, vin, min_, True, tr_, tf_)
+        tin_f = crossing(t, vin, min_, False, tf_, te)
+        res["segments"].append({"input": x, "held": held, "outputs": outs, "t0_ns": r6(t0 * 1e9)})
+        for o in outs:
+            v = tr[f"to_{o.lower()}"]
+            up = spec.value(o, {**held, x: 1}) == 1       # output follows the input
+            mo = 0.5 * (value_at(t, v, m1) + value_at(t, v, m2))
+            to1 = crossing(t, v, mo, up, tr_, tf_)
+            to2 = crossing(t, v, mo, not up, tf_, te)
+            e1, e2 = ("rise", "fall") if up else ("fall", "rise")
+            for nm, val in ((f"{x}_to_{o}_{e1}", d(to1, tin_r)), (f"{x}_to_{o}_{e2}", d(to2, tin_f))):
+                if nm not in delays or (val is None) or (delays[nm] is not None and val > delays[nm]):
+                    delays[nm] = val
+            sw = abs(value_at(t, v, m2) - value_at(t, v, m1))
+            key = f"{o}@{x}"
+            res["swing_tran"][key] = r6(sw)
+            res["tran_levels"][key] = [r6(value_at(t, v, m1)), r6(value_at(t, v, m2)), r6(mo)]
+            if abs(sw - dv) > tol_tr:
+                fails.append(f"transient: swing of {o} ({x} toggling, held {held}) = {sw:.4f} V, "
+                             f"expected {dv} +- {tol_tr:.4f} V")
+    res["delay_ps"] = {k: r6(v) for k, v in delays.items()}
+    for k, v in delays.items():
+        if v is None:
+            fails.append(f"transient: {k}: no output transition found")
+        elif v <= 0 or v > chk["delay_max_ps"]:
+            fails.append(f"transient: {k} = {v:.1f} ps outside (0, {chk['delay_max_ps']}] ps")
+    ptr = [-i * vdd for i in tr["i(vddt)"]]
+    res["tran_power_uW"] = r6(integrate(t, ptr, t[0], t[-1]) / (t[-1] - t[0]) * 1e6)
+
+    # ---- HBT Vce in every state
+    per = vce_report(hbts, {**dc, "tran": tr})
+    res["hbt"] = {k: {s: {kk: r6(vv) for kk, vv in r.items()} for s, r in v.items()}
+                  for k, v in per.items() if k.startswith("xdut.") or k.startswith("xtdut.")}
+    vmax = max(r["vce_max"] for v in per.values() for r in v.values())
+    worst = max(per, key=lambda k: max(r["vce_max"] for r in per[k].values()))
+    res["vce_max"] = r6(vmax)
+    res["vce_max_device"] = worst
+    res["vce_max_dut"] = r6(max(r["vce_max"] for k, v in per.items()
+                                if k.startswith("xdut.") or k.startswith("xtdut.") for r in v.values()))
+    vbe_on = max(r["vbe_max"] for k, v in per.items() if k.startswith("xdut.")
+                 for s, r in v.items() if s != "tran")
+    vmin_dc, vmin_where = conducting_vce_min([h for h in hbts if h[0].startswith("xdut.")], dc, vbe_on)
+    res["vce_min_dc"] = r6(vmin_dc)
+    res["vce_min_dc_device"] = vmin_where
+    if vmax > chk["vce_max"]:
+        fails.append(f"HBT Vce max {vmax:.3f} V ({worst}) > {chk['vce_max']} V")
+    if vmin_dc < chk["vce_min_dc"]:
+        fails.append(f"HBT Vce min (DC, conducting) {vmin_dc:.3f} V at {vmin_where} < {chk['vce_min_dc']} V "
+                     f"(saturation)")
+    soa = soa_lines(log)
+    res["soa_warnings"] = soa[:50]
+    if soa:
+        fails.append(f"ngspice SOA warnings: {len(soa)} (first: {soa[0]})")
+    res["failures"] = fails
+    res["pass"] = not fails
+    return res
+
+
 def check_bias(args, sup, bias, subs_all) -> dict:
     corner = args.corner
     vdd, dv = sup["vdd"], sup["dv"]
@@ -738,6 +1153,8 @@ def main(argv=None) -> int:
     ap.add_argument("--out", required=True, help="JSON result file")
     ap.add_argument("--bias", default=str(BIAS_CDL), help="bias cell netlist (default %(default)s)")
     ap.add_argument("--supply", default=str(SUPPLY_YAML))
+    ap.add_argument("--cell-yaml", default=None,
+                    help="cell description with the function (default cells/CELL/cell.yaml)")
     ap.add_argument("--work", default=None, help="run directory (default: --out without .json)")
     args = ap.parse_args(argv)
     out = Path(args.out)
@@ -752,14 +1169,27 @@ def main(argv=None) -> int:
             bias = get_subckt(subs, args.cell, BIAS_PINS, args.netlist)
             res = check_bias(args, sup, bias, subs)
         else:
-            cell = get_subckt(subs, args.cell, BUFFER_PINS, args.netlist)
+            desc = cell_desc(args.cell, args.cell_yaml)
+            spec = None
+            if desc and desc.get("kind") == "logic" and desc.get("function"):
+                spec = logic_spec(desc)
+                if is_plain_buffer(spec):
+                    spec = None
+            if spec is None:
+                cell = get_subckt(subs, args.cell, BUFFER_PINS, args.netlist)
+            else:
+                cell = get_subckt(subs, args.cell, spec.inputs + spec.outputs + BIAS_PINS, args.netlist)
+                spec = logic_spec(desc, cell)
             bsubs = read_netlist(Path(args.bias))
             bname = Path(args.bias).stem
             bias = get_subckt(bsubs, bname if bname.lower() in bsubs else next(iter(bsubs)), BIAS_PINS, args.bias)
             clash = set(bsubs) & set(subs)
             if clash:
                 raise NetlistError(f"subckt name clash between cell and bias netlists: {sorted(clash)}")
-            res = check_buffer(args, sup, cell, bias, {**bsubs, **subs})
+            if spec is None:
+                res = check_buffer(args, sup, cell, bias, {**bsubs, **subs})
+            else:
+                res = check_logic(args, sup, cell, bias, {**bsubs, **subs}, spec)
     except NetlistError as e:
         print(f"afcml.sim: netlist error: {e}", file=sys.stderr)
         out.write_text(json.dumps({"cell": args.cell, "corner": args.corner, "pass": False,

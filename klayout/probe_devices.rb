@@ -4,7 +4,7 @@
 require 'json'
 LAYERS = { "Metal1" => [8, 0], "Metal2" => [10, 0], "GatPoly" => [5, 0], "Activ" => [1, 0],
            "NWell" => [31, 0], "ThickGateOx" => [44, 0], "pSD" => [14, 0], "Cont" => [6, 0],
-           "Via1" => [19, 0], "TRANS" => [26, 0] }
+           "Via1" => [19, 0], "TRANS" => [26, 0], "nBuLay" => [32, 0] }
 ly = RBA::Layout.new
 ly.dbu = 0.001
 ly.technology_name = "sg13g2"

@@ -5,8 +5,8 @@
 .SUBCKT afcml_buf_1 A Y YB VBP VBN VREF VDD VSS VNW
 QA YB A TAIL sub! npn13G2 Nx=1 le=900n we=70n m=1
 QR Y VREF TAIL sub! npn13G2 Nx=1 le=900n we=70n m=1
-MPA YB VBP VDD VNW sg13_hv_pmos W=8u L=0.4u ng=4 m=1
-MPR Y VBP VDD VNW sg13_hv_pmos W=8u L=0.4u ng=4 m=1
+MPA YB VBP VDD VNW sg13_hv_pmos W=8u L=0.4u ng=5 m=1
+MPR Y VBP VDD VNW sg13_hv_pmos W=8u L=0.4u ng=5 m=1
 MNT TAIL VBN NS sub! sg13_hv_nmos W=8u L=1u ng=4 m=1
 RS NS VSS sub! rsil w=0.5u l=10u m=1
 .ENDS
