@@ -41,10 +41,32 @@ class Board:
     also notch rules); via layers keep theirs even when they would merge.
     """
 
-    def __init__(self, spacing, same_net_spacing):
+    def __init__(self, spacing, same_net_spacing, wide=None, min_width=None):
         self.spacing = spacing
+        self.min_width = min_width or {}
         self.same = same_net_spacing
+        self.wide = wide or {}             # layer -> (width above, spacing, parallel run)
         self.shapes = []
+
+    def need(self, layer, a, b):
+        """Spacing between two shapes: the wide-line rule where either is wider than its
+        threshold and they run side by side longer than the kit's parallel-run length."""
+        need = self.spacing[layer]
+        if layer in self.wide:
+            w, space, run = self.wide[layer]
+            if min(a.x2 - a.x1, a.y2 - a.y1) > w or min(b.x2 - b.x1, b.y2 - b.y1) > w:
+                beside = max(min(a.x2, b.x2) - max(a.x1, b.x1), min(a.y2, b.y2) - max(a.y1, b.y1))
+                if beside > run:
+                    need = max(need, space)
+        return need
+
+    def joins_wide(self, layer, a, b):
+        """Two touching shapes of one net merge into one polygon: their common part must be
+        at least a minimum width across, or the join is a neck (M2.a) or a corner."""
+        w = self.min_width.get(layer, 0.0)
+        ix = min(a.x2, b.x2) - max(a.x1, b.x1)
+        iy = min(a.y2, b.y2) - max(a.y1, b.y1)
+        return (ix >= w - EPS and iy >= -EPS) or (iy >= w - EPS and ix >= -EPS)
 
     def clear(self, r):
         need = self.spacing.get(r.layer)
@@ -54,12 +76,20 @@ class Board:
             if o.layer != r.layer:
                 continue
             if o.net == r.net:
+                if o == r:
+                    continue
+                if r.layer in self.same:   # vias: apart by their space, or the very same cut
+                    if o.overlaps(r) or o.gap(r) < self.same[r.layer] - EPS:
+                        return False
+                    continue
                 # same net: touching merges; apart, the space (and notch) rule still holds
-                same = self.same.get(r.layer, need)
-                if not (o == r) and EPS < o.gap(r) < same - EPS:
+                gap = o.gap(r)
+                if EPS < gap < self.need(r.layer, o, r) - EPS:
+                    return False
+                if gap <= EPS and not self.joins_wide(r.layer, o, r):
                     return False
                 continue
-            if o.gap(r) < need - EPS or o.overlaps(r):
+            if o.gap(r) < self.need(r.layer, o, r) - EPS or o.overlaps(r):
                 return False
         return True
 

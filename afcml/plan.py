@@ -376,7 +376,10 @@ def place_p_band(circuit, geos, tech, placed):
         if d is None or (taps and cover.tie_first(start, start + g["bbox"][2] - g["bbox"][0])):
             tap = taps.pop(0)
             tw = geos[tap.name]["bbox"][2] - geos[tap.name]["bbox"][0]
-            start = x if d is None else max(x, start - tw - gap)   # right before the device
+            start = x if d is None else start - tw - gap        # right before the device,
+            if cover.uncovered is not None:                       # unless that leaves the last
+                start = min(start, cover.uncovered + cover.reach - tw)   # one unreached
+            start = max(x, start)
             d = tap
         else:
             order.pop(0)
@@ -418,7 +421,12 @@ class Router:
         self.board = Board({"Metal1.drawing": r["M1_b"], "Metal2.drawing": r["Mn_b"],
                             "Metal3.drawing": r["Mn_b"], "Via1.drawing": r["V1_b"],
                             "Via2.drawing": r["Vn_b"], "GatPoly.drawing": r["Gat_b"]},
-                           {"Via1.drawing": r["V1_b"], "Via2.drawing": r["Vn_b"]})
+                           {"Via1.drawing": r["V1_b"], "Via2.drawing": r["Vn_b"]},
+                           {"Metal1.drawing": (r["M1_e_w"], r["M1_e"], r["M1_e_cr"]),
+                            "Metal2.drawing": (r["Mn_e_w"], r["Mn_e"], r["Mn_e_cr"]),
+                            "Metal3.drawing": (r["Mn_e_w"], r["Mn_e"], r["Mn_e_cr"])},
+                           {"Metal1.drawing": r["M1_a"], "Metal2.drawing": r["Mn_a"],
+                            "Metal3.drawing": r["Mn_a"]})
         self.extra = []          # poly bars, contacts: committed with their pads
         self.labels, self.pins = [], []
         self.deferred = []       # rail connections that need Metal2/Metal3
