@@ -3,8 +3,14 @@
 include mk/tools.mk
 MAKEFLAGS += -j$(NPROC) --no-print-directory
 
-CELLS   := afcml_tap afcml_buf_1 afcml_buf_4 afcml_bias
-LOGIC   := afcml_buf_1 afcml_buf_4
+# LIBRARY cells pass every gate (layout, extraction, simulation at both corners); CANDIDATE
+# cells pass the layout gates (DRC, LVS, template QA, LEF, originality, abutment) and are
+# simulated at schematic level by the tests, but miss the swing spec at the slow corner, so
+# they are built and reported, not admitted (see the closing notes).
+LOGIC     := afcml_buf_1 afcml_buf_4
+CANDIDATE := $(foreach g,or2 or3 and2 and3 xor2 mux2 fa,afcml_$(g)_1 afcml_$(g)_4)
+CELLS     := afcml_tap $(LOGIC) afcml_bias $(CANDIDATE)
+SIMCELLS  := $(LOGIC) afcml_bias
 CORNERS := typ slow
 B       := build
 
@@ -63,7 +69,6 @@ $(B)/pex/%.spice: $(B)/gds/%.gds | $(B)/venv-pex/bin/kpex
 	@mkdir -p $(@D); mk/progress.sh pex $* $(@D) $(words $(SIMCELLS))
 	$(KLTMP) $(PY) -m afcml.pex --gds $< --top $* --out-dir $(B)/pex/$*_run --netlist $@ --report $(B)/pex/$*.json
 
-SIMCELLS := $(LOGIC) afcml_bias
 sim: $(foreach c,$(SIMCELLS),$(foreach k,$(CORNERS),$(B)/sim/$(c)_$(k).json))   ## ngspice on extracted netlists, both corners
 define SIM_RULE
 $(B)/sim/$(1)_$(2).json: $(B)/pex/$(1).spice $(B)/pex/afcml_bias.spice afcml/sim.py tech/supply.yaml
@@ -74,7 +79,7 @@ $(foreach c,$(SIMCELLS),$(foreach k,$(CORNERS),$(eval $(call SIM_RULE,$(c),$(k))
 
 # ---- records ----------------------------------------------------------------------------
 records: drc lvs sim array qa $(CELLS:%=$(B)/reports/lef/%.json) $(CELLS:%=$(B)/reports/orig/%.json)                           ## per-cell sign-off records and the table
-	$(PY) -m afcml.records --build $(B) --cells "$(CELLS)" --corners "$(CORNERS)"
+	$(PY) -m afcml.records --build $(B) --cells "$(CELLS)" --candidates "$(CANDIDATE)" --corners "$(CORNERS)"
 
 test: all                                      ## build and verify every cell, then the test suite
 	$(PY) -m pytest -q -p no:cacheprovider tests/cases

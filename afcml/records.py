@@ -49,7 +49,7 @@ def pex_gate(r):
             **{k: r[k] for k in ("parasitics", "counts") if k in r}}
 
 
-def record(build, cell, corners, root="."):
+def record(build, cell, corners, root=".", candidate=False):
     desc = yaml.safe_load(open(os.path.join(root, "cells", cell, "cell.yaml")))
     plan = load(os.path.join(build, "plan", f"{cell}.json")) or {}
     rec = {"cell": cell, "kind": desc.get("kind"),
@@ -65,7 +65,8 @@ def record(build, cell, corners, root="."):
     orig = load(os.path.join(build, "reports", "orig", f"{cell}.json"))
     rec["gates"]["orig"] = {"verdict": "missing" if orig is None else
                             ("pass" if orig.get("original") is True else "fail")}
-    if desc.get("kind") in ("logic", "bias"):
+    rec["status"] = "candidate" if candidate else "library"
+    if desc.get("kind") in ("logic", "bias") and not candidate:
         rec["gates"]["pex"] = pex_gate(load(os.path.join(build, "pex", f"{cell}.json")))
         for k in corners:
             rec["gates"][f"sim_{k}"] = sim_gate(load(os.path.join(build, "sim", f"{cell}_{k}.json")))
@@ -85,11 +86,11 @@ def table(recs):
     gates = []
     for r in recs:
         gates += [g for g in r["gates"] if g not in gates]
-    head = ["cell", "size um"] + gates + ["typ swing/delay/Vce", "slow swing/delay/Vce"]
+    head = ["cell", "status", "size um"] + gates + ["typ swing/delay/Vce", "slow swing/delay/Vce"]
     rows = [head]
     for r in recs:
         size = "x".join(f"{v:g}" for v in r["size_um"] if v is not None) or "-"
-        rows.append([r["cell"], size] + [r["gates"].get(g, {}).get("verdict", "") for g in gates]
+        rows.append([r["cell"], r["status"], size] + [r["gates"].get(g, {}).get("verdict", "") for g in gates]
                     + [figures(r, "typ"), figures(r, "slow")])
     w = [max(len(str(row[i])) for row in rows) for i in range(len(head))]
     return "\n".join("  ".join(str(c).ljust(w[i]) for i, c in enumerate(row)) for row in rows)
@@ -100,11 +101,12 @@ def main(argv=None):
     ap.add_argument("--build", default="build")
     ap.add_argument("--cells", required=True)
     ap.add_argument("--corners", default="typ slow")
+    ap.add_argument("--candidates", default="", help="cells checked for layout only")
     a = ap.parse_args(argv)
     recs = []
     os.makedirs(os.path.join(a.build, "reports"), exist_ok=True)
     for cell in a.cells.split():
-        rec = record(a.build, cell, a.corners.split())
+        rec = record(a.build, cell, a.corners.split(), candidate=cell in a.candidates.split())
         with open(os.path.join(a.build, "reports", f"{cell}.json"), "w") as fh:
             json.dump(rec, fh, indent=1)
         recs.append(rec)

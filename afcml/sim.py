@@ -15,6 +15,20 @@ and the checks: truth table, swing per output vs dV (tolerance from tech/supply.
 A->Y and A->YB (rise and fall, at the mid level of each waveform), largest Vce of every HBT of
 the deck in every DC state and over the transient, ngspice SOA warnings, power from VDD.
 
+Logic cells (cell.yaml kind: logic with a function other than the plain buffer's; the function is
+read from cells/CELL/cell.yaml or --cell-yaml: boolean expressions in the input pins with ! & ^ |)
+get, in one ngspice run of three circuits (see logic_deck):
+  * the bias cell alone (its operating point sets VBP/VBN/VREF of both benches);
+  * a DC bench: a sweep over every input combination (ideal inputs), each output loaded by a
+    copy of the cell set up as a buffer from its first input;
+  * a transient bench: a copy of the cell (set up as a buffer) drives each input; per segment the
+    other inputs are held at a sensitising setting and one input pulses, so every input -> output
+    path it controls is measured (rise and fall, at the mid level of each waveform).
+and the checks: every output of every state against VDD / VDD-dV, worst eye per output over the
+truth table, transient swing, delays, the stated supply current (tail + follower sinks), largest
+Vce of every HBT per state and over the transient, smallest Vce of a conducting DUT HBT, ngspice
+SOA warnings, power.
+
 The bias cell itself (--cell afcml_bias) gets a start-up / stability bench: three copies with
 different VBP line capacitances, a VDD ramp, a current kick on VBP, and DC checks of its outputs.
 
@@ -471,7 +485,8 @@ def bias_deck(bias: Subckt, sup: dict, corner: str, subs_all: dict) -> tuple[str
 # --------------------------------------------------------------------------------------------
 # running
 # --------------------------------------------------------------------------------------------
-def run_ngspice(deck: str, work: Path, timeout: float = 300) -> tuple[str, float]:
+def run_ngspice(deck: str, work: Path, timeout: float = 300,
+                extra: dict[str, str] | None = None) -> tuple[str, float]:
     work.mkdir(parents=True, exist_ok=True)
     pdk_root = os.environ.get("PDK_ROOT", "/opt/pdk")
     pdk = "ihp-sg13g2"      # the machine default PDK is sky130A: never inherit it
@@ -482,6 +497,8 @@ def run_ngspice(deck: str, work: Path, timeout: float = 300) -> tuple[str, float
     for f in work.glob("*.raw"):
         f.unlink()
     (work / "deck.sp").write_text(deck)
+    for name, text in (extra or {}).items():
+        (work / name).write_text(text)
     env = dict(os.environ, PDK_ROOT=pdk_root, PDK=pdk)
     t0 = time.time()
     try:
@@ -804,6 +821,8 @@ def sensitising_segments(spec: LogicSpec) -> list[tuple[str, dict[str, int], lis
 # transient schedule of a logic bench: per segment the held inputs change at its start,
 # the measured input rises at +L_RISE and falls at +L_FALL
 L_SEG, L_RISE, L_FALL, L_TMAX = 0.9e-9, 0.3e-9, 0.6e-9, 2e-12
+# first segment starts at L_T0 (the transient starts from its operating point)
+L_T0 = 0.0
 
 
 def _pwl(points: list[tuple[float, float]], t_stop: float) -> str:
@@ -822,18 +841,35 @@ def _pwl(points: list[tuple[float, float]], t_stop: float) -> str:
 
 
 def logic_deck(cell: Subckt, bias: Subckt, sup: dict, corner: str, subs_all: dict,
-               spec: LogicSpec) -> tuple[str, list, dict]:
+               spec: LogicSpec) -> tuple[str, dict[str, str], list, dict]:
+    """One ngspice run, three circuits: deck.sp (the bias cell alone, and the .control section),
+    dc.cir (the DC bench) and tran.cir (the transient bench), loaded in turn by `source`.
+
+    The bias cell's operating point is found first, alone; the benches then take VBP, VBN and VREF
+    from ideal sources set (`alter`) to exactly those values.  With the bias cell in the same
+    circuit as the bench's copies the operating point failed (gmin and source stepping; also with
+    the copies behind one-way buffers, and with the tails brought up by continuation) at the slow
+    corner for afcml_and2_1 and at typ for afcml_fa_1, while the copies on ideal bias sources and
+    the bias cell alone always converged.  So the bias loop sets every level of the checks, but
+    its line loading and transient kick-back are the bias cell's own bench's business."""
     vdd, dv = sup["vdd"], sup["dv"]
     lo, hi = vdd - dv, vdd
     lv = {0: lo, 1: hi}
-    b = [header(sup, corner), subckt_text(bias, subs_all)]
-    if cell.name.lower() != bias.name.lower():
-        b.append(subckt_text(cell, subs_all))
-    b.append(f"VDD vdd 0 {vdd}\nVDDB vddb 0 {vdd}\nVDDD vddd 0 {vdd}\nVDDT vddt 0 {vdd}\n"
-             f"VKHI khi 0 {hi}\nVKLO klo 0 {lo}")
     bconn = full_conn(bias, {"VBP": "vbp", "VBN": "vbn", "VREF": "vref", "VDD": "vddb", "VSS": "0"}, "bias")
-    b.append(instance("XBIAS", bias, bconn))
-    b += bias_nodesets("XBIAS", bias, vdd, dv, bconn)
+    # the bias cell alone
+    bdeck = [header(sup, corner), subckt_text(bias, subs_all), f"VDDB vddb 0 {vdd}",
+             instance("XBIAS", bias, bconn)] + bias_nodesets("XBIAS", bias, vdd, dv, bconn)
+    hb_bias = hbt_paths("XBIAS", bias, bconn, subs_all)
+
+    def top() -> list[str]:
+        b = [header(sup, corner)]
+        if cell.name.lower() != bias.name.lower():
+            b.append(subckt_text(cell, subs_all))
+        b.append(f"VDD vdd 0 {vdd}\nVDDD vddd 0 {vdd}\nVDDT vddt 0 {vdd}\n"
+                 f"VKHI khi 0 {hi}\nVKLO klo 0 {lo}\n"
+                 f"VBPS vbp 0 {vdd - 1.9:.3f}\nVBNS vbn 0 1.4\nVREFS vref 0 {vdd - dv / 2:.4f}")
+        return b
+
     common = {"VBP": "vbp", "VBN": "vbn", "VREF": "vref", "VSS": "0"}
     x0 = spec.inputs[0]
     held0, _, _ = driver_setting(spec, x0)
@@ -844,67 +880,82 @@ def logic_deck(cell: Subckt, bias: Subckt, sup: dict, corner: str, subs_all: dic
         cn.update({o: f"{prefix}_{o.lower()}" for o in spec.outputs})
         return cn
 
-    insts: dict[str, dict[str, str]] = {}
-    # DC bench: ideal inputs, DUT on its own supply, each output loaded by a copy of the cell
-    # (its first input, the others held so that the copy is active)
-    insts["XDUT"] = {**common, "VDD": "vddd", **{i: f"in_{i.lower()}" for i in spec.inputs},
-                     **{o: f"o_{o.lower()}" for o in spec.outputs}}
+    # ---- DC bench: ideal inputs, DUT on its own supply, each output loaded by a copy of the cell
+    # (its first input; the others held so that the copy is active)
+    dci: dict[str, dict[str, str]] = {}
+    dci["XDUT"] = {**common, "VDD": "vddd", **{i: f"in_{i.lower()}" for i in spec.inputs},
+                   **{o: f"o_{o.lower()}" for o in spec.outputs}}
     for o in spec.outputs:
-        insts[f"XL{o}"] = as_buffer(f"o_{o.lower()}", f"l{o.lower()}", held0)
-    # transient bench: a copy of the cell drives each input (ideal PWL into its first input,
+        dci[f"XL{o}"] = as_buffer(f"o_{o.lower()}", f"l{o.lower()}", held0)
+    dci = {n: full_conn(cell, cn, "cell") for n, cn in dci.items()}
+    # ---- transient bench: a copy of the cell drives each input (ideal PWL into its first input,
     # the copy set up as a buffer), the DUT drives a copy of the cell on each output
     segs = sensitising_segments(spec)
-    t_stop = L_SEG * len(segs)
+    t_stop = L_T0 + L_SEG * len(segs)
     steps: dict[str, list[tuple[float, int]]] = {i: [] for i in spec.inputs}
     for k, (x, held, _) in enumerate(segs):
-        t0 = k * L_SEG
+        t0 = L_T0 + k * L_SEG
         for i in spec.inputs:
             if i == x:
                 steps[i] += [(t0, 0), (t0 + L_RISE, 1), (t0 + L_FALL, 0)]
             else:
                 steps[i].append((t0, held[i]))
     for i in spec.inputs:
-        dheld, dout, dinv = driver_setting(spec, x0)
-        net = f"t_{i.lower()}"
+        steps[i][0] = (0.0, steps[i][0][1])
+    tri: dict[str, dict[str, str]] = {}
+    pwls = []
+    dheld, dout, dinv = driver_setting(spec, x0)
+    for i in spec.inputs:
         cn = as_buffer(f"p_{i.lower()}", f"d{i.lower()}", dheld)
-        cn[dout] = net
-        insts[f"XD{i}"] = cn
+        cn[dout] = f"t_{i.lower()}"
+        tri[f"XDRV{i}"] = cn
         pts = [(t, lv[(1 - v) if dinv else v]) for t, v in steps[i]]
-        b.append(f"VP{i} p_{i.lower()} 0 {_pwl(pts, t_stop)}")
-    insts["XTDUT"] = {**common, "VDD": "vddt", **{i: f"t_{i.lower()}" for i in spec.inputs},
-                      **{o: f"to_{o.lower()}" for o in spec.outputs}}
+        pwls.append(f"VP{i} p_{i.lower()} 0 {_pwl(pts, t_stop)}")
+    tri["XTDUT"] = {**common, "VDD": "vddt", **{i: f"t_{i.lower()}" for i in spec.inputs},
+                    **{o: f"to_{o.lower()}" for o in spec.outputs}}
     for o in spec.outputs:
-        insts[f"XTL{o}"] = as_buffer(f"to_{o.lower()}", f"tl{o.lower()}", held0)
-    insts = {n: full_conn(cell, cn, "cell") for n, cn in insts.items()}
-    for n, cn in insts.items():
-        b.append(instance(n, cell, cn))
-    # DC states: one sweep of a state index (continuation from one state to the next instead
-    # of a fresh operating point per state); input k is bit k of the index, MSB first
+        tri[f"XTL{o}"] = as_buffer(f"to_{o.lower()}", f"tl{o.lower()}", held0)
+    tri = {n: full_conn(cell, cn, "cell") for n, cn in tri.items()}
+
+    hb_dc, hb_tr = [], []
+    for n, cn in dci.items():
+        hb_dc += hbt_paths(n, cell, cn, subs_all)
+    for n, cn in tri.items():
+        hb_tr += hbt_paths(n, cell, cn, subs_all)
+
+    # DC states: one sweep of a state index (continuation from one state to the next instead of
+    # a fresh operating point per state); input k follows bit k of the index, MSB first
     nin = len(spec.inputs)
-    b.append(f"VSIDX sidx 0 0")
+    dc = top() + [instance(n, cell, cn) for n, cn in dci.items()]
+    dc.append("VSIDX sidx 0 0")
     for k, i in enumerate(spec.inputs):
         w = 2 ** (nin - 1 - k)
         pts = []
         for j in range(2 ** nin):
             v = lv[(j // w) % 2]
             pts += [f"{j - 0.3:g},{v:g}", f"{j + 0.3:g},{v:g}"]
-        b.append(f"BI{i} in_{i.lower()} 0 V = pwl(v(sidx), {', '.join(pts)})")
-    hbts = []
-    for n, cn in insts.items():
-        hbts += hbt_paths(n, cell, cn, subs_all)
-    hbts += hbt_paths("XBIAS", bias, bconn, subs_all)
-    names = [state_name(st) for st in spec.states()]
+        dc.append(f"BI{i} in_{i.lower()} 0 V = pwl(v(sidx), {', '.join(pts)})")
+    dc += [".end", ""]
+    tr = top() + [instance(n, cell, cn) for n, cn in tri.items()] + pwls + [".end", ""]
     # the transient writes only what the checks read: bench nets, supply current, HBT terminals
     keep = {f"t_{i.lower()}" for i in spec.inputs} | {f"to_{o.lower()}" for o in spec.outputs}
-    for _, c, b_, e in hbts:
+    for _, c, b_, e in hb_tr:
         keep |= {c, b_, e}
     keep.discard("0")
     vecs = " ".join(["i(vddt)"] + [f"v({x})" for x in sorted(keep)])
-    ctl = [".control", "set filetype=ascii", f"dc VSIDX 0 {2 ** nin - 1} 1", "write dc.raw all",
-           f"tran 0.5p {t_stop} 0 {L_TMAX}", f"write tran.raw {vecs}", ".endc", ".end", ""]
-    b.append("\n".join(ctl))
-    meta = {"segments": segs, "t_stop": t_stop, "states": names}
-    return "\n".join(b), hbts, meta
+    setb = ["alter VBPS dc = $vbp0", "alter VBNS dc = $vbn0", "alter VREFS dc = $vref0"]
+    bdeck.append("\n".join([
+        ".control", "set filetype=ascii", "op", "write bias.raw all",
+        "let vbp0 = v(vbp)", "let vbn0 = v(vbn)", "let vref0 = v(vref)",
+        'set vbp0 = "$&vbp0"', 'set vbn0 = "$&vbn0"', 'set vref0 = "$&vref0"',
+        "source dc.cir", *setb, f"dc VSIDX 0 {2 ** nin - 1} 1", "write dc.raw all",
+        "source tran.cir", *setb, f"tran 0.5p {t_stop} 0 {L_TMAX}", f"write tran.raw {vecs}",
+        ".endc", ".end", ""]))
+    names = [state_name(st) for st in spec.states()]
+    meta = {"segments": segs, "t_stop": t_stop, "states": names, "hbt_dc": hb_dc, "hbt_tran": hb_tr,
+            "hbt_bias": hb_bias}
+    return "\n".join(bdeck), {"dc.cir": "\n".join(dc), "tran.cir": "\n".join(tr)}, \
+        hb_dc + hb_tr + hb_bias, meta
 
 
 def conducting_vce_min(hbts, states: dict[str, dict], vbe_on: float) -> tuple[float, str]:
@@ -924,11 +975,12 @@ def check_logic(args, sup, cell, bias, subs_all, spec: LogicSpec) -> dict:
     vdd, dv = sup["vdd"], sup["dv"]
     chk = sup["checks"]
     tol = chk["swing_tol"] * dv
-    deck, hbts, meta = logic_deck(cell, bias, sup, corner, subs_all, spec)
+    deck, extra, hbts, meta = logic_deck(cell, bias, sup, corner, subs_all, spec)
     work = Path(args.work) if args.work else Path(args.out).with_suffix("")
-    log, dt = run_ngspice(deck, work)
+    log, dt = run_ngspice(deck, work, extra=extra)
+    bop = raw(work, "bias.raw")
     dcall = raw(work, "dc.raw")
-    npts = len(dcall["v-sweep"]) if "v-sweep" in dcall else len(next(iter(dcall.values())))
+    npts = len(next(iter(dcall.values())))
     if npts != len(meta["states"]):
         raise SimError(f"DC sweep gave {npts} points for {len(meta['states'])} states (see ngspice.log)")
     dc = {s: {k: [v[j]] for k, v in dcall.items()} for j, s in enumerate(meta["states"])}
@@ -978,11 +1030,11 @@ def check_logic(args, sup, cell, bias, subs_all, spec: LogicSpec) -> dict:
         if abs(i_meas / float(i_stated) - 1) > ttol:
             fails.append(f"supply current {i_meas * 1e6:.1f} uA vs stated {float(i_stated) * 1e6:.1f} uA "
                          f"(more than {ttol:.0%} off)")
-    s0 = meta["states"][0]
-    res["bias"] = {k: r6(dc[s0][k][0]) for k in ("vbp", "vbn", "vref")}
-    res["bias"]["internal"] = {k.split(".", 1)[1]: r6(v[0]) for k, v in dc[s0].items()
+    res["bias"] = {k: r6(bop[k][0]) for k in ("vbp", "vbn", "vref")}
+    res["bias"]["bench"] = {k: r6(dc[meta["states"][0]][k][0]) for k in ("vbp", "vbn", "vref")}
+    res["bias"]["internal"] = {k.split(".", 1)[1]: r6(v[0]) for k, v in bop.items()
                                if k.startswith("xbias.") and k.count(".") == 1}
-    res["bias"]["power_uW"] = r6(-dc[s0]["i(vddb)"][0] * vdd * 1e6)
+    res["bias"]["power_uW"] = r6(-bop["i(vddb)"][0] * vdd * 1e6)
     res["dut_internal"] = {s: {k.split(".", 1)[1]: r6(v[0]) for k, v in dc[s].items()
                                if k.startswith("xdut.") and k.count(".") == 1 and "#" not in k} for s in dc}
 
@@ -999,7 +1051,7 @@ def check_logic(args, sup, cell, bias, subs_all, spec: LogicSpec) -> dict:
 
     res["segments"] = []
     for k, (x, held, outs) in enumerate(meta["segments"]):
-        t0 = k * L_SEG
+        t0 = L_T0 + k * L_SEG
         tr_, tf_, te = t0 + L_RISE, t0 + L_FALL, t0 + L_SEG
         m1, m2 = tr_ - 20e-12, tf_ - 20e-12
         vin = tr[f"t_{x.lower()}"]
@@ -1024,17 +1076,23 @@ def check_logic(args, sup, cell, bias, subs_all, spec: LogicSpec) -> dict:
             if abs(sw - dv) > tol_tr:
                 fails.append(f"transient: swing of {o} ({x} toggling, held {held}) = {sw:.4f} V, "
                              f"expected {dv} +- {tol_tr:.4f} V")
-    res["delay_ps"] = {k: r6(v) for k, v in delays.items()}
+    # only measured delays (afcml/records.py takes their max); a missing one is a failure
+    res["delay_ps"] = {k: r6(v) for k, v in delays.items() if v is not None}
     for k, v in delays.items():
         if v is None:
             fails.append(f"transient: {k}: no output transition found")
         elif v <= 0 or v > chk["delay_max_ps"]:
             fails.append(f"transient: {k} = {v:.1f} ps outside (0, {chk['delay_max_ps']}] ps")
     ptr = [-i * vdd for i in tr["i(vddt)"]]
-    res["tran_power_uW"] = r6(integrate(t, ptr, t[0], t[-1]) / (t[-1] - t[0]) * 1e6)
+    res["tran_power_uW"] = r6(integrate(t, ptr, L_T0, t[-1]) / (t[-1] - L_T0) * 1e6)
 
     # ---- HBT Vce in every state
-    per = vce_report(hbts, {**dc, "tran": tr})
+    j0 = next(j for j, tt in enumerate(t) if tt >= L_T0)
+    tr_meas = {k: v[j0:] for k, v in tr.items()}
+    per = vce_report(meta["hbt_dc"], dc)
+    per.update(vce_report(meta["hbt_bias"], {"bias_op": bop}))
+    for k, v in vce_report(meta["hbt_tran"], {"tran": tr_meas}).items():
+        per.setdefault(k, {}).update(v)
     res["hbt"] = {k: {s: {kk: r6(vv) for kk, vv in r.items()} for s, r in v.items()}
                   for k, v in per.items() if k.startswith("xdut.") or k.startswith("xtdut.")}
     vmax = max(r["vce_max"] for v in per.values() for r in v.values())
