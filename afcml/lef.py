@@ -15,7 +15,6 @@ again under the kit's Python (/opt/eda/bin/python, or $AFCML_KIT_PY).
 """
 import argparse
 import os
-import re
 import subprocess
 import sys
 
