@@ -30,8 +30,16 @@ Everything generated goes under `build/` (git-ignored). `make help` lists the st
 
 ## Cells (this stage)
 
+Library (every gate: kit DRC, kit LVS against the hand-written CDL, template QA, LEF, originality,
+klayout-pex extraction, ngspice on the extracted netlist at the typical and slow corners):
 `afcml_tap` (ptap1 + ntap1), `afcml_buf_1` and `afcml_buf_4` (buffer/inverter, Y and YB, tail
-0.25 mA and 1.0 mA), `afcml_bias` (replica bias: VBP, VBN, VREF). Cells are 11.34 um tall (three
-kit rows, own site `EclSite3`). Tapless cells are verified between two tap cells, as a row places
-them; cells wider than the latch-up distance carry their own ties. The table `make` prints is
-generated from `build/reports/<cell>.json`.
+0.25 mA and 1.0 mA), `afcml_bias` (replica bias: VBP, VBN, VREF).
+
+Candidates (`CANDIDATE` in the Makefile): `afcml_{or2,or3,and2,and3,xor2,mux2,fa}_{1,4}` pass the
+layout gates and abut, and their schematic benches run in the tests, but they miss the swing
+specification at the slow corner, so they are built and reported, not admitted.
+
+Cells are 11.34 um tall (three kit rows, own site `EclSite3`). Tapless cells are verified between
+two tap cells, as a row places them; cells wider than the latch-up reach carry their own ties.
+Every cell also sits in the abutment array (rows N/FS/N, mirrored in x). The table `make` prints
+is generated from `build/reports/<cell>.json`.
