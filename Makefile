@@ -7,8 +7,8 @@ MAKEFLAGS += -j$(NPROC) --no-print-directory
 # cells pass the layout gates (DRC, LVS, template QA, LEF, originality, abutment) and are
 # simulated at schematic level by the tests, but miss the swing spec at the slow corner, so
 # they are built and reported, not admitted (see the closing notes).
-LOGIC     := afcml_buf_1 afcml_buf_4
-CANDIDATE := $(foreach g,or2 or3 and2 and3 xor2 mux2 fa,afcml_$(g)_1 afcml_$(g)_4)
+LOGIC     := afcml_buf_1 afcml_buf_4 afcml_or2_1
+CANDIDATE := afcml_or2_4 $(foreach g,or3 and2 and3 xor2 mux2 fa,afcml_$(g)_1 afcml_$(g)_4)
 CELLS     := afcml_tap $(LOGIC) afcml_bias $(CANDIDATE)
 SIMCELLS  := $(LOGIC) afcml_bias
 CORNERS := typ slow

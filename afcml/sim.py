@@ -101,6 +101,10 @@ def _logical_lines(text: str) -> list[str]:
 
 
 def _map_node(n: str) -> str:
+    # KLayout names unlabelled nets "\$8"; in ngspice's control language "$8" is a variable
+    # reference, so an extracted internal node such as that becomes "nd8"
+    if "$" in n:
+        return "nd" + n.replace("\\", "").replace("$", "")
     return "0" if n.lower() in SUBSTRATE_NETS else n
 
 

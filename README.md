@@ -33,9 +33,9 @@ Everything generated goes under `build/` (git-ignored). `make help` lists the st
 Library (every gate: kit DRC, kit LVS against the hand-written CDL, template QA, LEF, originality,
 klayout-pex extraction, ngspice on the extracted netlist at the typical and slow corners):
 `afcml_tap` (ptap1 + ntap1), `afcml_buf_1` and `afcml_buf_4` (buffer/inverter, Y and YB, tail
-0.25 mA and 1.0 mA), `afcml_bias` (replica bias: VBP, VBN, VREF).
+0.25 mA and 1.0 mA), `afcml_bias` (replica bias: VBP, VBN, VREF), `afcml_or2_1` (OR2/NOR2, unit tail).
 
-Candidates (`CANDIDATE` in the Makefile): `afcml_{or2,or3,and2,and3,xor2,mux2,fa}_{1,4}` pass the
+Candidates (`CANDIDATE` in the Makefile): `afcml_or2_4` and `afcml_{or3,and2,and3,xor2,mux2,fa}_{1,4}` pass the
 layout gates and abut, and their schematic benches run in the tests, but they miss the swing
 specification at the slow corner, so they are built and reported, not admitted.
 
