@@ -9,11 +9,7 @@
 Tests marked `slow` run ngspice (about 3 s each).
 Run: .venv/bin/python -m pytest tests/cases/test_sim.py   (-m "not slow" for the parsers only)
 """
-import json
-import os
 import re
-import shutil
-import subprocess
 import sys
 from pathlib import Path
 
@@ -24,19 +20,8 @@ sys.path.insert(0, str(REPO))
 
 from afcml import sim  # noqa: E402
 
-PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
-HAVE_NGSPICE = shutil.which("ngspice") is not None and \
-    (PDK_ROOT / "ihp-sg13g2" / "libs.tech" / "ngspice" / ".spiceinit").exists()
-needs_ngspice = pytest.mark.skipif(not HAVE_NGSPICE, reason="ngspice or the IHP ngspice models missing")
+from simtools import needs_ngspice, run_sim  # noqa: E402
 
-
-def run_sim(cell, netlist, corner, out, *extra):
-    env = dict(os.environ, PDK_ROOT=str(PDK_ROOT), PDK="ihp-sg13g2")
-    p = subprocess.run([sys.executable, "-m", "afcml.sim", "--cell", cell, "--netlist", str(netlist),
-                        "--corner", corner, "--out", str(out), *extra],
-                       cwd=REPO, env=env, capture_output=True, text=True, timeout=300)
-    res = json.loads(Path(out).read_text()) if Path(out).exists() else None
-    return p, res
 
 
 # ------------------------------------------------------------------------------------ fast
