@@ -4,11 +4,10 @@ include mk/tools.mk
 MAKEFLAGS += -j$(NPROC) --no-print-directory
 
 # LIBRARY cells pass every gate (layout, extraction, simulation at both corners); CANDIDATE
-# cells pass the layout gates (DRC, LVS, template QA, LEF, originality, abutment) and are
-# simulated at schematic level by the tests, but miss the swing spec at the slow corner, so
-# they are built and reported, not admitted (see the closing notes).
-LOGIC     := afcml_buf_1 afcml_buf_4 afcml_or2_1
-CANDIDATE := afcml_or2_4 $(foreach g,or3 and2 and3 xor2 mux2 fa,afcml_$(g)_1 afcml_$(g)_4)
+# cells pass the layout gates but not yet the simulation gates, so they are built and
+# reported, not admitted (afcml/records.py).
+LOGIC     := $(foreach g,buf or2 or3 and2 and3 xor2 mux2 fa,afcml_$(g)_1 afcml_$(g)_4)
+CANDIDATE :=
 CELLS     := afcml_tap $(LOGIC) afcml_bias $(CANDIDATE)
 SIMCELLS  := $(LOGIC) afcml_bias
 CORNERS := typ slow
@@ -65,7 +64,7 @@ $(B)/reports/lvs/%.json: $(B)/dut/%_flat.gds
 pex: $(SIMCELLS:%=$(B)/pex/%.spice)            ## klayout-pex 2.5D (CC)
 $(B)/venv-pex/bin/kpex:
 	mk/pex_venv.sh
-$(B)/pex/%.spice: $(B)/gds/%.gds | $(B)/venv-pex/bin/kpex
+$(B)/pex/%.spice: $(B)/gds/%.gds afcml/pex.py | $(B)/venv-pex/bin/kpex
 	@mkdir -p $(@D); mk/progress.sh pex $* $(@D) $(words $(SIMCELLS))
 	$(KLTMP) $(PY) -m afcml.pex --gds $< --top $* --out-dir $(B)/pex/$*_run --netlist $@ --report $(B)/pex/$*.json
 

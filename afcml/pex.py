@@ -29,6 +29,7 @@ import sys
 import time
 from pathlib import Path
 
+from afcml import cdl
 from afcml.kitenv import kit_env
 
 REPO = Path(__file__).resolve().parent.parent
@@ -118,7 +119,9 @@ def _element_model(name, toks):
     return None, pos
 
 
-def check_netlist(text, top, labels):
+def check_netlist(text, top, labels, diodes=0):
+    """`diodes`: how many npn13G2 the schematic connects as diodes (C = B); exactly that many
+    may show C = B in the extraction, every other terminal pair must be distinct."""
     subs = read_spice(text)
     res = {"ok": True, "problems": [], "devices": {}, "parasitics": {}, "npn": []}
 
@@ -178,7 +181,12 @@ def check_netlist(text, top, labels):
         res["npn"].append(entry)
         if len(nets) != 4:
             continue
-        if len({n.lower() for n in nets}) != 4:
+        distinct = len({n.lower() for n in nets})
+        if distinct == 3 and nets[0].lower() == nets[1].lower():
+            diodes -= 1
+            if diodes < 0:
+                bad(f"{name}: C and B on one net {nets[0]}, more diodes than the schematic has")
+        elif distinct != 4:
             bad(f"{name}: terminals not on 4 distinct nets {nets}")
         for t, n in zip(("C", "B", "E"), nets[:3]):
             nl = n.lower()
@@ -193,6 +201,15 @@ def check_netlist(text, top, labels):
     if missing:
         bad(f"labelled pins not in .SUBCKT {top}: {missing}")
     return res
+
+
+def schematic_diodes(top):
+    """Diode-connected npn13G2 (C = B) in the cell's hand-written CDL (cells/TOP/TOP.cdl), if any."""
+    path = REPO / "cells" / top / f"{top}.cdl"
+    if not path.exists():
+        return 0
+    return sum(1 for d in cdl.read(path).devices
+               if d.model == "npn13G2" and d.nets["C"].lower() == d.nets["B"].lower())
 
 
 def _num(s):
@@ -245,7 +262,7 @@ def run_pex(gds, top, out_dir, netlist, timeout=1800):
     except RuntimeError as e:
         rep["message"] = str(e)
         return rep, 2
-    chk = check_netlist(produced.read_text(), top, lab["labels"])
+    chk = check_netlist(produced.read_text(), top, lab["labels"], schematic_diodes(top))
     rep.update({k: chk[k] for k in chk if k != "ok"})
     if rc != 0:
         chk["ok"] = False

@@ -39,7 +39,7 @@ def sim_gate(r):
         return {"verdict": "missing"}
     return {"verdict": "pass" if r.get("pass") is True else "fail", **{
         k: r.get(k) for k in ("swing", "delay_ps", "vce_max", "vce_max_dut", "i_tail_uA",
-                              "tran_power_uW", "bias", "failures") if k in r}}
+                              "tran_power_uW", "bias", "vce_min_dc", "headroom", "failures") if k in r}}
 
 
 def pex_gate(r):
@@ -82,6 +82,22 @@ def figures(r, corner):
             f"{g.get('vce_max', 0):.2f}V")
 
 
+def headroom_table(recs, corners):
+    """Markdown: the measured headroom budget per series level, per cell and corner."""
+    out = ["| cell | corner | load drop max | " + " | ".join(
+        f"{lv} Vce on min / max" for lv in ("L2", "L1", "F")) + " | tail node min |",
+        "|---|---|---|---|---|---|---|"]
+    for r in recs:
+        for k in corners:
+            h = r["gates"].get(f"sim_{k}", {}).get("headroom")
+            if not h:
+                continue
+            lv = [f"{h[x]['vce_on_min']:.3f} / {h[x]['vce_max']:.3f}" if x in h else "-" for x in ("L2", "L1", "F")]
+            out.append(f"| {r['cell']} | {k} | {h['load_drop_max']:.3f} | " + " | ".join(lv)
+                       + f" | {h['tail_node_min']:.3f} |")
+    return "\n".join(out) + "\n"
+
+
 def table(recs):
     gates = []
     for r in recs:
@@ -114,6 +130,8 @@ def main(argv=None):
     arr = drc_gate(load(os.path.join(a.build, "reports", "array.json")))
     text += (f"\nabutment array (all cells, rows N/FS/N, mirrored in x, between taps): kit DRC "
              f"{arr['verdict']}" + (f", {arr.get('errors')} errors" if arr.get("errors") else ""))
+    with open(os.path.join(a.build, "reports", "headroom.md"), "w") as fh:
+        fh.write(headroom_table(recs, a.corners.split()))
     with open(os.path.join(a.build, "reports", "table.txt"), "w") as fh:
         fh.write(text + "\n")
     print(text)

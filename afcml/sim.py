@@ -388,11 +388,11 @@ def header(sup: dict, corner: str) -> str:
             f".option rshunt=1e10 gmin=1e-11\n")
 
 
-T_EDGE1, T_EDGE2, T_STOP, T_SLEW = 0.4e-9, 1.4e-9, 2.4e-9, 20e-12
 
 # operating-point hints for the bias cell's internal nets (used only where the net exists);
 # offsets from VDD (positive numbers are below VDD) or absolute (key with "abs")
-BIAS_NODESET = {"vl": ("vdd", 1.0), "cr": ("vdd", 1.0), "ta": ("vdd", 1.0, -0.82), "tr": ("vdd", 0.0, -0.85),
+BIAS_NODESET = {"vl": ("vdd", 1.0), "cr": ("vdd", 1.0), "ta": ("vdd", 1.0, -0.82), "te": ("vdd", 0.0, -0.85),
+                "tr": ("vdd", 0.0, -1.65),
                 "n1": ("vdd", 0.0, -0.5), "n2": ("vdd", 0.0, -0.5), "m1": ("abs", 1.3)}
 
 
@@ -412,52 +412,6 @@ def bias_nodesets(inst: str, bias: Subckt, vdd: float, dv: float, pins: dict[str
             v = vdd - spec[1] * dv + (spec[2] if len(spec) > 2 else 0.0)
         out.append(f".nodeset v({inst.lower()}.{n})={v:.3f}")
     return out
-
-
-def buffer_deck(cell: Subckt, bias: Subckt, sup: dict, corner: str, subs_all: dict) -> tuple[str, list]:
-    vdd, dv = sup["vdd"], sup["dv"]
-    lo, hi = vdd - dv, vdd
-    b = [header(sup, corner)]
-    b.append(subckt_text(bias, subs_all))
-    if cell.name.lower() != bias.name.lower():
-        b.append(subckt_text(cell, subs_all))
-    b.append(f"VDD vdd 0 {vdd}\nVDDB vddb 0 {vdd}\nVDDD vddd 0 {vdd}\nVDDT vddt 0 {vdd}")
-    bconn = full_conn(bias, {"VBP": "vbp", "VBN": "vbn", "VREF": "vref", "VDD": "vddb", "VSS": "0"}, "bias")
-    b.append(instance("XBIAS", bias, bconn))
-    b += bias_nodesets("XBIAS", bias, vdd, dv, bconn)
-
-    def conn(a, y, yb, supply="vdd"):
-        return {"A": a, "Y": y, "YB": yb, "VBP": "vbp", "VBN": "vbn", "VREF": "vref",
-                "VDD": supply, "VSS": "0"}
-
-    insts = {
-        # DC bench: ideal input, DUT on its own supply, one copy of the cell on each output
-        "XDUT": conn("a", "y", "yb", "vddd"),
-        "XLY": conn("y", "ly_y", "ly_yb"),
-        "XLYB": conn("yb", "lyb_y", "lyb_yb"),
-        # transient bench: driver -> DUT -> a copy on each output
-        "XDRV": conn("in", "ta", "drv_yb"),
-        "XTDUT": conn("ta", "ty", "tyb", "vddt"),
-        "XTLY": conn("ty", "tly_y", "tly_yb"),
-        "XTLYB": conn("tyb", "tlyb_y", "tlyb_yb"),
-    }
-    insts = {name: full_conn(cell, cn, "cell") for name, cn in insts.items()}
-    for name, cn in insts.items():
-        b.append(instance(name, cell, cn))
-    b.append(f"VA a 0 {lo}")
-    b.append(f".nodeset v(y)={lo} v(yb)={hi} v(ly_y)={hi} v(ly_yb)={lo} v(lyb_y)={lo} v(lyb_yb)={hi} "
-             f"v(ta)={lo} v(drv_yb)={hi} v(ty)={lo} v(tyb)={hi} v(tly_y)={hi} v(tly_yb)={lo} "
-             f"v(tlyb_y)={lo} v(tlyb_yb)={hi}")
-    b.append(f"VIN in 0 PWL(0 {lo} {T_EDGE1} {lo} {T_EDGE1 + T_SLEW} {hi} {T_EDGE2} {hi} "
-             f"{T_EDGE2 + T_SLEW} {lo} {T_STOP} {lo})")
-    hbts = []
-    for name, cn in insts.items():
-        hbts += hbt_paths(name, cell, cn, subs_all)
-    hbts += hbt_paths("XBIAS", bias, bconn, subs_all)
-    b.append(".control\nset filetype=ascii\nop\nwrite dc_lo.raw all\n"
-             f"alter VA dc={hi}\nop\nwrite dc_hi.raw all\n"
-             f"tran 0.5p {T_STOP} 0 1p\nwrite tran.raw all\n.endc\n.end\n")
-    return "\n".join(b), hbts
 
 
 BIAS_CLINES = [0.0, 2e-12, 20e-12]
@@ -550,124 +504,6 @@ def vce_report(hbts, states: dict[str, dict]) -> dict:
 
 def r6(x):
     return None if x is None else float(f"{x:.6g}")
-
-
-def check_buffer(args, sup, cell, bias, subs_all) -> dict:
-    corner = args.corner
-    vdd, dv = sup["vdd"], sup["dv"]
-    chk = sup["checks"]
-    tol = chk["swing_tol"] * dv
-    deck, hbts = buffer_deck(cell, bias, sup, corner, subs_all)
-    work = Path(args.work) if args.work else Path(args.out).with_suffix("")
-    log, dt = run_ngspice(deck, work)
-    dc = {"A_lo": raw(work, "dc_lo.raw"), "A_hi": raw(work, "dc_hi.raw")}
-    tr = raw(work, "tran.raw")
-    fails: list[str] = []
-    res: dict = {"cell": cell.name, "corner": corner, "corner_def": sup["corners"][corner],
-                 "netlist": str(args.netlist), "bias_netlist": str(args.bias),
-                 "ngspice_seconds": round(dt, 2), "work_dir": str(work)}
-
-    # ---- DC truth table, swing, power
-    lv = {s: {"Y": dc[s]["y"][0], "YB": dc[s]["yb"][0]} for s in dc}
-    pw = {s: -dc[s]["i(vddd)"][0] * vdd for s in dc}
-    pb = -dc["A_lo"]["i(vddb)"][0] * vdd
-    res["dc"] = {s: {"A": (vdd - dv) if s == "A_lo" else vdd, "Y": r6(lv[s]["Y"]), "YB": r6(lv[s]["YB"]),
-                     "power_uW": r6(pw[s] * 1e6)} for s in dc}
-    expect = {"A_lo": {"Y": vdd - dv, "YB": vdd}, "A_hi": {"Y": vdd, "YB": vdd - dv}}
-    for s in dc:
-        for o in ("Y", "YB"):
-            if abs(lv[s][o] - expect[s][o]) > tol:
-                fails.append(f"DC {s}: {o} = {lv[s][o]:.4f} V, expected {expect[s][o]:.4f} +- {tol:.4f} V")
-    swing = {"Y": lv["A_hi"]["Y"] - lv["A_lo"]["Y"], "YB": lv["A_lo"]["YB"] - lv["A_hi"]["YB"]}
-    res["swing"] = {o: r6(v) for o, v in swing.items()}
-    res["swing_target"] = dv
-    res["swing_tol"] = tol
-    for o, v in swing.items():
-        if abs(v - dv) > tol:
-            fails.append(f"swing {o} = {v:.4f} V (signed, true polarity), expected {dv} +- {tol:.4f} V")
-    # tail current (VDD current of the DUT) against the stated one
-    i_meas = 0.5 * (pw["A_lo"] + pw["A_hi"]) / vdd
-    i_stated = (sup.get("cells", {}).get(cell.name, {}) or {}).get("i_tail")
-    res["i_tail_uA"] = r6(i_meas * 1e6)
-    if i_stated:
-        res["i_tail_stated_uA"] = r6(float(i_stated) * 1e6)
-        ttol = chk.get("i_tail_tol", 0.25)
-        if abs(i_meas / float(i_stated) - 1) > ttol:
-            fails.append(f"tail current {i_meas * 1e6:.1f} uA vs stated {float(i_stated) * 1e6:.1f} uA "
-                         f"(more than {ttol:.0%} off)")
-    # bias outputs as the DUT sees them
-    res["bias"] = {k: r6(dc["A_lo"][k][0]) for k in ("vbp", "vbn", "vref")}
-    res["bias"]["internal"] = {k.split(".", 1)[1]: r6(v[0]) for k, v in dc["A_lo"].items()
-                               if k.startswith("xbias.") and k.count(".") == 1}
-    res["bias"]["power_uW"] = r6(pb * 1e6)
-    res["dut_internal"] = {s: {k.split(".", 1)[1]: r6(v[0]) for k, v in dc[s].items()
-                               if k.startswith("xdut.") and k.count(".") == 1 and "#" not in k} for s in dc}
-
-    # ---- transient delays
-    t = tr["time"]
-    a, y, yb = tr["ta"], tr["ty"], tr["tyb"]
-    m1, m2 = T_EDGE1 - 20e-12, T_EDGE2 - 20e-12   # settled points before each edge
-
-    def mid(v):
-        return 0.5 * (value_at(t, v, m1) + value_at(t, v, m2))
-
-    ma, my, myb = mid(a), mid(y), mid(yb)
-    ta_r = crossing(t, a, ma, True, T_EDGE1, T_EDGE2)
-    ta_f = crossing(t, a, ma, False, T_EDGE2, T_STOP)
-    ty_r = crossing(t, y, my, True, T_EDGE1, T_EDGE2)
-    ty_f = crossing(t, y, my, False, T_EDGE2, T_STOP)
-    tyb_f = crossing(t, yb, myb, False, T_EDGE1, T_EDGE2)
-    tyb_r = crossing(t, yb, myb, True, T_EDGE2, T_STOP)
-
-    def d(t_out, t_in):
-        return None if t_out is None or t_in is None else (t_out - t_in) * 1e12
-
-    delays = {"A_to_Y_rise": d(ty_r, ta_r), "A_to_Y_fall": d(ty_f, ta_f),
-              "A_to_YB_fall": d(tyb_f, ta_r), "A_to_YB_rise": d(tyb_r, ta_f)}
-    res["delay_ps"] = {k: r6(v) for k, v in delays.items()}
-    for k, v in delays.items():
-        if v is None:
-            fails.append(f"transient: {k}: no output transition found")
-        elif v <= 0 or v > chk["delay_max_ps"]:
-            fails.append(f"transient: {k} = {v:.1f} ps outside (0, {chk['delay_max_ps']}] ps")
-    # transient levels (end of each half period) and swing of the driven input
-    res["tran_levels"] = {
-        "A": [r6(value_at(t, a, m1)), r6(value_at(t, a, m2))],
-        "Y": [r6(value_at(t, y, m1)), r6(value_at(t, y, m2)), r6(value_at(t, y, T_STOP))],
-        "YB": [r6(value_at(t, yb, m1)), r6(value_at(t, yb, m2)), r6(value_at(t, yb, T_STOP))],
-        "mid": {"A": r6(ma), "Y": r6(my), "YB": r6(myb)}}
-    tol_tr = chk.get("swing_tol_tran", 2 * chk["swing_tol"]) * dv
-    res["swing_tran"] = {}
-    res["swing_tol_tran"] = tol_tr
-    for o, v in (("Y", y), ("YB", yb)):
-        sw = abs(value_at(t, v, m2) - value_at(t, v, m1))
-        res["swing_tran"][o] = r6(sw)
-        if abs(sw - dv) > tol_tr:
-            fails.append(f"transient: swing of {o} = {sw:.4f} V, expected {dv} +- {tol_tr:.4f} V")
-    ptr = [-i * vdd for i in tr["i(vddt)"]]
-    res["tran_power_uW"] = r6(integrate(t, ptr, t[0], t[-1]) / (t[-1] - t[0]) * 1e6)
-
-    # ---- HBT Vce in every state
-    per = vce_report(hbts, {"A_lo": dc["A_lo"], "A_hi": dc["A_hi"], "tran": tr})
-    res["hbt"] = {k: {s: {kk: r6(vv) for kk, vv in r.items()} for s, r in v.items()} for k, v in per.items()}
-    vmax = max(r["vce_max"] for v in per.values() for r in v.values())
-    worst = max(per, key=lambda k: max(r["vce_max"] for r in per[k].values()))
-    vmin_dc = min(r["vce_min"] for v in per.values() for s, r in v.items() if s != "tran")
-    res["vce_max"] = r6(vmax)
-    res["vce_max_device"] = worst
-    res["vce_min_dc"] = r6(vmin_dc)
-    res["vce_max_dut"] = r6(max(r["vce_max"] for k, v in per.items() if k.startswith("xdut.") for r in v.values()))
-    if vmax > chk["vce_max"]:
-        fails.append(f"HBT Vce max {vmax:.3f} V ({worst}) > {chk['vce_max']} V")
-    if vmin_dc < chk["vce_min_dc"]:
-        fails.append(f"HBT Vce min (DC) {vmin_dc:.3f} V < {chk['vce_min_dc']} V (saturation)")
-    soa = soa_lines(log)
-    res["soa_warnings"] = soa[:50]
-    if soa:
-        fails.append(f"ngspice SOA warnings: {len(soa)} (first: {soa[0]})")
-    res["failures"] = fails
-    res["pass"] = not fails
-    return res
 
 
 # --------------------------------------------------------------------------------------------
@@ -782,12 +618,6 @@ def logic_spec(desc: dict, sc: Subckt | None = None) -> LogicSpec:
     return LogicSpec(order, list(fn), funcs)
 
 
-def is_plain_buffer(spec: LogicSpec) -> bool:
-    if spec.inputs != ["A"] or sorted(spec.outputs) != ["Y", "YB"]:
-        return False
-    return all(spec.value("Y", {"A": a}) == a and spec.value("YB", {"A": a}) == 1 - a for a in (0, 1))
-
-
 def driver_setting(spec: LogicSpec, x: str) -> tuple[dict[str, int], str, bool]:
     """Other inputs held so that some output follows input x: (held, output, inverted).
     A copy of the cell in that setting is a buffer from x (a driver or a load of the bench)."""
@@ -824,7 +654,9 @@ def sensitising_segments(spec: LogicSpec) -> list[tuple[str, dict[str, int], lis
 
 # transient schedule of a logic bench: per segment the held inputs change at its start,
 # the measured input rises at +L_RISE and falls at +L_FALL
-L_SEG, L_RISE, L_FALL, L_TMAX = 0.9e-9, 0.3e-9, 0.6e-9, 2e-12
+L_SEG, L_RISE, L_FALL, L_TMAX = 1.35e-9, 0.45e-9, 0.9e-9, 4e-12
+# input edges of the ideal source (a copy of the cell shapes them further)
+T_SLEW = 20e-12
 # first segment starts at L_T0 (the transient starts from its operating point)
 L_T0 = 0.0
 
@@ -974,6 +806,56 @@ def conducting_vce_min(hbts, states: dict[str, dict], vbe_on: float) -> tuple[fl
     return best, where
 
 
+def series_levels(hbts, vdd_net: str) -> dict[str, str]:
+    """Series level of each HBT, counted from its tail: L1 sits on a tail (its emitter is no other
+    HBT's collector), L(k+1) on the collector of an L(k) device; an HBT with its collector on VDD
+    and its emitter on no HBT's collector is an emitter follower ("F")."""
+    by_c: dict[str, list[str]] = {}
+    for path, c, _, _ in hbts:
+        by_c.setdefault(c, []).append(path)
+    emitter = {path: e for path, _, _, e in hbts}
+    coll = {path: c for path, c, _, _ in hbts}
+    level: dict[str, str] = {}
+
+    def depth(path: str, seen: frozenset) -> int:
+        below = [q for q in by_c.get(emitter[path], []) if q not in seen]
+        return 1 + max((depth(q, seen | {q}) for q in below), default=0)
+
+    for path in emitter:
+        if coll[path] == vdd_net and not by_c.get(emitter[path]):
+            level[path] = "F"
+        else:
+            level[path] = f"L{depth(path, frozenset({path}))}"
+    return level
+
+
+def headroom(hbts, dc: dict[str, dict], vdd: float, vdd_net: str, vbe_on: float) -> dict:
+    """Measured headroom budget per series level over the DC states: the smallest Vce of a
+    conducting device and the largest Vce at each level, the lowest tail node (emitters of L1)
+    and the largest load drop (VDD minus the lowest collector of the top level)."""
+    lv = series_levels(hbts, vdd_net)
+    out: dict = {}
+    top = max((v for v in lv.values() if v != "F"), default=None, key=lambda v: int(v[1:]))
+    tails, drop = [], 0.0
+    for path, c, b_, e in hbts:
+        rec = out.setdefault(lv[path], {"devices": 0, "vce_on_min": 1e9, "vce_max": -1e9})
+        rec["devices"] += 1
+        for data in dc.values():
+            vc, vb, ve = nv(data, c)[0], nv(data, b_)[0], nv(data, e)[0]
+            rec["vce_max"] = max(rec["vce_max"], vc - ve)
+            if vb - ve >= vbe_on - 0.1:
+                rec["vce_on_min"] = min(rec["vce_on_min"], vc - ve)
+            if lv[path] == "L1":
+                tails.append(ve)
+            if lv[path] == top and c != vdd_net:
+                drop = max(drop, vdd - vc)
+    budget = {k: {kk: (r6(vv) if isinstance(vv, float) else vv) for kk, vv in v.items()}
+              for k, v in sorted(out.items())}
+    budget["tail_node_min"] = r6(min(tails)) if tails else None
+    budget["load_drop_max"] = r6(drop)
+    return budget
+
+
 def check_logic(args, sup, cell, bias, subs_all, spec: LogicSpec) -> dict:
     corner = args.corner
     vdd, dv = sup["vdd"], sup["dv"]
@@ -1110,6 +992,10 @@ def check_logic(args, sup, cell, bias, subs_all, spec: LogicSpec) -> dict:
     vmin_dc, vmin_where = conducting_vce_min([h for h in hbts if h[0].startswith("xdut.")], dc, vbe_on)
     res["vce_min_dc"] = r6(vmin_dc)
     res["vce_min_dc_device"] = vmin_where
+    res["headroom"] = headroom([h for h in hbts if h[0].startswith("xdut.")], dc, vdd, "vddd", vbe_on)
+    tmin = res["headroom"]["tail_node_min"]
+    if tmin is not None and tmin < chk["tail_node_min"]:
+        fails.append(f"tail node {tmin:.3f} V < {chk['tail_node_min']} V: the tail mirror leaves saturation")
     if vmax > chk["vce_max"]:
         fails.append(f"HBT Vce max {vmax:.3f} V ({worst}) > {chk['vce_max']} V")
     if vmin_dc < chk["vce_min_dc"]:
@@ -1232,26 +1118,18 @@ def main(argv=None) -> int:
             res = check_bias(args, sup, bias, subs)
         else:
             desc = cell_desc(args.cell, args.cell_yaml)
-            spec = None
-            if desc and desc.get("kind") == "logic" and desc.get("function"):
-                spec = logic_spec(desc)
-                if is_plain_buffer(spec):
-                    spec = None
-            if spec is None:
-                cell = get_subckt(subs, args.cell, BUFFER_PINS, args.netlist)
-            else:
-                cell = get_subckt(subs, args.cell, spec.inputs + spec.outputs + BIAS_PINS, args.netlist)
-                spec = logic_spec(desc, cell)
+            if not (desc and desc.get("kind") == "logic" and desc.get("function")):
+                raise NetlistError(f"{args.cell}: no logic function in its cell.yaml")
+            spec = logic_spec(desc)
+            cell = get_subckt(subs, args.cell, spec.inputs + spec.outputs + BIAS_PINS, args.netlist)
+            spec = logic_spec(desc, cell)
             bsubs = read_netlist(Path(args.bias))
             bname = Path(args.bias).stem
             bias = get_subckt(bsubs, bname if bname.lower() in bsubs else next(iter(bsubs)), BIAS_PINS, args.bias)
             clash = set(bsubs) & set(subs)
             if clash:
                 raise NetlistError(f"subckt name clash between cell and bias netlists: {sorted(clash)}")
-            if spec is None:
-                res = check_buffer(args, sup, cell, bias, {**bsubs, **subs})
-            else:
-                res = check_logic(args, sup, cell, bias, {**bsubs, **subs}, spec)
+            res = check_logic(args, sup, cell, bias, {**bsubs, **subs}, spec)
     except NetlistError as e:
         print(f"afcml.sim: netlist error: {e}", file=sys.stderr)
         out.write_text(json.dumps({"cell": args.cell, "corner": args.corner, "pass": False,

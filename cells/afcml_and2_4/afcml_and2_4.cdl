@@ -7,11 +7,11 @@
 * Tree loads and tails are 4x (pmos W=32u ng=20, nmos W=32u ng=16, rsil w=2u);
 * the level-shift followers stay unit.
 .SUBCKT afcml_and2_4 A B Y YB VBP VBN VREF VDD VSS VNW
-QA YB A E1 sub! npn13G2 Nx=1 le=900n we=70n m=1
-QAR Y VREF E1 sub! npn13G2 Nx=1 le=900n we=70n m=1
-QB E1 B1 T sub! npn13G2 Nx=1 le=900n we=70n m=1
-QBR EC R1 T sub! npn13G2 Nx=1 le=900n we=70n m=1
-QC Y VREF EC sub! npn13G2 Nx=1 le=900n we=70n m=1
+QA YB A E1 sub! npn13G2 Nx=4 le=900n we=70n m=1
+QAR Y VREF E1 sub! npn13G2 Nx=4 le=900n we=70n m=1
+QB E1 B1 T sub! npn13G2 Nx=4 le=900n we=70n m=1
+QBR EC R1 T sub! npn13G2 Nx=4 le=900n we=70n m=1
+QC Y VREF EC sub! npn13G2 Nx=4 le=900n we=70n m=1
 MPA YB VBP VDD VNW sg13_hv_pmos W=32u L=0.4u ng=20 m=1
 MPR Y VBP VDD VNW sg13_hv_pmos W=32u L=0.4u ng=20 m=1
 MNT T VBN NS sub! sg13_hv_nmos W=32u L=1u ng=16 m=1

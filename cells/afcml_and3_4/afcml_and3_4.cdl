@@ -20,11 +20,11 @@ QX VDD VREF EX sub! npn13G2 Nx=1 le=900n we=70n m=1
 MPN NB VBP VDD VNW sg13_hv_pmos W=8u L=0.4u ng=5 m=1
 MNT1 T1 VBN NS1 sub! sg13_hv_nmos W=8u L=1u ng=4 m=1
 RS1 NS1 VSS sub! rsil w=0.5u l=10u m=1
-QA YB A E2 sub! npn13G2 Nx=1 le=900n we=70n m=1
-QAR Y VREF E2 sub! npn13G2 Nx=1 le=900n we=70n m=1
-QN EC NB1 T2 sub! npn13G2 Nx=1 le=900n we=70n m=1
-QNR E2 R1 T2 sub! npn13G2 Nx=1 le=900n we=70n m=1
-QC2 Y VREF EC sub! npn13G2 Nx=1 le=900n we=70n m=1
+QA YB A E2 sub! npn13G2 Nx=4 le=900n we=70n m=1
+QAR Y VREF E2 sub! npn13G2 Nx=4 le=900n we=70n m=1
+QN EC NB1 T2 sub! npn13G2 Nx=4 le=900n we=70n m=1
+QNR E2 R1 T2 sub! npn13G2 Nx=4 le=900n we=70n m=1
+QC2 Y VREF EC sub! npn13G2 Nx=4 le=900n we=70n m=1
 MPA YB VBP VDD VNW sg13_hv_pmos W=32u L=0.4u ng=20 m=1
 MPR Y VBP VDD VNW sg13_hv_pmos W=32u L=0.4u ng=20 m=1
 MNT2 T2 VBN NS2 sub! sg13_hv_nmos W=32u L=1u ng=16 m=1

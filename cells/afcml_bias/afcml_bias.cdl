@@ -2,7 +2,9 @@
 * Divider   R2A/R2B/R3 (rppd, one material): VREF = VDD - dV/2, VL = VDD - dV, dV = VDD*(R2A+R2B)/(R2A+R2B+R3).
 * Reference the amplifier's tail current, TA -> R1 -> diode MNB + RSB (exactly the unit tail geometry) -> VBN;
 *           every unit tail mirrors it 1:1 (I = (VL - Vbe - VBN)/R1, Vbe and VBN temperature drifts cancel).
-* Replica   MPL (unit load, gate VBP) + QL (base at VDD: the ON branch) + MNL/RSL (unit tail) -> node CR.
+* Replica   MPL (unit load, gate VBP) + QL (base at VDD: the ON branch) + QL2 (diode) + MNL/RSL (unit tail) -> CR.
+*           QL2 drops the replica's tail node one Vbe, to where the two-level cells' tails sit (~1.7 V):
+*           the tail nmos current depends on its Vds (~6 %/V), and the deepest trees set the slow-corner eye.
 * Amplifier npn pair Q1/Q2 (bases CR and VL, common emitter TA), collectors loaded by RL1/RL2 and folded
 *           through the pmos common-gate pair MPF1/MPF2 (gates on VBN) into the nmos mirror MN1/MN2:
 *           a symmetric folded-cascode OTA whose only high-impedance node is VBP; the loop forces CR = VL.
@@ -10,12 +12,13 @@
 .SUBCKT afcml_bias VBP VBN VREF VDD VSS VNW
 R2A VDD VREF sub! rppd w=2u l=4.3u m=1
 R2B VREF VL sub! rppd w=2u l=4.3u m=1
-R3 VL VSS sub! rppd w=0.5u l=23u m=1
-R1 TA VBN sub! rppd w=0.5u l=6.2u m=1
+R3 VL VSS sub! rppd w=0.5u l=19.4u m=1
+R1 TA VBN sub! rppd w=0.5u l=5.8u m=1
 MNB VBN VBN NSB sub! sg13_hv_nmos W=8u L=1u ng=4 m=1
 RSB NSB VSS sub! rsil w=0.5u l=10u m=1
 MPL CR VBP VDD VNW sg13_hv_pmos W=8u L=0.4u ng=5 m=1
-QL CR VDD TR sub! npn13G2 Nx=1 le=900n we=70n m=1
+QL CR VDD TE sub! npn13G2 Nx=1 le=900n we=70n m=1
+QL2 TE TE TR sub! npn13G2 Nx=1 le=900n we=70n m=1
 MNL TR VBN NSL sub! sg13_hv_nmos W=8u L=1u ng=4 m=1
 RSL NSL VSS sub! rsil w=0.5u l=10u m=1
 Q1 N1 CR TA sub! npn13G2 Nx=1 le=900n we=70n m=1

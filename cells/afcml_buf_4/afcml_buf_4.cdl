@@ -3,8 +3,8 @@
 * Loads are sg13_hv_pmos in the linear region, gate on the VBP bias track (sleep: VBP -> VDD).
 * Tail is an sg13_hv_nmos mirror with rsil degeneration, gate on the VBN track (sleep: VBN -> VSS).
 .SUBCKT afcml_buf_4 A Y YB VBP VBN VREF VDD VSS VNW
-QA YB A TAIL sub! npn13G2 Nx=1 le=900n we=70n m=1
-QR Y VREF TAIL sub! npn13G2 Nx=1 le=900n we=70n m=1
+QA YB A TAIL sub! npn13G2 Nx=4 le=900n we=70n m=1
+QR Y VREF TAIL sub! npn13G2 Nx=4 le=900n we=70n m=1
 MPA YB VBP VDD VNW sg13_hv_pmos W=32u L=0.4u ng=20 m=1
 MPR Y VBP VDD VNW sg13_hv_pmos W=32u L=0.4u ng=20 m=1
 MNT TAIL VBN NS sub! sg13_hv_nmos W=32u L=1u ng=16 m=1

@@ -7,6 +7,8 @@
 * stage 2b (tail TC): CO = P ? A : B. Level 2: P1 against R1 steers the tail to the A pair (P = 1)
 *   or the B pair (P = 0), both against VREF, input sides on COB, reference sides on CO.
 * Loads sg13_hv_pmos (gate VBP), tails and follower sinks sg13_hv_nmos + rsil (gate VBN), all unit.
+* MPP is 7/8 of a unit load: P swings 8/7 dV, so P1 steers the level-2 pairs harder (slow-corner
+* eye +3.5 mV) while QP1 keeps Vce >= 0.32 V (vce_min_dc 0.3).
 .SUBCKT afcml_fa_1 A B CI S SB CO COB VBP VBN VREF VDD VSS VNW
 QP1 P B EH sub! npn13G2 Nx=1 le=900n we=70n m=1
 QP1R VDD VREF EH sub! npn13G2 Nx=1 le=900n we=70n m=1
@@ -14,7 +16,7 @@ QP0 VDD B EL sub! npn13G2 Nx=1 le=900n we=70n m=1
 QP0R P VREF EL sub! npn13G2 Nx=1 le=900n we=70n m=1
 QCI EH CI1 T1 sub! npn13G2 Nx=1 le=900n we=70n m=1
 QCIR EL R1 T1 sub! npn13G2 Nx=1 le=900n we=70n m=1
-MPP P VBP VDD VNW sg13_hv_pmos W=8u L=0.4u ng=5 m=1
+MPP P VBP VDD VNW sg13_hv_pmos W=7u L=0.4u ng=5 m=1
 MNT1 T1 VBN NS1 sub! sg13_hv_nmos W=8u L=1u ng=4 m=1
 RS1 NS1 VSS sub! rsil w=0.5u l=10u m=1
 QSA1 S A N1 sub! npn13G2 Nx=1 le=900n we=70n m=1

@@ -10,6 +10,8 @@
 * Loads sg13_hv_pmos (gate VBP), tails and follower sinks sg13_hv_nmos + rsil (gate VBN), unit
 * except the output stage(s): loads W=32u ng=20, tails W=32u ng=16 + rsil w=2u.
 * Stage 1 only drives one follower, so it stays unit.
+* MPP is 7/8 of a unit load: P swings 8/7 dV, so P1 steers the level-2 pairs harder (slow-corner
+* eye +3.5 mV) while QP1 keeps Vce >= 0.32 V (vce_min_dc 0.3).
 .SUBCKT afcml_fa_4 A B CI S SB CO COB VBP VBN VREF VDD VSS VNW
 QP1 P B EH sub! npn13G2 Nx=1 le=900n we=70n m=1
 QP1R VDD VREF EH sub! npn13G2 Nx=1 le=900n we=70n m=1
@@ -17,25 +19,25 @@ QP0 VDD B EL sub! npn13G2 Nx=1 le=900n we=70n m=1
 QP0R P VREF EL sub! npn13G2 Nx=1 le=900n we=70n m=1
 QCI EH CI1 T1 sub! npn13G2 Nx=1 le=900n we=70n m=1
 QCIR EL R1 T1 sub! npn13G2 Nx=1 le=900n we=70n m=1
-MPP P VBP VDD VNW sg13_hv_pmos W=8u L=0.4u ng=5 m=1
+MPP P VBP VDD VNW sg13_hv_pmos W=7u L=0.4u ng=5 m=1
 MNT1 T1 VBN NS1 sub! sg13_hv_nmos W=8u L=1u ng=4 m=1
 RS1 NS1 VSS sub! rsil w=0.5u l=10u m=1
-QSA1 S A N1 sub! npn13G2 Nx=1 le=900n we=70n m=1
-QSA1R SB VREF N1 sub! npn13G2 Nx=1 le=900n we=70n m=1
-QSA0 SB A N0 sub! npn13G2 Nx=1 le=900n we=70n m=1
-QSA0R S VREF N0 sub! npn13G2 Nx=1 le=900n we=70n m=1
-QSP N1 P1 TS sub! npn13G2 Nx=1 le=900n we=70n m=1
-QSPR N0 R1 TS sub! npn13G2 Nx=1 le=900n we=70n m=1
+QSA1 S A N1 sub! npn13G2 Nx=4 le=900n we=70n m=1
+QSA1R SB VREF N1 sub! npn13G2 Nx=4 le=900n we=70n m=1
+QSA0 SB A N0 sub! npn13G2 Nx=4 le=900n we=70n m=1
+QSA0R S VREF N0 sub! npn13G2 Nx=4 le=900n we=70n m=1
+QSP N1 P1 TS sub! npn13G2 Nx=4 le=900n we=70n m=1
+QSPR N0 R1 TS sub! npn13G2 Nx=4 le=900n we=70n m=1
 MPS S VBP VDD VNW sg13_hv_pmos W=32u L=0.4u ng=20 m=1
 MPSB SB VBP VDD VNW sg13_hv_pmos W=32u L=0.4u ng=20 m=1
 MNTS TS VBN NSS sub! sg13_hv_nmos W=32u L=1u ng=16 m=1
 RSS NSS VSS sub! rsil w=2u l=10u m=1
-QCA COB A M1 sub! npn13G2 Nx=1 le=900n we=70n m=1
-QCAR CO VREF M1 sub! npn13G2 Nx=1 le=900n we=70n m=1
-QCB COB B M0 sub! npn13G2 Nx=1 le=900n we=70n m=1
-QCBR CO VREF M0 sub! npn13G2 Nx=1 le=900n we=70n m=1
-QCP M1 P1 TC sub! npn13G2 Nx=1 le=900n we=70n m=1
-QCPR M0 R1 TC sub! npn13G2 Nx=1 le=900n we=70n m=1
+QCA COB A M1 sub! npn13G2 Nx=4 le=900n we=70n m=1
+QCAR CO VREF M1 sub! npn13G2 Nx=4 le=900n we=70n m=1
+QCB COB B M0 sub! npn13G2 Nx=4 le=900n we=70n m=1
+QCBR CO VREF M0 sub! npn13G2 Nx=4 le=900n we=70n m=1
+QCP M1 P1 TC sub! npn13G2 Nx=4 le=900n we=70n m=1
+QCPR M0 R1 TC sub! npn13G2 Nx=4 le=900n we=70n m=1
 MPC CO VBP VDD VNW sg13_hv_pmos W=32u L=0.4u ng=20 m=1
 MPCB COB VBP VDD VNW sg13_hv_pmos W=32u L=0.4u ng=20 m=1
 MNTC TC VBN NSCO sub! sg13_hv_nmos W=32u L=1u ng=16 m=1

@@ -6,12 +6,12 @@
 * Tree loads and tails are 4x (pmos W=32u ng=20, nmos W=32u ng=16, rsil w=2u);
 * the level-shift followers stay unit.
 .SUBCKT afcml_mux2_4 A B S Y YB VBP VBN VREF VDD VSS VNW
-QB YB B ES1 sub! npn13G2 Nx=1 le=900n we=70n m=1
-QBR Y VREF ES1 sub! npn13G2 Nx=1 le=900n we=70n m=1
-QA YB A ES0 sub! npn13G2 Nx=1 le=900n we=70n m=1
-QAR Y VREF ES0 sub! npn13G2 Nx=1 le=900n we=70n m=1
-QS ES1 S1 T sub! npn13G2 Nx=1 le=900n we=70n m=1
-QSR ES0 R1 T sub! npn13G2 Nx=1 le=900n we=70n m=1
+QB YB B ES1 sub! npn13G2 Nx=4 le=900n we=70n m=1
+QBR Y VREF ES1 sub! npn13G2 Nx=4 le=900n we=70n m=1
+QA YB A ES0 sub! npn13G2 Nx=4 le=900n we=70n m=1
+QAR Y VREF ES0 sub! npn13G2 Nx=4 le=900n we=70n m=1
+QS ES1 S1 T sub! npn13G2 Nx=4 le=900n we=70n m=1
+QSR ES0 R1 T sub! npn13G2 Nx=4 le=900n we=70n m=1
 MPA YB VBP VDD VNW sg13_hv_pmos W=32u L=0.4u ng=20 m=1
 MPR Y VBP VDD VNW sg13_hv_pmos W=32u L=0.4u ng=20 m=1
 MNT T VBN NS sub! sg13_hv_nmos W=32u L=1u ng=16 m=1

@@ -2,10 +2,10 @@
 * One level: A, B and C in parallel (collectors on YB) against VREF (collector Y), one tail.
 * Loads sg13_hv_pmos (gate VBP), tail sg13_hv_nmos + rsil (gate VBN), as in afcml_buf_1.
 .SUBCKT afcml_or3_4 A B C Y YB VBP VBN VREF VDD VSS VNW
-QA YB A T sub! npn13G2 Nx=1 le=900n we=70n m=1
-QB YB B T sub! npn13G2 Nx=1 le=900n we=70n m=1
-QC YB C T sub! npn13G2 Nx=1 le=900n we=70n m=1
-QR Y VREF T sub! npn13G2 Nx=1 le=900n we=70n m=1
+QA YB A T sub! npn13G2 Nx=4 le=900n we=70n m=1
+QB YB B T sub! npn13G2 Nx=4 le=900n we=70n m=1
+QC YB C T sub! npn13G2 Nx=4 le=900n we=70n m=1
+QR Y VREF T sub! npn13G2 Nx=4 le=900n we=70n m=1
 MPA YB VBP VDD VNW sg13_hv_pmos W=32u L=0.4u ng=20 m=1
 MPR Y VBP VDD VNW sg13_hv_pmos W=32u L=0.4u ng=20 m=1
 MNT T VBN NS sub! sg13_hv_nmos W=32u L=1u ng=16 m=1

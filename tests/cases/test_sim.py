@@ -93,15 +93,15 @@ def test_buffer_passes_typ(cell, tmp_path):
     assert res["pass"] and not res["failures"]
     sup = sim.load_supply()
     # truth table: Y follows A, YB inverts it
-    assert res["dc"]["A_hi"]["Y"] > res["dc"]["A_lo"]["Y"] + 0.2
-    assert res["dc"]["A_hi"]["YB"] < res["dc"]["A_lo"]["YB"] - 0.2
+    assert res["dc"]["A1"]["Y"] > res["dc"]["A0"]["Y"] + 0.2
+    assert res["dc"]["A1"]["YB"] < res["dc"]["A0"]["YB"] - 0.2
     for o in ("Y", "YB"):
         assert abs(res["swing"][o] - sup["dv"]) <= sup["checks"]["swing_tol"] * sup["dv"]
     assert all(0 < v < sup["checks"]["delay_max_ps"] for v in res["delay_ps"].values())
     assert res["vce_max"] < sup["checks"]["vce_max"]
     assert res["soa_warnings"] == []
     assert res["ngspice_seconds"] < 30
-    # the bias loop is in the bench and holds its replica at VL
+    # the bias cell sets the bench's levels and holds its replica at VL
     assert abs(res["bias"]["internal"]["cr"] - sup["vl"]) < 0.005
     assert abs(res["bias"]["vref"] - sup["vref"]) < 0.01
 

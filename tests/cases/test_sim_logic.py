@@ -62,7 +62,6 @@ def test_expression_parser():
 def test_cell_yaml_function_is_the_intended_one(cell):
     base = cell.split("_")[1]
     spec = sim.logic_spec(desc(cell))
-    assert not sim.is_plain_buffer(spec)
     for env in spec.states():
         want = REF[base](*[env[i] for i in spec.inputs])
         for o, v in want.items():

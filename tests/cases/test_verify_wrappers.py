@@ -259,6 +259,11 @@ def test_pex_check_flags_shorted_and_floating_terminals():
     assert apex.check_netlist(PEX_OK, "T", labels)["ok"]
     shorted = PEX_OK.replace("X$1 C B E", "X$1 C B B")
     assert not apex.check_netlist(shorted, "T", labels)["ok"]
+    # a diode (C = B) passes only where the schematic has one
+    diode = PEX_OK.replace("X$1 C B E", "X$1 B B E")
+    assert not apex.check_netlist(diode, "T", labels)["ok"]
+    assert apex.check_netlist(diode, "T", labels, diodes=1)["ok"]
+    assert apex.schematic_diodes("afcml_bias") == 1 and apex.schematic_diodes("afcml_buf_1") == 0
     floating = PEX_OK.replace(".SUBCKT T C B E sub!", ".SUBCKT T C B sub!").replace("X$1 C B E", "X$1 C B \\$I1")
     r = apex.check_netlist(floating, "T", labels)
     assert not r["ok"] and any("floating" in p for p in r["problems"])

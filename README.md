@@ -32,12 +32,14 @@ Everything generated goes under `build/` (git-ignored). `make help` lists the st
 
 Library (every gate: kit DRC, kit LVS against the hand-written CDL, template QA, LEF, originality,
 klayout-pex extraction, ngspice on the extracted netlist at the typical and slow corners):
-`afcml_tap` (ptap1 + ntap1), `afcml_buf_1` and `afcml_buf_4` (buffer/inverter, Y and YB, tail
-0.25 mA and 1.0 mA), `afcml_bias` (replica bias: VBP, VBN, VREF), `afcml_or2_1` (OR2/NOR2, unit tail).
+`afcml_tap` (ptap1 + ntap1), `afcml_bias` (replica bias: VBP, VBN, VREF) and, each with both output
+polarities at a unit (`_1`) and a 4x (`_4`) tail current, `afcml_buf` (buffer/inverter),
+`afcml_or2`, `afcml_or3` (OR/NOR), `afcml_and2`, `afcml_and3` (AND/NAND), `afcml_xor2` (XOR/XNOR),
+`afcml_mux2` and `afcml_fa` (full adder, sum and carry).
 
-Candidates (`CANDIDATE` in the Makefile): `afcml_or2_4` and `afcml_{or3,and2,and3,xor2,mux2,fa}_{1,4}` pass the
-layout gates and abut, and their schematic benches run in the tests, but they miss the swing
-specification at the slow corner, so they are built and reported, not admitted.
+Supply 3.3 V, swing dV = 0.35 V (VREF = VDD - dV/2), tail 0.25 mA (`_1`) or 1 mA (`_4`, npn13G2
+Nx=4 in the 4x trees); the headroom budget per series level is stated in `tech/supply.yaml` and
+measured per cell and corner into `build/reports/headroom.md` (a snapshot: `reports/headroom.md`).
 
 Cells are 11.34 um tall (three kit rows, own site `EclSite3`). Tapless cells are verified between
 two tap cells, as a row places them; cells wider than the latch-up reach carry their own ties.
