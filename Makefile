@@ -69,10 +69,12 @@ $(B)/pex/%.spice: $(B)/gds/%.gds afcml/pex.py | $(B)/venv-pex/bin/kpex
 	$(KLTMP) $(PY) -m afcml.pex --gds $< --top $* --out-dir $(B)/pex/$*_run --netlist $@ --report $(B)/pex/$*.json
 
 sim: $(foreach c,$(SIMCELLS),$(foreach k,$(CORNERS),$(B)/sim/$(c)_$(k).json))   ## ngspice on extracted netlists, both corners
+# inputs driven and outputs loaded by the extracted buffer of the same drive (_1 or _4)
+DRIVE = $(if $(filter afcml_bias,$(1)),,$(B)/pex/afcml_buf_$(lastword $(subst _, ,$(1))).spice)
 define SIM_RULE
-$(B)/sim/$(1)_$(2).json: $(B)/pex/$(1).spice $(B)/pex/afcml_bias.spice afcml/sim.py tech/supply.yaml
+$(B)/sim/$(1)_$(2).json: $(B)/pex/$(1).spice $(B)/pex/afcml_bias.spice $(call DRIVE,$(1)) afcml/sim.py tech/supply.yaml
 	@mkdir -p $$(@D); mk/progress.sh sim "$(1) $(2)" $$(@D) $(words $(SIMCELLS) $(SIMCELLS))
-	$(PY) -m afcml.sim --cell $(1) --netlist $$< --bias $(B)/pex/afcml_bias.spice --corner $(2) --out $$@ || true
+	$(PY) -m afcml.sim --cell $(1) --netlist $$< --bias $(B)/pex/afcml_bias.spice $(addprefix --drive ,$(call DRIVE,$(1))) --corner $(2) --out $$@ || true
 endef
 $(foreach c,$(SIMCELLS),$(foreach k,$(CORNERS),$(eval $(call SIM_RULE,$(c),$(k)))))
 

@@ -677,7 +677,7 @@ def _pwl(points: list[tuple[float, float]], t_stop: float) -> str:
 
 
 def logic_deck(cell: Subckt, bias: Subckt, sup: dict, corner: str, subs_all: dict,
-               spec: LogicSpec) -> tuple[str, dict[str, str], list, dict]:
+               spec: LogicSpec, drv: Subckt | None = None) -> tuple[str, dict[str, str], list, dict]:
     """One ngspice run, three circuits: deck.sp (the bias cell alone, and the .control section),
     dc.cir (the DC bench) and tran.cir (the transient bench), loaded in turn by `source`.
 
@@ -687,7 +687,10 @@ def logic_deck(cell: Subckt, bias: Subckt, sup: dict, corner: str, subs_all: dic
     the copies behind one-way buffers, and with the tails brought up by continuation) at the slow
     corner for afcml_and2_1 and at typ for afcml_fa_1, while the copies on ideal bias sources and
     the bias cell alone always converged.  So the bias loop sets every level of the checks, but
-    its line loading and transient kick-back are the bias cell's own bench's business."""
+    its line loading and transient kick-back are the bias cell's own bench's business.
+
+    `drv` (a buffer with pins A, Y, YB) drives the inputs and loads the outputs; without it a copy
+    of the cell itself does, set up as a buffer from its first input."""
     vdd, dv = sup["vdd"], sup["dv"]
     lo, hi = vdd - dv, vdd
     lv = {0: lo, 1: hi}
@@ -701,6 +704,8 @@ def logic_deck(cell: Subckt, bias: Subckt, sup: dict, corner: str, subs_all: dic
         b = [header(sup, corner)]
         if cell.name.lower() != bias.name.lower():
             b.append(subckt_text(cell, subs_all))
+        if drv is not None and drv.name.lower() != cell.name.lower():
+            b.append(subckt_text(drv, subs_all))
         b.append(f"VDD vdd 0 {vdd}\nVDDD vddd 0 {vdd}\nVDDT vddt 0 {vdd}\n"
                  f"VKHI khi 0 {hi}\nVKLO klo 0 {lo}\n"
                  f"VBPS vbp 0 {vdd - 1.9:.3f}\nVBNS vbn 0 1.4\nVREFS vref 0 {vdd - dv / 2:.4f}")
@@ -711,6 +716,8 @@ def logic_deck(cell: Subckt, bias: Subckt, sup: dict, corner: str, subs_all: dic
     held0, _, _ = driver_setting(spec, x0)
 
     def as_buffer(inp_net: str, prefix: str, held: dict[str, int]) -> dict[str, str]:
+        if drv is not None:
+            return {**common, "VDD": "vdd", "A": inp_net, "Y": f"{prefix}_y", "YB": f"{prefix}_yb"}
         cn = {**common, "VDD": "vdd", x0: inp_net}
         cn.update({i: ("khi" if v else "klo") for i, v in held.items()})
         cn.update({o: f"{prefix}_{o.lower()}" for o in spec.outputs})
@@ -723,7 +730,8 @@ def logic_deck(cell: Subckt, bias: Subckt, sup: dict, corner: str, subs_all: dic
                    **{o: f"o_{o.lower()}" for o in spec.outputs}}
     for o in spec.outputs:
         dci[f"XL{o}"] = as_buffer(f"o_{o.lower()}", f"l{o.lower()}", held0)
-    dci = {n: full_conn(cell, cn, "cell") for n, cn in dci.items()}
+    sub = {n: (cell if n == "XDUT" or drv is None else drv) for n in dci}
+    dci = {n: full_conn(sub[n], cn, "cell") for n, cn in dci.items()}
     # ---- transient bench: a copy of the cell drives each input (ideal PWL into its first input,
     # the copy set up as a buffer), the DUT drives a copy of the cell on each output
     segs = sensitising_segments(spec)
@@ -740,7 +748,7 @@ def logic_deck(cell: Subckt, bias: Subckt, sup: dict, corner: str, subs_all: dic
         steps[i][0] = (0.0, steps[i][0][1])
     tri: dict[str, dict[str, str]] = {}
     pwls = []
-    dheld, dout, dinv = driver_setting(spec, x0)
+    dheld, dout, dinv = driver_setting(spec, x0) if drv is None else ({}, "Y", False)
     for i in spec.inputs:
         cn = as_buffer(f"p_{i.lower()}", f"d{i.lower()}", dheld)
         cn[dout] = f"t_{i.lower()}"
@@ -751,18 +759,19 @@ def logic_deck(cell: Subckt, bias: Subckt, sup: dict, corner: str, subs_all: dic
                     **{o: f"to_{o.lower()}" for o in spec.outputs}}
     for o in spec.outputs:
         tri[f"XTL{o}"] = as_buffer(f"to_{o.lower()}", f"tl{o.lower()}", held0)
-    tri = {n: full_conn(cell, cn, "cell") for n, cn in tri.items()}
+    sub.update({n: (cell if n == "XTDUT" or drv is None else drv) for n in tri})
+    tri = {n: full_conn(sub[n], cn, "cell") for n, cn in tri.items()}
 
     hb_dc, hb_tr = [], []
     for n, cn in dci.items():
-        hb_dc += hbt_paths(n, cell, cn, subs_all)
+        hb_dc += hbt_paths(n, sub[n], cn, subs_all)
     for n, cn in tri.items():
-        hb_tr += hbt_paths(n, cell, cn, subs_all)
+        hb_tr += hbt_paths(n, sub[n], cn, subs_all)
 
     # DC states: one sweep of a state index (continuation from one state to the next instead of
     # a fresh operating point per state); input k follows bit k of the index, MSB first
     nin = len(spec.inputs)
-    dc = top() + [instance(n, cell, cn) for n, cn in dci.items()]
+    dc = top() + [instance(n, sub[n], cn) for n, cn in dci.items()]
     dc.append("VSIDX sidx 0 0")
     for k, i in enumerate(spec.inputs):
         w = 2 ** (nin - 1 - k)
@@ -772,7 +781,7 @@ def logic_deck(cell: Subckt, bias: Subckt, sup: dict, corner: str, subs_all: dic
             pts += [f"{j - 0.3:g},{v:g}", f"{j + 0.3:g},{v:g}"]
         dc.append(f"BI{i} in_{i.lower()} 0 V = pwl(v(sidx), {', '.join(pts)})")
     dc += [".end", ""]
-    tr = top() + [instance(n, cell, cn) for n, cn in tri.items()] + pwls + [".end", ""]
+    tr = top() + [instance(n, sub[n], cn) for n, cn in tri.items()] + pwls + [".end", ""]
     # the transient writes only what the checks read: bench nets, supply current, HBT terminals
     keep = {f"t_{i.lower()}" for i in spec.inputs} | {f"to_{o.lower()}" for o in spec.outputs}
     for _, c, b_, e in hb_tr:
@@ -856,12 +865,12 @@ def headroom(hbts, dc: dict[str, dict], vdd: float, vdd_net: str, vbe_on: float)
     return budget
 
 
-def check_logic(args, sup, cell, bias, subs_all, spec: LogicSpec) -> dict:
+def check_logic(args, sup, cell, bias, subs_all, spec: LogicSpec, drv: Subckt | None = None) -> dict:
     corner = args.corner
     vdd, dv = sup["vdd"], sup["dv"]
     chk = sup["checks"]
     tol = chk["swing_tol"] * dv
-    deck, extra, hbts, meta = logic_deck(cell, bias, sup, corner, subs_all, spec)
+    deck, extra, hbts, meta = logic_deck(cell, bias, sup, corner, subs_all, spec, drv)
     work = Path(args.work) if args.work else Path(args.out).with_suffix("")
     log, dt = run_ngspice(deck, work, extra=extra)
     bop = raw(work, "bias.raw")
@@ -1103,6 +1112,9 @@ def main(argv=None) -> int:
     ap.add_argument("--supply", default=str(SUPPLY_YAML))
     ap.add_argument("--cell-yaml", default=None,
                     help="cell description with the function (default cells/CELL/cell.yaml)")
+    ap.add_argument("--drive", default=None,
+                    help="buffer netlist (pins A Y YB, subckt named as the file) that drives the inputs "
+                         "and loads the outputs (default: copies of the cell itself)")
     ap.add_argument("--work", default=None, help="run directory (default: --out without .json)")
     args = ap.parse_args(argv)
     out = Path(args.out)
@@ -1129,7 +1141,13 @@ def main(argv=None) -> int:
             clash = set(bsubs) & set(subs)
             if clash:
                 raise NetlistError(f"subckt name clash between cell and bias netlists: {sorted(clash)}")
-            res = check_logic(args, sup, cell, bias, {**bsubs, **subs}, spec)
+            drv, dsubs = None, {}
+            if args.drive and Path(args.drive).stem.lower() != args.cell.lower():
+                dsubs = read_netlist(Path(args.drive))
+                drv = get_subckt(dsubs, Path(args.drive).stem, BUFFER_PINS, args.drive)
+                dsubs = {k: v for k, v in dsubs.items() if k not in subs}
+            res = check_logic(args, sup, cell, bias, {**bsubs, **dsubs, **subs}, spec, drv)
+            res["drive"] = drv.name if drv else cell.name
     except NetlistError as e:
         print(f"afcml.sim: netlist error: {e}", file=sys.stderr)
         out.write_text(json.dumps({"cell": args.cell, "corner": args.corner, "pass": False,

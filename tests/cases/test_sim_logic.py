@@ -145,10 +145,12 @@ def test_stated_supply_current_matches_the_cdl():
 @pytest.mark.parametrize("cell", [f"afcml_{b}_1" for b in BASES])
 def test_logic_cell_passes_typ(cell, tmp_path):
     out = tmp_path / f"{cell}_typ.json"
-    p, res = run_sim(cell, REPO / "cells" / cell / f"{cell}.cdl", "typ", out)
+    drive = REPO / "cells" / f"afcml_buf_{cell[-1]}" / f"afcml_buf_{cell[-1]}.cdl"
+    p, res = run_sim(cell, REPO / "cells" / cell / f"{cell}.cdl", "typ", out, "--drive", str(drive))
     assert res is not None, p.stderr
     assert p.returncode == 0, (p.stdout, p.stderr, res.get("failures"))
     assert res["pass"] and not res["failures"]
+    assert res["drive"] == f"afcml_buf_{cell[-1]}"
     sup = sim.load_supply()
     # the keys afcml/records.py reads
     for k in ("swing", "delay_ps", "vce_max", "vce_max_dut", "i_tail_uA", "tran_power_uW", "failures", "pass"):
