@@ -14,7 +14,7 @@ CORNERS := typ slow
 B       := build
 
 .SECONDARY:
-.PHONY: all venv rules cells drc lvs pex sim records test clean help lef array qa
+.PHONY: all venv rules cells drc lvs pex sim records test clean help lef array qa views verilog liberty libs
 all: records                                   ## build and verify every cell, print the table
 
 help:                                          ## list the targets
@@ -79,7 +79,7 @@ endef
 $(foreach c,$(SIMCELLS),$(foreach k,$(CORNERS),$(eval $(call SIM_RULE,$(c),$(k)))))
 
 # ---- records ----------------------------------------------------------------------------
-records: drc lvs sim array qa $(CELLS:%=$(B)/reports/lef/%.json) $(CELLS:%=$(B)/reports/orig/%.json)                           ## per-cell sign-off records and the table
+records: drc lvs sim array qa verilog liberty $(CELLS:%=$(B)/reports/lef/%.json) $(CELLS:%=$(B)/reports/orig/%.json)                           ## per-cell sign-off records and the table
 	$(PY) -m afcml.records --build $(B) --cells "$(CELLS)" --candidates "$(CANDIDATE)" --corners "$(CORNERS)"
 
 test: all                                      ## build and verify every cell, then the test suite
@@ -107,6 +107,36 @@ $(B)/reports/lef/$(1).json: $(B)/gds/$(1).gds cells/$(1)/$(1).lef afcml/lef.py
 	  echo "{\"cell\": \"$(1)\", \"match\": $$$$([ $$$$? -eq 0 ] && echo true || echo false)}" > $$@
 endef
 $(foreach c,$(CELLS),$(eval $(call LEF_RULE,$(c))))
+
+# ---- views: Verilog models (committed, regenerated with `make views`), checked against ngspice ----
+views:                                         ## regenerate the committed Verilog models (then commit them)
+	$(PY) -m afcml.verilog --cells "$(CELLS)" --out views/afcml.v
+verilog: $(B)/reports/verilog.json             ## Verilog models: up to date, and iverilog = ngspice truth tables
+$(B)/reports/verilog.json: views/afcml.v afcml/verilog.py $(foreach c,$(SIMCELLS),$(foreach k,$(CORNERS),$(B)/sim/$(c)_$(k).json))
+	@mkdir -p $(@D)
+	$(PY) -m afcml.verilog --cells "$(CELLS)" --check views/afcml.v && \
+	  $(PY) -m afcml.verilog --cells "$(CELLS)" --models views/afcml.v --sim-dir $(B)/sim --corners "$(CORNERS)" --report $@ \
+	  || echo '{"pass": false}' > $@
+
+# ---- views: Liberty per corner (committed, regenerated with `make libs`), NLDM from ngspice ------
+liberty: $(foreach k,$(CORNERS),$(B)/reports/liberty_$(k).json)   ## characterise, write, compare with the committed files, re-simulate one arc per cell
+define LIB_RULE
+$(B)/lib/$(1)_$(2).json: $(B)/pex/$(1).spice $(B)/pex/afcml_bias.spice afcml/liberty.py afcml/sim.py tech/supply.yaml
+	@mkdir -p $$(@D)
+	$(PY) -m afcml.liberty char --cell $(1) --netlist $$< --bias $(B)/pex/afcml_bias.spice --corner $(2) --out $$@ || true
+endef
+$(foreach c,$(LOGIC),$(foreach k,$(CORNERS),$(eval $(call LIB_RULE,$(c),$(k)))))
+$(B)/views/afcml_%.lib: $(foreach c,$(LOGIC),$(B)/lib/$(c)_%.json)
+	@mkdir -p $(@D)
+	$(PY) -m afcml.liberty write --build $(B) --cells "$(LOGIC)" --corner $* --out $@
+$(B)/reports/liberty_%.json: $(B)/views/afcml_%.lib views/afcml_%.lib
+	@mkdir -p $(@D)
+	$(PY) -m afcml.liberty verify --build $(B) --cells "$(LOGIC)" --corner $* --lib views/afcml_$*.lib \
+	  --bias $(B)/pex/afcml_bias.spice --report $@ || true
+	cmp -s $< views/afcml_$*.lib || { echo "views/afcml_$*.lib differs from the characterisation: make libs"; \
+	  $(PY) -c "import json,sys; p=sys.argv[1]; r=json.load(open(p)); r['pass']=False; r['problems'].append('committed file differs'); json.dump(r, open(p,'w'))" $@; }
+libs: $(foreach k,$(CORNERS),$(B)/views/afcml_$(k).lib)   ## regenerate the committed Liberty files (then commit them)
+	cp $^ views/
 
 # ---- originality: no cell equals a kit sg13g2_stdcell cell (Activ, GatPoly, Metal1 XOR) ------
 $(B)/reports/orig/%.json: $(B)/gds/%.gds afcml/originality.py

@@ -130,12 +130,23 @@ def main(argv=None):
     arr = drc_gate(load(os.path.join(a.build, "reports", "array.json")))
     text += (f"\nabutment array (all cells, rows N/FS/N, mirrored in x, between taps): kit DRC "
              f"{arr['verdict']}" + (f", {arr.get('errors')} errors" if arr.get("errors") else ""))
+    ver = load(os.path.join(a.build, "reports", "verilog.json")) or {}
+    text += f"\nVerilog models against ngspice (iverilog, every input vector, both corners): " \
+            f"{'pass' if ver.get('pass') is True else 'fail'}"
+    libs_bad = []
+    for k in a.corners.split():
+        lib = load(os.path.join(a.build, "reports", f"liberty_{k}.json")) or {}
+        ok = lib.get("pass") is True
+        text += (f"\nLiberty {k}: committed file = characterisation, one arc per cell re-simulated: "
+                 f"{'pass' if ok else 'fail'}" + (f" (worst {lib['worst_error']:+.1%})" if lib.get("worst_error") is not None else ""))
+        libs_bad += [] if ok else [f"liberty_{k}"]
     with open(os.path.join(a.build, "reports", "headroom.md"), "w") as fh:
         fh.write(headroom_table(recs, a.corners.split()))
     with open(os.path.join(a.build, "reports", "table.txt"), "w") as fh:
         fh.write(text + "\n")
     print(text)
-    bad = [r["cell"] for r in recs if not r["pass"]] + ([] if arr["verdict"] == "pass" else ["array"])
+    bad = [r["cell"] for r in recs if not r["pass"]] + ([] if arr["verdict"] == "pass" else ["array"]) + \
+        ([] if ver.get("pass") is True else ["verilog"]) + libs_bad
     if bad:
         print(f"FAILED: {' '.join(bad)}", file=sys.stderr)
         return 1

@@ -111,12 +111,15 @@ def test_cdl_form_and_sizes(cell):
         t = line.split()
         kind = t[0][0]
         if kind == "Q":
-            assert t[4] == "sub!" and t[5] == "npn13G2" and t[6:9] == ["Nx=1", "le=900n", "we=70n"], line
+            assert t[4] == "sub!" and t[5] == "npn13G2" and t[7:9] == ["le=900n", "we=70n"], line
+            # Nx=4 only in the 4x trees of _4 cells (the same current density as a unit tree)
+            assert t[6] == "Nx=1" or (t[6] == "Nx=4" and drive == 4), line
         elif kind == "M" and "sg13_hv_pmos" in line:
             w = float(re.search(r"W=([\d.]+)u", line).group(1))
             ng = int(re.search(r"ng=(\d+)", line).group(1))
             assert t[2] == "VBP" and t[3] == "VDD" and t[4] == "VNW" and "L=0.4u" in line, line
-            assert w in (8.0, 32.0) and w / ng <= 2.0, line
+            # 7u: the full adder's internal P stage (swings 8/7 dV, see its CDL)
+            assert (w in (8.0, 32.0) or (w == 7.0 and t[0] == "MPP" and "_fa_" in cell)) and w / ng <= 2.0, line
         elif kind == "M":
             assert "sg13_hv_nmos" in line and t[2] == "VBN" and "L=1u" in line, line
             assert ("W=8u" in line and "ng=4" in line) or ("W=32u" in line and "ng=16" in line), line

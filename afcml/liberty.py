@@ -1,0 +1,371 @@
+"""Liberty characterisation of the logic cells with ngspice on their extracted netlists (NLDM).
+
+    python -m afcml.liberty char --cell CELL --netlist X.spice --bias BIAS.spice --corner typ --out X.json
+    python -m afcml.liberty write --build build --cells "..." --corner typ --out views/afcml_typ.lib
+
+`char`: one ngspice process per cell and corner.  The bias cell's operating point is found alone
+(as in afcml.sim); then the cell, its inputs on ideal sources (held ones at VDD or VDD - dV, the
+measured one a linear ramp), each output on a capacitor, is run through every sensitising segment
+x input slew x load.  Delays are measured where input and output cross VREF (the single-ended ECL
+threshold), transitions between 20 % and 80 % of the swing dV above VL, the input pin capacitance
+as the charge the input source delivers over the swing.
+
+`write`: one Liberty file per corner from the `char` results: NLDM delay and transition tables,
+input capacitance, static power (a current-mode cell draws its tail current in every state:
+cell_leakage_power carries that active power), area, functions, and the current-mode levels as
+input_voltage / output_voltage groups with thresholds given in per cent of VDD.
+"""
+import argparse
+import json
+import os
+import re
+import sys
+from pathlib import Path
+
+from afcml.sim import (BIAS_PINS, NetlistError, SimError, bias_nodesets, cell_desc, eval_expr,
+                       full_conn, get_subckt, header, instance, load_supply, logic_spec,
+                       read_netlist, run_ngspice, sensitising_segments, subckt_text)
+
+SLEWS_PS = [10.0, 40.0, 120.0]          # input transition 20-80 %
+LOADS_FF = [2.0, 10.0, 40.0]            # output load
+T_EDGE, T_HOLD, T_STOP = 50e-12, 450e-12, 950e-12
+
+
+def sig(x: float, n: int = 3) -> float:
+    return float(f"{x:.{n}g}")
+
+
+def unateness(spec, x: str, o: str) -> str:
+    pos = neg = False
+    others = [i for i in spec.inputs if i != x]
+    for k in range(2 ** len(others)):
+        env = {i: (k >> j) & 1 for j, i in enumerate(others)}
+        a, b = eval_expr(spec.funcs[o], {**env, x: 0}), eval_expr(spec.funcs[o], {**env, x: 1})
+        pos |= b > a
+        neg |= b < a
+    return "non_unate" if pos and neg else ("positive_unate" if pos else "negative_unate")
+
+
+def char_deck(cell, bias, sup, corner, subs, spec, slews_ps, loads_ff, only_first=False):
+    vdd, dv, vref = sup["vdd"], sup["dv"], sup["vref"]
+    lo, hi = vdd - dv, vdd
+    lv = {0: lo, 1: hi}
+    bconn = full_conn(bias, {"VBP": "vbp", "VBN": "vbn", "VREF": "vref", "VDD": "vddb", "VSS": "0"}, "bias")
+    bdeck = [header(sup, corner), subckt_text(bias, subs), f"VDDB vddb 0 {vdd}",
+             instance("XBIAS", bias, bconn)] + bias_nodesets("XBIAS", bias, vdd, dv, bconn)
+    conn = {"VBP": "vbp", "VBN": "vbn", "VREF": "vref", "VDD": "vdd", "VSS": "0",
+            **{i: f"in_{i.lower()}" for i in spec.inputs}, **{o: f"out_{o.lower()}" for o in spec.outputs}}
+    ch = [header(sup, corner), subckt_text(cell, subs),
+          f"VDD vdd 0 {vdd}\nVBPS vbp 0 {vdd - 1.9:.3f}\nVBNS vbn 0 1.4\nVREFS vref 0 {vref}",
+          instance("XDUT", cell, full_conn(cell, conn, "cell"))]
+    ch += [f"VI_{i} in_{i.lower()} 0 PULSE({lo} {lo} 0 1p 1p 1n 2n)" for i in spec.inputs]
+    ch += [f"CL_{o} out_{o.lower()} 0 {loads_ff[0]}f" for o in spec.outputs]
+    ch += [".end", ""]
+    ctl = [".control", "set filetype=ascii", "op",
+           "let vbp0 = v(vbp)", "let vbn0 = v(vbn)", "let vref0 = v(vref)",
+           'set vbp0 = "$&vbp0"', 'set vbn0 = "$&vbn0"', 'set vref0 = "$&vref0"',
+           "source char.cir", "alter VBPS dc = $vbp0", "alter VBNS dc = $vbn0", "alter VREFS dc = $vref0",
+           "op", "let pstat = -i(vdd) * " + f"{vdd}", 'echo "R op static_power $&pstat"']
+    l20, l80 = lo + 0.2 * dv, lo + 0.8 * dv
+    runs = []
+    segs = sensitising_segments(spec)
+    for k, (x, held, outs) in enumerate(segs[:1] if only_first else segs):
+        for i in spec.inputs:
+            if i != x:
+                v = lv[held[i]]
+                ctl.append(f"alter @VI_{i}[pulse] = [ {v} {v} 0 1p 1p 1n 2n ]")
+        for si, s in enumerate(slews_ps):
+            ramp = s / 0.6 * 1e-12
+            ctl.append(f"alter @VI_{x}[pulse] = [ {lo} {hi} {T_EDGE:g} {ramp:g} {ramp:g} "
+                       f"{T_HOLD - ramp:g} 10n ]")
+            for li, c in enumerate(loads_ff):
+                ctl += [f"alter CL_{o} = {c}f" for o in outs]
+                ctl.append(f"tran 1p {T_STOP:g} 0 5p")
+                tag = f"{k} {si} {li}"
+                for o in outs:
+                    up = spec.value(o, {**held, x: 1}) == 1
+                    e_in = ("rise", "fall")
+                    e_out = ("rise", "fall") if up else ("fall", "rise")
+                    for ei, eo in zip(e_in, e_out):
+                        # search from the input edge on: a hazard at the other edge (the full
+                        # adder's B reaches CO by two paths) must not be taken for this one
+                        td = f"td={T_EDGE if ei == 'rise' else T_EDGE + T_HOLD:g}"
+                        n = f"d_{o}_{ei}"
+                        ctl.append(f"meas tran {n} trig v(in_{x.lower()}) val={vref} {ei}=1 {td} "
+                                   f"targ v(out_{o.lower()}) val={vref} {eo}=1 {td}")
+                        a, b = (l20, l80) if eo == "rise" else (l80, l20)
+                        m = f"t_{o}_{ei}"
+                        ctl.append(f"meas tran {m} trig v(out_{o.lower()}) val={a} {eo}=1 {td} "
+                                   f"targ v(out_{o.lower()}) val={b} {eo}=1 {td}")
+                        ctl.append(f'echo "R {tag} {x} {o} {ei} {eo} $&{n} $&{m}"')
+                if si == 0 and li == 0:
+                    t1 = T_EDGE + ramp + 100e-12
+                    ctl.append(f"meas tran q_{x} integ i(VI_{x}) from={T_EDGE:g} to={t1:g}")
+                    ctl.append(f'echo "R cin {x} $&q_{x}"')
+                runs.append(tag)
+    ctl += [".endc", ".end", ""]
+    return "\n".join(bdeck + ctl), {"char.cir": "\n".join(ch)}
+
+
+def parse(log: str, spec, sup, slews, loads) -> dict:
+    res = {"arcs": {}, "cin_pF": {}, "static_power_uW": None}
+    for line in log.splitlines():
+        t = line.split()
+        if not t or t[0] != "R":
+            continue
+        if t[1] == "op":
+            res["static_power_uW"] = sig(float(t[3]) * 1e6, 4)
+        elif t[1] == "cin":
+            res["cin_pF"][t[2]] = sig(abs(float(t[3])) / sup["dv"] * 1e12)
+        else:
+            _, si, li = int(t[1]), int(t[2]), int(t[3])
+            x, o, ei, eo, d, tr = t[4], t[5], t[6], t[7], float(t[8]), float(t[9])
+            arc = res["arcs"].setdefault(f"{x}->{o}", {
+                "sense": unateness(spec, x, o), "delay": {}, "transition": {}})
+            for key, val in (("delay", d), ("transition", tr)):
+                tab = arc[key].setdefault(eo, [[None] * len(loads) for _ in slews])
+                tab[si][li] = sig(val * 1e9)
+    return res
+
+
+def char(args) -> int:
+    sup = load_supply(Path(args.supply)) if args.supply else load_supply()
+    out = Path(args.out)
+    try:
+        subs = read_netlist(Path(args.netlist))
+        spec = logic_spec(cell_desc(args.cell))
+        cell = get_subckt(subs, args.cell, spec.inputs + spec.outputs + BIAS_PINS, args.netlist)
+        spec = logic_spec(cell_desc(args.cell), cell)
+        bsubs = read_netlist(Path(args.bias))
+        bias = get_subckt(bsubs, Path(args.bias).stem, BIAS_PINS, args.bias)
+        deck, extra = char_deck(cell, bias, sup, args.corner, {**bsubs, **subs}, spec, SLEWS_PS, LOADS_FF)
+        work = out.with_suffix("")
+        log, dt = run_ngspice(deck, work, timeout=900, extra=extra)
+    except (NetlistError, SimError) as e:
+        print(f"afcml.liberty: {args.cell} {args.corner}: {e}", file=sys.stderr)
+        return 2
+    res = parse(log, spec, sup, SLEWS_PS, LOADS_FF)
+    res.update({"cell": args.cell, "corner": args.corner, "inputs": spec.inputs, "outputs": spec.outputs,
+                "slews_ps": SLEWS_PS, "loads_fF": LOADS_FF, "ngspice_seconds": round(dt, 1),
+                "netlist": str(args.netlist)})
+    missing = [f"{a} {e}" for a, r in res["arcs"].items() for k in ("delay", "transition")
+               for e, tab in r[k].items() for row in tab for v in row if v is None]
+    bad = [f"{a}: {v}" for a, r in res["arcs"].items() for tab in r["delay"].values()
+           for row in tab for v in row if v is not None and v <= 0]
+    res["problems"] = missing + bad
+    res["pass"] = not res["problems"] and bool(res["arcs"])
+    out.parent.mkdir(parents=True, exist_ok=True)
+    out.write_text(json.dumps(res, indent=1))
+    print(f"afcml.liberty: {args.cell} {args.corner}: {len(res['arcs'])} arcs, "
+          f"{'ok' if res['pass'] else 'PROBLEMS ' + '; '.join(res['problems'][:3])} ({dt:.0f} s)")
+    return 0 if res["pass"] else 1
+
+
+def table(name: str, tab) -> list[str]:
+    rows = ", \\\n          ".join('"' + ", ".join(f"{v:g}" for v in row) + '"' for row in tab)
+    return [f"        {name} (afcml_nldm_3x3) {{", f"          values ({rows});", "        }"]
+
+
+def cell_text(rec: dict, desc: dict, area: float) -> list[str]:
+    fn = desc["function"]
+    L = [f"  cell ({rec['cell']}) {{", f"    area : {area:g};",
+         f"    cell_leakage_power : {rec['static_power_uW']:g};  /* static: the tail current, every state */"]
+    for i in rec["inputs"]:
+        L += [f"    pin ({i}) {{", "      direction : input;", "      input_voltage : afcml_ecl;",
+              f"      capacitance : {rec['cin_pF'].get(i, 0):g};", "    }"]
+    for p in ("VBP", "VBN", "VREF"):
+        L += [f"    pin ({p}) {{", "      direction : input;  /* bias track (Metal3), from afcml_bias */",
+              "      capacitance : 0;", "    }"]
+    for o in rec["outputs"]:
+        L += [f"    pin ({o}) {{", "      direction : output;", "      output_voltage : afcml_ecl;",
+              f'      function : "{fn[o]}";']
+        for i in rec["inputs"]:
+            arc = rec["arcs"].get(f"{i}->{o}")
+            if not arc:
+                continue
+            L += ["      timing () {", f'        related_pin : "{i}";', f"        timing_sense : {arc['sense']};"]
+            for eo in ("rise", "fall"):
+                L += table(f"cell_{eo}", arc["delay"][eo])
+            for eo in ("rise", "fall"):
+                L += table(f"{eo}_transition", arc["transition"][eo])
+            L.append("      }")
+        L.append("    }")
+    L.append("  }")
+    return L
+
+
+def write(args) -> int:
+    sup = load_supply()
+    vdd, dv, vref = sup["vdd"], sup["dv"], sup["vref"]
+    lo = vdd - dv
+    pct = lambda v: f"{100 * v / vdd:.2f}"                                       # noqa: E731
+    c = sup["corners"][args.corner]
+    L = [f"/* afcml_synth, corner {args.corner} ({c['hbt']}, {c['mos']}, {c['res']}, {c['temp']} C):",
+         "   generated by afcml/liberty.py from ngspice on the extracted netlists; do not edit.",
+         f"   Single-ended ECL levels: low {lo:g} V, high {vdd:g} V; delays at the crossing with",
+         f"   VREF = {vref:g} V ({pct(vref)} % of VDD); transitions 20-80 % of the swing. */",
+         f"library (afcml_{args.corner}) {{", "  delay_model : table_lookup;",
+         "  time_unit : \"1ns\";", "  voltage_unit : \"1V\";", "  current_unit : \"1mA\";",
+         "  capacitive_load_unit (1, pf);", "  leakage_power_unit : \"1uW\";",
+         "  pulling_resistance_unit : \"1kohm\";",
+         f"  nom_voltage : {vdd:g};", f"  nom_temperature : {c['temp']};", "  nom_process : 1;",
+         f"  input_threshold_pct_rise : {pct(vref)};", f"  input_threshold_pct_fall : {pct(vref)};",
+         f"  output_threshold_pct_rise : {pct(vref)};", f"  output_threshold_pct_fall : {pct(vref)};",
+         f"  slew_lower_threshold_pct_rise : {pct(lo + 0.2 * dv)};",
+         f"  slew_upper_threshold_pct_rise : {pct(lo + 0.8 * dv)};",
+         f"  slew_lower_threshold_pct_fall : {pct(lo + 0.2 * dv)};",
+         f"  slew_upper_threshold_pct_fall : {pct(lo + 0.8 * dv)};",
+         "  slew_derate_from_library : 1;",
+         f"  input_voltage (afcml_ecl) {{ vil : {lo:g}; vih : {vdd:g}; vimin : {lo:g}; vimax : {vdd:g}; }}",
+         f"  output_voltage (afcml_ecl) {{ vol : {lo:g}; voh : {vdd:g}; vomin : {lo:g}; vomax : {vdd:g}; }}",
+         "  lu_table_template (afcml_nldm_3x3) {", "    variable_1 : input_net_transition;",
+         "    variable_2 : total_output_net_capacitance;",
+         "    index_1 (\"" + ", ".join(f"{s / 1000:g}" for s in SLEWS_PS) + "\");",
+         "    index_2 (\"" + ", ".join(f"{x / 1000:g}" for x in LOADS_FF) + "\");", "  }"]
+    for cell in args.cells.split():
+        desc = cell_desc(cell)
+        if desc.get("kind") != "logic":
+            continue
+        rec = json.loads(Path(args.build, "lib", f"{cell}_{args.corner}.json").read_text())
+        if not rec.get("pass"):
+            print(f"afcml.liberty: {cell} {args.corner}: characterisation has problems", file=sys.stderr)
+            return 1
+        plan = json.loads(Path(args.build, "plan", f"{cell}.json").read_text())
+        L += cell_text(rec, desc, sig(plan["width"] * plan["height"], 6))
+    L += ["}", ""]
+    tmp = Path(args.out).with_suffix(".tmp")
+    tmp.write_text("\n".join(L))
+    os.replace(tmp, args.out)
+    return 0
+
+
+def read_lib(text: str) -> dict:
+    """{(cell, output, input, table): [[values]]} of a Liberty file written by `write`."""
+    out, cell, pin, rel, name, buf = {}, None, None, None, None, None
+    for line in text.splitlines():
+        t = line.strip()
+        m = re.match(r"cell \((\w+)\) \{", t)
+        if m:
+            cell = m.group(1)
+        m = re.match(r"pin \((\w+)\) \{", t)
+        if m:
+            pin = m.group(1)
+        m = re.match(r'related_pin : "(\w+)";', t)
+        if m:
+            rel = m.group(1)
+        m = re.match(r"(cell_rise|cell_fall|rise_transition|fall_transition) \(\w+\) \{", t)
+        if m:
+            name, buf = m.group(1), ""
+            continue
+        if buf is not None:
+            if t == "}":
+                rows = re.findall(r'"([^"]*)"', buf)
+                out[(cell, pin, rel, name)] = [[float(v) for v in r.split(",")] for r in rows]
+                buf = None
+            else:
+                buf += t
+    return out
+
+
+def lib_vs_char(lib: dict, build: Path, corner: str, tol: float) -> list[str]:
+    """Every table entry of a Liberty file against the characterisation results: within tol."""
+    bad = []
+    key = {"cell_rise": ("delay", "rise"), "cell_fall": ("delay", "fall"),
+           "rise_transition": ("transition", "rise"), "fall_transition": ("transition", "fall")}
+    for (cell, o, i, name), tab in lib.items():
+        rec = json.loads((build / "lib" / f"{cell}_{corner}.json").read_text())
+        ref = rec["arcs"][f"{i}->{o}"][key[name][0]][key[name][1]]
+        for r1, r2 in zip(tab, ref):
+            for a, b in zip(r1, r2):
+                if abs(a / b - 1) > tol:
+                    bad.append(f"{cell} {i}->{o} {name}: Liberty {a:g} ns, characterised {b:g} ns")
+    return bad
+
+
+def interp(tab, xs, ys, x, y) -> float:
+    """Bilinear interpolation in a table over (slew, load) grid points."""
+    i = max(0, min(len(xs) - 2, next((k for k in range(len(xs) - 1) if x <= xs[k + 1]), len(xs) - 2)))
+    j = max(0, min(len(ys) - 2, next((k for k in range(len(ys) - 1) if y <= ys[k + 1]), len(ys) - 2)))
+    u, v = (x - xs[i]) / (xs[i + 1] - xs[i]), (y - ys[j]) / (ys[j + 1] - ys[j])
+    return ((1 - u) * (1 - v) * tab[i][j] + u * (1 - v) * tab[i + 1][j]
+            + (1 - u) * v * tab[i][j + 1] + u * v * tab[i + 1][j + 1])
+
+
+def verify(args) -> int:
+    """Re-simulate one arc per cell at an off-grid slew and load; the Liberty table, interpolated
+    there, must agree within --tol."""
+    sup = load_supply()
+    lib = read_lib(Path(args.lib).read_text())
+    bsubs = read_netlist(Path(args.bias))
+    bias = get_subckt(bsubs, Path(args.bias).stem, BIAS_PINS, args.bias)
+    rep = {"corner": args.corner, "slew_ps": args.slew, "load_fF": args.load, "arcs": [], "problems": []}
+    for cell in args.cells.split():
+        desc = cell_desc(cell)
+        if desc.get("kind") != "logic":
+            continue
+        netlist = Path(args.build, "pex", f"{cell}.spice")
+        subs = read_netlist(netlist)
+        spec = logic_spec(desc)
+        sc = get_subckt(subs, cell, spec.inputs + spec.outputs + BIAS_PINS, netlist)
+        spec = logic_spec(desc, sc)
+        deck, extra = char_deck(sc, bias, sup, args.corner, {**bsubs, **subs}, spec, [args.slew], [args.load],
+                                only_first=True)
+        log, _ = run_ngspice(deck, Path(args.build, "lib", "verify", f"{cell}_{args.corner}"),
+                             timeout=900, extra=extra)
+        got = parse(log, spec, sup, [args.slew], [args.load])
+        for arc, r in got["arcs"].items():
+            x, o = arc.split("->")
+            for eo, tab in r["delay"].items():
+                lt = lib.get((cell, o, x, f"cell_{eo}"))
+                if lt is None:
+                    rep["problems"].append(f"{cell} {arc}: no cell_{eo} table in {args.lib}")
+                    continue
+                want = interp(lt, [s / 1000 for s in SLEWS_PS], [c / 1000 for c in LOADS_FF],
+                              args.slew / 1000, args.load / 1000)
+                err = tab[0][0] / want - 1
+                rep["arcs"].append({"cell": cell, "arc": arc, "edge": eo, "sim_ns": tab[0][0],
+                                    "lib_ns": sig(want, 4), "error": sig(err, 3)})
+                if abs(err) > args.tol:
+                    rep["problems"].append(f"{cell} {arc} {eo}: re-simulated {tab[0][0]:g} ns, "
+                                           f"Liberty {want:.4g} ns ({err:+.1%})")
+    rep["worst_error"] = max((abs(a["error"]) for a in rep["arcs"]), default=None)
+    rep["pass"] = not rep["problems"] and bool(rep["arcs"])
+    Path(args.report).write_text(json.dumps(rep, indent=1))
+    print(f"afcml.liberty: verify {args.corner}: {len(rep['arcs'])} arcs, worst {rep['worst_error']:+.1%}, "
+          f"{'pass' if rep['pass'] else 'FAIL'}")
+    for p in rep["problems"][:10]:
+        print(f"  {p}")
+    return 0 if rep["pass"] else 1
+
+
+def main(argv=None) -> int:
+    ap = argparse.ArgumentParser(prog="python -m afcml.liberty", description=__doc__.split("\n\n")[0])
+    sp = ap.add_subparsers(dest="cmd", required=True)
+    a = sp.add_parser("char")
+    a.add_argument("--cell", required=True)
+    a.add_argument("--netlist", required=True)
+    a.add_argument("--bias", required=True)
+    a.add_argument("--corner", required=True)
+    a.add_argument("--supply")
+    a.add_argument("--out", required=True)
+    w = sp.add_parser("write")
+    w.add_argument("--build", default="build")
+    w.add_argument("--cells", required=True)
+    w.add_argument("--corner", required=True)
+    w.add_argument("--out", required=True)
+    v = sp.add_parser("verify")
+    v.add_argument("--build", default="build")
+    v.add_argument("--cells", required=True)
+    v.add_argument("--corner", required=True)
+    v.add_argument("--lib", required=True)
+    v.add_argument("--bias", required=True)
+    v.add_argument("--slew", type=float, default=25.0, help="input transition, ps (off the grid)")
+    v.add_argument("--load", type=float, default=20.0, help="output load, fF (off the grid)")
+    v.add_argument("--tol", type=float, default=0.10)
+    v.add_argument("--report", required=True)
+    args = ap.parse_args(argv)
+    return {"char": char, "write": write, "verify": verify}[args.cmd](args)
+
+
+if __name__ == "__main__":
+    sys.exit(main())

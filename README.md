@@ -26,6 +26,8 @@ Everything generated goes under `build/` (git-ignored). `make help` lists the st
 | `cells/<cell>/` | the hand-written CDL and `cell.yaml` (kind, tap policy, pins) |
 | `afcml/` | CDL reader, planner/router, tap sandwich, kit DRC/LVS/PEX wrappers, ngspice bench, records |
 | `klayout/` | Ruby macros: PCell probe, cell drawing, row abutment, PNG render |
+| `views/` | generated, committed views: `afcml.v` (Verilog models with sleep behaviour), `afcml_typ.lib` and `afcml_slow.lib` (Liberty, NLDM from ngspice on the extracted netlists); `make views` / `make libs` regenerate them, `make` checks them |
+| `reports/` | short snapshots of the last full run: `table.txt` (cells x gates), `headroom.md` |
 | `tests/cases/` | pytest: CDL/plan errors, sim checks, and a mutation test for every checker |
 
 ## Cells (this stage)
@@ -45,3 +47,11 @@ Cells are 11.34 um tall (three kit rows, own site `EclSite3`). Tapless cells are
 two tap cells, as a row places them; cells wider than the latch-up reach carry their own ties.
 Every cell also sits in the abutment array (rows N/FS/N, mirrored in x). The table `make` prints
 is generated from `build/reports/<cell>.json`.
+
+Views. Verilog: one model per cell from `cell.yaml`; the bias pins carry "awake" (VBP = 0, VBN = 1,
+VREF = 1, as the bias cell's model drives them); in sleep (VBP = 1, VBN = 0) outputs are z. `make`
+runs iverilog over every input vector of every logic cell and compares with the ngspice truth table
+of the extracted netlist at both corners. Liberty: delays where input and output cross VREF (given as
+per cent of VDD), transitions 20-80 % of the swing, input slews 10/40/120 ps x loads 2/10/40 fF, input
+capacitance from the charge over the swing, `cell_leakage_power` = the static (tail) power; `make`
+re-simulates one arc per cell off the grid (25 ps, 20 fF) against the interpolated table (10 %).
