@@ -114,8 +114,21 @@ def changed(seq, k) -> str | None:
 # --------------------------------------------------------------------------------------------
 # deck
 # --------------------------------------------------------------------------------------------
+def state_nodesets(inst: str, cell: Subckt, state: dict, lv: dict) -> list[str]:
+    """.nodeset lines for the cell's internal storage nets named in cell.yaml (sequential.state),
+    where the netlist has them: the operating point a transient starts from then holds a definite
+    state instead of the storage loop's metastable point (a cell without a data input, div2, cannot
+    be put into a state by its inputs)."""
+    nets = set()
+    for line in cell.body:
+        nets.update(t.lower() for t in line.split()[1:] if "=" not in t)
+    pins = {p.lower() for p in cell.pins}
+    return [f".nodeset v({inst.lower()}.{n.lower()})={lv[int(v)]:.4f}" for n, v in (state or {}).items()
+            if n.lower() in nets and n.lower() not in pins]
+
+
 def seq_deck(kind: str, cell: Subckt, buf: Subckt, bias: Subckt, sup: dict, corner: str,
-             subs_all: dict, inputs: list[str]) -> tuple[str, dict[str, str], dict]:
+             subs_all: dict, inputs: list[str], state: dict | None = None) -> tuple[str, dict[str, str], dict]:
     vdd, dv = sup["vdd"], sup["dv"]
     lo, hi = vdd - dv, vdd
     lv = {0: lo, 1: hi}
@@ -156,7 +169,7 @@ def seq_deck(kind: str, cell: Subckt, buf: Subckt, bias: Subckt, sup: dict, corn
     st_stop = PH_STATIC * nst
     for i in inputs:
         st.append(f"VI{i} in_{i.lower()} 0 {_pwl([(k * PH_STATIC, lv[s[i]]) for k, s in enumerate(seq)], st_stop)}")
-    st += [nodeset.format(p="o_"), ".end", ""]
+    st += [nodeset.format(p="o_"), *state_nodesets("XDUT", cell, state, lv), ".end", ""]
     hb_st = []
     for n, cn in stx.items():
         hb_st += hbt_paths(n, cell if n == "XDUT" else buf, cn, subs_all)
@@ -171,7 +184,7 @@ def seq_deck(kind: str, cell: Subckt, buf: Subckt, bias: Subckt, sup: dict, corn
         trx[f"XDRV{i}"] = bufc(f"p_{i.lower()}", f"t_{i.lower()}", f"d{i.lower()}")
         pwls.append(f"VP{i} p_{i.lower()} 0 {_pwl([(k * ph, lv[s[i]]) for k, s in enumerate(seq)], t_stop)}")
     tr = top() + [instance(n, cell if n == "XTDUT" else buf, cn) for n, cn in trx.items()] + pwls
-    tr += [nodeset.format(p="to_"), ".end", ""]
+    tr += [nodeset.format(p="to_"), *state_nodesets("XTDUT", cell, state, lv), ".end", ""]
     hb_tr = []
     for n, cn in trx.items():
         hb_tr += hbt_paths(n, cell if n == "XTDUT" else buf, cn, subs_all)
@@ -195,7 +208,7 @@ def seq_deck(kind: str, cell: Subckt, buf: Subckt, bias: Subckt, sup: dict, corn
         fx = {"XFDUT": dut("f_", {"CK": "f_ck"}), **loads("f_"), "XFDRV": bufc("p_ck", "f_ck", "fd")}
         fm = top() + [instance(n, cell if n == "XFDUT" else buf, cn) for n, cn in fx.items()]
         fm.append(f"VPCK p_ck 0 PULSE({lo} {hi} 0 20p 20p 480p 1n)")
-        fm += [nodeset.format(p="f_"), ".end", ""]
+        fm += [nodeset.format(p="f_"), *state_nodesets("XFDUT", cell, state, lv), ".end", ""]
         extra["fmax.cir"] = "\n".join(fm)
         ctl += ["source fmax.cir", *setb, *fmax_control(lo, hi, vdd - dv / 2, dv)]
     ctl += [".endc", ".end", ""]
@@ -253,14 +266,14 @@ def fmax_control(lo: float, hi: float, mid: float, dv: float) -> list[str]:
 # --------------------------------------------------------------------------------------------
 # checks
 # --------------------------------------------------------------------------------------------
-def check_seq(args, sup, kind, cell, buf, bias, subs_all, inputs) -> dict:
+def check_seq(args, sup, kind, cell, buf, bias, subs_all, inputs, state=None) -> dict:
     corner = args.corner
     vdd, dv = sup["vdd"], sup["dv"]
     lo, hi = vdd - dv, vdd
     chk = sup["checks"]
     tol = chk["swing_tol"] * dv
     tol_tr = chk.get("swing_tol_tran", 2 * chk["swing_tol"]) * dv
-    deck, extra, meta = seq_deck(kind, cell, buf, bias, sup, corner, subs_all, inputs)
+    deck, extra, meta = seq_deck(kind, cell, buf, bias, sup, corner, subs_all, inputs, state)
     work = Path(args.work) if args.work else Path(args.out).with_suffix("")
     log, dt = run_ngspice(deck, work, extra=extra, timeout=600)
     seq = meta["seq"]
@@ -523,7 +536,8 @@ def main(argv=None) -> int:
                 if k in merged and merged[k].body != v.body:
                     raise NetlistError(f"subckt {k} defined differently in two of the netlists")
                 merged[k] = v
-        res = check_seq(args, sup, kind, cell, buf, bias, merged, inputs)
+        res = check_seq(args, sup, kind, cell, buf, bias, merged, inputs,
+                        (desc.get("sequential") or {}).get("state"))
     except (NetlistError, SimError, ValueError) as e:
         print(f"afcml.seqsim: error: {e}", file=sys.stderr)
         out.write_text(json.dumps({"cell": args.cell, "corner": args.corner, "pass": False,

@@ -1,5 +1,5 @@
 * afcml_div2_4: single-ended ECL divide-by-2: the master-slave flip-flop of afcml_dff_4 with the
-* slave's complement SB fed back to the master's data input (D = SB inside the cell): Q and QB
+* slave's state fed back inverted to the master's data input (D = SB inside the cell): Q and QB
 * toggle on every rising edge of CK; unit tail currents (I_TAIL_1) in the storage
 * core(s), a 4x output stage (I_TAIL_4). Supply VDD 3.3 V, swing dV 0.35 V,
 * VREF = VDD - dV/2 (tech/supply.yaml).
@@ -11,10 +11,14 @@
 *   the C1 side, node EDS), holds when CK = 0 (hold pair QSH/QSHR on the R1 side, node EHS).
 * Each hold pair stores single-ended: it compares its own true node (M, S) against VREF, input side
 *   on the complement (MB, SB), reference side on the true node; both loads are present.
-* The feedback is taken from the slave core (SB), not from the output stage, so the loop is two
+* The feedback comes from the slave core (SB), not from the output stage, so the loop is two
 *   latches long.
-* Output stage (tail TO): QO (base S) on QB against QOR (base VREF) on Q, a buffer as afcml_buf_4; it
-*   keeps the storage nodes' clock-edge glitch (~0.15-0.2 dV) off Q/QB and loads off the slave.
+* Output stage (tail TO): QO (base SB) on Q against QOR (base VREF) on QB, an inverter as afcml_buf_4.
+*   The storage nodes carry a clock-edge glitch (at each clock edge the tail node and the emitter
+*   node of the pair taking over recharge: ~0.15-0.2 dV on the low node); the output stage,
+*   switched hard by SB (dV/2 from VREF), passes it attenuated, and a load on Q/QB cannot disturb
+*   the storage. Taken from the complement node SB it was ~10 ps faster (clock to Q, typ) than
+*   from S.
 * Headroom (typ, Vbe ~0.82 V at the unit current): cores: load drop dV 0.35 | L1 Vce 0.5 (base VDD,
 *   collector VDD - dV) to 0.65 (base VREF) | L2 Vce >= 0.45 (emitters ~2.3-2.5 V, tails ~1.5-1.65 V)
 *   | tail nodes >= 1.1 V (nmos + rsil). Output stage: one level, Vce >= 0.5. Off devices: Vce <=
@@ -43,8 +47,8 @@ MPS SB VBP VDD VNW sg13_hv_pmos W=8u L=0.4u ng=5 m=1
 MPSR S VBP VDD VNW sg13_hv_pmos W=8u L=0.4u ng=5 m=1
 MNTS TS VBN NSS sub! sg13_hv_nmos W=8u L=1u ng=4 m=1
 RSS NSS VSS sub! rsil w=0.5u l=10u m=1
-QO QB S TO sub! npn13G2 Nx=4 le=900n we=70n m=1
-QOR Q VREF TO sub! npn13G2 Nx=4 le=900n we=70n m=1
+QO Q SB TO sub! npn13G2 Nx=4 le=900n we=70n m=1
+QOR QB VREF TO sub! npn13G2 Nx=4 le=900n we=70n m=1
 MPO QB VBP VDD VNW sg13_hv_pmos W=32u L=0.4u ng=20 m=1
 MPOR Q VBP VDD VNW sg13_hv_pmos W=32u L=0.4u ng=20 m=1
 MNTO TO VBN NSO sub! sg13_hv_nmos W=32u L=1u ng=16 m=1

@@ -9,10 +9,12 @@
 *     pair compares the stored node L itself against VREF; L high (VDD) keeps the tail on LB (LB low,
 *     L's load carries no current, L stays at VDD); L low (VDD - dV) keeps it on QHR, i.e. on L itself.
 *     Both loads are present, so L/LB are complementary in every state.
-* Output stage (tail TO): QO (base L) on QB against QOR (base VREF) on Q, a buffer as afcml_buf_1.
-*   The storage nodes carry a clock-edge glitch (the tail and the emitter node of the pair taking
-*   over recharge at each clock edge: ~0.15-0.2 dV on the low node); the output stage, switched
-*   hard by L (dV/2 from VREF), passes it attenuated, and a load on Q/QB cannot disturb the storage.
+* Output stage (tail TO): QO (base LB) on Q against QOR (base VREF) on QB, an inverter as afcml_buf_1.
+*   The storage nodes carry a clock-edge glitch (at each clock edge the tail node and the emitter
+*   node of the pair taking over recharge: ~0.15-0.2 dV on the low node); the output stage,
+*   switched hard by LB (dV/2 from VREF), passes it attenuated, and a load on Q/QB cannot disturb
+*   the storage. Taken from the complement node LB it was ~10 ps faster (clock to Q, typ) than
+*   from L.
 * Headroom (typ, Vbe ~0.82 V at the unit current): core: load drop dV 0.35 | L1 Vce 0.5 (base VDD,
 *   collector VDD - dV) to 0.65 (base VREF) | L2 Vce >= 0.45 (emitters ED/EH ~2.3-2.5 V, tail T
 *   ~1.5-1.65 V) | tail node T >= 1.1 V (nmos + rsil). Output stage: one level, Vce >= 0.5, its
@@ -29,8 +31,8 @@ MPL LB VBP VDD VNW sg13_hv_pmos W=8u L=0.4u ng=5 m=1
 MPLR L VBP VDD VNW sg13_hv_pmos W=8u L=0.4u ng=5 m=1
 MNT T VBN NS sub! sg13_hv_nmos W=8u L=1u ng=4 m=1
 RS NS VSS sub! rsil w=0.5u l=10u m=1
-QO QB L TO sub! npn13G2 Nx=1 le=900n we=70n m=1
-QOR Q VREF TO sub! npn13G2 Nx=1 le=900n we=70n m=1
+QO Q LB TO sub! npn13G2 Nx=1 le=900n we=70n m=1
+QOR QB VREF TO sub! npn13G2 Nx=1 le=900n we=70n m=1
 MPO QB VBP VDD VNW sg13_hv_pmos W=8u L=0.4u ng=5 m=1
 MPOR Q VBP VDD VNW sg13_hv_pmos W=8u L=0.4u ng=5 m=1
 MNTO TO VBN NSO sub! sg13_hv_nmos W=8u L=1u ng=4 m=1
