@@ -10,10 +10,12 @@ One ngspice process per cell and corner, several circuits in one .control sectio
 afcml.sim.logic_deck does): the bias cell alone first (its operating point sets VBP, VBN and
 VREF, which the benches then take from ideal sources set by `alter`), then
 
-  * dc.cir   a DC walk through a state sequence (ideal inputs, each output loaded by a buffer):
-             one sweep of a state index with small steps, so each state continues from the one
-             before it and a holding cell keeps the state it was given (the sequence first sets
-             a state, then changes the other inputs, as a clock and data pattern would);
+  * static.cir  a slow transient through the state sequence with ideal inputs (each output loaded
+             by a buffer), PH_STATIC per phase, sampled at the end of each phase where every output
+             must have stopped moving: the static states.  (A DC sweep cannot walk a bistable cell
+             through its states: ngspice's DC continuation stopped at the fold where the storage
+             loop regenerates.)  The internal storage nets get the .nodeset hints of cell.yaml
+             (sequential.state) where the netlist has them;
   * tran.cir a transient over the same kind of sequence, inputs driven by copies of the buffer
              cell (afcml_buf_1 / afcml_buf_4 by the cell's drive; ideal PWL into the buffer),
              each output loaded by a buffer;
@@ -23,12 +25,13 @@ VREF, which the benches then take from ideal sources set by `alter`), then
 
 Checks: every phase of the sequence against a behavioural model of the cell (latch: Q = D
 while CK = 1; dff: Q takes D at the rising edge of CK; div2: Q toggles at every rising edge), on
-both outputs, levels within checks.swing_tol of VDD / VDD - dV (DC and settled transient); in
-phases where the model holds Q, neither output may move by more than checks.swing_tol_tran;
-every output transition is timed from the input that caused it (D -> Q through a transparent
-latch, CK -> Q), 0 < delay <= checks.delay_max_ps; largest Vce of every HBT (DC states and
-transients) <= checks.vce_max, smallest Vce of a conducting DUT HBT in the DC states >=
-checks.vce_min_dc, tail node >= checks.tail_node_min, supply current vs the stated one,
+both outputs, levels within checks.swing_tol of VDD / VDD - dV (static states and settled
+transient); in phases where the model holds Q, neither output may move by more than
+checks.swing_tol_tran (clock-edge and data feed-through); every output transition is timed
+from the input that caused it (D -> Q through a transparent latch, CK -> Q), 0 < delay <=
+checks.delay_max_ps; largest Vce of every HBT (static bench and timed transient; not the
+toggle-rate sweep) <= checks.vce_max, smallest Vce of a conducting DUT HBT in the static states
+>= checks.vce_min_dc, tail node >= checks.tail_node_min, supply current vs the stated one,
 ngspice SOA warnings.
 
 Exit status: 0 all checks pass, 1 a check failed, 2 netlist / usage / simulator error.
