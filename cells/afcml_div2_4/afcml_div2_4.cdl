@@ -19,10 +19,12 @@
 *   switched hard by SB (dV/2 from VREF), passes it attenuated, and a load on Q/QB cannot disturb
 *   the storage. Taken from the complement node SB it was ~10 ps faster (clock to Q, typ) than
 *   from S.
-* Headroom (typ, Vbe ~0.82 V at the unit current): cores: load drop dV 0.35 | L1 Vce 0.5 (base VDD,
-*   collector VDD - dV) to 0.65 (base VREF) | L2 Vce >= 0.45 (emitters ~2.3-2.5 V, tails ~1.5-1.65 V)
-*   | tail nodes >= 1.1 V (nmos + rsil). Output stage: one level, Vce >= 0.5. Off devices: Vce <=
-*   ~1.2 V; followers ~0.9-1.2 V (every Vce < 1.6 V).
+* Headroom per level (VDD 3.3 V = load drop + Vce of each level + tail node; Vbe ~0.82 V typ):
+*   load drop dV 0.35 | L1 (data, hold and output pairs) Vce 0.47 (base VDD, collector VDD - dV)
+*   to 0.65 (base VREF) | L2 (clock pairs) Vce 0.47-0.9 (emitters ~2.3-2.5 V) | tail nodes of the
+*   cores 1.49-1.66 V, of the output stage ~2.3 V (>= 1.1 V: nmos + rsil above the knee).
+*   afcml.seqsim measured (schematic): conducting Vce >= 0.46 V typ, >= 0.39 V slow (min 0.3);
+*   largest Vce 1.19 V typ, 1.09 V slow (off devices and the followers; max 1.6 V).
 * Loads sg13_hv_pmos (gate VBP), tails and follower sinks sg13_hv_nmos + rsil (gate VBN); storage
 * core(s) and followers unit, the output stage 4x (npn13G2 Nx=4, loads W=32u ng=20, tail W=32u
 * ng=16 + rsil w=2u), as the output stages of afcml_and3_4.

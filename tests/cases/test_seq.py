@@ -108,7 +108,7 @@ def test_stated_supply_current_matches_the_cdl():
 def test_cdl_states_supply_and_headroom():
     for cell in CELLS:
         head = "\n".join(l for l in cdl_path(cell).read_text().splitlines() if l.startswith("*"))
-        assert "VDD 3.3 V" in head and "Headroom" in head and "L2 Vce" in head and "1.6 V" in head, cell
+        assert all(k in head for k in ("VDD 3.3 V", "Headroom", "L1 (", "L2 (", "1.6 V")), cell
 
 
 @pytest.mark.parametrize("kind", ["latch", "dff", "div2"])
