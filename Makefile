@@ -7,9 +7,10 @@ MAKEFLAGS += -j$(NPROC) --no-print-directory
 # cells pass the layout gates but not yet the simulation gates, so they are built and
 # reported, not admitted (afcml/records.py).
 LOGIC     := $(foreach g,buf or2 or3 and2 and3 xor2 mux2 fa,afcml_$(g)_1 afcml_$(g)_4)
+SEQ       := $(foreach g,latch dff div2,afcml_$(g)_1 afcml_$(g)_4)
 CANDIDATE :=
-CELLS     := afcml_tap $(LOGIC) afcml_bias $(CANDIDATE)
-SIMCELLS  := $(LOGIC) afcml_bias
+CELLS     := afcml_tap $(LOGIC) $(SEQ) afcml_bias $(CANDIDATE)
+SIMCELLS  := $(LOGIC) $(SEQ) afcml_bias
 CORNERS := typ slow
 B       := build
 
@@ -72,9 +73,10 @@ sim: $(foreach c,$(SIMCELLS),$(foreach k,$(CORNERS),$(B)/sim/$(c)_$(k).json))   
 # inputs driven and outputs loaded by the extracted buffer of the same drive (_1 or _4)
 DRIVE = $(if $(filter afcml_bias,$(1)),,$(B)/pex/afcml_buf_$(lastword $(subst _, ,$(1))).spice)
 define SIM_RULE
-$(B)/sim/$(1)_$(2).json: $(B)/pex/$(1).spice $(B)/pex/afcml_bias.spice $(call DRIVE,$(1)) afcml/sim.py tech/supply.yaml
+$(B)/sim/$(1)_$(2).json: $(B)/pex/$(1).spice $(B)/pex/afcml_bias.spice $(call DRIVE,$(1)) afcml/sim.py afcml/seqsim.py tech/supply.yaml
 	@mkdir -p $$(@D); mk/progress.sh sim "$(1) $(2)" $$(@D) $(words $(SIMCELLS) $(SIMCELLS))
-	$(PY) -m afcml.sim --cell $(1) --netlist $$< --bias $(B)/pex/afcml_bias.spice $(addprefix --drive ,$(call DRIVE,$(1))) --corner $(2) --out $$@ || true
+	$(PY) -m $(if $(filter $(1),$(SEQ)),afcml.seqsim,afcml.sim) --cell $(1) --netlist $$< --bias $(B)/pex/afcml_bias.spice \
+	  $(addprefix $(if $(filter $(1),$(SEQ)),--driver,--drive) ,$(call DRIVE,$(1))) --corner $(2) --out $$@ || true
 endef
 $(foreach c,$(SIMCELLS),$(foreach k,$(CORNERS),$(eval $(call SIM_RULE,$(c),$(k)))))
 

@@ -66,7 +66,7 @@ def record(build, cell, corners, root=".", candidate=False):
     rec["gates"]["orig"] = {"verdict": "missing" if orig is None else
                             ("pass" if orig.get("original") is True else "fail")}
     rec["status"] = "candidate" if candidate else "library"
-    if desc.get("kind") in ("logic", "bias") and not candidate:
+    if desc.get("kind") in ("logic", "sequential", "bias") and not candidate:
         rec["gates"]["pex"] = pex_gate(load(os.path.join(build, "pex", f"{cell}.json")))
         for k in corners:
             rec["gates"][f"sim_{k}"] = sim_gate(load(os.path.join(build, "sim", f"{cell}_{k}.json")))

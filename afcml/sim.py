@@ -443,7 +443,7 @@ def bias_deck(bias: Subckt, sup: dict, corner: str, subs_all: dict) -> tuple[str
 # --------------------------------------------------------------------------------------------
 # running
 # --------------------------------------------------------------------------------------------
-def run_ngspice(deck: str, work: Path, timeout: float = 300,
+def run_ngspice(deck: str, work: Path, timeout: float = 900,
                 extra: dict[str, str] | None = None) -> tuple[str, float]:
     work.mkdir(parents=True, exist_ok=True)
     pdk_root = os.environ.get("PDK_ROOT", "/opt/pdk")
@@ -457,7 +457,7 @@ def run_ngspice(deck: str, work: Path, timeout: float = 300,
     (work / "deck.sp").write_text(deck)
     for name, text in (extra or {}).items():
         (work / name).write_text(text)
-    env = dict(os.environ, PDK_ROOT=pdk_root, PDK=pdk)
+    env = dict(os.environ, PDK_ROOT=pdk_root, PDK=pdk, OMP_NUM_THREADS="1")   # make runs one per core
     t0 = time.time()
     try:
         p = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=work, env=env, capture_output=True,

@@ -56,6 +56,32 @@ def logic_model(cell: str, desc: dict) -> str:
     return "\n".join(lines)
 
 
+def seq_model(cell: str, desc: dict) -> str:
+    sq = desc["sequential"]
+    ck, q, qb, d = sq["clock"], sq["q"], sq["qb"], sq.get("data")
+    ins = ([d] if d else []) + [ck]
+    nxt = {"latch": d, "dff": d, "div2": "~state"}[sq["type"]]
+    if sq["type"] == "latch":
+        upd = f"  always @(*) if (awake && {ck} === 1'b1) state = {d};"
+    else:
+        upd = f"  always @(posedge {ck}) if (awake) state <= {nxt};"
+    ports = ins + [q, qb, "VBP", "VBN", "VREF"]
+    return "\n".join([
+        f"module {cell} ({', '.join(ports)});",
+        f"  input {', '.join(ins + ['VBP', 'VBN', 'VREF'])};", f"  output {q}, {qb};",
+        "  wire awake = (VBP === 1'b0) && (VBN === 1'b1) && (VREF === 1'b1);",
+        "  wire asleep = (VBP === 1'b1) && (VBN === 1'b0);",
+        "  reg state;",
+        "  // the storage loop powers up in either state; the model starts where the bench's state",
+        "  // hint (cell.yaml) puts it, and sleep loses the state",
+        f"  initial state = 1'b{sq.get('state', {}).get(q, 0) if q in sq.get('state', {}) else 0};",
+        upd,
+        "  always @(posedge asleep) state <= 1'bx;",
+        f"  assign {q} = awake ? state : (asleep ? 1'bz : 1'bx);",
+        f"  assign {qb} = awake ? ~state : (asleep ? 1'bz : 1'bx);",
+        "endmodule\n"])
+
+
 def bias_model(cell: str) -> str:
     return (f"module {cell} (VBP, VBN, VREF);\n  output VBP, VBN, VREF;\n"
             "  assign VBP = 1'b0;\n  assign VBN = 1'b1;\n  assign VREF = 1'b1;\nendmodule\n")
@@ -69,6 +95,8 @@ def models(cells: list[str]) -> str:
             raise SystemExit(f"afcml.verilog: {c}: no cells/{c}/cell.yaml")
         if desc.get("kind") == "logic":
             out.append(logic_model(c, desc))
+        elif desc.get("kind") == "sequential":
+            out.append(seq_model(c, desc))
         elif desc.get("kind") == "bias":
             out.append(bias_model(c))
     return "\n".join(out)
@@ -115,10 +143,63 @@ def run_iverilog(model_text: str, cells: list[str]) -> dict[str, dict[str, str]]
     return res
 
 
-def compare(cells, rtl, sim_dir: Path, corners, vref: float) -> dict:
+def seq_replay(model_text: str, cell: str, desc: dict, phases: list[dict], q0: int) -> list[str]:
+    """The Verilog model through the phases of the ngspice static bench (inputs per phase), from
+    the state ngspice started in; -> Q per phase."""
+    sq = desc["sequential"]
+    ins = ([sq["data"]] if sq.get("data") else []) + [sq["clock"]]
+    tb = ["module tb;", f"  reg {', '.join(ins)};", "  reg VBP = 1'b0, VBN = 1'b1, VREF = 1'b1;",
+          "  wire q, qb;",
+          f"  {cell} u ({', '.join(ins)}, q, qb, VBP, VBN, VREF);",
+          "  initial begin", f"    {' '.join(f'{i} = 1b{phases[0][i]};' for i in ins)}".replace("1b", "1'b"),
+          f"    u.state = 1'b{q0};", "    #1;"]
+    for ph in phases:
+        tb.append("    " + " ".join(f"{i} = 1'b{ph[i]};" for i in ins) + ' #1 $display("Q %b", q);')
+    tb += ["    $finish;", "  end", "endmodule", ""]
+    with tempfile.TemporaryDirectory() as d:
+        Path(d, "models.v").write_text(model_text)
+        Path(d, "tb.v").write_text("\n".join(tb))
+        subprocess.run(["iverilog", "-o", "tb.vvp", "models.v", "tb.v"], cwd=d, check=True)
+        p = subprocess.run(["vvp", "-n", "tb.vvp"], cwd=d, check=True, capture_output=True, text=True)
+    return [line.split()[1] for line in p.stdout.splitlines() if line.startswith("Q ")]
+
+
+def compare_seq(model_text, c, desc, sim_dir: Path, corners, vref: float, rep: dict):
+    sq = desc["sequential"]
+    ins = ([sq["data"]] if sq.get("data") else []) + [sq["clock"]]
+    for k in corners:
+        f = sim_dir / f"{c}_{k}.json"
+        if not f.exists():
+            rep["missing"].append(str(f))
+            continue
+        st = json.loads(f.read_text()).get("static", {})
+        phases = [st[f"s{j}"] for j in range(len(st))]
+        if not phases:
+            rep["mismatches"].append(f"{c} {k}: no static phases in {f}")
+            continue
+        # the phase before the first one is its own inputs with the storage as ngspice found it
+        q0 = 1 if phases[0]["Q"] > vref else 0
+        got = seq_replay(model_text, c, desc, [{i: p[i] for i in ins} for p in phases], q0)
+        n_ok = 0
+        for j, (p, g) in enumerate(zip(phases, got)):
+            spice = "1" if p["Q"] > vref else "0"
+            if g != spice:
+                rep["mismatches"].append(f"{c} {k} phase s{j} {dict((i, p[i]) for i in ins)}: "
+                                         f"Verilog Q {g}, ngspice {spice}")
+            else:
+                n_ok += 1
+        if len(got) != len(phases):
+            rep["mismatches"].append(f"{c} {k}: Verilog gave {len(got)} of {len(phases)} phases")
+        rep["cells"].setdefault(c, {})[k] = n_ok
+
+
+def compare(cells, rtl, sim_dir: Path, corners, vref: float, model_text: str | None = None) -> dict:
     rep = {"cells": {}, "mismatches": [], "missing": []}
     for c in cells:
         desc = cell_desc(c)
+        if desc.get("kind") == "sequential" and model_text is not None:
+            compare_seq(model_text, c, desc, sim_dir, corners, vref, rep)
+            continue
         if desc.get("kind") != "logic":
             continue
         spec = logic_spec(desc)
@@ -175,7 +256,7 @@ def main(argv=None) -> int:
     if a.models:
         sup = load_supply()
         rtl = run_iverilog(Path(a.models).read_text(), cells)
-        rep = compare(cells, rtl, Path(a.sim_dir), a.corners.split(), sup["vref"])
+        rep = compare(cells, rtl, Path(a.sim_dir), a.corners.split(), sup["vref"], Path(a.models).read_text())
         Path(a.report).parent.mkdir(parents=True, exist_ok=True)
         Path(a.report).write_text(json.dumps(rep, indent=1))
         print(f"afcml.verilog: iverilog vs ngspice: {'pass' if rep['pass'] else 'FAIL'} "

@@ -61,6 +61,66 @@ module afcml_buf_4 (A, Y, YB, VBP, VBN, VREF);
   assign YB = awake ? ~A : (asleep ? 1'bz : 1'bx);
 endmodule
 
+module afcml_dff_1 (D, CK, Q, QB, VBP, VBN, VREF);
+  input D, CK, VBP, VBN, VREF;
+  output Q, QB;
+  wire awake = (VBP === 1'b0) && (VBN === 1'b1) && (VREF === 1'b1);
+  wire asleep = (VBP === 1'b1) && (VBN === 1'b0);
+  reg state;
+  // the storage loop powers up in either state; the model starts where the bench's state
+  // hint (cell.yaml) puts it, and sleep loses the state
+  initial state = 1'b0;
+  always @(posedge CK) if (awake) state <= D;
+  always @(posedge asleep) state <= 1'bx;
+  assign Q = awake ? state : (asleep ? 1'bz : 1'bx);
+  assign QB = awake ? ~state : (asleep ? 1'bz : 1'bx);
+endmodule
+
+module afcml_dff_4 (D, CK, Q, QB, VBP, VBN, VREF);
+  input D, CK, VBP, VBN, VREF;
+  output Q, QB;
+  wire awake = (VBP === 1'b0) && (VBN === 1'b1) && (VREF === 1'b1);
+  wire asleep = (VBP === 1'b1) && (VBN === 1'b0);
+  reg state;
+  // the storage loop powers up in either state; the model starts where the bench's state
+  // hint (cell.yaml) puts it, and sleep loses the state
+  initial state = 1'b0;
+  always @(posedge CK) if (awake) state <= D;
+  always @(posedge asleep) state <= 1'bx;
+  assign Q = awake ? state : (asleep ? 1'bz : 1'bx);
+  assign QB = awake ? ~state : (asleep ? 1'bz : 1'bx);
+endmodule
+
+module afcml_div2_1 (CK, Q, QB, VBP, VBN, VREF);
+  input CK, VBP, VBN, VREF;
+  output Q, QB;
+  wire awake = (VBP === 1'b0) && (VBN === 1'b1) && (VREF === 1'b1);
+  wire asleep = (VBP === 1'b1) && (VBN === 1'b0);
+  reg state;
+  // the storage loop powers up in either state; the model starts where the bench's state
+  // hint (cell.yaml) puts it, and sleep loses the state
+  initial state = 1'b0;
+  always @(posedge CK) if (awake) state <= ~state;
+  always @(posedge asleep) state <= 1'bx;
+  assign Q = awake ? state : (asleep ? 1'bz : 1'bx);
+  assign QB = awake ? ~state : (asleep ? 1'bz : 1'bx);
+endmodule
+
+module afcml_div2_4 (CK, Q, QB, VBP, VBN, VREF);
+  input CK, VBP, VBN, VREF;
+  output Q, QB;
+  wire awake = (VBP === 1'b0) && (VBN === 1'b1) && (VREF === 1'b1);
+  wire asleep = (VBP === 1'b1) && (VBN === 1'b0);
+  reg state;
+  // the storage loop powers up in either state; the model starts where the bench's state
+  // hint (cell.yaml) puts it, and sleep loses the state
+  initial state = 1'b0;
+  always @(posedge CK) if (awake) state <= ~state;
+  always @(posedge asleep) state <= 1'bx;
+  assign Q = awake ? state : (asleep ? 1'bz : 1'bx);
+  assign QB = awake ? ~state : (asleep ? 1'bz : 1'bx);
+endmodule
+
 module afcml_fa_1 (A, B, CI, S, SB, CO, COB, VBP, VBN, VREF);
   input A, B, CI, VBP, VBN, VREF;
   output S, SB, CO, COB;
@@ -81,6 +141,36 @@ module afcml_fa_4 (A, B, CI, S, SB, CO, COB, VBP, VBN, VREF);
   assign SB = awake ? ~((A ^ B) ^ CI) : (asleep ? 1'bz : 1'bx);
   assign CO = awake ? (((A & B) | (A & CI)) | (B & CI)) : (asleep ? 1'bz : 1'bx);
   assign COB = awake ? ~(((A & B) | (A & CI)) | (B & CI)) : (asleep ? 1'bz : 1'bx);
+endmodule
+
+module afcml_latch_1 (D, CK, Q, QB, VBP, VBN, VREF);
+  input D, CK, VBP, VBN, VREF;
+  output Q, QB;
+  wire awake = (VBP === 1'b0) && (VBN === 1'b1) && (VREF === 1'b1);
+  wire asleep = (VBP === 1'b1) && (VBN === 1'b0);
+  reg state;
+  // the storage loop powers up in either state; the model starts where the bench's state
+  // hint (cell.yaml) puts it, and sleep loses the state
+  initial state = 1'b0;
+  always @(*) if (awake && CK === 1'b1) state = D;
+  always @(posedge asleep) state <= 1'bx;
+  assign Q = awake ? state : (asleep ? 1'bz : 1'bx);
+  assign QB = awake ? ~state : (asleep ? 1'bz : 1'bx);
+endmodule
+
+module afcml_latch_4 (D, CK, Q, QB, VBP, VBN, VREF);
+  input D, CK, VBP, VBN, VREF;
+  output Q, QB;
+  wire awake = (VBP === 1'b0) && (VBN === 1'b1) && (VREF === 1'b1);
+  wire asleep = (VBP === 1'b1) && (VBN === 1'b0);
+  reg state;
+  // the storage loop powers up in either state; the model starts where the bench's state
+  // hint (cell.yaml) puts it, and sleep loses the state
+  initial state = 1'b0;
+  always @(*) if (awake && CK === 1'b1) state = D;
+  always @(posedge asleep) state <= 1'bx;
+  assign Q = awake ? state : (asleep ? 1'bz : 1'bx);
+  assign QB = awake ? ~state : (asleep ? 1'bz : 1'bx);
 endmodule
 
 module afcml_mux2_1 (A, B, S, Y, YB, VBP, VBN, VREF);
