@@ -2,6 +2,7 @@
 
     python -m afcml.sleepsim leak --cells all --corners typ,slow --out build/sleep/leak.json
     python -m afcml.sleepsim wake --corners typ,slow --out build/sleep/wake.json
+    python -m afcml.sleepsim report --leak build/sleep/leak.json --wake build/sleep/wake.json --out X.md
 
 One ngspice process per run-set (every corner and circuit of the set `source`d in turn).
 The bench settings and margins are in tech/sleep.yaml, the package model in tech/package.yaml.
@@ -432,8 +433,10 @@ def wake_circuit(sup, pkg, wk, corner, bias, drv, blk, spec, staged: bool) -> st
     b2, d2, c2 = with_sub_pin(bias), with_sub_pin(drv), with_sub_pin(blk)
     # afcml.sim's header (rshunt, gmin 1e-11): the live bias cell needs them, and the currents
     # measured here are mA
-    # gear integration: with trapezoidal the abrupt sleep entry stopped on "timestep too small"
-    b = [sim_header(sup, corner) + f".option method=gear\n* wake-up, {'staged' if staged else 'abrupt'}",
+    # gear integration: with trapezoidal the abrupt sleep entry stopped on "timestep too small";
+    # rshunt 1e12 (the later option wins): with afcml.sim's 1e10 the operating point of a
+    # sleeping afcml_buf_1 block failed at typ (its asleep nodes rest on ~pA leakage)
+    b = [sim_header(sup, corner) + f".option method=gear rshunt=1e12\n* wake-up, {'staged' if staged else 'abrupt'}",
          subckt_text(b2, {}), subckt_text(d2, {}), subckt_text(c2, {})]
     pv, ps = pkg["vdd_pin"], pkg["vss_pin"]
     # package: board VDD -> r -> l -> chip vddc; chip vssc -> l -> r -> board 0; c at each pad
@@ -617,6 +620,45 @@ def run_wake(args) -> dict:
 
 
 # --------------------------------------------------------------------------------------------
+def markdown(leak: dict | None, wakes: list[dict]) -> str:
+    """A summary table of leak and wake results (JSON files of this module)."""
+    out = ["# Sleep: sleep currents and wake-up (afcml.sleepsim)", ""]
+    if leak:
+        cs = list(leak["corners"])
+        out += [f"Sleep current per cell (bias -> {leak['driver']} asleep -> cell; the larger of the "
+                f"VDD and VSS currents over the input levels VDD-dV and VDD) and its bound "
+                f"({leak['margin']} x the sum of the cell's single-device leakages at the corner).", "",
+                "| cell | " + " | ".join(f"{c} I (nA) | {c} bound (nA)" for c in cs) + " |",
+                "|---|" + "---|---|" * len(cs)]
+        res = {c: leak["corners"][c]["resolutions"].get("none") or
+               next(iter(leak["corners"][c]["resolutions"].values())) for c in cs}
+        rows = [(leak["driver"], {c: res[c]["driver"] for c in cs})] + \
+               [(n, {c: res[c]["cells"][n] for c in cs}) for n in res[cs[0]]["cells"]]
+        for n, r in rows:
+            out.append(f"| {n} | " + " | ".join(f"{r[c]['i_sleep_nA']:.3g} | {r[c]['bound_nA']:.3g}" for c in cs) + " |")
+        out += ["", "Level tolerances (block VBP below VDD, VBN above VSS): " +
+                ", ".join(f"{c} {leak['corners'][c]['vbp_tol_mV']:.1f} / {leak['corners'][c]['vbn_tol_mV']:.1f} mV"
+                          for c in cs), ""]
+    for w in wakes:
+        out += [f"Wake-up: {w['n']} x {w['block']} behind {w['driver']}, package L {w['package']['vdd_pin']['l']:g} H, "
+                f"R {w['package']['vdd_pin']['r']:g} ohm, C {w['package']['vdd_pin']['c']:g} F per pin; "
+                f"staged: SLEEPD = SLEEP delayed {w['schedule']['stage_delay'] * 1e9:g} ns.", "",
+                "| corner | mode | awake | I active (mA) | wake VDD / VSS bounce (mV) | wake di/dt (mA/ns) | "
+                "t wake (ns) | VREF dev wake (mV) | sleep VDD / VSS bounce (mV) | sleep di/dt (mA/ns) | "
+                "t off (ns) | VREF dev sleep (mV) |", "|---|---|---|---|---|---|---|---|---|---|---|---|"]
+        for c, v in w["corners"].items():
+            for m in ("abrupt", "staged"):
+                x = v[m]
+                wk_, sl = x["wake"], x["sleep"]
+                out.append(f"| {c} | {m} | {'yes' if x['awake'] else 'no'} | {x['i_block_active_mA']:.3g} | "
+                           f"{wk_['vdd_bounce_mV']:.2f} / {wk_['vss_bounce_mV']:.2f} | {wk_['didt_max_mA_per_ns']:.2f} | "
+                           f"{wk_['t_wake_ns']:.0f} | {wk_['vref_dev_max_mV']:.0f} | "
+                           f"{sl['vdd_bounce_mV']:.2f} / {sl['vss_bounce_mV']:.2f} | {sl['didt_max_mA_per_ns']:.2f} | "
+                           f"{sl['t_off_ns']:.0f} | {sl['vref_dev_max_mV']:.0f} |")
+        out.append("")
+    return "\n".join(out) + "\n"
+
+
 def main(argv=None) -> int:
     ap = argparse.ArgumentParser(prog="python -m afcml.sleepsim", description=__doc__.split("\n\n")[0])
     sp = ap.add_subparsers(dest="run", required=True)
@@ -638,7 +680,16 @@ def main(argv=None) -> int:
     wp.add_argument("--package", default=str(PACKAGE_YAML))
     wp.add_argument("--block", default=None)
     wp.add_argument("--n", type=int, default=None)
+    rp = sp.add_parser("report", help="markdown summary of leak / wake JSON files")
+    rp.add_argument("--leak", default=None)
+    rp.add_argument("--wake", nargs="*", default=[])
+    rp.add_argument("--out", required=True)
     args = ap.parse_args(argv)
+    if args.run == "report":
+        leak = json.loads(Path(args.leak).read_text()) if args.leak else None
+        wakes = [json.loads(Path(w).read_text()) for w in args.wake]
+        Path(args.out).write_text(markdown(leak, [w for w in wakes if "corners" in w]))
+        return 0
     out = Path(args.out)
     out.parent.mkdir(parents=True, exist_ok=True)
     try:
