@@ -8,8 +8,9 @@ MAKEFLAGS += -j$(NPROC) --no-print-directory
 # reported, not admitted (afcml/records.py).
 LOGIC     := $(foreach g,buf or2 or3 and2 and3 xor2 mux2 fa,afcml_$(g)_1 afcml_$(g)_4)
 SEQ       := $(foreach g,latch dff div2,afcml_$(g)_1 afcml_$(g)_4)
+SLEEPDRV  := afcml_sleep_1 afcml_sleep_4
 CANDIDATE :=
-CELLS     := afcml_tap $(LOGIC) $(SEQ) afcml_bias $(CANDIDATE)
+CELLS     := afcml_tap $(LOGIC) $(SEQ) afcml_bias $(SLEEPDRV) $(CANDIDATE)
 SIMCELLS  := $(LOGIC) $(SEQ) afcml_bias
 CORNERS := typ slow
 B       := build

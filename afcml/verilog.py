@@ -82,6 +82,17 @@ def seq_model(cell: str, desc: dict) -> str:
         "endmodule\n"])
 
 
+def sleep_model(cell: str) -> str:
+    """The sleep driver as logic: asleep it drives the block's bias to the sleep levels (VBP = 1,
+    VBN = 0), awake it passes the bias cell's levels through; SLEEPD only stages the wake-up."""
+    return "\n".join([
+        f"module {cell} (SLEEP, SLEEPD, VBP_I, VBN_I, VBP, VBN);",
+        "  input SLEEP, SLEEPD, VBP_I, VBN_I;", "  output VBP, VBN;",
+        "  assign VBP = (SLEEP === 1'b1) ? 1'b1 : ((SLEEP === 1'b0 && SLEEPD === 1'b0) ? VBP_I : 1'bx);",
+        "  assign VBN = (SLEEP === 1'b1) ? 1'b0 : ((SLEEP === 1'b0 && SLEEPD === 1'b0) ? VBN_I : 1'bx);",
+        "endmodule\n"])
+
+
 def bias_model(cell: str) -> str:
     return (f"module {cell} (VBP, VBN, VREF);\n  output VBP, VBN, VREF;\n"
             "  assign VBP = 1'b0;\n  assign VBN = 1'b1;\n  assign VREF = 1'b1;\nendmodule\n")
@@ -99,6 +110,8 @@ def models(cells: list[str]) -> str:
             out.append(seq_model(c, desc))
         elif desc.get("kind") == "bias":
             out.append(bias_model(c))
+        elif desc.get("kind") == "sleep":
+            out.append(sleep_model(c))
     return "\n".join(out)
 
 

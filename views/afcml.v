@@ -227,6 +227,20 @@ module afcml_or3_4 (A, B, C, Y, YB, VBP, VBN, VREF);
   assign YB = awake ? ~((A | B) | C) : (asleep ? 1'bz : 1'bx);
 endmodule
 
+module afcml_sleep_1 (SLEEP, SLEEPD, VBP_I, VBN_I, VBP, VBN);
+  input SLEEP, SLEEPD, VBP_I, VBN_I;
+  output VBP, VBN;
+  assign VBP = (SLEEP === 1'b1) ? 1'b1 : ((SLEEP === 1'b0 && SLEEPD === 1'b0) ? VBP_I : 1'bx);
+  assign VBN = (SLEEP === 1'b1) ? 1'b0 : ((SLEEP === 1'b0 && SLEEPD === 1'b0) ? VBN_I : 1'bx);
+endmodule
+
+module afcml_sleep_4 (SLEEP, SLEEPD, VBP_I, VBN_I, VBP, VBN);
+  input SLEEP, SLEEPD, VBP_I, VBN_I;
+  output VBP, VBN;
+  assign VBP = (SLEEP === 1'b1) ? 1'b1 : ((SLEEP === 1'b0 && SLEEPD === 1'b0) ? VBP_I : 1'bx);
+  assign VBN = (SLEEP === 1'b1) ? 1'b0 : ((SLEEP === 1'b0 && SLEEPD === 1'b0) ? VBN_I : 1'bx);
+endmodule
+
 module afcml_xor2_1 (A, B, Y, YB, VBP, VBN, VREF);
   input A, B, VBP, VBN, VREF;
   output Y, YB;
