@@ -39,6 +39,18 @@ polarities at a unit (`_1`) and a 4x (`_4`) tail current, `afcml_buf` (buffer/in
 `afcml_or2`, `afcml_or3` (OR/NOR), `afcml_and2`, `afcml_and3` (AND/NAND), `afcml_xor2` (XOR/XNOR),
 `afcml_mux2` and `afcml_fa` (full adder, sum and carry).
 
+Sequential (same gates; bench `afcml/seqsim.py`: static phases, both outputs, clock-to-Q, and the
+divide-by-2's maximum toggle rate swept in one ngspice run): `afcml_latch` (D-latch, transparent at
+CK = 1), `afcml_dff` (master-slave, rising edge), `afcml_div2` (divide-by-2), at `_1` and `_4`; each
+has an output stage behind its storage core (the clock edges disturbed a bare single-ended core's
+held output by more than the transient swing tolerance).
+
+Sleep drivers `afcml_sleep_1` / `afcml_sleep_4` (layout gates; bench `afcml/sleepsim.py`, run by the
+tests): asleep they hold a block's VBP at VDD and VBN at VSS, SLEEPD stages the wake-up (loads first,
+then a slow VBN ramp). An abrupt wake does not come back (the bias cell locks with VREF near 1 V):
+use the staged one. Figures: `reports/sleep.md`. Package model `tech/package.yaml`. The driver's
+VBP/VBN tracks are the block's: do not abut it to the bias cell (route VBP_I/VBN_I).
+
 Supply 3.3 V, swing dV = 0.35 V (VREF = VDD - dV/2), tail 0.25 mA (`_1`) or 1 mA (`_4`, npn13G2
 Nx=4 in the 4x trees); the headroom budget per series level is stated in `tech/supply.yaml` and
 measured per cell and corner into `build/reports/headroom.md` (a snapshot: `reports/headroom.md`).
