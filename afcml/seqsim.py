@@ -64,7 +64,7 @@ PH_STATIC, T_MAX_STATIC, STATIC_SETTLE = 1e-9, 10e-12, 1e-3
 # maximum toggle rate sweep (div2): the clock frequency rises from F_START by F_COARSE per step
 # until Q stops dividing, then again from the last frequency that divided by F_FINE per step up
 # to the first that does not; F_SETTLE periods to settle, F_MEAS periods measured per step
-F_START, F_COARSE, F_FINE, F_STOP = 1e9, 1.25, 1.03, 200e9
+F_START, F_COARSE, F_FINE, F_STOP = 2e9, 1.25, 1.05, 200e9
 F_SETTLE, F_MEAS = 4, 8
 
 
@@ -278,7 +278,7 @@ def check_seq(args, sup, kind, cell, buf, bias, subs_all, inputs, state=None) ->
     tol_tr = chk.get("swing_tol_tran", 2 * chk["swing_tol"]) * dv
     deck, extra, meta = seq_deck(kind, cell, buf, bias, sup, corner, subs_all, inputs, state)
     work = Path(args.work) if args.work else Path(args.out).with_suffix("")
-    log, dt = run_ngspice(deck, work, extra=extra, timeout=600)
+    log, dt = run_ngspice(deck, work, extra=extra, timeout=1800)
     seq = meta["seq"]
     fails: list[str] = []
     res: dict = {"cell": cell.name, "type": kind, "corner": corner, "corner_def": sup["corners"][corner],
