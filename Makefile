@@ -77,7 +77,7 @@ define SIM_RULE
 $(B)/sim/$(1)_$(2).json: $(B)/pex/$(1).spice $(B)/pex/afcml_bias.spice $(call DRIVE,$(1)) afcml/sim.py afcml/seqsim.py tech/supply.yaml
 	@mkdir -p $$(@D); mk/progress.sh sim "$(1) $(2)" $$(@D) $(words $(SIMCELLS) $(SIMCELLS))
 	$(PY) -m $(if $(filter $(1),$(SEQ)),afcml.seqsim,afcml.sim) --cell $(1) --netlist $$< --bias $(B)/pex/afcml_bias.spice \
-	  $(addprefix $(if $(filter $(1),$(SEQ)),--driver,--drive) ,$(call DRIVE,$(1))) --corner $(2) --out $$@ || true
+	  $(addprefix --drive ,$(call DRIVE,$(1))) --corner $(2) --out $$@ || true
 endef
 $(foreach c,$(SIMCELLS),$(foreach k,$(CORNERS),$(eval $(call SIM_RULE,$(c),$(k)))))
 

@@ -45,7 +45,7 @@ import sys
 from pathlib import Path
 
 from afcml.sim import (BIAS_CDL, BIAS_PINS, REPO, SUPPLY_YAML, NetlistError, SimError, Subckt,
-                       _pwl, bias_nodesets, cell_desc, conducting_vce_min, crossing, full_conn,
+                       _pwl, bench_args, bias_nodesets, cell_desc, conducting_vce_min, crossing, full_conn,
                        get_subckt, hbt_paths, header, headroom, instance, integrate, load_supply,
                        r6, raw, read_netlist, run_ngspice, soa_lines, subckt_text, value_at,
                        vce_report, window)
@@ -283,7 +283,7 @@ def check_seq(args, sup, kind, cell, buf, bias, subs_all, inputs, state=None) ->
     fails: list[str] = []
     res: dict = {"cell": cell.name, "type": kind, "corner": corner, "corner_def": sup["corners"][corner],
                  "netlist": str(args.netlist), "bias_netlist": str(args.bias), "driver": buf.name,
-                 "driver_netlist": str(args.driver), "ngspice_seconds": round(dt, 2), "work_dir": str(work)}
+                 "driver_netlist": str(args.drive), "ngspice_seconds": round(dt, 2), "work_dir": str(work)}
     bop = raw(work, "bias.raw")
     res["bias"] = {k: r6(bop[k][0]) for k in ("vbp", "vbn", "vref")}
 
@@ -497,17 +497,8 @@ def fmax_report(work: Path, log: str, mid, dv) -> dict:
 
 def main(argv=None) -> int:
     ap = argparse.ArgumentParser(prog="python -m afcml.seqsim", description=__doc__.split("\n\n")[0])
-    ap.add_argument("--cell", required=True)
-    ap.add_argument("--netlist", required=True, help="CDL (kit form) or extracted ngspice netlist")
-    ap.add_argument("--corner", required=True)
-    ap.add_argument("--out", required=True, help="JSON result file")
-    ap.add_argument("--bias", default=str(BIAS_CDL), help="bias cell netlist (default %(default)s)")
-    ap.add_argument("--supply", default=str(SUPPLY_YAML))
-    ap.add_argument("--cell-yaml", default=None, help="cell description (default cells/CELL/cell.yaml)")
-    ap.add_argument("--driver", default=None,
-                    help="buffer netlist for the drivers and loads (default cells/afcml_buf_N/afcml_buf_N.cdl, "
-                         "N the cell's drive suffix)")
-    ap.add_argument("--work", default=None, help="run directory (default: --out without .json)")
+    bench_args(ap, "buffer netlist for the drivers and loads (default cells/afcml_buf_N/afcml_buf_N.cdl, "
+                   "N the cell's drive suffix)")
     args = ap.parse_args(argv)
     out = Path(args.out)
     out.parent.mkdir(parents=True, exist_ok=True)
@@ -526,10 +517,10 @@ def main(argv=None) -> int:
         cell = get_subckt(subs, args.cell, inputs + OUT_PINS + BIAS_PINS, args.netlist)
         drive = args.cell.rsplit("_", 1)[-1]
         bname = f"afcml_buf_{drive}" if drive in ("1", "4") else "afcml_buf_1"
-        if args.driver is None:
-            args.driver = str(REPO / "cells" / bname / f"{bname}.cdl")
-        dsubs = read_netlist(Path(args.driver))
-        buf = get_subckt(dsubs, bname if bname in dsubs else next(iter(dsubs)), BUF_PINS, args.driver)
+        if args.drive is None:
+            args.drive = str(REPO / "cells" / bname / f"{bname}.cdl")
+        dsubs = read_netlist(Path(args.drive))
+        buf = get_subckt(dsubs, bname if bname in dsubs else next(iter(dsubs)), BUF_PINS, args.drive)
         bsubs = read_netlist(Path(args.bias))
         bn = Path(args.bias).stem
         bias = get_subckt(bsubs, bn if bn.lower() in bsubs else next(iter(bsubs)), BIAS_PINS, args.bias)

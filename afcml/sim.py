@@ -1102,20 +1102,23 @@ def _soa_in_ramp(line: str) -> bool:
     return bool(m) and float(m.group(1)) <= B_RAMP * 1.5
 
 
-def main(argv=None) -> int:
-    ap = argparse.ArgumentParser(prog="python -m afcml.sim", description=__doc__.split("\n\n")[0])
+def bench_args(ap: argparse.ArgumentParser, drive_help: str) -> None:
+    """The command line every cell bench (afcml.sim, afcml.seqsim) shares."""
     ap.add_argument("--cell", required=True)
     ap.add_argument("--netlist", required=True, help="CDL (kit form) or extracted ngspice netlist")
     ap.add_argument("--corner", required=True)
     ap.add_argument("--out", required=True, help="JSON result file")
     ap.add_argument("--bias", default=str(BIAS_CDL), help="bias cell netlist (default %(default)s)")
     ap.add_argument("--supply", default=str(SUPPLY_YAML))
-    ap.add_argument("--cell-yaml", default=None,
-                    help="cell description with the function (default cells/CELL/cell.yaml)")
-    ap.add_argument("--drive", default=None,
-                    help="buffer netlist (pins A Y YB, subckt named as the file) that drives the inputs "
-                         "and loads the outputs (default: copies of the cell itself)")
+    ap.add_argument("--cell-yaml", default=None, help="cell description (default cells/CELL/cell.yaml)")
+    ap.add_argument("--drive", default=None, help=drive_help)
     ap.add_argument("--work", default=None, help="run directory (default: --out without .json)")
+
+
+def main(argv=None) -> int:
+    ap = argparse.ArgumentParser(prog="python -m afcml.sim", description=__doc__.split("\n\n")[0])
+    bench_args(ap, "buffer netlist (pins A Y YB, subckt named as the file) that drives the inputs and "
+                   "loads the outputs (default: copies of the cell itself)")
     args = ap.parse_args(argv)
     out = Path(args.out)
     out.parent.mkdir(parents=True, exist_ok=True)
