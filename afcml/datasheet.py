@@ -290,7 +290,7 @@ def figure_rows(cells: list[dict], corners: list[str]) -> list[str]:
         rows.append(f"| {name} | " + " | ".join(get(c, k) for c, k in cols) + " |")
 
     def sim(key, fmt=".3g", unit_=""):
-        return lambda c, k: "-" if k not in c["fig"] else num(c["fig"][k].get(key), fmt, unit_)
+        return lambda c, k: "-" if key not in c["fig"].get(k, {}) else num(c["fig"][k][key], fmt, unit_)
     row("area (LEF SIZE)", lambda c, k: f"{c['size'][0]:g} x {c['size'][1]:g} = {c['area']:.1f} um2")
     if any(c["fig"] for c in cells):
         row("simulation verdict", lambda c, k: "-" if k not in c["fig"] else ("pass" if c["fig"][k]["pass"] else "FAIL"))
@@ -304,6 +304,8 @@ def figure_rows(cells: list[dict], corners: list[str]) -> list[str]:
         row("min Vce, conducting HBT (V)", sim("vce_min", ".3f"))
         row("tail node min (V)", sim("tail_node_min", ".3f"))
         row("load drop max (V)", sim("load_drop_max", ".3f"))
+    if any("vref" in f for c in cells for f in c["fig"].values()):
+        row("VREF (V)", sim("vref", ".4f"))
     if any("fmax_GHz" in f for c in cells for f in c["fig"].values()):
         row("max toggle rate (GHz)", sim("fmax_GHz", "g"))
     if any(c["kind"] in ("logic", "sequential", "sleep") for c in cells):

@@ -67,3 +67,13 @@ of the extracted netlist at both corners. Liberty: delays where input and output
 per cent of VDD), transitions 20-80 % of the swing, input slews 10/40/120 ps x loads 2/10/40 fF, input
 capacitance from the charge over the swing, `cell_leakage_power` = the static (tail) power; `make`
 re-simulates one arc per cell off the grid (25 ps, 20 fF) against the interpolated table (10 %).
+
+## Datasheet
+
+`make datasheet` (part of `make`) writes `build/datasheet/`: an index and one page per cell family
+with, per cell and corner, area (LEF SIZE), swing (worst eye), supply current, delays per arc and
+worst (bench), max Vce and headroom, the divider's toggle rate, the sleep current when
+`build/sleep/leak.json` exists ("not measured" otherwise), a 640 px layout image, and, where the kit
+has a cell of the same function (`tech/kit_equiv.yaml`), its area, delay and power from the kit's
+LEF and Liberty at a stated slew, load and frequency beside ours. Missing or contradicting records
+stop it with the file named. `make datasheet-docs` refreshes the committed snapshot `docs/datasheet/`.
