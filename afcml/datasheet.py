@@ -248,6 +248,11 @@ def our_delay_at(lib, cell_name: str, out_pin: str, pt: dict) -> float | None:
     return worst_delay_ps(lib, c, out_pin, pt["slew_ps"] / 1e3, pt["load_fF"] / 1e3)
 
 
+def arc_output(arc: str) -> str:
+    """'CK_to_QB_fall' -> 'QB'."""
+    return arc.split("_to_", 1)[-1].rsplit("_", 1)[0]
+
+
 def compare_rows(cell: str, desc: dict, eq: dict, fig: dict, area: float, ctx: dict) -> list[dict]:
     rows = []
     drive = cell.rsplit("_", 1)[-1]
@@ -265,7 +270,7 @@ def compare_rows(cell: str, desc: dict, eq: dict, fig: dict, area: float, ctx: d
             ours = our_delay_at(ctx["our_lib"][k], cell, out_pin, pt) if ctx["our_lib"].get(k) else None
             bench = ours is None
             if bench:   # sequential: the bench's clock-to-Q, not at the stated point
-                ours = max((v for a, v in fig[k]["delays"].items() if a.startswith(f"CK_to_{out_pin}")), default=None)
+                ours = max((v for a, v in fig[k]["delays"].items() if arc_output(a) == out_pin), default=None)
             leak, e, p = kit_power_uW(klib, kc, kpin, pt)
             p_ours = fig[k]["i_uA"] * ctx["vdd"]
             rows.append({"out": out_pin, "corner": k, "kit": kname, "area": (area, w * h),
@@ -337,8 +342,8 @@ def compare_md(cells: list[dict], pt: dict) -> list[str]:
            f"Kit figures from its LEF SIZE and Liberty (typ 1.20 V 25 C, slow 1.08 V 125 C) at input slew "
            f"{pt['slew_ps']:g} ps and load {pt['load_fF']:g} fF; kit power = leakage + {pt['f_GHz']:g} GHz x "
            f"(internal energy of one output rise and fall, and of one clock cycle for latch and flop, + "
-           f"C_load VDD^2). Ours: delay from our Liberty at the same point (sequential cells: the bench's "
-           f"clock-to-Q, marked *), power = the static supply power (a current-mode cell draws it at any "
+           f"C_load VDD^2). Ours: delay from our Liberty at the same point (sequential cells: the "
+           f"bench's worst delay into that output, marked *), power = the static supply power (a current-mode cell draws it at any "
            f"rate; the bias cell is shared by a block and not included). 'kit = ours at' is the frequency "
            f"at which the kit cell's power reaches ours.", "",
            "| cell | output | corner | kit cell | area ours / kit (um2) | delay ours / kit (ps) | "
@@ -381,8 +386,8 @@ def index_page(fams: dict, corners: list[str], ctx: dict) -> str:
             for k in corners:
                 f = c["fig"].get(k)
                 cols += (["-"] * 3 if f is None else [
-                    num(f.get("swing"), ".3f"), num(f["i_uA"], ".0f"),
-                    num(max(f["delays"].values()) if f["delays"] else None, ".1f")])
+                    num(f["swing"], ".3f") if "swing" in f else "-", num(f["i_uA"], ".0f"),
+                    num(max(f["delays"].values()), ".1f") if f["delays"] else "-"])
             fm = [f.get("fmax_GHz") for f in c["fig"].values() if "fmax_GHz" in f]
             out.append(f"| [{c['cell']}]({fam}.md) | {c['area']:.1f} | " + " | ".join(cols) + " | "
                        + (" / ".join(num(x, "g") for x in fm) if fm else "-") + " | "

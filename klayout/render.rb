@@ -1,5 +1,6 @@
 # encoding: utf-8
 # PNG of a cell: -rd gds=X.gds -rd out=X.png [-rd width=1600]
+#   or, sized by the cell: [-rd umpx=PIXELS_PER_UM -rd width=MAX_WIDTH] (height follows the aspect)
 view = RBA::LayoutView.new
 view.load_layout($gds, true)
 lyp = File.join(ENV["KLAYOUT_PATH"].to_s, "tech", "sg13g2.lyp")
@@ -7,4 +8,12 @@ view.load_layer_props(lyp) if File.exist?(lyp)
 view.max_hier
 view.zoom_fit
 w = ($width || "1600").to_i
-view.save_image($out, w, (w * 0.6).to_i)
+h = (w * 0.6).to_i
+if $umpx
+  # a wide, flat cell fills the image instead of a band across a 5:3 frame
+  b = view.active_cellview.cell.dbbox
+  w = [(b.width * $umpx.to_f).to_i, w].min
+  h = (w * b.height / b.width).to_i + 60
+  w += 60
+end
+view.save_image($out, w, h)

@@ -73,7 +73,7 @@ re-simulates one arc per cell off the grid (25 ps, 20 fF) against the interpolat
 `make datasheet` (part of `make`) writes `build/datasheet/`: an index and one page per cell family
 with, per cell and corner, area (LEF SIZE), swing (worst eye), supply current, delays per arc and
 worst (bench), max Vce and headroom, the divider's toggle rate, the sleep current when
-`build/sleep/leak.json` exists ("not measured" otherwise), a 640 px layout image, and, where the kit
+`build/sleep/leak.json` exists ("not measured" otherwise), a layout image (8 px/um), and, where the kit
 has a cell of the same function (`tech/kit_equiv.yaml`), its area, delay and power from the kit's
 LEF and Liberty at a stated slew, load and frequency beside ours. Missing or contradicting records
 stop it with the file named. `make datasheet-docs` refreshes the committed snapshot `docs/datasheet/`.
