@@ -68,6 +68,7 @@ def test_pages_carry_the_records_figures(env):
     assert "| max toggle rate (GHz) | 14.2 | 10.92 |" in div2
     assert "Beside the kit" not in div2                                   # no kit divider
     dff = (env["out"] / "afcml_dff.md").read_text()
+    # ours: the worst arc into Q (44.5), not the slower CK -> QB (47.3)
     assert "sg13g2_dfrbp_1 | 2329.7 / 52.62 | 44.5* /" in dff
     assert "| sleep current (nA) | not measured | not measured |" in dff   # not in the leak file
     assert (env["out"] / "img" / "afcml_buf_1.png").read_bytes()[:4] == b"\x89PNG"
