@@ -132,11 +132,17 @@ def seq_eye(rec: dict, path: Path, sup: dict) -> float:
 
 
 def sim_figures(kind: str, path: Path, sup: dict) -> dict:
+    """The figures of one simulation record. A run that failed (pass false and an error, as the
+    benches write when ngspice stops) is a record too: its figures are not measured."""
+    rec = load_json(path, ["pass"])
+    if rec["pass"] is not True and "error" in rec:
+        return {"pass": False, "failed": str(rec["error"]), "delays": {}, "file": str(path)}
     rec = load_json(path, NEED[kind])
     f = {"pass": rec["pass"] is True, "vce_min": rec["vce_min_dc"], "file": str(path)}
     if kind == "bias":
         f.update(i_uA=field(rec, path, "dc", "power_uW") / sup["vdd"], vce_max=rec["vce_max"],
                  vref=field(rec, path, "dc", "vref"), delays={})
+        f["p_mW"] = f["i_uA"] * sup["vdd"] / 1e3
         return f
     f["vce_max"] = rec["vce_max_dut"]
     f["tail_node_min"] = field(rec, path, "headroom", "tail_node_min")
@@ -149,6 +155,8 @@ def sim_figures(kind: str, path: Path, sup: dict) -> dict:
                  i_stated=rec.get("i_supply_stated_uA"))
         if rec.get("type") == "div2":
             f["fmax_GHz"] = field(rec, path, "fmax", "max_toggle_GHz")
+    f["p_mW"] = f["i_uA"] * sup["vdd"] / 1e3
+    f["worst_ps"] = max(f["delays"].values()) if f["delays"] else None
     return f
 
 
@@ -272,11 +280,11 @@ def compare_rows(cell: str, desc: dict, eq: dict, fig: dict, area: float, ctx: d
             if bench:   # sequential: the bench's clock-to-Q, not at the stated point
                 ours = max((v for a, v in fig[k]["delays"].items() if arc_output(a) == out_pin), default=None)
             leak, e, p = kit_power_uW(klib, kc, kpin, pt)
-            p_ours = fig[k]["i_uA"] * ctx["vdd"]
+            p_ours = fig[k]["i_uA"] * ctx["vdd"] if "i_uA" in fig[k] else None
             rows.append({"out": out_pin, "corner": k, "kit": kname, "area": (area, w * h),
                          "delay": (ours, worst_delay_ps(klib, kc, kpin, pt["slew_ps"] / 1e3, pt["load_fF"] / 1e3)),
                          "bench": bench, "power": (p_ours, p), "kit_leak_uW": leak, "kit_e_pJ": e,
-                         "f_equal_GHz": (p_ours - leak) / e / 1e3})
+                         "f_equal_GHz": None if p_ours is None else (p_ours - leak) / e / 1e3})
     return rows
 
 
@@ -284,6 +292,17 @@ def compare_rows(cell: str, desc: dict, eq: dict, fig: dict, area: float, ctx: d
 
 def num(v, fmt=".3g", unit_=""):
     return NOT_MEASURED if v is None else f"{v:{fmt}}{unit_}"
+
+
+def cellval(c: dict, k: str, key: str, fmt: str) -> str:
+    """A figure of cell c at corner k: '-' where its kind has none, 'not measured' after a
+    failed run."""
+    f = c["fig"].get(k)
+    if f is None:
+        return "-"
+    if "failed" in f:
+        return f"{NOT_MEASURED} (run failed)"
+    return num(f[key], fmt) if key in f else "-"
 
 
 def figure_rows(cells: list[dict], corners: list[str]) -> list[str]:
@@ -294,24 +313,30 @@ def figure_rows(cells: list[dict], corners: list[str]) -> list[str]:
     def row(name, get):
         rows.append(f"| {name} | " + " | ".join(get(c, k) for c, k in cols) + " |")
 
-    def sim(key, fmt=".3g", unit_=""):
-        return lambda c, k: "-" if key not in c["fig"].get(k, {}) else num(c["fig"][k][key], fmt, unit_)
+    def sim(key, fmt=".3g"):
+        return lambda c, k: cellval(c, k, key, fmt)
+
+    def verdict(c, k):
+        f = c["fig"].get(k)
+        return "-" if f is None else "pass" if f["pass"] else "FAIL" + (f": {f['failed']}" if "failed" in f else "")
+
+    def current(c, k):
+        stated = c["fig"].get(k, {}).get("i_stated")
+        return cellval(c, k, "i_uA", ".1f") + (f" (stated {stated:g})" if stated else "")
     row("area (LEF SIZE)", lambda c, k: f"{c['size'][0]:g} x {c['size'][1]:g} = {c['area']:.1f} um2")
     if any(c["fig"] for c in cells):
-        row("simulation verdict", lambda c, k: "-" if k not in c["fig"] else ("pass" if c["fig"][k]["pass"] else "FAIL"))
+        row("simulation verdict", verdict)
         row("swing, worst eye (V)", sim("swing", ".3f"))
-        row("supply current (uA)", lambda c, k: "-" if k not in c["fig"] else num(c["fig"][k]["i_uA"], ".1f")
-            + (f" (stated {c['fig'][k]['i_stated']:g})" if c["fig"][k].get("i_stated") else ""))
-        row("static power (mW)", lambda c, k: "-" if k not in c["fig"] else f"{c['fig'][k]['i_uA'] * c['vdd'] / 1e3:.2f}")
-        row("worst delay, bench (ps)", lambda c, k: "-" if not c["fig"].get(k, {}).get("delays") else
-            f"{max(c['fig'][k]['delays'].values()):.1f}")
+        row("supply current (uA)", current)
+        row("static power (mW)", sim("p_mW", ".2f"))
+        row("worst delay, bench (ps)", sim("worst_ps", ".1f"))
         row("max Vce, any HBT (V)", sim("vce_max", ".3f"))
         row("min Vce, conducting HBT (V)", sim("vce_min", ".3f"))
         row("tail node min (V)", sim("tail_node_min", ".3f"))
         row("load drop max (V)", sim("load_drop_max", ".3f"))
     if any("vref" in f for c in cells for f in c["fig"].values()):
         row("VREF (V)", sim("vref", ".4f"))
-    if any("fmax_GHz" in f for c in cells for f in c["fig"].values()):
+    if any(c["desc"].get("sequential", {}).get("type") == "div2" for c in cells):
         row("max toggle rate (GHz)", sim("fmax_GHz", "g"))
     if any(c["kind"] in ("logic", "sequential", "sleep") for c in cells):
         row("sleep current (nA)", lambda c, k: num(c["sleep"].get(k), ".3g"))
@@ -351,8 +376,8 @@ def compare_md(cells: list[dict], pt: dict) -> list[str]:
     for r in rows:
         d0 = num(r["delay"][0], ".1f") + ("*" if r["bench"] else "")
         out.append(f"| {r['cell']} | {r['out']} | {r['corner']} | {r['kit']} | {r['area'][0]:.1f} / "
-                   f"{r['area'][1]:.2f} | {d0} / {r['delay'][1]:.1f} | {r['power'][0]:.0f} / "
-                   f"{r['power'][1]:.2f} | {r['f_equal_GHz']:.0f} GHz |")
+                   f"{r['area'][1]:.2f} | {d0} / {r['delay'][1]:.1f} | {num(r['power'][0], '.0f')} / "
+                   f"{r['power'][1]:.2f} | {num(r['f_equal_GHz'], '.0f', ' GHz')} |")
     return out
 
 
@@ -385,12 +410,11 @@ def index_page(fams: dict, corners: list[str], ctx: dict) -> str:
             cols = []
             for k in corners:
                 f = c["fig"].get(k)
-                cols += (["-"] * 3 if f is None else [
-                    num(f["swing"], ".3f") if "swing" in f else "-", num(f["i_uA"], ".0f"),
-                    num(max(f["delays"].values()), ".1f") if f["delays"] else "-"])
-            fm = [f.get("fmax_GHz") for f in c["fig"].values() if "fmax_GHz" in f]
+                cols += [cellval(c, k, "swing", ".3f"), cellval(c, k, "i_uA", ".0f"), cellval(c, k, "worst_ps", ".1f")]
+            fm = [cellval(c, k, "fmax_GHz", "g") for k in corners] \
+                if c["desc"].get("sequential", {}).get("type") == "div2" else []
             out.append(f"| [{c['cell']}]({fam}.md) | {c['area']:.1f} | " + " | ".join(cols) + " | "
-                       + (" / ".join(num(x, "g") for x in fm) if fm else "-") + " | "
+                       + (" / ".join(fm) if fm else "-") + " | "
                        + (num(c["sleep"].get("typ"), ".3g") if c["kind"] in ("logic", "sequential", "sleep") else "-")
                        + " |")
     return "\n".join(out) + "\n"

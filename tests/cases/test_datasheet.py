@@ -192,3 +192,21 @@ def test_liberty_errors_name_the_line(damage, where):
     with pytest.raises(libread.LibertyError) as e:
         libread.parse(damage(TINY), "tiny.lib")
     assert "tiny.lib" in str(e.value) and where in str(e.value)
+
+
+def test_failed_run_is_shown_not_invented(env):
+    """A bench that stopped (ngspice timeout) writes pass false and its error: the sheet says so."""
+    (env["rec"] / "sim" / "afcml_div2_1_slow.json").write_text(json.dumps(
+        {"cell": "afcml_div2_1", "corner": "slow", "pass": False, "error": "ngspice timed out after 1800 s"}))
+    r = gen(env)
+    assert r.returncode == 0, r.stderr
+    div2 = (env["out"] / "afcml_div2.md").read_text()
+    assert "| simulation verdict | pass | FAIL: ngspice timed out after 1800 s |" in div2
+    assert "| max toggle rate (GHz) | 14.2 | not measured (run failed) |" in div2
+    assert "| [afcml_div2_1](afcml_div2.md) | 2362.3 | 0.344 | 1262 | 47.3 | not measured (run failed)" \
+        in (env["out"] / "README.md").read_text()
+
+
+def test_failed_run_without_error_is_a_missing_field(env):
+    edit_json(env["rec"] / "sim" / "afcml_div2_1_slow.json", lambda d: (d.update(**{"pass": False}), d.pop("static")))
+    failing(env, "afcml_div2_1_slow.json", "missing field(s) static")
