@@ -337,7 +337,7 @@ def figure_rows(cells: list[dict], corners: list[str]) -> list[str]:
     if any("vref" in f for c in cells for f in c["fig"].values()):
         row("VREF (V)", sim("vref", ".4f"))
     if any(c["desc"].get("sequential", {}).get("type") == "div2" for c in cells):
-        row("max toggle rate (GHz)", sim("fmax_GHz", "g"))
+        row("max toggle rate (GHz)", sim("fmax_GHz", ".3g"))
     if any(c["kind"] in ("logic", "sequential", "sleep") for c in cells):
         row("sleep current (nA)", lambda c, k: num(c["sleep"].get(k), ".3g"))
     return rows
@@ -411,7 +411,7 @@ def index_page(fams: dict, corners: list[str], ctx: dict) -> str:
             for k in corners:
                 f = c["fig"].get(k)
                 cols += [cellval(c, k, "swing", ".3f"), cellval(c, k, "i_uA", ".0f"), cellval(c, k, "worst_ps", ".1f")]
-            fm = [cellval(c, k, "fmax_GHz", "g") for k in corners] \
+            fm = [cellval(c, k, "fmax_GHz", ".3g") for k in corners] \
                 if c["desc"].get("sequential", {}).get("type") == "div2" else []
             out.append(f"| [{c['cell']}]({fam}.md) | {c['area']:.1f} | " + " | ".join(cols) + " | "
                        + (" / ".join(fm) if fm else "-") + " | "

@@ -65,7 +65,7 @@ def test_pages_carry_the_records_figures(env):
     assert "| afcml_buf_1 | Y | typ | sg13g2_buf_1 | 413.7 / 7.26 |" in buf
     assert "| afcml_buf_1 | YB | typ | sg13g2_inv_1 | 413.7 / 5.44 |" in buf
     div2 = (env["out"] / "afcml_div2.md").read_text()
-    assert "| max toggle rate (GHz) | 14.2 | 10.92 |" in div2
+    assert "| max toggle rate (GHz) | 14.2 | 10.9 |" in div2
     assert "Beside the kit" not in div2                                   # no kit divider
     dff = (env["out"] / "afcml_dff.md").read_text()
     # ours: the worst arc into Q (44.5), not the slower CK -> QB (47.3)
