@@ -306,8 +306,9 @@ def cellval(c: dict, k: str, key: str, fmt: str) -> str:
 
 
 def figure_rows(cells: list[dict], corners: list[str]) -> list[str]:
-    cols = [(c, k) for c in cells for k in corners]
-    head = "| figure | " + " | ".join(f"{c['cell']} {k}" for c, k in cols) + " |"
+    # per corner where a figure depends on it; one column for a cell with area only (tap)
+    cols = [(c, k) for c in cells for k in (corners if c["fig"] or c["kind"] == "sleep" else [None])]
+    head = "| figure | " + " | ".join(f"{c['cell']} {k or ''}".rstrip() for c, k in cols) + " |"
     rows = [head, "|---" * (len(cols) + 1) + "|"]
 
     def row(name, get):
