@@ -294,14 +294,14 @@ def num(v, fmt=".3g", unit_=""):
     return NOT_MEASURED if v is None else f"{v:{fmt}}{unit_}"
 
 
-def cellval(c: dict, k: str, key: str, fmt: str) -> str:
+def cellval(c: dict, k: str, key: str, fmt: str, failed: str = f"{NOT_MEASURED} (run failed)") -> str:
     """A figure of cell c at corner k: '-' where its kind has none, 'not measured' after a
     failed run."""
     f = c["fig"].get(k)
     if f is None:
         return "-"
     if "failed" in f:
-        return f"{NOT_MEASURED} (run failed)"
+        return failed
     return num(f[key], fmt) if key in f else "-"
 
 
@@ -401,7 +401,9 @@ def index_page(fams: dict, corners: list[str], ctx: dict) -> str:
            f"{ctx['dv']:g} V. Corners: " + ", ".join(
                f"{k} ({d['hbt']}, {d['mos']}, {d['res']}, {d['temp']} C)" for k, d in ctx["corner_defs"].items()
                if k in corners) + ". Bench delays: the extracted cell driven and loaded by the extracted "
-           f"buffer of its drive. Sleep current: " + ("build/sleep/leak.json." if ctx["leak_found"] else
+           f"buffer of its drive. Sleep current: " + (
+               f"{ctx['leak']} (cells asleep behind the driver netlist "
+               f"{os.path.relpath(ctx['leak_driver'], REPO)})." if ctx["leak_found"] else
                                                       f"{NOT_MEASURED} (no build/sleep/leak.json)."), "",
            "| cell | area (um2) | " + " | ".join(
                f"swing {k} (V) | current {k} (uA) | worst delay {k} (ps)" for k in corners)
@@ -411,8 +413,9 @@ def index_page(fams: dict, corners: list[str], ctx: dict) -> str:
             cols = []
             for k in corners:
                 f = c["fig"].get(k)
-                cols += [cellval(c, k, "swing", ".3f"), cellval(c, k, "i_uA", ".0f"), cellval(c, k, "worst_ps", ".1f")]
-            fm = [cellval(c, k, "fmax_GHz", ".3g") for k in corners] \
+                cols += [cellval(c, k, key, fmt, "run failed")
+                         for key, fmt in (("swing", ".3f"), ("i_uA", ".0f"), ("worst_ps", ".1f"))]
+            fm = [cellval(c, k, "fmax_GHz", ".3g", "run failed") for k in corners] \
                 if c["desc"].get("sequential", {}).get("type") == "div2" else []
             out.append(f"| [{c['cell']}]({fam}.md) | {c['area']:.1f} | " + " | ".join(cols) + " | "
                        + (" / ".join(fm) if fm else "-") + " | "
@@ -465,7 +468,8 @@ def context(a) -> dict:
             "corner_defs": sup["corners"], "point": field(eqf, Path(a.equiv), "point"),
             "equiv": field(eqf, Path(a.equiv), "equiv"), "kit_lib": kit_lib, "kit_lib_path": kit_lib_path,
             "kit_sizes": kit_lef_sizes(kit_root / field(eqf, Path(a.equiv), "kit", "lef")),
-            "our_lib": our_lib, "leak": leak, "leak_found": leak.exists()}
+            "our_lib": our_lib, "leak": leak, "leak_found": leak.exists(),
+            "leak_driver": load_json(leak, ["driver_netlist"])["driver_netlist"] if leak.exists() else None}
 
 
 def write_out(out: Path, pages: dict[str, str], images: dict[str, Path]) -> None:

@@ -203,7 +203,7 @@ def test_failed_run_is_shown_not_invented(env):
     div2 = (env["out"] / "afcml_div2.md").read_text()
     assert "| simulation verdict | pass | FAIL: ngspice timed out after 1800 s |" in div2
     assert "| max toggle rate (GHz) | 14.2 | not measured (run failed) |" in div2
-    assert "| [afcml_div2_1](afcml_div2.md) | 2362.3 | 0.344 | 1262 | 47.3 | not measured (run failed)" \
+    assert "| [afcml_div2_1](afcml_div2.md) | 2362.3 | 0.344 | 1262 | 47.3 | run failed" \
         in (env["out"] / "README.md").read_text()
 
 
