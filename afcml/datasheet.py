@@ -118,7 +118,7 @@ def kit_lef_sizes(path: Path) -> dict[str, tuple[float, float]]:
 
 # ---------------------------------------------------------------- figures of our cells
 
-def seq_eye(rec: dict, path: Path, sup: dict) -> float:
+def seq_eye(rec: dict, path: Path) -> float:
     """Worst eye of Q and QB over the static phases that have an expected state."""
     hi, lo = [], []
     for s in field(rec, path, "static").values():
@@ -151,7 +151,7 @@ def sim_figures(kind: str, path: Path, sup: dict) -> dict:
     if kind == "logic":
         f.update(swing=min(rec["swing"].values()), i_uA=rec["i_tail_uA"], i_stated=rec.get("i_tail_stated_uA"))
     else:
-        f.update(swing=seq_eye(rec, path, sup), i_uA=rec["i_supply_uA"],
+        f.update(swing=seq_eye(rec, path), i_uA=rec["i_supply_uA"],
                  i_stated=rec.get("i_supply_stated_uA"))
         if rec.get("type") == "div2":
             f["fmax_GHz"] = field(rec, path, "fmax", "max_toggle_GHz")
@@ -261,7 +261,7 @@ def arc_output(arc: str) -> str:
     return arc.split("_to_", 1)[-1].rsplit("_", 1)[0]
 
 
-def compare_rows(cell: str, desc: dict, eq: dict, fig: dict, area: float, ctx: dict) -> list[dict]:
+def compare_rows(cell: str, eq: dict, fig: dict, area: float, ctx: dict) -> list[dict]:
     rows = []
     drive = cell.rsplit("_", 1)[-1]
     for out_pin, (base, kpin) in eq.items():
@@ -277,7 +277,7 @@ def compare_rows(cell: str, desc: dict, eq: dict, fig: dict, area: float, ctx: d
             pt = ctx["point"]
             ours = our_delay_at(ctx["our_lib"][k], cell, out_pin, pt) if ctx["our_lib"].get(k) else None
             bench = ours is None
-            if bench:   # sequential: the bench's clock-to-Q, not at the stated point
+            if bench:   # sequential (no Liberty yet): the bench's delays, not at the stated point
                 ours = max((v for a, v in fig[k]["delays"].items() if arc_output(a) == out_pin), default=None)
             leak, e, p = kit_power_uW(klib, kc, kpin, pt)
             p_ours = fig[k]["i_uA"] * ctx["vdd"] if "i_uA" in fig[k] else None
@@ -403,7 +403,7 @@ def index_page(fams: dict, corners: list[str], ctx: dict) -> str:
                if k in corners) + ". Bench delays: the extracted cell driven and loaded by the extracted "
            f"buffer of its drive. Sleep current: " + (
                f"{ctx['leak']} (cells asleep behind the driver netlist "
-               f"{os.path.relpath(ctx['leak_driver'], REPO)})." if ctx["leak_found"] else
+               f"{os.path.relpath(ctx['leak_driver'], REPO)}; {ctx['leak_cells']})." if ctx["leak_found"] else
                                                       f"{NOT_MEASURED} (no build/sleep/leak.json)."), "",
            "| cell | area (um2) | " + " | ".join(
                f"swing {k} (V) | current {k} (uA) | worst delay {k} (ps)" for k in corners)
@@ -447,7 +447,7 @@ def cell_entry(cell: str, a, ctx: dict) -> tuple[dict, list[str]]:
     e = {"cell": cell, "kind": kind, "desc": desc, "size": (w, h), "area": w * h, "fig": fig,
          "sleep": sleep, "vdd": ctx["vdd"]}
     eq = ctx["equiv"].get(family(cell))
-    e["compare"] = compare_rows(cell, desc, eq, fig, w * h, ctx) if eq and fig else []
+    e["compare"] = compare_rows(cell, eq, fig, w * h, ctx) if eq and fig else []
     return e, bad
 
 
@@ -464,12 +464,15 @@ def context(a) -> dict:
     except libread.LibertyError as e:
         raise DatasheetError(str(e)) from None
     leak = Path(a.build, "sleep", "leak.json")
+    leak_rec = load_json(leak, ["driver_netlist"]) if leak.exists() else {}
     return {"sup": sup, "vdd": sup["vdd"], "dv": sup["dv"], "corners": corners,
             "corner_defs": sup["corners"], "point": field(eqf, Path(a.equiv), "point"),
             "equiv": field(eqf, Path(a.equiv), "equiv"), "kit_lib": kit_lib, "kit_lib_path": kit_lib_path,
             "kit_sizes": kit_lef_sizes(kit_root / field(eqf, Path(a.equiv), "kit", "lef")),
             "our_lib": our_lib, "leak": leak, "leak_found": leak.exists(),
-            "leak_driver": load_json(leak, ["driver_netlist"])["driver_netlist"] if leak.exists() else None}
+            "leak_driver": leak_rec.get("driver_netlist"), "leak_cells": (
+                f"cell netlists {leak_rec['netlist_dir']}" if leak_rec.get("netlist_dir")
+                else "the file does not state the cells' netlists")}
 
 
 def write_out(out: Path, pages: dict[str, str], images: dict[str, Path]) -> None:
