@@ -1,0 +1,135 @@
+"""Hand-written structural Verilog -> CDL for LVS, with the cells' hand-written CDLs as subcircuits.
+
+    python -m afcml.vlog2cdl --verilog flow/afcml_block.v --out build/block/afcml_block.cdl
+
+The reference netlist of the routed block is made from what the designer wrote (the Verilog and
+each cell's CDL), never from the layout. Reads one module of instances with named connections
+(`cell inst (.PIN(net), ...);`); the nets the flow connects globally (GLOBAL_PINS: supplies and
+the NWell net) join every cell pin of that name. Every other subcircuit pin must be connected
+in the Verilog, and every connection must name a pin of the cell: errors name the file and line.
+"""
+import argparse
+import os
+import re
+import sys
+
+from afcml.sandwich import subckt_pins
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+# pins the flow connects by name (OpenROAD add_global_connection; the NWell by its VNW labels)
+GLOBAL_PINS = ("VDD", "VSS", "VNW")
+
+
+class VlogError(Exception):
+    pass
+
+
+def _strip_comments(text):
+    """Comments blanked out, line breaks kept so positions still give line numbers."""
+    text = re.sub(r"/\*.*?\*/", lambda m: re.sub(r"[^\n]", " ", m.group(0)), text, flags=re.S)
+    return re.sub(r"//[^\n]*", "", text)
+
+
+def _statements(text):
+    """(line, statement) for each ';'-terminated statement and the endmodule keyword."""
+    out, start = [], 0
+    for m in re.finditer(r";|\bendmodule\b", text):
+        stmt = text[start:m.end()]
+        lead = len(stmt) - len(stmt.lstrip())
+        out.append((text.count("\n", 0, start + lead) + 1, stmt.strip()))
+        start = m.end()
+    return out
+
+
+def parse(path):
+    """Returns (module name, ports, [(line, cell, inst, {pin: net})])."""
+    text = _strip_comments(open(path).read())
+    name, ports, insts = None, [], []
+    for line, stmt in _statements(text):
+        where = f"{path}:{line}"
+        m = re.fullmatch(r"module\s+(\w+)\s*\(([^)]*)\)\s*;", stmt, re.S)
+        if m:
+            if name:
+                raise VlogError(f"{where}: a second module; one module per file")
+            name, ports = m.group(1), [p.strip() for p in m.group(2).split(",") if p.strip()]
+            continue
+        if re.fullmatch(r"(input|output|inout|wire)\b[^;]*;", stmt, re.S) or stmt == "endmodule":
+            continue
+        m = re.fullmatch(r"(\w+)\s+(\w+)\s*\((.*)\)\s*;", stmt, re.S)
+        if not m or name is None:
+            raise VlogError(f"{where}: cannot read '{' '.join(stmt.split())[:60]}'")
+        conns = {}
+        for c in filter(None, (s.strip() for s in m.group(3).split(","))):
+            cm = re.fullmatch(r"\.(\w+)\s*\(\s*(\w+)\s*\)", c)
+            if not cm:
+                raise VlogError(f"{where}: connection '{c}' is not .PIN(net)")
+            if cm.group(1) in conns:
+                raise VlogError(f"{where}: pin {cm.group(1)} of {m.group(2)} connected twice")
+            conns[cm.group(1)] = cm.group(2)
+        insts.append((line, m.group(1), m.group(2), conns))
+    if name is None:
+        raise VlogError(f"{path}: no module")
+    return name, ports, insts
+
+
+def cell_cdl(cell, where, cells_dir):
+    path = os.path.join(cells_dir, cell, f"{cell}.cdl")
+    if not os.path.isfile(path):
+        raise VlogError(f"{where}: unknown cell {cell} (no {os.path.relpath(path, ROOT)})")
+    return path
+
+
+def x_line(where, cell, inst, conns, pins):
+    """The subcircuit call; a cell pin left out or a pin the cell lacks is an error."""
+    nets = []
+    for pin in pins:
+        if pin in GLOBAL_PINS:
+            nets.append(conns.get(pin, pin))
+        elif pin in conns:
+            nets.append(conns[pin])
+        else:
+            raise VlogError(f"{where}: pin {pin} of {inst} ({cell}) is not connected")
+    extra = sorted(set(conns) - set(pins))
+    if extra:
+        raise VlogError(f"{where}: {cell} has no pin {', '.join(extra)} (instance {inst})")
+    return f"X{inst} {' '.join(nets)} {cell}"
+
+
+def convert(verilog, cells_dir=os.path.join(ROOT, "cells")):
+    name, ports, insts = parse(verilog)
+    subckts, calls = {}, []
+    for line, cell, inst, conns in insts:
+        where = f"{verilog}:{line}"
+        if cell not in subckts:
+            subckts[cell] = cell_cdl(cell, where, cells_dir)
+        calls.append(x_line(where, cell, inst, conns, subckt_pins(subckts[cell])))
+    text = [f"* {name}: from {os.path.basename(verilog)} and the cells' hand-written CDL "
+            "(afcml/vlog2cdl.py)"]
+    for cell, path in subckts.items():
+        text += [f"* ---- {cell} ({os.path.relpath(path, ROOT)})", open(path).read().rstrip()]
+    text += [f".SUBCKT {name} {' '.join(ports + [p for p in GLOBAL_PINS if p != 'VNW'])}"]
+    text += calls + [".ENDS", ""]
+    return "\n".join(text)
+
+
+def main(argv=None):
+    ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    ap.add_argument("--verilog", required=True)
+    ap.add_argument("--out", required=True)
+    ap.add_argument("--cells", default=os.path.join(ROOT, "cells"))
+    a = ap.parse_args(argv)
+    try:
+        text = convert(a.verilog, a.cells)
+    except (VlogError, OSError) as e:
+        print(f"vlog2cdl: {e}", file=sys.stderr)
+        return 1
+    os.makedirs(os.path.dirname(os.path.abspath(a.out)), exist_ok=True)
+    tmp = a.out + ".tmp"
+    with open(tmp, "w") as fh:
+        fh.write(text)
+    os.replace(tmp, a.out)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
