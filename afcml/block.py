@@ -75,6 +75,61 @@ def stublib(cells, cells_dir=os.path.join(ROOT, "cells")):
     return "\n".join(out + ["}", ""])
 
 
+# ---- routing abstract ----------------------------------------------------------------------
+def _pin_window(rect, window):
+    """A long pin rectangle cut to a central window; returns (pin rect, [rest as OBS])."""
+    x0, y0, x1, y1 = rect
+    if x1 - x0 <= window:
+        return rect, []
+    c = round((x0 + x1) / 2 / 0.005) * 0.005
+    a, b = round(c - window / 2, 3), round(c + window / 2, 3)
+    return (a, y0, b, y1), [(x0, y0, a, y1), (b, y0, x1, y1)]
+
+
+def _rect(r, indent="      "):
+    return f"{indent}RECT {r[0]:.3f} {r[1]:.3f} {r[2]:.3f} {r[3]:.3f} ;"
+
+
+def abstract(lef_text, window, supply_pins=(), blocked=("Metal1", "Metal2")):
+    """The cell's LEF as the block router sees it, more conservative than the exact abstract
+    (no route can come closer to the cell's metal than with the exact one):
+      - OBS on the `blocked` layers is one rectangle over the whole cell;
+      - a signal pin (not one of `supply_pins`, which the flow joins to its special nets)
+        longer than `window` (um) keeps a central window as pin, the rest of
+        its metal becomes OBS (same net inside the cell; the route lands in the window).
+    Why: the detailed router's pin-access search runs its DRC engine over every OBS shape for
+    each pair of candidate access points; hundreds of Metal1/Metal2 shapes and Metal3 pins up
+    to 350 um long (hundreds of candidates each) kept it busy for over 15 minutes."""
+    m = re.search(r"^  SIZE ([0-9.]+) BY ([0-9.]+) ;", lef_text, re.M)
+    if not m or "\n  OBS\n" not in lef_text:
+        raise ValueError("no SIZE or OBS in the LEF")
+    w, h = m.group(1), m.group(2)
+    extra = []
+
+    def cut(pm):
+        pin = pm.group(0)
+        if pm.group(1) in supply_pins or not re.search(r"USE (SIGNAL|CLOCK) ;", pin) or "LAYER Metal3 ;" not in pin:
+            return pin
+        rm = re.search(r"RECT ([-0-9.]+) ([-0-9.]+) ([-0-9.]+) ([-0-9.]+) ;", pin)
+        keep, rest = _pin_window(tuple(float(v) for v in rm.groups()), window)
+        extra.extend(rest)
+        return pin[:rm.start()] + _rect(keep, "")[:] + pin[rm.end():]
+
+    text = re.sub(r"^  PIN (\w+)\n.*?^  END \1\n", cut, lef_text, flags=re.S | re.M)
+    head, tail = text.split("\n  OBS\n", 1)
+    obs, rest = tail.split("\n  END\n", 1)
+    out = []
+    for block in filter(str.strip, re.split(r"\n(?=    LAYER )", "\n" + obs)):
+        name = block.split()[1]
+        if name in blocked:
+            out.append(f"    LAYER {name} ;\n      RECT 0.000 0.000 {w} {h} ;")
+        elif name == "Metal3":
+            out.append(block.strip("\n") + "".join("\n" + _rect(r) for r in extra))
+        else:
+            out.append(block.strip("\n"))
+    return head + "\n  OBS\n" + "\n".join(out) + "\n  END\n" + rest
+
+
 # ---- report -----------------------------------------------------------------------------------
 def lyrdb_count(path):
     """Violations in a KLayout report database: the sum of the items' multiplicities."""
@@ -154,6 +209,11 @@ def main(argv=None):
     p = sub.add_parser("stublib")
     p.add_argument("--cells", required=True)
     p.add_argument("--out", required=True)
+    p = sub.add_parser("abstract")
+    p.add_argument("--lef", required=True)
+    p.add_argument("--window", type=float, required=True, help="longest pin kept (um)")
+    p.add_argument("--supply-pins", default="", help="pins the flow makes supply pins")
+    p.add_argument("--out", required=True)
     p = sub.add_parser("report")
     p.add_argument("--run", required=True)
     p.add_argument("--drc", required=True)
@@ -168,6 +228,8 @@ def main(argv=None):
         _write(a.out, params(a.rules))
     elif a.cmd == "stublib":
         _write(a.out, stublib(a.cells.split()))
+    elif a.cmd == "abstract":
+        _write(a.out, abstract(open(a.lef).read(), a.window, a.supply_pins.split()))
     elif a.cmd == "report":
         rep = report(a.run, a.drc, a.lvs, a.stats)
         rep["pass"] = not gate(rep, json.load(open(os.path.join(ROOT, "flow", "rules.json"))))

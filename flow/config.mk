@@ -10,7 +10,8 @@ export SDC_FILE            = $(AFCML)/flow/constraint.sdc
 
 # the library: site first, then the cells the netlist uses
 AFCML_CELLS = $(sort $(shell grep -o '^ *afcml_[a-z0-9_]* ' $(AFCML)/flow/afcml_block.v))
-export ADDITIONAL_LEFS     = $(AFCML)/cells/afcml_site.lef $(foreach c,$(AFCML_CELLS),$(AFCML)/cells/$(c)/$(c).lef)
+# routing abstracts of the cells' LEF (afcml/block.py abstract: Metal1/Metal2 OBS as one rectangle)
+export ADDITIONAL_LEFS     = $(AFCML)/cells/afcml_site.lef $(foreach c,$(AFCML_CELLS),$(B)/block/lef/$(c).lef)
 export ADDITIONAL_GDS      = $(foreach c,$(AFCML_CELLS),$(B)/gds/$(c).gds)
 export ADDITIONAL_TYP_LIBS = $(AFCML)/views/afcml_typ.lib $(B)/block/afcml_stub.lib
 export AFCML_PARAMS        = $(B)/block/params.tcl
@@ -51,4 +52,5 @@ export AFCML_CHANNEL_SITES = 24
 export AFCML_M4_WIDTH      = 1.2
 export AFCML_M4_SPACING    = 0.8
 export PRE_DETAIL_PLACE_TCL = $(AFCML)/flow/pads.tcl
-export PRE_CTS_TCL          = $(AFCML)/flow/pads.tcl
+export PRE_CTS_TCL          = $(AFCML)/flow/cts.tcl
+export SKIP_REPORT_METRICS = 1

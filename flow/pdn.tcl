@@ -9,6 +9,17 @@ source $::env(AFCML_PARAMS)
 set block [ord::get_db_block]
 set bias_nets {VBN VBP VREF}
 
+# the bias pins of the cells on those nets are supply pins to the router, as the nets are
+foreach lib [[ord::get_db] getLibs] {
+  foreach master [$lib getMasters] {
+    foreach mterm [$master getMTerms] {
+      set pin [$mterm getName]
+      if { [lsearch $bias_nets $pin] < 0 } continue
+      if { [$master getName] eq "afcml_bias" && $pin ne "VREF" } continue
+      $mterm setSigType POWER
+    }
+  }
+}
 foreach name $bias_nets {
   set net [$block findNet $name]
   $net setSpecial
