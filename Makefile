@@ -151,3 +151,4 @@ qa: $(CELLS:%=$(B)/reports/qa/%.json)          ## template QA deck (height, grid
 $(B)/reports/qa/%.json: $(B)/gds/%.gds klayout/template_qa.drc tech/template.yaml afcml/qa.py
 	@mkdir -p $(@D)
 	$(KLTMP) $(PY) -m afcml.qa --gds $< --top $* --rules $(B)/kit/rules.json --report $@ || true
+include mk/block.mk

@@ -2,22 +2,23 @@
 
     python -m afcml.block params --rules build/kit/rules.json --out build/block/params.tcl
     python -m afcml.block stublib --cells "afcml_dff_1 ..." --out build/block/afcml_stub.lib
-    python -m afcml.block report --run build/block --out build/reports/block.json
-    python -m afcml.block gate --report build/reports/block.json --rules flow/rules.json
+    python -m afcml.block abstract --lef cells/C/C.lef --window 2.88 --supply-pins "VBN VBP VREF" --out X.lef
+    python -m afcml.block report --def D --route-log L --drc D.json --lvs L.json --rules flow/rules.json --out R.json
 
 params: the numbers flow/*.tcl use (row height, Metal3 track centres, track and rail widths),
 taken from tech/template.yaml and the kit rule table, so no geometry is typed into the Tcl.
 stublib: a placeholder Liberty (pins and directions, no timing) for cells that have no Liberty
 yet (sequential, bias, sleep, tap), written under build/ only, so OpenSTA can link the block.
-report: cells, size, route violations, check_power_grid per supply, kit DRC count (lyrdb),
-kit LVS verdict (afcml.lvs report). gate: the report against the quality pins in flow/rules.json.
+abstract: the cells' LEF as the block's router reads it (see abstract()).
+report: cells, size, route violations, check_power_grid per supply, kit DRC count (afcml.drc,
+from the lyrdb), kit LVS verdict (afcml.lvs, from the log and lvsdb), and the gate: the report
+against the quality pins in flow/rules.json; exit 1 when the block fails them.
 """
 import argparse
 import json
 import os
 import re
 import sys
-import xml.etree.ElementTree as ET
 
 import yaml
 
@@ -131,52 +132,55 @@ def abstract(lef_text, window, supply_pins=(), blocked=("Metal1", "Metal2")):
 
 
 # ---- report -----------------------------------------------------------------------------------
-def lyrdb_count(path):
-    """Violations in a KLayout report database: the sum of the items' multiplicities."""
-    root = ET.parse(path).getroot()
-    n, cats = 0, {}
-    for item in root.iter("item"):
-        cat = (item.findtext("category") or "").strip("'")
-        m = int(item.findtext("multiplicity") or 1)
-        n += m
-        cats[cat] = cats.get(cat, 0) + m
-    return n, cats
+def def_stats(path):
+    """Instances per master, die and row count from the routed DEF."""
+    text = open(path).read()
+    dbu = float(re.search(r"UNITS DISTANCE MICRONS (\d+)", text).group(1))
+    die = [float(v) / dbu for v in re.search(r"DIEAREA \( (\S+) (\S+) \) \( (\S+) (\S+) \)", text).groups()]
+    comps = re.search(r"^COMPONENTS \d+ ;(.*?)^END COMPONENTS", text, re.S | re.M).group(1)
+    masters = {}
+    for m in re.finditer(r"^\s*- (\S+) (\S+)", comps, re.M):
+        masters[m.group(2)] = masters.get(m.group(2), 0) + 1
+    return {"cells": sum(masters.values()), "masters": masters,
+            "die_um": [round(die[2] - die[0], 3), round(die[3] - die[1], 3)],
+            "rows": len(re.findall(r"^ROW ", text, re.M))}
 
 
 def route_violations(log_text):
     """The detailed router's last reported violation count (None if it never reported one)."""
-    hits = re.findall(r"Total number of violations\s*=\s*(\d+)", log_text)
+    hits = re.findall(r"Number of violations = (\d+)", log_text)
     return int(hits[-1]) if hits else None
 
 
 def power_grid(log_text):
-    """{net: ok} from the flow's check_power_grid lines (flow/check_grid.tcl)."""
+    """{net: ok} from the lines flow/check_grid.tcl prints after detailed routing."""
     return {m.group(1): m.group(2) == "ok" for m in
             re.finditer(r"^afcml check_power_grid (\S+): (ok|FAIL)", log_text, re.M)}
 
 
-def _read(path):
-    return open(path, errors="replace").read() if os.path.isfile(path) else ""
+def _json(path):
+    return json.load(open(path)) if os.path.isfile(path) else None
 
 
-def report(run, drc_lyrdb, lvs_json, odb_stats):
+def report(def_path, route_log, drc_json, lvs_json):
     rep = {"design": "afcml_block", "problems": []}
-    stats = json.load(open(odb_stats)) if os.path.isfile(odb_stats) else {}
-    rep.update({k: stats.get(k) for k in ("cells", "masters", "core_um", "die_um", "rows")})
-    logs = os.path.join(run, "logs")
-    rep["route_violations"] = route_violations(_read(os.path.join(logs, "5_2_route.log")))
-    rep["power_grid"] = power_grid(_read(os.path.join(logs, "6_report.log")) +
-                                   _read(os.path.join(logs, "afcml_check_grid.log")))
-    if os.path.isfile(drc_lyrdb):
-        rep["drc_count"], rep["drc_categories"] = lyrdb_count(drc_lyrdb)
+    if os.path.isfile(def_path):
+        rep.update(def_stats(def_path))
     else:
-        rep["drc_count"] = None
-        rep["problems"].append(f"no DRC report {drc_lyrdb}")
-    lvs = json.load(open(lvs_json)) if os.path.isfile(lvs_json) else {}
+        rep["problems"].append(f"no routed DEF {def_path}")
+    log = open(route_log, errors="replace").read() if os.path.isfile(route_log) else ""
+    rep["route_violations"] = route_violations(log)
+    rep["power_grid"] = power_grid(log)
+    drc = _json(drc_json) or {}
+    rep["drc_count"] = drc.get("errors_total")
+    rep["drc_by_rule"] = drc.get("by_rule", {})
+    lvs = _json(lvs_json) or {}
     rep["lvs"] = {"match": bool(lvs.get("match")), "status": lvs.get("status"),
-                  "checks": lvs.get("checks"), "devices": lvs.get("devices", {}).get("layout")}
-    if not lvs:
-        rep["problems"].append(f"no LVS report {lvs_json}")
+                  "checks": lvs.get("checks"), "ports": len(lvs.get("ports") or []),
+                  "devices": (lvs.get("devices") or {}).get("layout")}
+    for name, got in (("DRC", drc), ("LVS", lvs)):
+        if not got:
+            rep["problems"].append(f"no {name} report")
     return rep
 
 
@@ -194,9 +198,13 @@ def gate(rep, pins):
     for net in pins["power_grid_nets"]:
         if not grid.get(net):
             bad.append(f"check_power_grid {net}: {'FAIL' if net in grid else 'not run'}")
-    missing = sorted(set(pins["cells_required"]) - set(rep.get("masters") or []))
+    masters = rep.get("masters") or {}
+    missing = sorted(set(pins["cells_required"]) - set(masters))
     if missing:
         bad.append(f"cells not in the block: {' '.join(missing)}")
+    foreign = sorted(m for m in masters if not m.startswith(pins["cell_prefix"]))
+    if foreign:
+        bad.append(f"cells the flow added: {' '.join(foreign)}")
     return bad
 
 
@@ -215,14 +223,12 @@ def main(argv=None):
     p.add_argument("--supply-pins", default="", help="pins the flow makes supply pins")
     p.add_argument("--out", required=True)
     p = sub.add_parser("report")
-    p.add_argument("--run", required=True)
+    p.add_argument("--def", dest="def_path", required=True)
+    p.add_argument("--route-log", required=True)
     p.add_argument("--drc", required=True)
     p.add_argument("--lvs", required=True)
-    p.add_argument("--stats", required=True)
-    p.add_argument("--out", required=True)
-    p = sub.add_parser("gate")
-    p.add_argument("--report", required=True)
     p.add_argument("--rules", required=True)
+    p.add_argument("--out", required=True)
     a = ap.parse_args(argv)
     if a.cmd == "params":
         _write(a.out, params(a.rules))
@@ -231,16 +237,14 @@ def main(argv=None):
     elif a.cmd == "abstract":
         _write(a.out, abstract(open(a.lef).read(), a.window, a.supply_pins.split()))
     elif a.cmd == "report":
-        rep = report(a.run, a.drc, a.lvs, a.stats)
-        rep["pass"] = not gate(rep, json.load(open(os.path.join(ROOT, "flow", "rules.json"))))
+        rep = report(a.def_path, a.route_log, a.drc, a.lvs)
+        rep["gate"] = gate(rep, json.load(open(a.rules)))
+        rep["pass"] = not rep["gate"]
         _write(a.out, json.dumps(rep, indent=2) + "\n")
-    elif a.cmd == "gate":
-        rep = json.load(open(a.report))
-        bad = gate(rep, json.load(open(a.rules)))
-        for b in bad:
+        for b in rep["gate"]:
             print(f"block gate: {b}", file=sys.stderr)
-        print(f"block gate: {'FAIL' if bad else 'pass'} ({a.report})", file=sys.stderr)
-        return 1 if bad else 0
+        print(f"block gate: {'pass' if rep['pass'] else 'FAIL'} ({a.out})", file=sys.stderr)
+        return 0 if rep["pass"] else 1
     return 0
 
 

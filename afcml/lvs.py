@@ -56,6 +56,29 @@ def _flat_devices(circuit, counts, mult=1, depth=0):
             _flat_devices(ref, counts, mult, depth + 1)
 
 
+def _top_ports(x, top):
+    """Each schematic top port and the names of the layout net it was paired with. A flat
+    layout's net carries every label on it, joined by commas ("A,A1": the cell pin A and
+    the block pin A1), so a port is found when its name is one of them."""
+    ports = []
+    for cp in x.each_circuit_pair():
+        a, b = cp.first(), cp.second()
+        if a is None or b is None or a.name != top:
+            continue
+        names = {b.net_for_pin(p).name.upper() for p in b.each_pin() if b.net_for_pin(p)}
+        for np_ in x.each_net_pair(cp):
+            lay, sch = np_.first(), np_.second()
+            if sch is None or sch.name.upper() not in names or sch.name.endswith("!"):
+                continue
+            labels = lay.name.upper().split(",") if lay is not None and lay.name else []
+            ports.append({"port": sch.name, "layout": lay.name if lay else None,
+                          "ok": sch.name.upper() in labels})
+        found = {p["port"].upper() for p in ports}
+        ports += [{"port": n, "layout": None, "ok": False} for n in sorted(names - found)
+                  if not n.endswith("!")]
+    return ports
+
+
 def _parse_lvsdb(path, top):
     import klayout.db as db  # noqa: only under the kit's Python
 
@@ -81,6 +104,7 @@ def _parse_lvsdb(path, top):
     if x is None:
         out["xref"] = False
         return out
+    out["ports"] = _top_ports(x, top)
     out["xref"] = True
 
     def nm(o, attr="name"):
@@ -141,7 +165,7 @@ def _clear_stale(run_dir, stem):
         p.unlink()
 
 
-def run_lvs(gds, cdl, top, run_dir, timeout=1800):
+def run_lvs(gds, cdl, top, run_dir, timeout=1800, extra=(), port_labels=False):
     gds, cdl, run_dir = Path(gds).resolve(), Path(cdl).resolve(), Path(run_dir).resolve()
     stem = gds.name.split(".")[0]  # the kit names outputs after basename.split(".")[0]
     rep = {"cell": top, "gds": str(gds), "cdl": str(cdl), "match": False, "status": "error",
@@ -157,7 +181,7 @@ def run_lvs(gds, cdl, top, run_dir, timeout=1800):
     env = kit_env()
     script = Path(env["KLAYOUT_PATH"]) / "tech" / "lvs" / "run_lvs.py"
     cmd = [KIT_PYTHON, str(script), f"--layout={gds}", f"--netlist={cdl}", f"--topcell={top}",
-           f"--run_dir={run_dir}"]
+           f"--run_dir={run_dir}", *extra]
     rep["command"] = " ".join(cmd)
     t0 = time.time()
     try:
@@ -197,11 +221,18 @@ def run_lvs(gds, cdl, top, run_dir, timeout=1800):
         rep[k] = parsed.get(k)
     rep["log_entries"] = lvsdb_log_entries(db_p.read_text(errors="replace"))
 
+    # port_labels (a flat routed block, kit run with --ignore_top_ports_mismatch): its layout
+    # nets carry the cells' labels too, so the kit's by-name port check cannot pair them; every
+    # schematic port must instead be paired with a layout net that carries the port's label.
+    strict = [k for k in parsed["unmatched"] if not (port_labels and k == "pins")]
     xref_ok = bool(parsed.get("xref")) and bool(parsed["circuits"]) and not any(
-        parsed["unmatched"][k] for k in parsed["unmatched"])
+        parsed["unmatched"][k] for k in strict)
     log_err = any(e["severity"] == "error" for e in rep["log_entries"])
     verdicts = {"klayout_log": log_verdict == "pass", "xref": xref_ok, "lvsdb_log": not log_err,
                 "kit_exit_code": rc == 0}
+    if port_labels:
+        rep["ports"] = parsed.get("ports") or []
+        verdicts["port_labels"] = bool(rep["ports"]) and all(p["ok"] for p in rep["ports"])
     rep["checks"] = verdicts
     rep["match"] = all(verdicts.values())
     if rep["match"]:
@@ -232,8 +263,15 @@ def main(argv=None):
     ap.add_argument("--run-dir", required=True)
     ap.add_argument("--report", required=True)
     ap.add_argument("--timeout", type=float, default=1800)
+    ap.add_argument("--run-mode", choices=("flat", "deep"), help="the kit's --run_mode")
+    ap.add_argument("--implicit-nets", help="the kit's --implicit_nets (label names joined)")
+    ap.add_argument("--port-labels", action="store_true",
+                    help="flat block: ports checked by label on the paired net (see run_lvs)")
     a = ap.parse_args(argv)
-    rep, code = run_lvs(a.gds, a.cdl, a.top, a.run_dir, a.timeout)
+    extra = [f"--run_mode={a.run_mode}"] * bool(a.run_mode) + \
+        [f"--implicit_nets={a.implicit_nets}"] * bool(a.implicit_nets) + \
+        ["--ignore_top_ports_mismatch"] * a.port_labels
+    rep, code = run_lvs(a.gds, a.cdl, a.top, a.run_dir, a.timeout, extra, a.port_labels)
     Path(a.report).parent.mkdir(parents=True, exist_ok=True)
     Path(a.report).write_text(json.dumps(rep, indent=2) + "\n")
     msg = f"LVS {a.top}: {rep['status']} match={rep['match']}"

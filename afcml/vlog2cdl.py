@@ -13,6 +13,7 @@ import os
 import re
 import sys
 
+from afcml.cdl import GLOBAL_NETS
 from afcml.sandwich import subckt_pins
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
@@ -95,8 +96,20 @@ def x_line(where, cell, inst, conns, pins):
     return f"X{inst} {' '.join(nets)} {cell}"
 
 
+def check_case(verilog, ports, insts):
+    """CDL is case-insensitive: two Verilog nets that differ only in case would be one net."""
+    seen = {p.upper(): (p, "the port list") for p in ports}
+    for line, _, _, conns in insts:
+        for net in conns.values():
+            first = seen.setdefault(net.upper(), (net, f"line {line}"))
+            if first[0] != net:
+                raise VlogError(f"{verilog}:{line}: net {net} and {first[0]} ({first[1]}) "
+                                "differ only in case: one net in CDL")
+
+
 def convert(verilog, cells_dir=os.path.join(ROOT, "cells")):
     name, ports, insts = parse(verilog)
+    check_case(verilog, ports, insts)
     subckts, calls = {}, []
     for line, cell, inst, conns in insts:
         where = f"{verilog}:{line}"
@@ -104,7 +117,9 @@ def convert(verilog, cells_dir=os.path.join(ROOT, "cells")):
             subckts[cell] = cell_cdl(cell, where, cells_dir)
         calls.append(x_line(where, cell, inst, conns, subckt_pins(subckts[cell])))
     text = [f"* {name}: from {os.path.basename(verilog)} and the cells' hand-written CDL "
-            "(afcml/vlog2cdl.py)"]
+            "(afcml/vlog2cdl.py)",
+            # the substrate is one net under every cell (the cells' CDL call it sub!)
+            f".GLOBAL {' '.join(GLOBAL_NETS)}"]
     for cell, path in subckts.items():
         text += [f"* ---- {cell} ({os.path.relpath(path, ROOT)})", open(path).read().rstrip()]
     text += [f".SUBCKT {name} {' '.join(ports + [p for p in GLOBAL_PINS if p != 'VNW'])}"]

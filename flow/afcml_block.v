@@ -14,7 +14,7 @@ module afcml_block (CK, A0, A1, B0, B1, CI, EN, SEL, SLEEP, SLEEPD,
   input CK, A0, A1, B0, B1, CI, EN, SEL, SLEEP, SLEEPD;
   output Q2, Q4, Q8, S0, S1, CO, CHK, R;
   wire VBP, VBN, VREF, VBP_I, VBN_I;
-  wire a0, a0_n, b0, b0_n, a1, a1_n, b1, b1_n, ci, ci_n;
+  wire a0_l, a0_l_n, b0_l, b0_l_n, a1_b, a1_b_n, b1_b, b1_b_n, ci_g, ci_g_n;
   wire s0_n, s1_n, c0, c0_n, co_n;
   wire g1, g1_n, p1, p1_n, p0, p0_n, pg, pg_n, ppc, ppc_n, cla, cla_n, chk_n;
   wire par, par_n, m1, m1_n, m2, m2_n, any, any_n, r_n;
@@ -31,24 +31,24 @@ module afcml_block (CK, A0, A1, B0, B1, CI, EN, SEL, SLEEP, SLEEPD,
   afcml_dff_4 u_div8 (.D(q8_n), .CK(Q4), .Q(Q8), .QB(q8_n), .VBP(VBP), .VBN(VBN), .VREF(VREF));
 
   // operands: bit 0 latched (transparent at CK = 1), bit 1 buffered
-  afcml_latch_1 u_lat_a0 (.D(A0), .CK(CK), .Q(a0), .QB(a0_n), .VBP(VBP), .VBN(VBN), .VREF(VREF));
-  afcml_latch_4 u_lat_b0 (.D(B0), .CK(CK), .Q(b0), .QB(b0_n), .VBP(VBP), .VBN(VBN), .VREF(VREF));
-  afcml_buf_1 u_buf_a1 (.A(A1), .Y(a1), .YB(a1_n), .VBP(VBP), .VBN(VBN), .VREF(VREF));
-  afcml_buf_4 u_buf_b1 (.A(B1), .Y(b1), .YB(b1_n), .VBP(VBP), .VBN(VBN), .VREF(VREF));
-  afcml_and2_1 u_cin (.A(CI), .B(EN), .Y(ci), .YB(ci_n), .VBP(VBP), .VBN(VBN), .VREF(VREF));
+  afcml_latch_1 u_lat_a0 (.D(A0), .CK(CK), .Q(a0_l), .QB(a0_l_n), .VBP(VBP), .VBN(VBN), .VREF(VREF));
+  afcml_latch_4 u_lat_b0 (.D(B0), .CK(CK), .Q(b0_l), .QB(b0_l_n), .VBP(VBP), .VBN(VBN), .VREF(VREF));
+  afcml_buf_1 u_buf_a1 (.A(A1), .Y(a1_b), .YB(a1_b_n), .VBP(VBP), .VBN(VBN), .VREF(VREF));
+  afcml_buf_4 u_buf_b1 (.A(B1), .Y(b1_b), .YB(b1_b_n), .VBP(VBP), .VBN(VBN), .VREF(VREF));
+  afcml_and2_1 u_cin (.A(CI), .B(EN), .Y(ci_g), .YB(ci_g_n), .VBP(VBP), .VBN(VBN), .VREF(VREF));
 
   // ripple adder
-  afcml_fa_1 u_fa0 (.A(a0), .B(b0), .CI(ci), .S(S0), .SB(s0_n), .CO(c0), .COB(c0_n),
+  afcml_fa_1 u_fa0 (.A(a0_l), .B(b0_l), .CI(ci_g), .S(S0), .SB(s0_n), .CO(c0), .COB(c0_n),
                     .VBP(VBP), .VBN(VBN), .VREF(VREF));
-  afcml_fa_4 u_fa1 (.A(a1), .B(b1), .CI(c0), .S(S1), .SB(s1_n), .CO(CO), .COB(co_n),
+  afcml_fa_4 u_fa1 (.A(a1_b), .B(b1_b), .CI(c0), .S(S1), .SB(s1_n), .CO(CO), .COB(co_n),
                     .VBP(VBP), .VBN(VBN), .VREF(VREF));
 
-  // lookahead replica of CO: g1 | p1 & a0 & b0 | p1 & p0 & ci
-  afcml_and2_4 u_g1 (.A(a1), .B(b1), .Y(g1), .YB(g1_n), .VBP(VBP), .VBN(VBN), .VREF(VREF));
-  afcml_or2_1 u_p1 (.A(a1), .B(b1), .Y(p1), .YB(p1_n), .VBP(VBP), .VBN(VBN), .VREF(VREF));
-  afcml_or2_4 u_p0 (.A(a0), .B(b0), .Y(p0), .YB(p0_n), .VBP(VBP), .VBN(VBN), .VREF(VREF));
-  afcml_and3_1 u_pg (.A(p1), .B(a0), .C(b0), .Y(pg), .YB(pg_n), .VBP(VBP), .VBN(VBN), .VREF(VREF));
-  afcml_and3_4 u_ppc (.A(p1), .B(p0), .C(ci), .Y(ppc), .YB(ppc_n), .VBP(VBP), .VBN(VBN), .VREF(VREF));
+  // lookahead replica of CO: g1 | p1 & a0_l & b0_l | p1 & p0 & ci_g
+  afcml_and2_4 u_g1 (.A(a1_b), .B(b1_b), .Y(g1), .YB(g1_n), .VBP(VBP), .VBN(VBN), .VREF(VREF));
+  afcml_or2_1 u_p1 (.A(a1_b), .B(b1_b), .Y(p1), .YB(p1_n), .VBP(VBP), .VBN(VBN), .VREF(VREF));
+  afcml_or2_4 u_p0 (.A(a0_l), .B(b0_l), .Y(p0), .YB(p0_n), .VBP(VBP), .VBN(VBN), .VREF(VREF));
+  afcml_and3_1 u_pg (.A(p1), .B(a0_l), .C(b0_l), .Y(pg), .YB(pg_n), .VBP(VBP), .VBN(VBN), .VREF(VREF));
+  afcml_and3_4 u_ppc (.A(p1), .B(p0), .C(ci_g), .Y(ppc), .YB(ppc_n), .VBP(VBP), .VBN(VBN), .VREF(VREF));
   afcml_or3_4 u_cla (.A(g1), .B(pg), .C(ppc), .Y(cla), .YB(cla_n), .VBP(VBP), .VBN(VBN), .VREF(VREF));
   afcml_xor2_1 u_chk (.A(CO), .B(cla), .Y(CHK), .YB(chk_n), .VBP(VBP), .VBN(VBN), .VREF(VREF));
 

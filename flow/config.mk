@@ -24,7 +24,7 @@ export MAKE_TRACKS = $(AFCML)/flow/make_tracks.tcl
 export TAPCELL_TCL = $(AFCML)/flow/place.tcl
 export PDN_TCL     = $(AFCML)/flow/pdn.tcl
 export PRE_FLOORPLAN_TCL = $(AFCML)/flow/dont_touch.tcl
-export POST_FILLCELL_TCL = $(AFCML)/flow/check_grid.tcl
+export POST_DETAIL_ROUTE_TCL = $(AFCML)/flow/check_grid.tcl
 
 # two free sites either side of a movable cell: no NWell gap under NW_b between neighbours
 export CELL_PAD_IN_SITES_GLOBAL_PLACEMENT = 2
@@ -54,3 +54,7 @@ export AFCML_M4_SPACING    = 0.8
 export PRE_DETAIL_PLACE_TCL = $(AFCML)/flow/pads.tcl
 export PRE_CTS_TCL          = $(AFCML)/flow/cts.tcl
 export SKIP_REPORT_METRICS = 1
+# IO pins on Metal4 / Metal5: the cells block Metal1/Metal2 and hold their pins and tracks on Metal3
+export IO_PLACER_V = Metal4
+export IO_PLACER_H = Metal5
+export PLACE_PINS_ARGS = -exclude left:* -exclude right:*

@@ -1,0 +1,50 @@
+# ---- the routed block (flow/): OpenROAD-flow-scripts, ihp-sg13g2 platform, then the kit's DRC
+# and LVS on the merged GDS against a CDL made from the hand-written Verilog ------------------
+FLOW_HOME  ?= /opt/orfs/flow
+BLK        := $(B)/block
+BLK_RES    := $(BLK)/orfs/results/ihp-sg13g2/afcml_block/base
+BLK_LOG    := $(BLK)/orfs/logs/ihp-sg13g2/afcml_block/base
+BLK_CELLS  := $(sort $(shell grep -o '^ *afcml_[a-z0-9_]* ' flow/afcml_block.v))
+BLK_STUB   := $(filter-out $(LOGIC),$(BLK_CELLS))
+# longest signal pin the router sees (sites), and the pins the flow joins to its bias nets
+BLK_WINDOW := 6
+BLK_LEFS   := $(BLK_CELLS:%=$(BLK)/lef/%.lef)
+.PHONY: block
+block: $(B)/reports/block.json                 ## route the demonstrator block, kit DRC + LVS, gate
+
+$(BLK)/params.tcl: tech/template.yaml $(B)/kit/rules.json afcml/block.py
+	$(PY) -m afcml.block params --rules $(B)/kit/rules.json --out $@
+$(BLK)/afcml_stub.lib: flow/afcml_block.v afcml/block.py
+	$(PY) -m afcml.block stublib --cells "$(BLK_STUB)" --out $@
+$(BLK)/lef/%.lef: cells/%/%.lef tech/template.yaml afcml/block.py
+	$(PY) -m afcml.block abstract --lef $< --out $@ \
+	  --window $$($(PY) -c "import yaml; print($(BLK_WINDOW) * yaml.safe_load(open('tech/template.yaml'))['site']['width_grid_um'])") \
+	  --supply-pins "$(if $(filter afcml_bias,$*),VREF,VBN VBP VREF)"
+$(BLK)/afcml_block.cdl: flow/afcml_block.v $(foreach c,$(BLK_CELLS),cells/$(c)/$(c).cdl) afcml/vlog2cdl.py
+	$(PY) -m afcml.vlog2cdl --verilog $< --out $@
+
+# a clean ORFS run each time (its own make tracks its stages; ours tracks the inputs)
+$(BLK_RES)/6_final.gds: $(filter-out flow/rules.json,$(wildcard flow/*)) $(BLK)/params.tcl $(BLK)/afcml_stub.lib $(BLK_LEFS) \
+                        $(BLK_CELLS:%=$(B)/gds/%.gds) views/afcml_typ.lib
+	@echo "[block] OpenROAD-flow-scripts: $(words $(BLK_CELLS)) masters"
+	rm -rf $(BLK)/orfs && mkdir -p $(BLK)/orfs
+	cd $(BLK)/orfs && /usr/bin/time -f "%e s wall, %U s user, %S s sys" -o ../orfs.time \
+	  $(MAKE) -f $(FLOW_HOME)/Makefile DESIGN_CONFIG=$(CURDIR)/flow/config.mk WORK_HOME=$(CURDIR)/$(BLK)/orfs \
+	  AFCML=$(CURDIR) B=$(CURDIR)/$(B) PLACE_SITE=EclSite3 NUM_CORES=$(NPROC) finish > ../orfs.log 2>&1 \
+	  || { tail -20 ../orfs.log; exit 1; }
+	$(KLTMP) $(KLAYOUT) -rd gds=$@ -rd out=$(BLK)/afcml_block.png -r klayout/render.rb
+
+$(BLK)/drc.json: $(BLK_RES)/6_final.gds afcml/drc.py
+	$(KLTMP) $(PY) -m afcml.drc --gds $< --top afcml_block --run-dir $(BLK)/drc --report $@ || true
+# flat: the NWell of abutting cells and rows merges, so the wells are one net by their VNW
+# labels (as the CDL says), and ports are checked by label (afcml/lvs.py run_lvs)
+$(BLK)/lvs.json: $(BLK_RES)/6_final.gds $(BLK)/afcml_block.cdl afcml/lvs.py
+	$(KLTMP) $(PY) -m afcml.lvs --gds $< --cdl $(BLK)/afcml_block.cdl --top afcml_block \
+	  --run-dir $(BLK)/lvs --report $@ --run-mode flat --implicit-nets VNW --port-labels || true
+
+$(B)/reports/block.json: $(BLK)/drc.json $(BLK)/lvs.json flow/rules.json afcml/block.py
+	@mkdir -p $(@D)
+	$(PY) -m afcml.block report --def $(BLK_RES)/6_final.def --route-log $(BLK_LOG)/5_2_route.log \
+	  --drc $(BLK)/drc.json --lvs $(BLK)/lvs.json --rules flow/rules.json --out $@
+
+records: block
