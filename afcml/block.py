@@ -3,7 +3,7 @@
     python -m afcml.block params --rules build/kit/rules.json --out build/block/params.tcl
     python -m afcml.block stublib --cells "afcml_dff_1 ..." --out build/block/afcml_stub.lib
     python -m afcml.block abstract --lef cells/C/C.lef --window 2.88 --supply-pins "VBN VBP VREF" --out X.lef
-    python -m afcml.block report --def D --route-log L --drc D.json --lvs L.json --rules flow/rules.json --out R.json
+    python -m afcml.block report --def D --route-log L --drc D.json --lvs L.json --sta-log S.log --rules flow/rules.json --out R.json
 
 params: the numbers flow/*.tcl use (row height, Metal3 track centres, track and rail widths),
 taken from tech/template.yaml and the kit rule table, so no geometry is typed into the Tcl.
@@ -158,11 +158,21 @@ def power_grid(log_text):
             re.finditer(r"^afcml check_power_grid (\S+): (ok|FAIL)", log_text, re.M)}
 
 
+def sta_result(log_text):
+    """The summary line flow/sta.tcl prints (None if OpenSTA did not get there)."""
+    m = re.search(r"^afcml sta: libraries (\d+) instances (\d+) unlinked (\d+) worst_slack (\S+)",
+                  log_text, re.M)
+    if not m:
+        return None
+    return {"libraries": int(m.group(1)), "instances": int(m.group(2)),
+            "unlinked": int(m.group(3)), "worst_slack_ns": float(m.group(4))}
+
+
 def _json(path):
     return json.load(open(path)) if os.path.isfile(path) else None
 
 
-def report(def_path, route_log, drc_json, lvs_json):
+def report(def_path, route_log, drc_json, lvs_json, sta_log):
     rep = {"design": "afcml_block", "problems": []}
     if os.path.isfile(def_path):
         rep.update(def_stats(def_path))
@@ -178,7 +188,8 @@ def report(def_path, route_log, drc_json, lvs_json):
     rep["lvs"] = {"match": bool(lvs.get("match")), "status": lvs.get("status"),
                   "checks": lvs.get("checks"), "ports": len(lvs.get("ports") or []),
                   "devices": (lvs.get("devices") or {}).get("layout")}
-    for name, got in (("DRC", drc), ("LVS", lvs)):
+    rep["sta"] = sta_result(open(sta_log, errors="replace").read()) if os.path.isfile(sta_log) else None
+    for name, got in (("DRC", drc), ("LVS", lvs), ("OpenSTA", rep["sta"])):
         if not got:
             rep["problems"].append(f"no {name} report")
     return rep
@@ -198,6 +209,9 @@ def gate(rep, pins):
     for net in pins["power_grid_nets"]:
         if not grid.get(net):
             bad.append(f"check_power_grid {net}: {'FAIL' if net in grid else 'not run'}")
+    sta = rep.get("sta") or {}
+    if sta.get("unlinked", 1) or sta.get("worst_slack_ns", -1) < pins["worst_slack_min_ns"]:
+        bad.append(f"OpenSTA: {sta or 'no result'} (worst slack >= {pins['worst_slack_min_ns']} ns)")
     masters = rep.get("masters") or {}
     missing = sorted(set(pins["cells_required"]) - set(masters))
     if missing:
@@ -227,6 +241,7 @@ def main(argv=None):
     p.add_argument("--route-log", required=True)
     p.add_argument("--drc", required=True)
     p.add_argument("--lvs", required=True)
+    p.add_argument("--sta-log", required=True)
     p.add_argument("--rules", required=True)
     p.add_argument("--out", required=True)
     a = ap.parse_args(argv)
@@ -237,7 +252,7 @@ def main(argv=None):
     elif a.cmd == "abstract":
         _write(a.out, abstract(open(a.lef).read(), a.window, a.supply_pins.split()))
     elif a.cmd == "report":
-        rep = report(a.def_path, a.route_log, a.drc, a.lvs)
+        rep = report(a.def_path, a.route_log, a.drc, a.lvs, a.sta_log)
         rep["gate"] = gate(rep, json.load(open(a.rules)))
         rep["pass"] = not rep["gate"]
         _write(a.out, json.dumps(rep, indent=2) + "\n")

@@ -23,13 +23,14 @@ $(BLK)/lef/%.lef: cells/%/%.lef tech/template.yaml afcml/block.py
 $(BLK)/afcml_block.cdl: flow/afcml_block.v $(foreach c,$(BLK_CELLS),cells/$(c)/$(c).cdl) afcml/vlog2cdl.py
 	$(PY) -m afcml.vlog2cdl --verilog $< --out $@
 
-# a clean ORFS run each time (its own make tracks its stages; ours tracks the inputs)
+# a clean ORFS run each time (its own make tracks its stages; ours tracks the inputs); ORFS runs
+# its stages in order (serial make; each stage uses NUM_CORES threads)
 $(BLK_RES)/6_final.gds: $(filter-out flow/rules.json,$(wildcard flow/*)) $(BLK)/params.tcl $(BLK)/afcml_stub.lib $(BLK_LEFS) \
                         $(BLK_CELLS:%=$(B)/gds/%.gds) views/afcml_typ.lib
 	@echo "[block] OpenROAD-flow-scripts: $(words $(BLK_CELLS)) masters"
 	rm -rf $(BLK)/orfs && mkdir -p $(BLK)/orfs
 	cd $(BLK)/orfs && /usr/bin/time -f "%e s wall, %U s user, %S s sys" -o ../orfs.time \
-	  $(MAKE) -f $(FLOW_HOME)/Makefile DESIGN_CONFIG=$(CURDIR)/flow/config.mk WORK_HOME=$(CURDIR)/$(BLK)/orfs \
+	  env -u MAKEFLAGS -u MFLAGS -u MAKELEVEL make -f $(FLOW_HOME)/Makefile DESIGN_CONFIG=$(CURDIR)/flow/config.mk WORK_HOME=$(CURDIR)/$(BLK)/orfs \
 	  AFCML=$(CURDIR) B=$(CURDIR)/$(B) PLACE_SITE=EclSite3 NUM_CORES=$(NPROC) finish > ../orfs.log 2>&1 \
 	  || { tail -20 ../orfs.log; exit 1; }
 	$(KLTMP) $(KLAYOUT) -rd gds=$@ -rd out=$(BLK)/afcml_block.png -r klayout/render.rb
@@ -42,9 +43,14 @@ $(BLK)/lvs.json: $(BLK_RES)/6_final.gds $(BLK)/afcml_block.cdl afcml/lvs.py
 	$(KLTMP) $(PY) -m afcml.lvs --gds $< --cdl $(BLK)/afcml_block.cdl --top afcml_block \
 	  --run-dir $(BLK)/lvs --report $@ --run-mode flat --implicit-nets VNW --port-labels || true
 
-$(B)/reports/block.json: $(BLK)/drc.json $(BLK)/lvs.json flow/rules.json afcml/block.py
+# OpenSTA reads the Liberty files and times the routed netlist with its extracted wires
+$(BLK)/sta.log: $(BLK_RES)/6_final.gds flow/sta.tcl views/afcml_typ.lib $(BLK)/afcml_stub.lib
+	AFCML_LIBS="views/afcml_typ.lib $(BLK)/afcml_stub.lib" AFCML_NETLIST=$(BLK_RES)/6_final.v \
+	  AFCML_SDC=flow/constraint.sdc AFCML_SPEF=$(BLK_RES)/6_final.spef sta -no_init -exit flow/sta.tcl > $@ 2>&1 || true
+
+$(B)/reports/block.json: $(BLK)/drc.json $(BLK)/lvs.json $(BLK)/sta.log flow/rules.json afcml/block.py
 	@mkdir -p $(@D)
 	$(PY) -m afcml.block report --def $(BLK_RES)/6_final.def --route-log $(BLK_LOG)/5_2_route.log \
-	  --drc $(BLK)/drc.json --lvs $(BLK)/lvs.json --rules flow/rules.json --out $@
+	  --drc $(BLK)/drc.json --lvs $(BLK)/lvs.json --sta-log $(BLK)/sta.log --rules flow/rules.json --out $@
 
 records: block

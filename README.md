@@ -67,3 +67,24 @@ of the extracted netlist at both corners. Liberty: delays where input and output
 per cent of VDD), transitions 20-80 % of the swing, input slews 10/40/120 ps x loads 2/10/40 fF, input
 capacitance from the charge over the swing, `cell_leakage_power` = the static (tail) power; `make`
 re-simulates one arc per cell off the grid (25 ps, 20 fF) against the interpolated table (10 %).
+
+## Routed block (`make block`, part of `make`)
+
+`flow/afcml_block.v` is a hand-written demonstrator that uses every row cell once: a divider
+chain (div2_4 -> div2_1 -> dff_4 as a toggle: f/2, f/4, f/8), a 2-bit adder of latched and
+buffered operands with a carry-lookahead replica of its carry (CHK = 0 in a working block), parity
+and selection into a registered output; the bias cell feeds `afcml_sleep_4`, which drives the
+block's VBP/VBN. OpenROAD-flow-scripts (ihp-sg13g2 platform, `flow/config.mk`: ADDITIONAL_LEFS,
+ADDITIONAL_GDS, ADDITIONAL_TYP_LIBS, no synthesis) places and routes it on EclSite3 rows:
+the bias cell alone in the top row, the tapless buffer between two taps, power channels at both
+core ends (`flow/place.tcl`); VBN, VBP, VREF are special POWER nets laid as Metal3 stripes on the
+cells' own tracks and joined on Metal4 in the channels, VBP/VBN over the block rows only
+(`flow/pdn.tcl`); SLEEP is an ordinary signal (the logic cells' SLEEP track is a pass-through).
+Nothing is resized, buffered or clock-tree-synthesised (dont_touch). The merged GDS goes through
+the kit DRC (`--no_density`) and the kit LVS (flat; the NWells are one net by their VNW labels;
+ports checked by label) against a CDL made by `afcml/vlog2cdl.py` from the same Verilog and the
+cells' hand-written CDL. `build/reports/block.json` holds cells, size, route violations,
+check_power_grid per supply, the DRC count and the LVS verdict; `flow/rules.json` pins them.
+The router reads routing abstracts of the cells' LEF (`afcml/block.py abstract`); sequential,
+bias, sleep and tap cells link through a pins-only Liberty written under `build/` until they
+have characterised Liberty. Picture: `reports/block.png`.
