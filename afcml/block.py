@@ -22,16 +22,10 @@ import sys
 
 import yaml
 
+from afcml.lef import write
+
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 TEMPLATE = os.path.join(ROOT, "tech", "template.yaml")
-
-
-def _write(path, text):
-    os.makedirs(os.path.dirname(os.path.abspath(path)), exist_ok=True)
-    tmp = path + ".tmp"
-    with open(tmp, "w") as fh:
-        fh.write(text)
-    os.replace(tmp, path)
 
 
 # ---- params -------------------------------------------------------------------------------
@@ -246,16 +240,16 @@ def main(argv=None):
     p.add_argument("--out", required=True)
     a = ap.parse_args(argv)
     if a.cmd == "params":
-        _write(a.out, params(a.rules))
+        write(a.out, params(a.rules))
     elif a.cmd == "stublib":
-        _write(a.out, stublib(a.cells.split()))
+        write(a.out, stublib(a.cells.split()))
     elif a.cmd == "abstract":
-        _write(a.out, abstract(open(a.lef).read(), a.window, a.supply_pins.split()))
+        write(a.out, abstract(open(a.lef).read(), a.window, a.supply_pins.split()))
     elif a.cmd == "report":
         rep = report(a.def_path, a.route_log, a.drc, a.lvs, a.sta_log)
         rep["gate"] = gate(rep, json.load(open(a.rules)))
         rep["pass"] = not rep["gate"]
-        _write(a.out, json.dumps(rep, indent=2) + "\n")
+        write(a.out, json.dumps(rep, indent=2) + "\n")
         for b in rep["gate"]:
             print(f"block gate: {b}", file=sys.stderr)
         print(f"block gate: {'pass' if rep['pass'] else 'FAIL'} ({a.out})", file=sys.stderr)

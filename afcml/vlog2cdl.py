@@ -14,6 +14,7 @@ import re
 import sys
 
 from afcml.cdl import GLOBAL_NETS
+from afcml.lef import write
 from afcml.sandwich import subckt_pins
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
@@ -138,11 +139,7 @@ def main(argv=None):
     except (VlogError, OSError) as e:
         print(f"vlog2cdl: {e}", file=sys.stderr)
         return 1
-    os.makedirs(os.path.dirname(os.path.abspath(a.out)), exist_ok=True)
-    tmp = a.out + ".tmp"
-    with open(tmp, "w") as fh:
-        fh.write(text)
-    os.replace(tmp, a.out)
+    write(a.out, text)
     return 0
 
 
