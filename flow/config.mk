@@ -17,14 +17,14 @@ export ADDITIONAL_TYP_LIBS = $(AFCML)/views/afcml_typ.lib $(B)/block/afcml_stub.
 export AFCML_PARAMS        = $(B)/block/params.tcl
 
 # floorplan: EclSite3 rows only; the core origin sits on both routing pitches (0.42 / 0.48)
-export PLACE_SITE = EclSite3   # the platform sets CoreSite with "=": mk/block.mk passes it on the command line too
+# (the platform sets PLACE_SITE = CoreSite with "=": mk/block.mk passes it on the command line)
+export PLACE_SITE = EclSite3
 export DIE_AREA   = 0 0 520.32 170.10
 export CORE_AREA  = 20.16 22.68 500.16 147.42
 export MAKE_TRACKS = $(AFCML)/flow/make_tracks.tcl
 export TAPCELL_TCL = $(AFCML)/flow/place.tcl
 export PDN_TCL     = $(AFCML)/flow/pdn.tcl
 export PRE_FLOORPLAN_TCL = $(AFCML)/flow/dont_touch.tcl
-export POST_DETAIL_ROUTE_TCL = $(AFCML)/flow/check_grid.tcl
 
 # two free sites either side of a movable cell: no NWell gap under NW_b between neighbours
 export CELL_PAD_IN_SITES_GLOBAL_PLACEMENT = 2
@@ -44,17 +44,24 @@ export SKIP_ANTENNA_REPAIR = 1
 export SKIP_LAST_GASP = 1
 export SKIP_GATE_CLONING = 1
 export SKIP_PIN_SWAP = 1
+# the library has no fill cell: the padding above keeps gaps wide enough instead
 export FILL_CELLS =
 export TNS_END_PERCENT = 0
+# its timing metrics assume a CMOS library (OpenSTA runs on its own: flow/sta.tcl)
+export SKIP_REPORT_METRICS = 1
 
 # power channels (flow/place.tcl, flow/pdn.tcl): width in sites; Metal4 stripe width and spacing
 export AFCML_CHANNEL_SITES = 24
 export AFCML_M4_WIDTH      = 1.2
 export AFCML_M4_SPACING    = 0.8
-export PRE_DETAIL_PLACE_TCL = $(AFCML)/flow/pads.tcl
-export PRE_CTS_TCL          = $(AFCML)/flow/cts.tcl
-export SKIP_REPORT_METRICS = 1
-# IO pins on Metal4 / Metal5: the cells block Metal1/Metal2 and hold their pins and tracks on Metal3
+
+# hooks: the padding exception for the abutting tap | buf | tap group; no CTS on the ECL clocks
+export PRE_DETAIL_PLACE_TCL  = $(AFCML)/flow/pads.tcl
+export PRE_CTS_TCL           = $(AFCML)/flow/cts.tcl
+export POST_DETAIL_ROUTE_TCL = $(AFCML)/flow/check_grid.tcl
+
+# IO pins on Metal4 / Metal5 (the cells block Metal1/Metal2 and hold their pins and tracks on
+# Metal3), on the long edges only
 export IO_PLACER_V = Metal4
 export IO_PLACER_H = Metal5
 export PLACE_PINS_ARGS = -exclude left:* -exclude right:*

@@ -33,7 +33,7 @@ $(BLK_RES)/6_final.gds: $(filter-out flow/rules.json,$(wildcard flow/*)) $(BLK)/
 	  env -u MAKEFLAGS -u MFLAGS -u MAKELEVEL make -f $(FLOW_HOME)/Makefile DESIGN_CONFIG=$(CURDIR)/flow/config.mk WORK_HOME=$(CURDIR)/$(BLK)/orfs \
 	  AFCML=$(CURDIR) B=$(CURDIR)/$(B) PLACE_SITE=EclSite3 NUM_CORES=$(NPROC) finish > ../orfs.log 2>&1 \
 	  || { tail -20 ../orfs.log; exit 1; }
-	$(KLTMP) $(KLAYOUT) -rd gds=$@ -rd out=$(BLK)/afcml_block.png -r klayout/render.rb
+	$(KLTMP) $(KLAYOUT) -rd gds=$@ -rd out=$(BLK)/afcml_block.png -rd notext=1 -r klayout/render.rb
 
 $(BLK)/drc.json: $(BLK_RES)/6_final.gds afcml/drc.py
 	$(KLTMP) $(PY) -m afcml.drc --gds $< --top afcml_block --run-dir $(BLK)/drc --report $@ || true
