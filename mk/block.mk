@@ -14,7 +14,7 @@ block: $(B)/reports/block.json                 ## route the demonstrator block, 
 
 $(BLK)/params.tcl: tech/template.yaml $(B)/kit/rules.json afcml/block.py
 	$(PY) -m afcml.block params --rules $(B)/kit/rules.json --out $@
-$(BLK)/afcml_stub.lib: flow/afcml_block.v afcml/block.py
+$(BLK)/afcml_stub.lib: flow/afcml_block.v afcml/block.py $(foreach c,$(BLK_STUB),cells/$(c)/cell.yaml)
 	$(PY) -m afcml.block stublib --cells "$(BLK_STUB)" --out $@
 $(BLK)/lef/%.lef: cells/%/%.lef tech/template.yaml afcml/block.py
 	$(PY) -m afcml.block abstract --lef $< --out $@ \
