@@ -152,3 +152,4 @@ $(B)/reports/qa/%.json: $(B)/gds/%.gds klayout/template_qa.drc tech/template.yam
 	@mkdir -p $(@D)
 	$(KLTMP) $(PY) -m afcml.qa --gds $< --top $* --rules $(B)/kit/rules.json --report $@ || true
 include mk/datasheet.mk
+include mk/block.mk
