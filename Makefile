@@ -14,6 +14,7 @@ CELLS     := afcml_tap $(LOGIC) $(SEQ) afcml_bias $(SLEEPDRV) $(CANDIDATE)
 SIMCELLS  := $(LOGIC) $(SEQ) afcml_bias
 CORNERS := typ slow
 B       := build
+include mk/seqlib.mk
 
 .SECONDARY:
 .PHONY: all venv rules cells drc lvs pex sim records test clean help lef array qa views verilog liberty libs
@@ -129,12 +130,12 @@ $(B)/lib/$(1)_$(2).json: $(B)/pex/$(1).spice $(B)/pex/afcml_bias.spice afcml/lib
 	$(PY) -m afcml.liberty char --cell $(1) --netlist $$< --bias $(B)/pex/afcml_bias.spice --corner $(2) --out $$@ || true
 endef
 $(foreach c,$(LOGIC),$(foreach k,$(CORNERS),$(eval $(call LIB_RULE,$(c),$(k)))))
-$(B)/views/afcml_%.lib: $(foreach c,$(LOGIC),$(B)/lib/$(c)_%.json)
+$(B)/views/afcml_%.lib: $(foreach c,$(LIBCELLS),$(B)/lib/$(c)_%.json) $(SLEEP_LEAK)
 	@mkdir -p $(@D)
-	$(PY) -m afcml.liberty write --build $(B) --cells "$(LOGIC)" --corner $* --out $@
+	$(PY) -m afcml.liberty write --build $(B) --cells "$(LIBCELLS)" --corner $* --leak $(SLEEP_LEAK) --out $@
 $(B)/reports/liberty_%.json: $(B)/views/afcml_%.lib views/afcml_%.lib
 	@mkdir -p $(@D)
-	$(PY) -m afcml.liberty verify --build $(B) --cells "$(LOGIC)" --corner $* --lib views/afcml_$*.lib \
+	$(PY) -m afcml.liberty verify --build $(B) --cells "$(LIBCELLS)" --corner $* --lib views/afcml_$*.lib \
 	  --bias $(B)/pex/afcml_bias.spice --report $@ || true
 	cmp -s $< views/afcml_$*.lib || { echo "views/afcml_$*.lib differs from the characterisation: make libs"; \
 	  $(PY) -c "import json,sys; p=sys.argv[1]; r=json.load(open(p)); r['pass']=False; r['problems'].append('committed file differs'); json.dump(r, open(p,'w'))" $@; }

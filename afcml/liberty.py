@@ -22,6 +22,7 @@ import re
 import sys
 from pathlib import Path
 
+from afcml import seqchar
 from afcml.sim import (BIAS_PINS, NetlistError, SimError, bias_nodesets, cell_desc, eval_expr,
                        full_conn, get_subckt, header, instance, load_supply, logic_spec,
                        read_netlist, run_ngspice, sensitising_segments, subckt_text)
@@ -161,37 +162,106 @@ def char(args) -> int:
     return 0 if res["pass"] else 1
 
 
-def table(name: str, tab) -> list[str]:
+def table(name: str, tab, template: str = "afcml_nldm_3x3") -> list[str]:
     rows = ", \\\n          ".join('"' + ", ".join(f"{v:g}" for v in row) + '"' for row in tab)
-    return [f"        {name} (afcml_nldm_3x3) {{", f"          values ({rows});", "        }"]
+    return [f"        {name} ({template}) {{", f"          values ({rows});", "        }"]
 
 
-def cell_text(rec: dict, desc: dict, area: float) -> list[str]:
-    fn = desc["function"]
-    L = [f"  cell ({rec['cell']}) {{", f"    area : {area:g};",
-         f"    cell_leakage_power : {rec['static_power_uW']:g};  /* static: the tail current, every state */"]
+def power_lines(rec: dict, sleep_uW: float) -> list[str]:
+    """Static power awake (every state: the tail currents) and asleep (bias pins as a sleep driver
+    holds them, VBP = VDD, VBN = VSS; the cell has no sleep pin of its own)."""
+    p = rec["static_power_uW"]
+    return [f"    cell_leakage_power : {p:g};  /* static: the tail current, every state */",
+            f'    leakage_power () {{ when : "!VBP & VBN"; value : {p:g}; }}  /* awake */',
+            f'    leakage_power () {{ when : "VBP & !VBN"; value : {sleep_uW:.4g}; }}  /* asleep */']
+
+
+def input_pins(rec: dict, clock: str | None = None) -> list[str]:
+    L = []
     for i in rec["inputs"]:
-        L += [f"    pin ({i}) {{", "      direction : input;", "      input_voltage : afcml_ecl;",
-              f"      capacitance : {rec['cin_pF'].get(i, 0):g};", "    }"]
+        L += [f"    pin ({i}) {{", "      direction : input;", "      input_voltage : afcml_ecl;"]
+        L += ["      clock : true;"] if i == clock else []
+        L += [f"      capacitance : {rec['cin_pF'].get(i, 0):g};"]
+        L += constraint_groups(rec, i) + ["    }"]
     for p in ("VBP", "VBN", "VREF"):
         L += [f"    pin ({p}) {{", "      direction : input;  /* bias track (Metal3), from afcml_bias */",
               "      capacitance : 0;", "    }"]
+    return L
+
+
+def constraint_groups(rec: dict, pin: str) -> list[str]:
+    """Setup and hold of a sequential cell's data pin against the clock (rising edge: dff; the
+    closing, falling edge: latch)."""
+    if rec.get("type") not in ("dff", "latch") or pin != "D":
+        return []
+    edge = "rising" if rec["type"] == "dff" else "falling"
+    L = []
+    for test in ("setup", "hold"):
+        L += ["      timing () {", '        related_pin : "CK";', f"        timing_type : {test}_{edge};"]
+        for e in ("rise", "fall"):
+            L += table(f"{e}_constraint", rec["constraints"][test][e], "afcml_cons_2x2")
+        L.append("      }")
+    return L
+
+
+def arc_lines(arc: dict, rel: str, kind_line: str) -> list[str]:
+    L = ["      timing () {", f'        related_pin : "{rel}";', f"        {kind_line};"]
+    for eo in ("rise", "fall"):
+        L += table(f"cell_{eo}", arc["delay"][eo])
+    for eo in ("rise", "fall"):
+        L += table(f"{eo}_transition", arc["transition"][eo])
+    return L + ["      }"]
+
+
+STORAGE = {"latch": 'latch (IQ, IQN) { data_in : "D"; enable : "CK"; }',
+           "dff": 'ff (IQ, IQN) { next_state : "D"; clocked_on : "CK"; }',
+           "div2": 'ff (IQ, IQN) { next_state : "IQN"; clocked_on : "CK"; }  /* Q toggles */'}
+
+
+def seq_cell_text(rec: dict, area: float, sleep_uW: float) -> list[str]:
+    """A sequential cell: its storage group, clock-to-output arcs (latch: also D-to-output while
+    transparent), setup and hold of D."""
+    L = [f"  cell ({rec['cell']}) {{", f"    area : {area:g};", *power_lines(rec, sleep_uW),
+         f"    {STORAGE[rec['type']]}", *input_pins(rec, clock="CK")]
+    for o, fn in (("Q", "IQ"), ("QB", "IQN")):
+        L += [f"    pin ({o}) {{", "      direction : output;", "      output_voltage : afcml_ecl;",
+              f'      function : "{fn}";']
+        L += arc_lines(rec["arcs"][f"CK->{o}"], "CK", "timing_type : rising_edge")
+        if rec["type"] == "latch":
+            sense = "positive_unate" if o == "Q" else "negative_unate"
+            L += arc_lines(rec["arcs"][f"D->{o}"], "D", f"timing_sense : {sense}")
+        L.append("    }")
+    return L + ["  }"]
+
+
+def cell_text(rec: dict, desc: dict, area: float, sleep_uW: float) -> list[str]:
+    fn = desc["function"]
+    L = [f"  cell ({rec['cell']}) {{", f"    area : {area:g};", *power_lines(rec, sleep_uW), *input_pins(rec)]
     for o in rec["outputs"]:
         L += [f"    pin ({o}) {{", "      direction : output;", "      output_voltage : afcml_ecl;",
               f'      function : "{fn[o]}";']
         for i in rec["inputs"]:
             arc = rec["arcs"].get(f"{i}->{o}")
-            if not arc:
-                continue
-            L += ["      timing () {", f'        related_pin : "{i}";', f"        timing_sense : {arc['sense']};"]
-            for eo in ("rise", "fall"):
-                L += table(f"cell_{eo}", arc["delay"][eo])
-            for eo in ("rise", "fall"):
-                L += table(f"{eo}_transition", arc["transition"][eo])
-            L.append("      }")
+            if arc:
+                L += arc_lines(arc, i, f"timing_sense : {arc['sense']}")
         L.append("    }")
     L.append("  }")
     return L
+
+
+def sleep_power(path: Path, corner: str, vdd: float) -> tuple[dict[str, float], str]:
+    """({cell: sleep power uW}, netlist level) from an afcml.sleepsim leak result: the largest
+    sleep current over the ways the driver's undriven nets were resolved, x VDD."""
+    rec = json.loads(path.read_text())
+    if not rec.get("pass"):
+        raise ValueError("the sleep bench did not pass")
+    res = rec["corners"][corner]["resolutions"]
+    level = "extracted" if str(rec.get("bias", "")).endswith(".spice") else "schematic (CDL)"
+    out: dict[str, float] = {}
+    for r in res.values():
+        for cell, rec in r["cells"].items():
+            out[cell] = max(out.get(cell, 0.0), rec["i_sleep_nA"] * 1e-9 * vdd * 1e6)
+    return out, level
 
 
 def write(args) -> int:
@@ -203,7 +273,16 @@ def write(args) -> int:
     L = [f"/* afcml_synth, corner {args.corner} ({c['hbt']}, {c['mos']}, {c['res']}, {c['temp']} C):",
          "   generated by afcml/liberty.py from ngspice on the extracted netlists; do not edit.",
          f"   Single-ended ECL levels: low {lo:g} V, high {vdd:g} V; delays at the crossing with",
-         f"   VREF = {vref:g} V ({pct(vref)} % of VDD); transitions 20-80 % of the swing. */",
+         f"   VREF = {vref:g} V ({pct(vref)} % of VDD); transitions 20-80 % of the swing.",
+         "   Power: a current-mode cell draws its tail currents in every logic state, so",
+         "   cell_leakage_power (and leakage_power when awake) is that static power.  Sleep has no",
+         "   pin of its own: a sleep driver holds the block's bias tracks at VBP = VDD (loads off) and",
+         "   VBN = VSS (tails off), i.e. when \"VBP & !VBN\" with the bias pins read as logic levels;",
+         "   awake, afcml_bias drives them to VBP = 0, VBN = 1 in that reading (as the Verilog models",
+         "   do).  Sleep leakage: the larger of the VDD and VSS currents (afcml.sleepsim leak) x VDD.",
+         "   Sequential cells: clock-to-output at the clock's crossing; setup / hold by the criterion",
+         f"   {seqchar.CRITERION[:60]}...",
+         "   (afcml/seqchar.py); data transition x clock transition. */",
          f"library (afcml_{args.corner}) {{", "  delay_model : table_lookup;",
          "  time_unit : \"1ns\";", "  voltage_unit : \"1V\";", "  current_unit : \"1mA\";",
          "  capacitive_load_unit (1, pf);", "  leakage_power_unit : \"1uW\";",
@@ -221,17 +300,32 @@ def write(args) -> int:
          "  lu_table_template (afcml_nldm_3x3) {", "    variable_1 : input_net_transition;",
          "    variable_2 : total_output_net_capacitance;",
          "    index_1 (\"" + ", ".join(f"{s / 1000:g}" for s in SLEWS_PS) + "\");",
-         "    index_2 (\"" + ", ".join(f"{x / 1000:g}" for x in LOADS_FF) + "\");", "  }"]
+         "    index_2 (\"" + ", ".join(f"{x / 1000:g}" for x in LOADS_FF) + "\");", "  }",
+         "  lu_table_template (afcml_cons_2x2) {", "    variable_1 : constrained_pin_transition;",
+         "    variable_2 : related_pin_transition;",
+         *(f"    index_{k} (\"" + ", ".join(f"{x / 1000:g}" for x in seqchar.CONS_SLEWS_PS) + "\");" for k in (1, 2)),
+         "  }"]
+    try:
+        sleep, level = sleep_power(Path(args.leak), args.corner, vdd)
+    except (OSError, KeyError, ValueError) as e:
+        print(f"afcml.liberty: {args.leak}: no sleep currents for {args.corner} ({e})", file=sys.stderr)
+        return 1
+    L[0:0] = [f"/* Sleep currents of this file: afcml.sleepsim leak on the {level} netlists. */"]
     for cell in args.cells.split():
         desc = cell_desc(cell)
-        if desc.get("kind") != "logic":
+        if desc.get("kind") not in ("logic", "sequential"):
             continue
         rec = json.loads(Path(args.build, "lib", f"{cell}_{args.corner}.json").read_text())
         if not rec.get("pass"):
             print(f"afcml.liberty: {cell} {args.corner}: characterisation has problems", file=sys.stderr)
             return 1
+        if cell not in sleep:
+            print(f"afcml.liberty: {args.leak}: no sleep current of {cell} at {args.corner}", file=sys.stderr)
+            return 1
         plan = json.loads(Path(args.build, "plan", f"{cell}.json").read_text())
-        L += cell_text(rec, desc, sig(plan["width"] * plan["height"], 6))
+        area = sig(plan["width"] * plan["height"], 6)
+        L += (cell_text(rec, desc, area, sleep[cell]) if desc["kind"] == "logic"
+              else seq_cell_text(rec, area, sleep[cell]))
     L += ["}", ""]
     tmp = Path(args.out).with_suffix(".tmp")
     tmp.write_text("\n".join(L))
@@ -240,10 +334,20 @@ def write(args) -> int:
 
 
 def read_lib(text: str) -> dict:
-    """{(cell, output, input, table): [[values]]} of a Liberty file written by `write`."""
-    out, cell, pin, rel, name, buf = {}, None, None, None, None, None
+    """{(cell, pin, related pin, table): [[values]]} of a Liberty file written by `write`; a
+    constraint table is named TIMING_TYPE/rise_constraint (or fall_constraint)."""
+    out, cell, pin, rel, name, buf, ttype = {}, None, None, None, None, None, None
     for line in text.splitlines():
         t = line.strip()
+        if t == "timing () {":
+            ttype = None
+        m = re.match(r"timing_type : (\w+);", t)
+        if m:
+            ttype = m.group(1)
+        m = re.match(r"(rise_constraint|fall_constraint) \(\w+\) \{", t)
+        if m:
+            name, buf = f"{ttype}/{m.group(1)}", ""
+            continue
         m = re.match(r"cell \((\w+)\) \{", t)
         if m:
             cell = m.group(1)
@@ -270,16 +374,26 @@ def read_lib(text: str) -> dict:
 def lib_vs_char(lib: dict, build: Path, corner: str, tol: float) -> list[str]:
     """Every table entry of a Liberty file against the characterisation results: within tol."""
     bad = []
-    key = {"cell_rise": ("delay", "rise"), "cell_fall": ("delay", "fall"),
-           "rise_transition": ("transition", "rise"), "fall_transition": ("transition", "fall")}
     for (cell, o, i, name), tab in lib.items():
         rec = json.loads((build / "lib" / f"{cell}_{corner}.json").read_text())
-        ref = rec["arcs"][f"{i}->{o}"][key[name][0]][key[name][1]]
+        ref = char_table(rec, o, i, name)
+        if [len(r) for r in tab] != [len(r) for r in ref]:
+            bad.append(f"{cell} {i}->{o} {name}: table shape differs from the characterisation")
         for r1, r2 in zip(tab, ref):
             for a, b in zip(r1, r2):
-                if abs(a / b - 1) > tol:
+                if abs(a - b) > tol * abs(b):
                     bad.append(f"{cell} {i}->{o} {name}: Liberty {a:g} ns, characterised {b:g} ns")
     return bad
+
+
+def char_table(rec: dict, pin: str, rel: str, name: str):
+    """The characterisation's table behind a Liberty table (read_lib's key)."""
+    if "/" in name:
+        ttype, which = name.split("/")
+        return rec["constraints"][ttype.split("_")[0]][which.split("_")[0]]
+    kind, edge = {"cell_rise": ("delay", "rise"), "cell_fall": ("delay", "fall"),
+                  "rise_transition": ("transition", "rise"), "fall_transition": ("transition", "fall")}[name]
+    return rec["arcs"][f"{rel}->{pin}"][kind][edge]
 
 
 def interp(tab, xs, ys, x, y) -> float:
@@ -291,43 +405,58 @@ def interp(tab, xs, ys, x, y) -> float:
             + (1 - u) * v * tab[i][j + 1] + u * v * tab[i + 1][j + 1])
 
 
+def resim_logic(cell, desc, args, sup, bias, bsubs) -> list[tuple]:
+    """(arc, edge, re-simulated ns, Liberty key) of the cell's first sensitising segment."""
+    netlist = Path(args.build, "pex", f"{cell}.spice")
+    subs = read_netlist(netlist)
+    sc = get_subckt(subs, cell, logic_spec(desc).inputs + logic_spec(desc).outputs + BIAS_PINS, netlist)
+    spec = logic_spec(desc, sc)
+    deck, extra = char_deck(sc, bias, sup, args.corner, {**bsubs, **subs}, spec, [args.slew], [args.load],
+                            only_first=True)
+    log, _ = run_ngspice(deck, Path(args.build, "lib", "verify", f"{cell}_{args.corner}"),
+                         timeout=900, extra=extra)
+    got = parse(log, spec, sup, [args.slew], [args.load])
+    return [(arc, eo, tab[0][0], (cell, arc.split("->")[1], arc.split("->")[0], f"cell_{eo}"))
+            for arc, r in got["arcs"].items() for eo, tab in r["delay"].items()]
+
+
+def resim_seq(cell, args, sup) -> list[tuple]:
+    """Clock-to-Q (both edges) at the off-grid slew and load, and (latch, dff) the setup of both
+    data edges at data = clock transition = the off-grid slew."""
+    c = seqchar.Cell(cell, Path(args.build, "pex", f"{cell}.spice"), Path(args.bias), args.corner, sup)
+    c.tests = c.tests[:1]
+    got = seqchar.characterise(c, [args.slew], [args.load], [(args.slew, args.slew)],
+                               Path(args.build, "lib", "verify", f"{cell}_{args.corner}"))
+    if got["problems"]:
+        raise SimError(f"{cell}: " + "; ".join(got["problems"][:3]))
+    out = [("CK->Q", eo, tab[0][0], (cell, "Q", "CK", f"cell_{eo}"))
+           for eo, tab in got["arcs"]["CK->Q"]["delay"].items()]
+    ttype = "setup_rising" if c.kind == "dff" else "setup_falling"
+    for e, v in got["constraints"].get("setup", {}).items():
+        out.append(("D setup", e, next(iter(v.values())), (cell, "D", "CK", f"{ttype}/{e}_constraint")))
+    return out
+
+
 def verify(args) -> int:
-    """Re-simulate one arc per cell at an off-grid slew and load; the Liberty table, interpolated
-    there, must agree within --tol."""
+    """Re-simulate one arc per cell (and a setup value per sequential cell) at an off-grid slew and
+    load; the Liberty table, interpolated there, must agree within --tol (a setup value: or
+    within two bisection steps, the resolution both numbers are found with)."""
     sup = load_supply()
     lib = read_lib(Path(args.lib).read_text())
     bsubs = read_netlist(Path(args.bias))
     bias = get_subckt(bsubs, Path(args.bias).stem, BIAS_PINS, args.bias)
-    rep = {"corner": args.corner, "slew_ps": args.slew, "load_fF": args.load, "arcs": [], "problems": []}
+    rep = {"corner": args.corner, "slew_ps": args.slew, "load_fF": args.load, "arcs": [], "setup": [],
+           "problems": []}
     for cell in args.cells.split():
         desc = cell_desc(cell)
-        if desc.get("kind") != "logic":
+        if desc.get("kind") == "logic":
+            got = resim_logic(cell, desc, args, sup, bias, bsubs)
+        elif desc.get("kind") == "sequential":
+            got = resim_seq(cell, args, sup)
+        else:
             continue
-        netlist = Path(args.build, "pex", f"{cell}.spice")
-        subs = read_netlist(netlist)
-        spec = logic_spec(desc)
-        sc = get_subckt(subs, cell, spec.inputs + spec.outputs + BIAS_PINS, netlist)
-        spec = logic_spec(desc, sc)
-        deck, extra = char_deck(sc, bias, sup, args.corner, {**bsubs, **subs}, spec, [args.slew], [args.load],
-                                only_first=True)
-        log, _ = run_ngspice(deck, Path(args.build, "lib", "verify", f"{cell}_{args.corner}"),
-                             timeout=900, extra=extra)
-        got = parse(log, spec, sup, [args.slew], [args.load])
-        for arc, r in got["arcs"].items():
-            x, o = arc.split("->")
-            for eo, tab in r["delay"].items():
-                lt = lib.get((cell, o, x, f"cell_{eo}"))
-                if lt is None:
-                    rep["problems"].append(f"{cell} {arc}: no cell_{eo} table in {args.lib}")
-                    continue
-                want = interp(lt, [s / 1000 for s in SLEWS_PS], [c / 1000 for c in LOADS_FF],
-                              args.slew / 1000, args.load / 1000)
-                err = tab[0][0] / want - 1
-                rep["arcs"].append({"cell": cell, "arc": arc, "edge": eo, "sim_ns": tab[0][0],
-                                    "lib_ns": sig(want, 4), "error": sig(err, 3)})
-                if abs(err) > args.tol:
-                    rep["problems"].append(f"{cell} {arc} {eo}: re-simulated {tab[0][0]:g} ns, "
-                                           f"Liberty {want:.4g} ns ({err:+.1%})")
+        for arc, eo, sim, key in got:
+            compare(rep, lib, key, arc, eo, sim, args)
     rep["worst_error"] = max((abs(a["error"]) for a in rep["arcs"]), default=None)
     rep["pass"] = not rep["problems"] and bool(rep["arcs"])
     Path(args.report).write_text(json.dumps(rep, indent=1))
@@ -336,6 +465,25 @@ def verify(args) -> int:
     for p in rep["problems"][:10]:
         print(f"  {p}")
     return 0 if rep["pass"] else 1
+
+
+def compare(rep: dict, lib: dict, key: tuple, arc: str, eo: str, sim: float, args) -> None:
+    """One re-simulated value against the Liberty table interpolated at the off-grid point."""
+    cell = key[0]
+    lt = lib.get(key)
+    if lt is None:
+        rep["problems"].append(f"{cell} {arc}: no {key[3]} table in {args.lib}")
+        return
+    cons = "/" in key[3]
+    grid = [s / 1000 for s in (seqchar.CONS_SLEWS_PS if cons else SLEWS_PS)]
+    y = args.slew / 1000 if cons else args.load / 1000
+    want = interp(lt, grid, grid if cons else [c / 1000 for c in LOADS_FF], args.slew / 1000, y)
+    err = (sim - want) / abs(want) if want else float("inf")
+    tol_ns = max(args.tol * abs(want), 2 * seqchar.RESOLUTION_PS / 1000) if cons else args.tol * abs(want)
+    rep["setup" if cons else "arcs"].append({"cell": cell, "arc": arc, "edge": eo, "sim_ns": sim,
+                                             "lib_ns": sig(want, 4), "error": sig(err, 3), "tol_ns": sig(tol_ns, 3)})
+    if abs(sim - want) > tol_ns:
+        rep["problems"].append(f"{cell} {arc} {eo}: re-simulated {sim:g} ns, Liberty {want:.4g} ns ({err:+.1%})")
 
 
 def main(argv=None) -> int:
@@ -353,6 +501,7 @@ def main(argv=None) -> int:
     w.add_argument("--cells", required=True)
     w.add_argument("--corner", required=True)
     w.add_argument("--out", required=True)
+    w.add_argument("--leak", required=True, help="afcml.sleepsim leak result (sleep currents per cell)")
     v = sp.add_parser("verify")
     v.add_argument("--build", default="build")
     v.add_argument("--cells", required=True)

@@ -38,6 +38,7 @@ import math
 import re
 import sys
 from pathlib import Path
+from types import SimpleNamespace
 
 import yaml
 
@@ -46,6 +47,7 @@ from afcml.sim import (BIAS_CDL, BIAS_PINS, REPO, SUPPLY_YAML, NetlistError, Sim
                        logic_spec, r6, raw, read_netlist, run_ngspice, soa_lines, subckt_text,
                        value_at)
 from afcml.sim import header as sim_header
+from afcml.seqsim import OUT_PINS, SEQ_TYPES
 
 SLEEP_YAML = REPO / "tech" / "sleep.yaml"
 PACKAGE_YAML = REPO / "tech" / "package.yaml"
@@ -215,6 +217,12 @@ def load_cell(name: str, netlist: Path):
     desc = cell_desc(name)
     if not desc:
         raise NetlistError(f"{name}: no cells/{name}/cell.yaml")
+    if desc.get("kind") == "sequential":
+        # only the pin lists matter here: every input on the one input source, outputs open
+        kind = (desc.get("sequential") or {}).get("type")
+        spec = SimpleNamespace(inputs=SEQ_TYPES[kind], outputs=OUT_PINS)
+        subs = read_netlist(netlist)
+        return get_subckt(subs, name, spec.inputs + spec.outputs + BIAS_PINS, netlist), spec
     spec = logic_spec(desc)
     subs = read_netlist(netlist)
     sc = get_subckt(subs, name, spec.inputs + spec.outputs + BIAS_PINS, netlist)
@@ -672,7 +680,7 @@ def main(argv=None) -> int:
         p.add_argument("--work", default=None, help="run directory (default: --out without .json)")
         p.add_argument("--timeout", type=float, default=1800)
     lp = sp.choices["leak"]
-    lp.add_argument("--cells", default="all", help="comma list of logic cells, or all")
+    lp.add_argument("--cells", default="all", help="comma list of logic or sequential cells, or all (logic)")
     lp.add_argument("--driver", default=str(REPO / "cells" / "afcml_sleep_1" / "afcml_sleep_1.cdl"))
     lp.add_argument("--netlist-dir", default=None, help="cell netlists DIR/CELL/CELL.cdl (default cells/)")
     wp = sp.choices["wake"]

@@ -1,0 +1,22 @@
+# ---- Liberty of the sequential cells and the sleep leakage of every cell --------------------------
+# afcml/seqchar.py characterises a latch / dff / div2 on its extracted netlist: clock-to-output
+# NLDM tables, setup and hold (one ngspice process per cell and corner); the Liberty writer
+# (Makefile, `liberty`) takes them beside the logic cells'.
+LIBCELLS := $(LOGIC) $(SEQ)
+define SEQLIB_RULE
+$(B)/lib/$(1)_$(2).json: $(B)/pex/$(1).spice $(B)/pex/afcml_bias.spice afcml/seqchar.py afcml/sim.py afcml/seqsim.py tech/supply.yaml
+	@mkdir -p $$(@D); echo "[seqchar] $(1) $(2)"
+	$(PY) -m afcml.seqchar --cell $(1) --netlist $$< --bias $(B)/pex/afcml_bias.spice --corner $(2) --out $$@ || true
+endef
+$(foreach c,$(SEQ),$(foreach k,$(CORNERS),$(eval $(call SEQLIB_RULE,$(c),$(k)))))
+
+# Sleep currents per cell (afcml.sleepsim leak: bias -> sleep driver asleep -> every cell).  The bench
+# runs on the schematic (CDL) netlists here; point SLEEP_LEAK at a result on the extracted netlists
+# when there is one.  The Liberty header names the level it came from.
+SLEEP_LEAK ?= $(B)/lib/sleep_leak.json
+$(B)/lib/sleep_leak.json: afcml/sleepsim.py afcml/sim.py tech/sleep.yaml tech/supply.yaml $(foreach c,$(LIBCELLS),cells/$(c)/$(c).cdl)
+	@mkdir -p $(@D); echo "[sleepsim leak] $(words $(LIBCELLS)) cells"
+	$(PY) -m afcml.sleepsim leak --cells $(call commas,$(LIBCELLS)) --corners $(call commas,$(CORNERS)) --out $@ || true
+empty :=
+commas = $(subst $(empty) $(empty),$(comma),$(strip $(1)))
+comma := ,
