@@ -1,7 +1,8 @@
 """Liberty characterisation of the logic cells with ngspice on their extracted netlists (NLDM).
 
     python -m afcml.liberty char --cell CELL --netlist X.spice --bias BIAS.spice --corner typ --out X.json
-    python -m afcml.liberty write --build build --cells "..." --corner typ --out views/afcml_typ.lib
+    python -m afcml.liberty write --build build --cells "..." --corner typ --leak LEAK.json --out X.lib
+    python -m afcml.liberty verify --build build --cells "..." --corner typ --lib X.lib --bias B.spice --report R.json
 
 `char`: one ngspice process per cell and corner.  The bias cell's operating point is found alone
 (as in afcml.sim); then the cell, its inputs on ideal sources (held ones at VDD or VDD - dV, the
@@ -13,13 +14,19 @@ as the charge the input source delivers over the swing.
 `write`: one Liberty file per corner from the `char` results: NLDM delay and transition tables,
 input capacitance, static power (a current-mode cell draws its tail current in every state:
 cell_leakage_power carries that active power), area, functions, and the current-mode levels as
-input_voltage / output_voltage groups with thresholds given in per cent of VDD.
+input_voltage / output_voltage groups with thresholds given in per cent of VDD; the sequential
+cells (characterised by afcml.seqchar) with their ff / latch group, clock-to-output arcs and setup /
+hold tables; every cell's sleep leakage (afcml.sleepsim leak) as a leakage_power group.
+
+`verify`: one arc per cell (a sequential cell: clock-to-Q and the setup of both data edges)
+re-simulated off the grid against the interpolated table.
 """
 import argparse
 import json
 import os
 import re
 import sys
+import textwrap
 from pathlib import Path
 
 from afcml import seqchar
@@ -280,9 +287,10 @@ def write(args) -> int:
          "   VBN = VSS (tails off), i.e. when \"VBP & !VBN\" with the bias pins read as logic levels;",
          "   awake, afcml_bias drives them to VBP = 0, VBN = 1 in that reading (as the Verilog models",
          "   do).  Sleep leakage: the larger of the VDD and VSS currents (afcml.sleepsim leak) x VDD.",
-         "   Sequential cells: clock-to-output at the clock's crossing; setup / hold by the criterion",
-         f"   {seqchar.CRITERION[:60]}...",
-         "   (afcml/seqchar.py); data transition x clock transition. */",
+         "   Sequential cells (afcml/seqchar.py): clock-to-output from the clock's crossing; setup /",
+         "   hold tables over data transition x clock transition, Q loaded with "
+         f"{seqchar.CONS_LOAD_FF:g} fF; pass / fail of a",
+         *textwrap.wrap(seqchar.CRITERION + ". */", 92, initial_indent="   ", subsequent_indent="   "),
          f"library (afcml_{args.corner}) {{", "  delay_model : table_lookup;",
          "  time_unit : \"1ns\";", "  voltage_unit : \"1V\";", "  current_unit : \"1mA\";",
          "  capacitive_load_unit (1, pf);", "  leakage_power_unit : \"1uW\";",

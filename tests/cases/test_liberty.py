@@ -1,6 +1,9 @@
 """Liberty views (afcml/liberty.py): the committed files equal a fresh characterisation, one arc
-per cell re-simulated off the grid lies within 10 % of the table, OpenSTA reads them, and a file
-with one delay halved is caught.  Reads the build (`make` characterises every cell first)."""
+per cell re-simulated off the grid lies within 10 % of the table (a sequential cell: clock-to-Q
+and a setup value), OpenSTA reads them without warnings and times a flip-flop path with them, and
+a file with one delay (one clock-to-Q, one setup value) halved is caught; every cell carries its
+sleep leakage, and a sleep result missing a cell stops the writer.  Reads the build (`make`
+characterises every cell first)."""
 import json
 import re
 import shutil
@@ -19,6 +22,7 @@ from simtools import needs_ngspice  # noqa: E402
 
 BUILD = REPO / "build"
 CORNERS = ["typ", "slow"]
+SEQ = [f"afcml_{b}_{d}" for b in ("latch", "dff", "div2") for d in (1, 4)]
 needs_build = pytest.mark.skipif(not (BUILD / "views" / "afcml_typ.lib").exists(), reason="run make first")
 
 
@@ -34,10 +38,19 @@ def test_committed_liberty_equals_characterisation(corner):
 def test_every_entry_matches_and_make_reverified(corner):
     lib = liberty.read_lib((REPO / "views" / f"afcml_{corner}.lib").read_text())
     cells = {k[0] for k in lib}
-    assert len(cells) == 16 and len(lib) >= 4 * 32
+    assert len(cells) == 22 and len(lib) >= 4 * 32 + 6 * 8 + 4 * 4 * 2
+    for c in SEQ:
+        for o in ("Q", "QB"):
+            assert all((c, o, "CK", n) in lib for n in ("cell_rise", "cell_fall", "rise_transition",
+                                                         "fall_transition"))
+        edge = {"dff": "rising", "latch": "falling"}.get(c.split("_")[1])
+        if edge:
+            assert all((c, "D", "CK", f"{t}_{edge}/{e}_constraint") in lib
+                       for t in ("setup", "hold") for e in ("rise", "fall"))
     assert liberty.lib_vs_char(lib, BUILD, corner, 1e-9) == []
     rep = json.loads((BUILD / "reports" / f"liberty_{corner}.json").read_text())
     assert rep["pass"] and {a["cell"] for a in rep["arcs"]} == cells and rep["worst_error"] <= 0.10
+    assert {a["cell"] for a in rep["setup"]} == {c for c in SEQ if "div2" not in c}
 
 
 @needs_build
@@ -49,6 +62,52 @@ def test_mutation_one_delay_halved_is_caught(tmp_path):
     errs = liberty.lib_vs_char(liberty.read_lib(bad), BUILD, "typ", 0.10)
     assert len(errs) == 1 and "cell_rise" in errs[0]
     assert bad != (BUILD / "views" / "afcml_typ.lib").read_text()
+
+
+def halve(text: str, pattern: str) -> str:
+    m = re.search(pattern, text, flags=re.S)
+    v = float(m.group(1))
+    return text[:m.start(1)] + f"{v / 2:g}" + text[m.end(1):]
+
+
+@needs_build
+def test_mutation_clock_to_q_and_setup_halved_are_caught():
+    text = (REPO / "views" / "afcml_typ.lib").read_text()
+    cell = r"cell \(afcml_dff_1\) \{.*?"
+    for pat, name in ((cell + r"pin \(Q\).*?cell_rise \(afcml_nldm_3x3\) \{\s*values \(\"([0-9.e-]+)", "cell_rise"),
+                      (cell + r"timing_type : setup_rising;\s*rise_constraint \(afcml_cons_2x2\) \{\s*"
+                              r"values \(\"([0-9.e-]+)", "setup_rising/rise_constraint")):
+        errs = liberty.lib_vs_char(liberty.read_lib(halve(text, pat)), BUILD, "typ", 0.10)
+        assert len(errs) == 1 and "afcml_dff_1" in errs[0] and name in errs[0], errs
+
+
+@needs_build
+def test_sleep_leakage_in_every_cell_and_missing_cell_stops_the_writer(tmp_path):
+    text = (REPO / "views" / "afcml_typ.lib").read_text()
+    awake = re.findall(r'when : "!VBP & VBN"; value : ([0-9.e+-]+);', text)
+    asleep = re.findall(r'when : "VBP & !VBN"; value : ([0-9.e+-]+);', text)
+    assert len(awake) == len(asleep) == 22
+    assert all(0 < float(s) < 1e-6 * float(a) for a, s in zip(awake, asleep))
+    leak = json.loads((BUILD / "lib" / "sleep_leak.json").read_text())
+    for r in leak["corners"]["typ"]["resolutions"].values():
+        r["cells"].pop("afcml_dff_4")
+    bad = tmp_path / "leak.json"
+    bad.write_text(json.dumps(leak))
+    out = tmp_path / "x.lib"
+    rc = liberty.main(["write", "--build", str(BUILD), "--cells", "afcml_buf_1 afcml_dff_4", "--corner", "typ",
+                       "--leak", str(bad), "--out", str(out)])
+    assert rc == 1 and not out.exists()
+
+
+@needs_build
+@needs_ngspice
+def test_resimulated_seq_arc_and_setup(tmp_path):
+    rep = tmp_path / "v.json"
+    rc = liberty.main(["verify", "--build", str(BUILD), "--cells", "afcml_dff_1", "--corner", "typ",
+                       "--lib", str(REPO / "views" / "afcml_typ.lib"), "--slew", "70", "--load", "5",
+                       "--bias", str(BUILD / "pex" / "afcml_bias.spice"), "--report", str(rep)])
+    r = json.loads(rep.read_text())
+    assert rc == 0 and r["pass"] and len(r["arcs"]) == 2 and len(r["setup"]) == 2 and r["worst_error"] <= 0.10
 
 
 @needs_build
@@ -77,5 +136,24 @@ def test_opensta_reads_the_liberty(corner, tmp_path):
                    "puts \"cells [llength [get_lib_cells */*]]\"\nexit\n")
     p = subprocess.run(["sta", "-no_init", "-exit", str(tcl)], capture_output=True, text=True, timeout=120)
     out = p.stdout + p.stderr
-    assert "cells 16" in out, out
+    assert "cells 22" in out, out
+    assert "Error" not in out and "Warning" not in out, out
+
+
+@pytest.mark.skipif(not shutil.which("sta"), reason="OpenSTA missing")
+def test_opensta_times_a_flip_flop_path(tmp_path):
+    """Two afcml_dff_1 through an afcml_buf_1: OpenSTA finds the register-to-register path and
+    takes the setup check and the clock-to-Q from the library."""
+    v = tmp_path / "t.v"
+    v.write_text("module t (ck, d, q);\n input ck, d; output q; wire a, b, nc1, nc2, nc3;\n"
+                 " afcml_dff_1 r1 (.CK(ck), .D(d), .Q(a), .QB(nc1));\n"
+                 " afcml_buf_1 u1 (.A(a), .Y(b), .YB(nc2));\n"
+                 " afcml_dff_1 r2 (.CK(ck), .D(b), .Q(q), .QB(nc3));\nendmodule\n")
+    tcl = tmp_path / "r.tcl"
+    tcl.write_text(f"read_liberty {REPO / 'views' / 'afcml_typ.lib'}\nread_verilog {v}\nlink_design t\n"
+                   "create_clock -name ck -period 0.5 [get_ports ck]\n"
+                   "report_checks -from [get_pins r1/CK] -to [get_pins r2/D] -format full\nexit\n")
+    p = subprocess.run(["sta", "-no_init", "-exit", str(tcl)], capture_output=True, text=True, timeout=120)
+    out = p.stdout + p.stderr
+    assert "library setup time" in out and "slack" in out, out
     assert "Error" not in out and "Warning" not in out, out

@@ -67,3 +67,19 @@ of the extracted netlist at both corners. Liberty: delays where input and output
 per cent of VDD), transitions 20-80 % of the swing, input slews 10/40/120 ps x loads 2/10/40 fF, input
 capacitance from the charge over the swing, `cell_leakage_power` = the static (tail) power; `make`
 re-simulates one arc per cell off the grid (25 ps, 20 fF) against the interpolated table (10 %).
+
+### Liberty of the sequential cells, sleep leakage
+
+`afcml/seqchar.py` (target `build/lib/<cell>_<corner>.json`, fragment `mk/seqlib.mk`) characterises
+the latch, flip-flop and divider on their extracted netlists in one ngspice process per cell and
+corner: clock-to-Q/QB NLDM tables over clock transition x load (the latch also D-to-Q while
+transparent), input capacitance, static power, and setup / hold tables of both data edges over data
+x clock transition (10 / 120 ps). Setup and hold are found by bisection, all searches of a cell side
+by side in one transient (the deck moves every data edge with `alter`); the criterion, stated in the
+code and in the Liberty header: the output crosses VREF once towards the captured value with at most
+10 % pushout over the delay at the largest offset (the latch's hold: the held output stays on its
+side of VREF); 1 ps resolution. The Liberty files carry `ff` / `latch` groups (div2: `next_state :
+"IQN"`), and for every cell `leakage_power` when awake (`!VBP & VBN`: the static power) and asleep
+(`VBP & !VBN`, the bias pins as a sleep driver holds them) from `afcml.sleepsim leak`
+(`SLEEP_LEAK`, the schematic-level run by default). `make` re-simulates clock-to-Q and a setup value
+per sequential cell off the grid.
