@@ -137,6 +137,8 @@ def parse(log: str, spec, sup, slews, loads) -> dict:
 
 
 def char(args) -> int:
+    if (cell_desc(args.cell) or {}).get("kind") == "sequential":
+        return seqchar.char(args)
     sup = load_supply(Path(args.supply)) if args.supply else load_supply()
     out = Path(args.out)
     try:

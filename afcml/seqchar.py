@@ -2,8 +2,9 @@
 their extracted netlists: clock-to-output NLDM tables, setup and hold constraint tables, input pin
 capacitance and static power.
 
-    python -m afcml.seqchar --cell afcml_dff_1 --netlist build/pex/afcml_dff_1.spice
+    python -m afcml.liberty char --cell afcml_dff_1 --netlist build/pex/afcml_dff_1.spice
         --bias build/pex/afcml_bias.spice --corner typ --out build/lib/afcml_dff_1_typ.json
+    (afcml.liberty's `char` hands a sequential cell to `char` here)
 
 Bench (as afcml.liberty's logic bench): the bias cell's operating point is found alone and applied
 to the cells by ideal VBP / VBN / VREF sources; inputs are ideal linear ramps (the table index is
@@ -30,7 +31,6 @@ offset above the largest failing one.
 """
 from __future__ import annotations
 
-import argparse
 import json
 import sys
 from pathlib import Path
@@ -499,7 +499,7 @@ def char(args) -> int:
         c = Cell(args.cell, Path(args.netlist), Path(args.bias), args.corner, sup)
         res = characterise(c, SLEWS_PS, LOADS_FF, grid(CONS_SLEWS_PS), out.with_suffix(""))
     except (NetlistError, SimError) as e:
-        print(f"afcml.seqchar: {args.cell} {args.corner}: {e}", file=sys.stderr)
+        print(f"afcml.liberty: {args.cell} {args.corner}: {e}", file=sys.stderr)
         return 2
     res["constraints"] = tables(res["constraints"], CONS_SLEWS_PS)
     res.update({"cell": args.cell, "corner": args.corner, "type": c.kind, "inputs": SEQ_TYPES[c.kind],
@@ -515,22 +515,8 @@ def char(args) -> int:
     tmp = out.with_suffix(".tmp")
     tmp.write_text(json.dumps(res, indent=1))
     tmp.replace(out)
-    print(f"afcml.seqchar: {args.cell} {args.corner}: {len(res['arcs'])} arcs, "
+    print(f"afcml.liberty: {args.cell} {args.corner}: {len(res['arcs'])} arcs, "
           f"{'ok' if res['pass'] else 'PROBLEMS ' + '; '.join(res['problems'][:3])} "
           f"(ngspice {res['ngspice_seconds']} s)")
     return 0 if res["pass"] else 1
 
-
-def main(argv=None) -> int:
-    ap = argparse.ArgumentParser(prog="python -m afcml.seqchar", description=__doc__.split("\n\n")[0])
-    ap.add_argument("--cell", required=True)
-    ap.add_argument("--netlist", required=True)
-    ap.add_argument("--bias", required=True)
-    ap.add_argument("--corner", required=True)
-    ap.add_argument("--supply")
-    ap.add_argument("--out", required=True)
-    return char(ap.parse_args(argv))
-
-
-if __name__ == "__main__":
-    sys.exit(main())

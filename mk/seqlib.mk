@@ -6,7 +6,7 @@ LIBCELLS := $(LOGIC) $(SEQ)
 define SEQLIB_RULE
 $(B)/lib/$(1)_$(2).json: $(B)/pex/$(1).spice $(B)/pex/afcml_bias.spice afcml/seqchar.py afcml/sim.py afcml/seqsim.py tech/supply.yaml
 	@mkdir -p $$(@D); echo "[seqchar] $(1) $(2)"
-	$(PY) -m afcml.seqchar --cell $(1) --netlist $$< --bias $(B)/pex/afcml_bias.spice --corner $(2) --out $$@ || true
+	$(PY) -m afcml.liberty char --cell $(1) --netlist $$< --bias $(B)/pex/afcml_bias.spice --corner $(2) --out $$@ || true
 endef
 $(foreach c,$(SEQ),$(foreach k,$(CORNERS),$(eval $(call SEQLIB_RULE,$(c),$(k)))))
 

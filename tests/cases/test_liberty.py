@@ -101,24 +101,17 @@ def test_sleep_leakage_in_every_cell_and_missing_cell_stops_the_writer(tmp_path)
 
 @needs_build
 @needs_ngspice
-def test_resimulated_seq_arc_and_setup(tmp_path):
+@pytest.mark.parametrize("cell, n_arcs, n_setup", [("afcml_or2_1", 4, 0), ("afcml_dff_1", 2, 2)])
+def test_resimulated_arc_within_10_percent(tmp_path, cell, n_arcs, n_setup):
+    """Logic cell: its first sensitising segment; sequential cell: clock-to-Q and the setup of
+    both data edges."""
     rep = tmp_path / "v.json"
-    rc = liberty.main(["verify", "--build", str(BUILD), "--cells", "afcml_dff_1", "--corner", "typ",
+    rc = liberty.main(["verify", "--build", str(BUILD), "--cells", cell, "--corner", "typ",
                        "--lib", str(REPO / "views" / "afcml_typ.lib"), "--slew", "70", "--load", "5",
                        "--bias", str(BUILD / "pex" / "afcml_bias.spice"), "--report", str(rep)])
     r = json.loads(rep.read_text())
-    assert rc == 0 and r["pass"] and len(r["arcs"]) == 2 and len(r["setup"]) == 2 and r["worst_error"] <= 0.10
-
-
-@needs_build
-@needs_ngspice
-def test_resimulated_arc_within_10_percent(tmp_path):
-    rep = tmp_path / "v.json"
-    rc = liberty.main(["verify", "--build", str(BUILD), "--cells", "afcml_or2_1", "--corner", "typ",
-                       "--lib", str(REPO / "views" / "afcml_typ.lib"), "--slew", "70", "--load", "5",
-                       "--bias", str(BUILD / "pex" / "afcml_bias.spice"), "--report", str(rep)])
-    r = json.loads(rep.read_text())
-    assert rc == 0 and r["pass"] and len(r["arcs"]) == 4 and r["worst_error"] <= 0.10
+    assert rc == 0 and r["pass"] and len(r["arcs"]) == n_arcs and len(r["setup"]) == n_setup
+    assert r["worst_error"] <= 0.10
 
 
 def test_interpolation_hits_grid_points_and_midpoints():
