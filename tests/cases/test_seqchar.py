@@ -4,7 +4,8 @@
     the slowest transition, and each capture edge sees the data the test means; the pass / fail
     criterion on synthetic waveforms, with mutations (an output 20 % late, one that does not
     switch, one that glitches back, a latch that lets a held output flip) that must fail; the
-    boundary of a bisection; the deck's own verdict lines read back;
+    boundary of a bisection; the deck's own verdict lines read back; ngspice: the deck's verdict
+    (judge_lines) on ideal waveforms agrees with Python's, a late or wrong-way output fails;
   * build (after `make`): every sequential cell at both corners characterised without problems,
     the deck's verdicts agree with Python's re-judging, setup + hold > 0 (a capture window exists)
     and the clock-to-Q tables grow with the load.
@@ -20,6 +21,8 @@ sys.path.insert(0, str(REPO))
 
 from afcml import seqchar as sc  # noqa: E402
 from afcml.sim import load_supply  # noqa: E402
+
+from simtools import needs_ngspice  # noqa: E402
 
 SUP = load_supply()
 VDD, DV, VREF = SUP["vdd"], SUP["dv"], SUP["vref"]
@@ -161,3 +164,32 @@ def test_characterised(cell, corner):
         for cs in range(2):
             for e, o in (("rise", "fall"), ("fall", "rise")):
                 assert r["constraints"]["setup"][e][ds][cs] + r["constraints"]["hold"][o][ds][cs] > 0
+
+
+def deck_verdict(tmp_path, s, edge_at, up, dref, name):
+    """The deck's own pass / fail (judge_lines) on an ideal source standing in for Q."""
+    from afcml.sim import run_ngspice
+    lo, hi = VDD - DV, VDD
+    a, b = (lo, hi) if up else (hi, lo)
+    t_stop = sc.capture_times(sc.CONS_PERIOD)[3] + sc.CONS_PERIOD / 2
+    src = "PWL(0 {a} {t0:g} {a} {t1:g} {b} {ts:g} {b})".format(a=a, b=b, t0=edge_at - 20e-12,
+                                                              t1=edge_at + 20e-12, ts=t_stop)
+    ctl = [".control", "set filetype=ascii", f"tran 1p {t_stop:g} 0 5p", "let n = length(time)",
+           "let td = time[1,n-1]", "let tp = time[0,n-2]", f"set m_{s.name} = 0",
+           f"set dref_{s.name} = {dref:g}", *sc.judge_lines(s, VREF, f"$m_{s.name}", False),
+           'echo "V $&pass"', ".endc"]
+    deck = "\n".join([f"* judge {name}", f"V{s.tag} q_{s.tag} 0 {src}", f"R1 q_{s.tag} 0 1k", *ctl, ".end", ""])
+    log, _ = run_ngspice(deck, tmp_path / name)
+    return float(next(l.split()[1] for l in log.splitlines() if l.startswith("V "))) > 0.5
+
+
+@needs_ngspice
+def test_deck_verdicts_match_python(tmp_path):
+    t_b = sc.capture_times(sc.CONS_PERIOD)[1]
+    dff = sc.Search("x", "setup", 0, (10.0, 10.0), "dff")          # captures 1 at edge B
+    assert deck_verdict(tmp_path, dff, t_b + 54e-12, True, 50e-12, "ontime")
+    assert not deck_verdict(tmp_path, dff, t_b + 60e-12, True, 50e-12, "late")       # > 10 % pushout
+    assert not deck_verdict(tmp_path, dff, t_b + 50e-12, False, 50e-12, "wrong")     # wrong direction
+    hold = sc.Search("x", "hold", 0, (10.0, 10.0), "latch")       # holds 1 after the closing edge B
+    assert not deck_verdict(tmp_path, hold, t_b + 30e-12, False, 1.0, "flips")
+    assert deck_verdict(tmp_path, hold, t_b - 300e-12, True, 1.0, "holds")
