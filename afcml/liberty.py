@@ -320,7 +320,8 @@ def write(args) -> int:
     except (OSError, KeyError, ValueError) as e:
         print(f"afcml.liberty: {args.leak}: no sleep currents for {args.corner} ({e})", file=sys.stderr)
         return 1
-    L[0:0] = [f"/* Sleep currents of this file: afcml.sleepsim leak on the {level} netlists. */"]
+    lib = L.index(f"library (afcml_{args.corner}) {{")
+    L[lib:lib] = [f"/* Sleep currents of this file: afcml.sleepsim leak on the {level} netlists. */"]
     for cell in args.cells.split():
         desc = cell_desc(cell)
         if desc.get("kind") not in ("logic", "sequential"):
@@ -449,8 +450,7 @@ def resim_seq(cell, args, sup) -> list[tuple]:
 
 def verify(args) -> int:
     """Re-simulate one arc per cell (and a setup value per sequential cell) at an off-grid slew and
-    load; the Liberty table, interpolated there, must agree within --tol (a setup value: or
-    within two bisection steps, the resolution both numbers are found with)."""
+    load; the Liberty table, interpolated there, must agree within --tol."""
     sup = load_supply()
     lib = read_lib(Path(args.lib).read_text())
     bsubs = read_netlist(Path(args.bias))
@@ -489,7 +489,7 @@ def compare(rep: dict, lib: dict, key: tuple, arc: str, eo: str, sim: float, arg
     y = args.slew / 1000 if cons else args.load / 1000
     want = interp(lt, grid, grid if cons else [c / 1000 for c in LOADS_FF], args.slew / 1000, y)
     err = (sim - want) / abs(want) if want else float("inf")
-    tol_ns = max(args.tol * abs(want), 2 * seqchar.RESOLUTION_PS / 1000) if cons else args.tol * abs(want)
+    tol_ns = args.tol * abs(want)
     rep["setup" if cons else "arcs"].append({"cell": cell, "arc": arc, "edge": eo, "sim_ns": sim,
                                              "lib_ns": sig(want, 4), "error": sig(err, 3), "tol_ns": sig(tol_ns, 3)})
     if abs(sim - want) > tol_ns:
