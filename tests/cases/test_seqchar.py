@@ -193,3 +193,11 @@ def test_deck_verdicts_match_python(tmp_path):
     hold = sc.Search("x", "hold", 0, (10.0, 10.0), "latch")       # holds 1 after the closing edge B
     assert not deck_verdict(tmp_path, hold, t_b + 30e-12, False, 1.0, "flips")
     assert deck_verdict(tmp_path, hold, t_b - 300e-12, True, 1.0, "holds")
+
+
+@pytest.mark.parametrize("cell, ins", [("afcml_dff_1", ["D", "CK"]), ("afcml_div2_4", ["CK"])])
+def test_sleep_bench_takes_sequential_cells(cell, ins):
+    """afcml.sleepsim leak (the Liberty's sleep leakage) loads a sequential cell by its pins."""
+    from afcml import sleepsim
+    sc_, spec = sleepsim.load_cell(cell, REPO / "cells" / cell / f"{cell}.cdl")
+    assert spec.inputs == ins and spec.outputs == ["Q", "QB"] and sc_.name == cell
