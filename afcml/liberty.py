@@ -265,7 +265,8 @@ def sleep_power(path: Path, corner: str, vdd: float) -> tuple[dict[str, float], 
     if not rec.get("pass"):
         raise ValueError("the sleep bench did not pass")
     res = rec["corners"][corner]["resolutions"]
-    level = "extracted" if str(rec.get("bias", "")).endswith(".spice") else "schematic (CDL)"
+    nets = list((rec.get("cell_netlists") or {}).values()) or [rec.get("bias", "")]
+    level = "extracted" if all(str(n).endswith(".spice") for n in nets) else "schematic (CDL)"
     out: dict[str, float] = {}
     for r in res.values():
         for cell, rec in r["cells"].items():

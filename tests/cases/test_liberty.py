@@ -168,3 +168,21 @@ def test_opensta_times_a_flip_flop_path(tmp_path):
     out = p.stdout + p.stderr
     assert "library setup time" in out and "slack" in out, out
     assert "Error" not in out and "Warning" not in out, out
+
+
+def test_sleep_power_reads_a_leak_result(tmp_path):
+    """nA x VDD in uW, the worse of the resolutions, the netlist level named; a failed run is refused."""
+    cells = lambda i: {"cells": {"afcml_x": {"i_sleep_nA": i}}}                        # noqa: E731
+    rec = {"pass": True, "bias": "b.cdl", "cell_netlists": {"afcml_x": "build/pex/afcml_x.spice"},
+           "corners": {"typ": {"resolutions": {"VSS": cells(1.0), "VDD": cells(3.0)}}}}
+    p = tmp_path / "leak.json"
+    p.write_text(json.dumps(rec))
+    pw, level = liberty.sleep_power(p, "typ", 3.3)
+    assert pw == {"afcml_x": pytest.approx(3.0e-9 * 3.3 * 1e6)} and level == "extracted"
+    rec["cell_netlists"] = {"afcml_x": "cells/afcml_x/afcml_x.cdl"}
+    p.write_text(json.dumps(rec))
+    assert liberty.sleep_power(p, "typ", 3.3)[1] == "schematic (CDL)"
+    rec["pass"] = False                                   # mutation: a failed sleep bench
+    p.write_text(json.dumps(rec))
+    with pytest.raises(ValueError):
+        liberty.sleep_power(p, "typ", 3.3)
