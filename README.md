@@ -98,3 +98,19 @@ check_power_grid per supply, the DRC count and the LVS verdict; `flow/rules.json
 The router reads routing abstracts of the cells' LEF (`afcml/block.py abstract`); sequential,
 bias, sleep and tap cells link through a pins-only Liberty written under `build/` until they
 have characterised Liberty. Picture: `reports/block.png`.
+
+### Liberty of the sequential cells, sleep leakage
+
+`afcml/seqchar.py` (target `build/lib/<cell>_<corner>.json`, fragment `mk/seqlib.mk`) characterises
+the latch, flip-flop and divider on their extracted netlists in one ngspice process per cell and
+corner: clock-to-Q/QB NLDM tables over clock transition x load (the latch also D-to-Q while
+transparent), input capacitance, static power, and setup / hold tables of both data edges over data
+x clock transition (10 / 120 ps). Setup and hold are found by bisection, all searches of a cell side
+by side in one transient (the deck moves every data edge with `alter`); the criterion, stated in the
+code and in the Liberty header: the output crosses VREF once towards the captured value with at most
+10 % pushout over the delay at the largest offset (the latch's hold: the held output stays on its
+side of VREF); 1 ps resolution. The Liberty files carry `ff` / `latch` groups (div2: `next_state :
+"IQN"`), and for every cell `leakage_power` when awake (`!VBP & VBN`: the static power) and asleep
+(`VBP & !VBN`, the bias pins as a sleep driver holds them) from `afcml.sleepsim leak`
+(`SLEEP_LEAK`, the schematic-level run by default). `make` re-simulates clock-to-Q and a setup value
+per sequential cell off the grid.
