@@ -1,6 +1,6 @@
-# OpenSTA on the routed netlist: reads the library's Liberty (logic cells, typ) and the
-# pins-only stub of the rest, links every instance, and times the paths through the logic
-# cells (the stub has no arcs: paths into and out of the sequential cells end there).
+# OpenSTA on the routed netlist: reads the library's Liberty (logic and sequential cells, typ)
+# and a pins-only stub of the rest (bias cell, sleep driver, taps), links every instance, and
+# times the paths through the logic and sequential cells (clock-to-Q, setup, hold).
 # Wire parasitics from the flow's extraction (6_final.spef).
 # Environment: AFCML_LIBS, AFCML_NETLIST, AFCML_SDC, AFCML_SPEF.
 foreach lib $::env(AFCML_LIBS) { read_liberty $lib }

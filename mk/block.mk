@@ -5,7 +5,7 @@ BLK        := $(B)/block
 BLK_RES    := $(BLK)/orfs/results/ihp-sg13g2/afcml_block/base
 BLK_LOG    := $(BLK)/orfs/logs/ihp-sg13g2/afcml_block/base
 BLK_CELLS  := $(sort $(shell grep -o '^ *afcml_[a-z0-9_]* ' flow/afcml_block.v))
-BLK_STUB   := $(filter-out $(LOGIC),$(BLK_CELLS))
+BLK_STUB   := $(filter-out $(LOGIC) $(SEQ),$(BLK_CELLS))
 # longest signal pin the router sees (sites), and the pins the flow joins to its bias nets
 BLK_WINDOW := 6
 BLK_LEFS   := $(BLK_CELLS:%=$(BLK)/lef/%.lef)
@@ -14,7 +14,7 @@ block: $(B)/reports/block.json                 ## route the demonstrator block, 
 
 $(BLK)/params.tcl: tech/template.yaml $(B)/kit/rules.json afcml/block.py
 	$(PY) -m afcml.block params --rules $(B)/kit/rules.json --out $@
-$(BLK)/afcml_stub.lib: flow/afcml_block.v afcml/block.py $(foreach c,$(BLK_STUB),cells/$(c)/cell.yaml)
+$(BLK)/afcml_stub.lib: flow/afcml_block.v afcml/block.py mk/block.mk $(foreach c,$(BLK_STUB),cells/$(c)/cell.yaml)
 	$(PY) -m afcml.block stublib --cells "$(BLK_STUB)" --out $@
 # one rule per cell: a pattern rule substitutes only the first % of cells/%/%.lef
 define BLK_LEF_RULE
