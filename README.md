@@ -95,9 +95,9 @@ the kit DRC (`--no_density`) and the kit LVS (flat; the NWells are one net by th
 ports checked by label) against a CDL made by `afcml/vlog2cdl.py` from the same Verilog and the
 cells' hand-written CDL. `build/reports/block.json` holds cells, size, route violations,
 check_power_grid per supply, the DRC count and the LVS verdict; `flow/rules.json` pins them.
-The router reads routing abstracts of the cells' LEF (`afcml/block.py abstract`); sequential,
-bias, sleep and tap cells link through a pins-only Liberty written under `build/` until they
-have characterised Liberty. Picture: `reports/block.png`.
+The router reads routing abstracts of the cells' LEF (`afcml/block.py abstract`); logic and
+sequential cells link through `views/afcml_typ.lib`, the bias cell, sleep driver and taps through a
+pins-only Liberty written under `build/` (they have no timing arcs). Picture: `reports/block.png`.
 
 ### Liberty of the sequential cells, sleep leakage
 
