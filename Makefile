@@ -82,7 +82,7 @@ endef
 $(foreach c,$(SIMCELLS),$(foreach k,$(CORNERS),$(eval $(call SIM_RULE,$(c),$(k)))))
 
 # ---- records ----------------------------------------------------------------------------
-records: drc lvs sim array qa verilog liberty $(CELLS:%=$(B)/reports/lef/%.json) $(CELLS:%=$(B)/reports/orig/%.json)                           ## per-cell sign-off records and the table
+records: drc lvs sim array qa verilog liberty power $(CELLS:%=$(B)/reports/lef/%.json) $(CELLS:%=$(B)/reports/orig/%.json)                           ## per-cell sign-off records and the table
 	$(PY) -m afcml.records --build $(B) --cells "$(CELLS)" --candidates "$(CANDIDATE)" --corners "$(CORNERS)"
 
 test: all                                      ## build and verify every cell, then the test suite
@@ -151,3 +151,5 @@ qa: $(CELLS:%=$(B)/reports/qa/%.json)          ## template QA deck (height, grid
 $(B)/reports/qa/%.json: $(B)/gds/%.gds klayout/template_qa.drc tech/template.yaml afcml/qa.py
 	@mkdir -p $(@D)
 	$(KLTMP) $(PY) -m afcml.qa --gds $< --top $* --rules $(B)/kit/rules.json --report $@ || true
+
+include mk/power.mk

@@ -46,6 +46,7 @@ from afcml.sim import (BIAS_CDL, BIAS_PINS, REPO, SUPPLY_YAML, NetlistError, Sim
                        logic_spec, r6, raw, read_netlist, run_ngspice, soa_lines, subckt_text,
                        value_at)
 from afcml.sim import header as sim_header
+from afcml.fileio import write_atomic
 
 SLEEP_YAML = REPO / "tech" / "sleep.yaml"
 PACKAGE_YAML = REPO / "tech" / "package.yaml"
@@ -117,10 +118,9 @@ def devices(sc: Subckt) -> list:
     return out
 
 
-def undriven_nets(sc: Subckt) -> list[str]:
-    """Internal nets that only MOS gates touch: nothing sets their level."""
-    pins = {p.lower() for p in sc.pins}
-    gate, other = set(), set()
+def _net_roles(sc: Subckt) -> tuple[set, set, set]:
+    """(MOS gate nets, nets a DC path touches, nets a capacitor touches) of sc's body."""
+    gate, other, cap = set(), set(), set()
     for line in sc.body:
         d = parse_dev(line)
         toks = line.split()
@@ -129,15 +129,36 @@ def undriven_nets(sc: Subckt) -> list[str]:
             other.update(n.lower() for i, n in enumerate(d[2]) if i != 1)
         elif d:
             other.update(n.lower() for n in d[2])
+        elif toks and toks[0][0].upper() == "C":
+            # extracted capacitances set no DC level
+            cap.update(t.lower() for t in toks[1:3])
         elif toks:
             other.update(t.lower() for t in toks[1:3])
+    return gate, other, cap
+
+
+def undriven_nets(sc: Subckt) -> list[str]:
+    """Internal nets that only MOS gates (and capacitors) touch: nothing sets their level."""
+    pins = {p.lower() for p in sc.pins}
+    gate, other, _ = _net_roles(sc)
     return sorted(n for n in gate - other - pins if n != "0")
+
+
+def cap_only_nets(sc: Subckt) -> list[str]:
+    """Internal nets that only extracted capacitors touch (metal without a device, such as a
+    pass-through track): no DC path at all, so the operating point is singular without a tie."""
+    pins = {p.lower() for p in sc.pins}
+    gate, other, cap = _net_roles(sc)
+    return sorted(n for n in cap - gate - other - pins if n != "0")
 
 
 def with_sub_pin(sc: Subckt, float_to: str | None = None, float_r: float = 1e9) -> Subckt:
     """Copy of sc with the substrate (node 0 in the converted body) as an extra pin SUBX, and, if
     float_to is a pin name, every undriven net tied to it through float_r."""
     body = [" ".join(SUBPIN if t == "0" else t for t in line.split()) for line in sc.body]
+    # a capacitor-only net carries no DC current whatever it is tied to: the tie only makes the
+    # matrix regular (unlike rshunt, which would draw current from every node at VDD)
+    body += [f"RCAPONLY_{n} {n} {SUBPIN} {float_r:g}" for n in cap_only_nets(sc)]
     if float_to:
         body += [f"RFLOAT_{n} {n} {float_to} {float_r:g}" for n in undriven_nets(sc)]
     return Subckt(sc.name, sc.pins + [SUBPIN], body)
@@ -209,6 +230,17 @@ def logic_cells() -> list[str]:
         if d.get("kind") == "logic" and d.get("function"):
             out.append(p.parent.name)
     return out
+
+
+def cell_netlist(name: str, netlist_dir: str | None) -> Path:
+    """A cell's netlist: DIR/CELL.spice (the extracted ones, build/pex) or DIR/CELL/CELL.cdl;
+    the hand-written CDL when no directory is given."""
+    if not netlist_dir:
+        return REPO / "cells" / name / f"{name}.cdl"
+    for p in (Path(netlist_dir) / f"{name}.spice", Path(netlist_dir) / name / f"{name}.cdl"):
+        if p.exists():
+            return p
+    raise NetlistError(f"{netlist_dir}: no netlist of {name} ({name}.spice or {name}/{name}.cdl)")
 
 
 def load_cell(name: str, netlist: Path):
@@ -287,8 +319,7 @@ def run_leak(args) -> dict:
     names = logic_cells() if args.cells == "all" else args.cells.split(",")
     cells = []
     for n in names:
-        nl = Path(args.netlist_dir) / n / f"{n}.cdl" if args.netlist_dir else REPO / "cells" / n / f"{n}.cdl"
-        sc, spec = load_cell(n, nl)
+        sc, spec = load_cell(n, cell_netlist(n, args.netlist_dir))
         cells.append((n, sc, spec))
     bias = load_bias(Path(args.bias))
     drv = load_driver(Path(args.driver))
@@ -332,6 +363,7 @@ def run_leak(args) -> dict:
     log, dt = run_ngspice(deck, work, timeout=args.timeout, extra=extra)
 
     res = {"run": "leak", "driver": drv.name, "driver_netlist": str(args.driver), "bias": str(args.bias),
+           "cell_netlists": {n: str(cell_netlist(n, args.netlist_dir)) for n in names},
            "corners": {}, "undriven_nets": floating, "margin": lk["margin"],
            "level_rise": lk["level_rise"], "ngspice_seconds": round(dt, 2), "work_dir": str(work)}
     fails = []
@@ -500,7 +532,7 @@ def run_wake(args) -> dict:
     vdd, dv = sup["vdd"], sup["dv"]
     chk = sup["checks"]
     corners = args.corners.split(",")
-    blk, spec = load_cell(wk["block"], REPO / "cells" / wk["block"] / f"{wk['block']}.cdl")
+    blk, spec = load_cell(wk["block"], cell_netlist(wk["block"], args.netlist_dir))
     if spec.outputs[:1] != ["Y"] or len(spec.inputs) != 1:
         raise NetlistError(f"{wk['block']}: the wake-up chain wants a buffer (one input, output Y)")
     drvpath = Path(args.driver) if args.driver else REPO / "cells" / wk["driver"] / f"{wk['driver']}.cdl"
@@ -523,7 +555,8 @@ def run_wake(args) -> dict:
         "\n".join(ctl) + "\n.end\n"
     work = Path(args.work) if args.work else Path(args.out).with_suffix("")
     log, dt = run_ngspice(deck, work, timeout=args.timeout, extra=extra)
-    res = {"run": "wake", "block": wk["block"], "n": wk["n"], "driver": drv.name,
+    res = {"run": "wake", "block": wk["block"], "n": wk["n"], "driver": drv.name, "bias": str(args.bias),
+           "block_netlist": str(cell_netlist(wk["block"], args.netlist_dir)),
            "driver_netlist": str(drvpath), "package": pkg, "schedule": wk,
            "ngspice_seconds": round(dt, 2), "work_dir": str(work), "corners": {}}
     fails = []
@@ -620,10 +653,19 @@ def run_wake(args) -> dict:
 
 
 # --------------------------------------------------------------------------------------------
+def level(paths: list[str]) -> str:
+    """How the netlists of a run were made, from their names (build/pex/*.spice are extracted)."""
+    kinds = {"extracted (klayout-pex CC)" if p.endswith(".spice") else "schematic (hand-written CDL)"
+             for p in paths}
+    return " and ".join(sorted(kinds))
+
+
 def markdown(leak: dict | None, wakes: list[dict]) -> str:
     """A summary table of leak and wake results (JSON files of this module)."""
     out = ["# Sleep: sleep currents and wake-up (afcml.sleepsim)", ""]
     if leak:
+        out += [f"Netlists: cells and driver {level(list(leak.get('cell_netlists', {}).values()) + [leak['driver_netlist']])}, "
+                f"bias cell {level([leak['bias']])} (its operating point as ideal sources).", ""]
         cs = list(leak["corners"])
         out += [f"Sleep current per cell (bias -> {leak['driver']} asleep -> cell; the larger of the "
                 f"VDD and VSS currents over the input levels VDD-dV and VDD) and its bound "
@@ -642,7 +684,9 @@ def markdown(leak: dict | None, wakes: list[dict]) -> str:
     for w in wakes:
         out += [f"Wake-up: {w['n']} x {w['block']} behind {w['driver']}, package L {w['package']['vdd_pin']['l']:g} H, "
                 f"R {w['package']['vdd_pin']['r']:g} ohm, C {w['package']['vdd_pin']['c']:g} F per pin; "
-                f"staged: SLEEPD = SLEEP delayed {w['schedule']['stage_delay'] * 1e9:g} ns.", "",
+                f"staged: SLEEPD = SLEEP delayed {w['schedule']['stage_delay'] * 1e9:g} ns. "
+                f"Netlists: block and driver {level([w.get('block_netlist', '.cdl'), w['driver_netlist']])}, "
+                f"bias cell {level([w.get('bias', '.cdl')])}.", "",
                 "| corner | mode | awake | I active (mA) | wake VDD / VSS bounce (mV) | wake di/dt (mA/ns) | "
                 "t wake (ns) | VREF dev wake (mV) | sleep VDD / VSS bounce (mV) | sleep di/dt (mA/ns) | "
                 "t off (ns) | VREF dev sleep (mV) |", "|---|---|---|---|---|---|---|---|---|---|---|---|"]
@@ -656,6 +700,10 @@ def markdown(leak: dict | None, wakes: list[dict]) -> str:
                            f"{sl['vdd_bounce_mV']:.2f} / {sl['vss_bounce_mV']:.2f} | {sl['didt_max_mA_per_ns']:.2f} | "
                            f"{sl['t_off_ns']:.0f} | {sl['vref_dev_max_mV']:.0f} |")
         out.append("")
+        if any(not v["abrupt"]["awake"] for v in w["corners"].values()):
+            out += ["Abrupt (SLEEPD tied to SLEEP) did not wake this block: the tails come up into loads "
+                    "that are still off, the HBTs saturate, their base current pulls VREF down (the VREF "
+                    "deviation above) and the bias cell stays in its second stable state.", ""]
     return "\n".join(out) + "\n"
 
 
@@ -671,10 +719,11 @@ def main(argv=None) -> int:
         p.add_argument("--sleep-yaml", default=str(SLEEP_YAML))
         p.add_argument("--work", default=None, help="run directory (default: --out without .json)")
         p.add_argument("--timeout", type=float, default=1800)
+        p.add_argument("--netlist-dir", default=None,
+                       help="cell netlists DIR/CELL.spice (extracted) or DIR/CELL/CELL.cdl (default: cells/ CDL)")
     lp = sp.choices["leak"]
     lp.add_argument("--cells", default="all", help="comma list of logic cells, or all")
     lp.add_argument("--driver", default=str(REPO / "cells" / "afcml_sleep_1" / "afcml_sleep_1.cdl"))
-    lp.add_argument("--netlist-dir", default=None, help="cell netlists DIR/CELL/CELL.cdl (default cells/)")
     wp = sp.choices["wake"]
     wp.add_argument("--driver", default=None, help="driver netlist (default: tech/sleep.yaml wake.driver)")
     wp.add_argument("--package", default=str(PACKAGE_YAML))
@@ -688,7 +737,7 @@ def main(argv=None) -> int:
     if args.run == "report":
         leak = json.loads(Path(args.leak).read_text()) if args.leak else None
         wakes = [json.loads(Path(w).read_text()) for w in args.wake]
-        Path(args.out).write_text(markdown(leak, [w for w in wakes if "corners" in w]))
+        write_atomic(args.out, markdown(leak, [w for w in wakes if "corners" in w]))
         return 0
     out = Path(args.out)
     out.parent.mkdir(parents=True, exist_ok=True)
@@ -697,9 +746,9 @@ def main(argv=None) -> int:
     except (NetlistError, SimError) as e:
         kind = "netlist" if isinstance(e, NetlistError) else "simulation"
         print(f"afcml.sleepsim: {kind} error: {e}", file=sys.stderr)
-        out.write_text(json.dumps({"run": args.run, "pass": False, "error": str(e)}, indent=1))
+        write_atomic(out, json.dumps({"run": args.run, "pass": False, "error": str(e)}, indent=1))
         return 2
-    out.write_text(json.dumps(res, indent=1))
+    write_atomic(out, json.dumps(res, indent=1))
     print(f"afcml.sleepsim {args.run}: {'PASS' if res['pass'] else 'FAIL'} "
           f"({res['ngspice_seconds']} s ngspice) -> {out}")
     for f in res["failures"]:

@@ -1,0 +1,40 @@
+# ---- sleep benches and the power model on the extracted netlists (afcml.sleepsim, afcml.gating,
+# afcml.cmospower, afcml.power); `power` is part of `records`. Outputs: build/sleep/*.json,
+# build/power/*.json, and the committed reports/sleep.md, reports/power.md, reports/power_*.png.
+.PHONY: sleep power
+PX        := $(B)/pex
+GATED     := afcml_buf_1 afcml_buf_4
+pex: $(SLEEPDRV:%=$(PX)/%.spice)
+
+sleep: $(B)/sleep/leak.json $(B)/sleep/wake.json $(B)/sleep/wake_1.json reports/sleep.md   ## sleep currents and wake-up on extracted netlists
+SLEEP_DEPS := $(PX)/afcml_bias.spice afcml/sleepsim.py afcml/sim.py tech/sleep.yaml tech/supply.yaml
+$(B)/sleep/leak.json: $(LOGIC:%=$(PX)/%.spice) $(PX)/afcml_sleep_1.spice $(SLEEP_DEPS)
+	@mkdir -p $(@D); echo "[sleep] leak"
+	$(PY) -m afcml.sleepsim leak --cells all --netlist-dir $(PX) --driver $(PX)/afcml_sleep_1.spice \
+	  --bias $(PX)/afcml_bias.spice --out $@ || true
+$(B)/sleep/wake.json: $(PX)/afcml_buf_4.spice $(PX)/afcml_sleep_4.spice tech/package.yaml $(SLEEP_DEPS)
+	@mkdir -p $(@D); echo "[sleep] wake 16 x afcml_buf_4"
+	$(PY) -m afcml.sleepsim wake --netlist-dir $(PX) --driver $(PX)/afcml_sleep_4.spice \
+	  --bias $(PX)/afcml_bias.spice --out $@ || true
+$(B)/sleep/wake_1.json: $(PX)/afcml_buf_1.spice $(PX)/afcml_sleep_1.spice tech/package.yaml $(SLEEP_DEPS)
+	@mkdir -p $(@D); echo "[sleep] wake 16 x afcml_buf_1"
+	$(PY) -m afcml.sleepsim wake --block afcml_buf_1 --netlist-dir $(PX) --driver $(PX)/afcml_sleep_1.spice \
+	  --bias $(PX)/afcml_bias.spice --out $@ || true
+reports/sleep.md: $(B)/sleep/leak.json $(B)/sleep/wake.json $(B)/sleep/wake_1.json
+	$(PY) -m afcml.sleepsim report --leak $< --wake $(B)/sleep/wake.json $(B)/sleep/wake_1.json --out $@
+
+power: $(B)/power/power.json                   ## power model: eq. 4-13 of seed 000 on our cells, kit CMOS crossover
+GATE_DEPS := $(PX)/afcml_bias.spice afcml/gating.py afcml/sleepsim.py tech/power.yaml tech/sleep.yaml tech/supply.yaml
+$(B)/power/gating_afcml_buf_1.json: $(PX)/afcml_buf_1.spice $(PX)/afcml_sleep_1.spice $(GATE_DEPS)
+$(B)/power/gating_afcml_buf_4.json: $(PX)/afcml_buf_4.spice $(PX)/afcml_sleep_4.spice $(GATE_DEPS)
+$(B)/power/gating_afcml_buf_%.json:
+	@mkdir -p $(@D); echo "[power] gating 16 x afcml_buf_$*"
+	$(PY) -m afcml.gating --block afcml_buf_$* --n 16 --driver $(PX)/afcml_sleep_$*.spice --netlist-dir $(PX) \
+	  --bias $(PX)/afcml_bias.spice --out $@ || true
+$(B)/power/cmos.json: afcml/cmospower.py tech/power.yaml
+	@mkdir -p $(@D); echo "[power] kit CMOS cells"
+	$(PY) -m afcml.cmospower --out $@ || true
+$(B)/power/power.json: $(GATED:%=$(B)/power/gating_%.json) $(B)/power/cmos.json $(B)/sleep/leak.json reports/sleep.md \
+    $(foreach c,$(LOGIC),$(foreach k,$(CORNERS),$(B)/sim/$(c)_$(k).json)) afcml/power.py afcml/powerreport.py
+	$(PY) -m afcml.power --build $(B) --cells "$(LOGIC)" --gating $(GATED:%=$(B)/power/gating_%.json) \
+	  --leak $(B)/sleep/leak.json --cmos $(B)/power/cmos.json --out $@ --md reports/power.md --png-dir reports || true
