@@ -39,10 +39,14 @@ from afcml.cmospower import POWER_YAML
 
 NMOD = {"sg13_hv_pmos": "nsg13_hv_pmos", "sg13_hv_nmos": "nsg13_hv_nmos",
         "sg13_lv_pmos": "nsg13_lv_pmos", "sg13_lv_nmos": "nsg13_lv_nmos"}
-# MOS terminal index -> the model's capacitances that make up its total: PSP's cgg / cdd / css
-# leave out the overlap (cgsol, cgdol) and junction (cjd, cjs) parts (checked against the charge
-# of a ramped terminal in ngspice: with them the charge matched to 0.1 %)
-TERM_CAP = {0: ("cdd", "cjd", "cgdol"), 1: ("cgg", "cgsol", "cgdol"), 2: ("css", "cjs", "cgsol")}
+# The quasi-static charge of a MOS terminal k (d 0, g 1, s 2, b 3): dQ_k = C_kk dV_k - sum C_kj dV_j.
+# PSP's cgg / cdd / css (and cgd, cgs, ...) leave out the overlap (cgsol, cgdol) and junction
+# (cjd, cjs) parts, which are added here. Checked in ngspice on one sg13_hv_pmos with gate, drain
+# and source ramped: the gate charge matched the gate current's integral to 0.02 %.
+SELF_CAP = {0: ("cdd", "cjd", "cgdol"), 1: ("cgg", "cgsol", "cgdol"), 2: ("css", "cjs", "cgsol")}
+CROSS_CAP = {0: {1: ("cdg", "cgdol"), 2: ("cds",), 3: ("cdb", "cjd")},
+             1: {0: ("cgd", "cgdol"), 2: ("cgs", "cgsol"), 3: ("cgb",)},
+             2: {0: ("csd",), 1: ("csg", "cgsol"), 3: ("csb", "cjs")}}
 GATE_SRC = ["VDDD", "VSL", "VSLD", "VBPS", "VBNS"]   # the gating's sources
 
 
@@ -68,24 +72,24 @@ def net_caps(sc: Subckt) -> dict[str, float]:
 
 
 def spice_value(s: str) -> float:
-    m = re.fullmatch(r"([-+0-9.eE]+)([a-zA-Z]*)", s)
+    """A capacitance as kpex writes it (0.3f, 2e-15, 1pF)."""
+    scale = {"": 1, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
+    m = re.fullmatch(r"([-+0-9.eE]+?)([fpnum]?)(f?)", s.lower())
     if not m:
         raise NetlistError(f"bad capacitance value {s}")
-    scale = {"": 1, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
-    unit = m.group(2).lower()
-    unit = unit[:1] if unit[:1] in scale else ""
+    unit = m.group(2) or ("f" if m.group(3) else "")
     return float(m.group(1)) * scale[unit]
 
 
-def mos_terms(sc: Subckt, nets: set[str]) -> list[tuple[str, str, int, str]]:
-    """(instance, model, terminal index, net) of every MOS terminal d/g/s on one of nets."""
+def mos_terms(sc: Subckt, nets: set[str]) -> list[tuple[str, str, int, list[str]]]:
+    """(instance, model, terminal index, its four nets) of every MOS terminal d/g/s on one of nets."""
     out = []
     for line in sc.body:
         d = parse_dev(line)
         if d and d[0] == "mos":
             for k in (0, 1, 2):
                 if d[2][k].lower() in nets:
-                    out.append((d[1].lower(), d[3], k, d[2][k].lower()))
+                    out.append((d[1].lower(), d[3], k, [x.lower() for x in d[2]]))
     return out
 
 
@@ -156,9 +160,11 @@ def run(args) -> dict:
     nets = sorted(x for x in driver_nets(drv) if x not in FIXED and (x not in dpins or x in PIN_NET))
     dterms = mos_terms(drv, set(nets))
     bterms = mos_terms(blk, {"vbp", "vbn"})
-    caps = [[f"@n.{x}.{i}.{NMOD[m]}[{p}]" for p in TERM_CAP[k]]
-            for x, terms in (("xdrv", dterms), ("xb0", bterms)) for i, m, k, _ in terms]
-    volts = [f"v({PIN_NET.get(x, 'xdrv.' + x)})" for x in nets]
+    contrib = charge_terms(drv, blk, spec, nets, dterms, bterms, args.n)
+    sc_terms = crowbar_terms(drv, nets)
+    saves = sorted({p for c in contrib if isinstance(c[1], tuple) for p in c[1]} |
+                   {x[2] for terms in sc_terms.values() for x in terms} |
+                   {f"v({k})" for c in contrib for k in (c[0], c[2]) if k})
     cur = [f"i({s.lower()})" for s in GATE_SRC + ["VDDB", "VSVBP", "VSVBN"]]
     corners = args.corners.split(",")
     extra, ctl = {}, [".control", "set filetype=ascii"]
@@ -169,7 +175,7 @@ def run(args) -> dict:
         extra[f"bias_{c}.cir"] = bias_circuit(sup, c, bias)
         extra[f"gate_{c}.cir"] = circuit(sup, c, drv, blk, spec, args.n, sched)
         ctl += [f"source bias_{c}.cir", "op", *BIAS_FROM_OP, f"source gate_{c}.cir", *BIAS_SET,
-                "save " + " ".join(cur + volts + ["v(vbpi)", "v(vbni)"] + [p for cs in caps for p in cs]),
+                "save " + " ".join(cur + saves + ["v(vbpi)", "v(vbni)", "v(slp)", "v(slpd)"]),
                 f"tran {tmax / 10:g} {sched['stop']:g} 0 {tmax:g}", f"write tran_{c}.raw all"]
     deck = "* afcml.gating: the circuits are sourced in turn\nV0 n0 0 0\nR0 n0 0 1\n" + \
         "\n".join(ctl + [".endc"]) + "\n.end\n"
@@ -184,57 +190,151 @@ def run(args) -> dict:
     dcaps, bcaps = net_caps(drv), net_caps(blk)
     for c in corners:
         tr = raw(work, f"tran_{c}.raw")
-        cnet = net_cap_waves(tr, nets, dcaps, bcaps, dterms, bterms, caps, args.n)
         res["corners"][c] = {"energy": energies(tr, sched, pw, vdd),
-                             "charge": charges(tr, nets, cnet, sched, pw),
+                             "charge": charges(tr, nets, [x for x in contrib if x[2] is None], sched, pw),
+                             "charge_full": charges(tr, nets, contrib, sched, pw),
+                             "crowbar": crowbar(tr, sc_terms, sched, pw, vdd),
                              "c_ext_fF": {x: r6((dcaps.get(x, 0.0) + (args.n * bcaps.get(x, 0.0) if x in ("vbp", "vbn") else 0.0)) * 1e15) for x in nets}}
     return res
 
 
-def wave(tr, x: str) -> list[float]:
-    key = PIN_NET.get(x, "xdrv." + x)
-    if key not in tr:
-        raise SimError(f"no voltage of net {x} ({key}) in the simulator output")
-    return tr[key]
+def node_key(space: str, net: str, blk_pins: dict[str, str | None]) -> str | None:
+    """The raw-file name of a net of the driver (space 'xdrv') or of block copy 0 ('xb0');
+    None for a net held by an ideal source (its voltage does not move)."""
+    if net in ("0", SUBPIN.lower()):
+        return None
+    if space == "xdrv":
+        if net in FIXED:
+            return None
+        return PIN_NET.get(net, f"xdrv.{net}")
+    if net in blk_pins:
+        return blk_pins[net]
+    return f"xb0.{net}"
 
 
-def net_cap_waves(tr, nets, dcaps, bcaps, dterms, bterms, caps, n) -> dict[str, list[float]]:
-    """C(t) of every moving net: extracted C plus its devices' terminal capacitances at each
-    time point (the model at the operating point the transient passes through)."""
-    npts = len(tr["time"])
-    out = {}
-    for x in nets:
-        c0 = dcaps.get(x, 0.0) + (n * bcaps.get(x, 0.0) if x in ("vbp", "vbn") else 0.0)
-        out[x] = [c0] * npts
-    for j, (_, _, _, net) in enumerate(dterms + bterms):
-        mult = n if j >= len(dterms) else 1
-        for p in caps[j]:
-            w = tr.get(p.lower())
-            if w is None:
-                raise SimError(f"no {p} in the simulator output")
-            out[net] = [a + mult * b for a, b in zip(out[net], w)]
+def charge_terms(drv, blk, spec, nets, dterms, bterms, n) -> list[tuple]:
+    """The charge model of the moving nets: (net key, coefficient, other net key or None, weight);
+    dQ(net) = sum coefficient x (dV(net) if other is None else -dV(other)) x weight. Coefficient:
+    a tuple of model capacitances (summed) or a number (an extracted C). Block terms count n times."""
+    bpins = {"vbp": "vbp", "vbn": "vbn", "vref": None, "vdd": None, "vnw": None, "vss": None,
+             "sub!": None, spec.inputs[0].lower(): None,
+             **{o.lower(): f"b0_{o.lower()}" for o in spec.outputs}}
+    out = []
+    for space, terms, w in (("xdrv", dterms, 1), ("xb0", bterms, n)):
+        for inst, m, k, nodes in terms:
+            me = node_key(space, nodes[k], bpins)
+            par = lambda names: tuple(f"@n.{space}.{inst}.{NMOD[m]}[{p}]" for p in names)  # noqa: E731
+            out.append((me, par(SELF_CAP[k]), None, w))
+            for j, names in CROSS_CAP[k].items():
+                other = node_key(space, nodes[j], bpins)
+                if other and other != me:
+                    out.append((me, par(names), other, w))
+    for space, sc, w, keep in (("xdrv", drv, 1, set(nets)), ("xb0", blk, n, {"vbp", "vbn"})):
+        for line in sc.body:
+            t = line.split()
+            if not (t and t[0][0].upper() == "C" and len(t) >= 4):
+                continue
+            a, b, c = t[1].lower(), t[2].lower(), spice_value(t[3])
+            for x, y in ((a, b), (b, a)):
+                if x in keep:
+                    me, other = node_key(space, x, bpins), node_key(space, y, bpins)
+                    out.append((me, c, None, w))
+                    if other and other != me:
+                        out.append((me, c, other, w))
     return out
 
 
-def charges(tr, nets, cnet, sched, pw) -> dict:
-    """Per net and window: the charge C(V) dV put on it while it rises (q_up) and taken off
-    while it falls (q_down), and its levels at the window ends."""
+def charges(tr, nets, contrib, sched, pw) -> dict:
+    """Per moving net and window: the charge flowing onto it (q_up) and off it (q_down) by the
+    charge model, and its levels at the window ends."""
     t = tr["time"]
     t1, t2 = sched["t1"], sched["t2"]
     wins = {"on": (t1, t1 + pw["gating"]["w_on"]), "off": (t2, t2 + pw["gating"]["w_off"])}
+    dq: dict[str, list[float]] = {}
+    for me, coef, other, w in contrib:
+        v = tr[(other or me).lower()] if (other or me).lower() in tr else None
+        if v is None:
+            raise SimError(f"no voltage of {other or me} in the simulator output")
+        cw = [float(coef)] * len(t) if isinstance(coef, float) else \
+            [sum(x) for x in zip(*(tr[p.lower()] for p in coef))]
+        sign = -1.0 if other else 1.0
+        acc = dq.setdefault(me, [0.0] * len(t))
+        for j in range(1, len(t)):
+            acc[j] += sign * w * 0.5 * (cw[j] + cw[j - 1]) * (v[j] - v[j - 1])
     out = {}
     for x in nets:
-        v, c = wave(tr, x), cnet[x]
+        key = node_key("xdrv", x, {})
+        steps, v = dq.get(key, [0.0] * len(t)), tr[key.lower()]
         rec = {}
-        for w, (a, b) in wins.items():
-            up = dn = 0.0
-            for j in range(1, len(t)):
-                if a <= t[j - 1] and t[j] <= b:
-                    dq = 0.5 * (c[j] + c[j - 1]) * (v[j] - v[j - 1])
-                    up, dn = (up + dq, dn) if dq > 0 else (up, dn - dq)
-            rec[w] = {"q_up_fC": r6(up * 1e15), "q_down_fC": r6(dn * 1e15),
-                      "v0": r6(value_near(t, v, a)), "v1": r6(value_near(t, v, b))}
+        for wn, (a, b) in wins.items():
+            js = [j for j in range(1, len(t)) if a <= t[j - 1] and t[j] <= b]
+            sel = [steps[j] for j in js]
+            rec[wn] = {"q_up_fC": r6(sum(q for q in sel if q > 0) * 1e15),
+                       "q_down_fC": r6(-sum(q for q in sel if q < 0) * 1e15),
+                       # energy into the net's capacitances: sum of v dQ
+                       "w_fJ": r6(sum(0.5 * (v[j] + v[j - 1]) * steps[j] for j in js) * 1e15),
+                       "v0": r6(value_near(t, v, a)), "v1": r6(value_near(t, v, b))}
         out[x] = rec
+    return out
+
+
+def crowbar_terms(drv: Subckt, nets) -> dict[str, list[tuple[str, str | None, str]]]:
+    """Per moving net of the driver, its MOS channels: (p or n, the net at the channel's other
+    end (None: VSS), ids vector). PSP's ids is a magnitude: the direction comes from the voltages."""
+    out: dict[str, list] = {}
+    for line in drv.body:
+        d = parse_dev(line)
+        if not (d and d[0] == "mos"):
+            continue
+        for k, o in ((0, 2), (2, 0)):
+            x = d[2][k].lower()
+            if x in nets:
+                other = d[2][o].lower()
+                key = "vdd" if other == "vdd" else node_key("xdrv", other, {}) if other not in FIXED else \
+                    {"vbp_i": "vbpi", "vbn_i": "vbni"}.get(other)
+                out.setdefault(x, []).append((MOS[d[3]], key, f"@n.xdrv.{d[1].lower()}.{NMOD[d[3]]}[ids]"))
+    return out
+
+
+# the bias nets and the levels their through-current runs between: VBP from VDD (MPS) to VBP_I
+# (the pass devices), VBN from VBN_I (the pass devices) to VSS (the parking sink)
+BIAS_NETS = {"vbp": ("vdd", "vbpi"), "vbn": ("vbni", None)}
+
+
+def crowbar(tr, sc_terms, sched, pw, vdd) -> dict:
+    """The short-circuit (crowbar) part of each net's channel currents: the current that enters
+    through its PMOS and leaves through its NMOS at once, min(in_p, out_n), whose charge runs from
+    VDD to VSS; for VBP / VBN the current in from one level and out to the other (BIAS_NETS).
+    The paper's eq. (9) / (10) count capacitive energy only. Charge and energy per window."""
+    t = tr["time"]
+    n = len(t)
+    t1, t2 = sched["t1"], sched["t2"]
+    wins = {"on": (t1, t1 + pw["gating"]["w_on"]), "off": (t2, t2 + pw["gating"]["w_off"])}
+    out = {}
+    for x, terms in sc_terms.items():
+        vx = tr[node_key("xdrv", x, {}).lower()]
+        ip, on = [0.0] * n, [0.0] * n
+        for kind, other, key in terms:
+            w = tr.get(f"i({key.lower()})") or tr.get(key.lower())     # currents come back as i(@...)
+            if w is None:
+                raise SimError(f"no {key} in the simulator output")
+            vo = [vdd] * n if other == "vdd" else [0.0] * n if other is None else tr[other.lower()]
+            for j in range(n):
+                into = w[j] if vo[j] > vx[j] else -w[j]
+                if x in BIAS_NETS:             # any channel: in from the supply side, out to the other
+                    ip[j] += max(into, 0.0)
+                    on[j] += max(-into, 0.0)
+                elif kind == "p":
+                    ip[j] += into
+                else:
+                    on[j] -= into
+        cb = [min(max(a, 0.0), max(b, 0.0)) for a, b in zip(ip, on)]
+        top, low = BIAS_NETS.get(x, ("vdd", None))
+        vt = [vdd] * n if top == "vdd" else tr[top]
+        vl = [0.0] * n if low is None else tr[low]
+        pw_ = [c * (a - b) for c, a, b in zip(cb, vt, vl)]
+        out[x] = {w: {"q_fC": r6(integrate(t, cb, a, b) * 1e15), "e_fJ": r6(integrate(t, pw_, a, b) * 1e15)}
+                  for w, (a, b) in wins.items()}
     return out
 
 
@@ -248,12 +348,13 @@ def energies(tr, sched, pw, vdd) -> dict:
     the charge of the control sources, and the steady powers just before the edges."""
     t = tr["time"]
     lev = {"vddd": vdd, "vddb": vdd, "vbps": tr["vbpi"], "vbns": tr["vbni"], "vsl": tr["slp"],
-           "vsld": tr["slpd"]}
+           "vsld": tr["slpd"], "vsvbp": tr["vbp"], "vsvbn": tr["vbn"]}
     t1, t2, t3 = sched["t1"], sched["t2"], sched["t3"]
     w_on, w_off = pw["gating"]["w_on"], pw["gating"]["w_off"]
     out = {}
-    for s in [x.lower() for x in GATE_SRC] + ["vddb"]:
-        i = [-x for x in tr[f"i({s})"]]          # out of the source's + terminal
+    for s in [x.lower() for x in GATE_SRC] + ["vddb", "vsvbp", "vsvbn"]:
+        # out of the source's + terminal; the sense sources: into the block's VBP / VBN
+        i = [(1 if s.startswith("vsv") else -1) * x for x in tr[f"i({s})"]]
         v = lev[s]
         p = [(v if isinstance(v, float) else v[j]) * i[j] for j in range(len(t))]
         out[s] = {"on_J": integrate(t, p, t1, t1 + w_on), "off_J": integrate(t, p, t2, t2 + w_off),

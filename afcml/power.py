@@ -13,21 +13,19 @@ and build/power/cmos.json (afcml.cmospower: the kit's CMOS cells). Equations of 
   (11)     P_AV = alpha P_active + (1 - alpha) P_sleep + (E_ON + E_OFF) / T
   (13)     P_AV ~ alpha P_active + (1 - alpha) P_sleep          (the crossover with kit CMOS)
 Effective capacitances (afcml.gating): C(t) of each net = extracted C + the model's terminal
-capacitances at the operating points of the transient; Q = integral of C(V) dV while the net
-rises; C_G1 = sum of Q_up over the driver's control nets per cycle / VDD, C_G2 = Q_down(VBP) /
-(VDD - V_BP) at turn-on, C_G3 = Q_up(VBN) / V_BN at turn-on.
-Measured energies:
-  E_ON / E_OFF  energy drawn from VDD by the gating in the window after the SLEEP edge: VDD x the
-                charge of the driver's VDD, of the control inputs (as a CMOS gate on VDD would
-                deliver it: rising edges only) and of VBN_I (which the bias cell takes from VDD);
-                its model (9') / (10') is VDD x the charges the nets take from those supplies.
-  cycle         energy dissipated per cycle by the gating: the net energy of the driver's VDD,
-                the control inputs (rising charge x VDD) and the ideal bias sources VBP_I, VBN_I
-                (the charge VBP returns at V_BP comes back). Over a cycle this is what (9) + (10)
-                state; per edge the paper's halves are a split of it, not a measurable quantity.
-  P_AV          energy drawn from VDD by block and gating over one period / T; (11) with the
-                staged wake's block term: the block ramps up over the staging and draws until its
-                tails are off, E_ON,blk / E_OFF,blk = the block's energy above n P_active (after
+capacitances at the operating points of the transient; Q = integral of C(V) dV; C_G1 = the
+control nets' charge per cycle / VDD, C_G2 = |dQ(VBP)| / (VDD - V_BP), C_G3 = dQ(VBN) / V_BN.
+Measured (afcml.gating's transient of one schedule period):
+  E_ON / E_OFF  energy dissipated by the gating in the window after the SLEEP edge: net energy of
+                the driver's VDD, the ideal bias sources VBP_I / VBN_I and the control inputs (as
+                CMOS gates on VDD: rising charge x VDD), minus the change of the energy stored in
+                the nets' capacitances; against eq. 9 / 10 plus the short-circuit energy E_sc of
+                the driver's gates (from the device currents), which the paper's equations omit.
+  cycle         the sources' energy over both windows (the stored energy returns) against
+                eq. 9 + eq. 10 + E_sc.
+  P_AV          energy drawn from VDD by block and gating over one period / T against eq. 11 with
+                the staged wake's block terms: the block ramps up over the staging and draws until
+                its tails are off; E_ON,blk / E_OFF,blk = the block's energy above n P_active (after
                 the SLEEP fall) / n P_sleep (after the SLEEP rise) in the windows.
 Every identity must agree within tech/power.yaml tol (5 %). Exit status: 0 pass, 1 a check
 failed, 2 missing or bad input (the file is named).
@@ -92,31 +90,33 @@ def cell_powers(build: Path, cells: list[str], corners: list[str], sup: dict, le
 # gating: E_ON, E_OFF, the cycle, P_AV
 # --------------------------------------------------------------------------------------------
 def drawn(e: dict, w: str, vdd: float) -> float:
-    """Energy drawn from VDD by the gating in window w (see the module text)."""
+    """Energy drawn from VDD by the gating in window w: VDD x the charge of the driver's VDD, of
+    the control inputs (rising edges, as a CMOS gate on VDD delivers it) and of VBN_I (which the
+    bias cell takes from VDD)."""
     q = e["vddd"][f"{w}_C"] + sum(max(0.0, e[s][f"{w}_C"]) for s in ("vsl", "vsld", "vbns"))
     return vdd * q
 
 
-def drawn_model(q: dict, w: str, vdd: float) -> float:
-    """(9') / (10'): VDD x the charge the nets take while rising (from the driver's VDD, the
-    control gates or, for VBN, the bias cell's VDD). Falling nets draw nothing: VBP falls into
-    VBP_I, the rest to VSS."""
-    return vdd * sum(v[w]["q_up_fC"] for v in q.values()) * 1e-15
+def delivered(e: dict, w: str, vdd: float) -> float:
+    """Net energy into the gating in window w: the driver's VDD, the ideal bias sources (the charge
+    VBP returns at V_BP comes back) and the control inputs as CMOS gates (rising charge x VDD)."""
+    return sum(e[s][f"{w}_J"] for s in ("vddd", "vbps", "vbns")) + \
+        vdd * sum(max(0.0, e[s][f"{w}_C"]) for s in ("vsl", "vsld"))
 
 
-def cycle_dissipated(e: dict, vdd: float) -> float:
-    """Net energy of the gating's sources over both windows; the control inputs as CMOS gates."""
-    net = sum(e[s]["on_J"] + e[s]["off_J"] for s in ("vddd", "vbps", "vbns"))
-    return net + vdd * sum(max(0.0, e[s][f"{w}_C"]) for s in ("vsl", "vsld") for w in ("on", "off"))
+def dq(q: dict, x: str, w: str) -> float:
+    return (q[x][w]["q_up_fC"] - q[x][w]["q_down_fC"]) * 1e-15
 
 
 def effective_caps(q: dict, vdd: float) -> dict:
-    """C_G1, C_G2, C_G3 from the charges (module text)."""
+    """C_G1: the control nets' charge per cycle / VDD (C_G1 VDD^2 is what they dissipate per
+    cycle, partial swings included); C_G2 = |dQ(VBP)| / (VDD - V_BP) and C_G3 = dQ(VBN) / V_BN
+    at turn-on."""
     ctl = [x for x in q if x not in ("vbp", "vbn")]
-    cg1 = sum(q[x][w]["q_up_fC"] for x in ctl for w in ("on", "off")) * 1e-15 / vdd
+    cg1 = sum(max(0.0, dq(q, x, "on")) + max(0.0, dq(q, x, "off")) for x in ctl) / vdd
     vbp_on, vbn_on = q["vbp"]["on"]["v1"], q["vbn"]["on"]["v1"]
-    cg2 = q["vbp"]["on"]["q_down_fC"] * 1e-15 / (vdd - vbp_on)
-    cg3 = q["vbn"]["on"]["q_up_fC"] * 1e-15 / vbn_on if vbn_on > 0 else 0.0
+    cg2 = abs(dq(q, "vbp", "on")) / (vdd - vbp_on)
+    cg3 = dq(q, "vbn", "on") / vbn_on if vbn_on > 0 else 0.0
     return {"c_g1": cg1, "c_g2": cg2, "c_g3": cg3, "v_bp": vbp_on, "v_bn": vbn_on}
 
 
@@ -125,31 +125,47 @@ def eq9(cg: dict, vdd: float) -> float:
         0.5 * cg["c_g3"] * cg["v_bn"] ** 2
 
 
-def gating_record(g: dict, c: str, cells: dict, alpha: float) -> dict:
-    vdd, n, T = g["vdd"], g["n"], g["period_s"]
+def gating_energies(g: dict, c: str) -> dict:
+    """E_ON / E_OFF (dissipated per transition, and drawn from VDD) and their equations."""
+    vdd = g["vdd"]
     d = g["corners"][c]
     e, q = d["energy"], d["charge"]
     cg = effective_caps(q, vdd)
-    rec = {"e_on_pJ": drawn(e, "on", vdd) * 1e12, "e_off_pJ": drawn(e, "off", vdd) * 1e12,
-           "eq9p_pJ": drawn_model(q, "on", vdd) * 1e12, "eq10p_pJ": drawn_model(q, "off", vdd) * 1e12,
-           "eq9_pJ": eq9(cg, vdd) * 1e12, "cycle_pJ": cycle_dissipated(e, vdd) * 1e12,
-           "c_g1_fF": cg["c_g1"] * 1e15, "c_g2_fF": cg["c_g2"] * 1e15, "c_g3_fF": cg["c_g3"] * 1e15,
-           "v_bp": cg["v_bp"], "v_bn": cg["v_bn"]}
-    rec["eq9_plus_10_pJ"] = 2 * rec["eq9_pJ"]
+    sc = {w: sum(v[w]["e_fJ"] for v in d["crowbar"].values()) * 1e-15 for w in ("on", "off")}
+    stored = {w: sum(v[w]["w_fJ"] for v in q.values()) * 1e-15 for w in ("on", "off")}
+    e9 = eq9(cg, vdd)
+    rec = {"e_on_pJ": delivered(e, "on", vdd) - stored["on"], "e_off_pJ": delivered(e, "off", vdd) - stored["off"],
+           "eq9_pJ": e9, "e_sc_on_pJ": sc["on"], "e_sc_off_pJ": sc["off"],
+           "eq9_sc_pJ": e9 + sc["on"], "eq10_sc_pJ": e9 + sc["off"],
+           "cycle_pJ": delivered(e, "on", vdd) + delivered(e, "off", vdd),
+           "eq9_10_sc_pJ": 2 * e9 + sc["on"] + sc["off"],
+           "e_on_vdd_pJ": drawn(e, "on", vdd), "e_off_vdd_pJ": drawn(e, "off", vdd),
+           "stored_on_pJ": stored["on"], "stored_off_pJ": stored["off"]}
+    rec = {k: v * 1e12 for k, v in rec.items()}
+    rec.update({"c_g1_fF": cg["c_g1"] * 1e15, "c_g2_fF": cg["c_g2"] * 1e15, "c_g3_fF": cg["c_g3"] * 1e15,
+                "v_bp": cg["v_bp"], "v_bn": cg["v_bn"]})
+    return rec
+
+
+def gating_record(g: dict, c: str, cells: dict, alpha: float) -> dict:
+    rec = gating_energies(g, c)
+    n, T = g["n"], g["period_s"]
+    e = g["corners"][c]["energy"]
     cell = cells[g["block"]]["corners"][c]
     p_act, p_sl = n * cell["p_active_uW"] * 1e-6, n * cell["p_sleep_nW"] * 1e-9
-    w_on, w_off = g["windows_s"]["on"], g["windows_s"]["off"]
     b = e["vddb"]
-    e_on_blk = b["on_J"] - p_act * w_on
-    e_off_blk = b["off_J"] - p_sl * w_off
-    e_gate = (rec["e_on_pJ"] + rec["e_off_pJ"]) * 1e-12
-    rest = sum(e[s]["period_J"] - e[s]["on_J"] - e[s]["off_J"] for s in ("vddd",))
+    e_on_blk = b["on_J"] - p_act * g["windows_s"]["on"]
+    e_off_blk = b["off_J"] - p_sl * g["windows_s"]["off"]
+    # drawn from VDD by the gating over the period: the windows plus the driver's static rest
+    e_gate = (rec["e_on_vdd_pJ"] + rec["e_off_vdd_pJ"]) * 1e-12 + \
+        e["vddd"]["period_J"] - e["vddd"]["on_J"] - e["vddd"]["off_J"]
+    e_eq = (rec["eq9_sc_pJ"] + rec["eq10_sc_pJ"]) * 1e-12
     rec.update({"p_active_block_mW": p_act * 1e3, "p_active_block_run_mW": b["p_active_W"] * 1e3,
                 "p_sleep_block_nW": p_sl * 1e9, "e_on_block_pJ": e_on_blk * 1e12,
                 "e_off_block_pJ": e_off_blk * 1e12,
-                "p_av_meas_mW": (b["period_J"] + e_gate + rest) / T * 1e3,
-                "eq11_mW": (alpha * p_act + (1 - alpha) * p_sl + (e_gate + e_on_blk + e_off_blk) / T) * 1e3,
-                "eq11_paper_mW": (alpha * p_act + (1 - alpha) * p_sl + e_gate / T) * 1e3,
+                "p_av_meas_mW": (b["period_J"] + e_gate) / T * 1e3,
+                "eq11_mW": (alpha * p_act + (1 - alpha) * p_sl + (e_eq + e_on_blk + e_off_blk) / T) * 1e3,
+                "eq11_paper_mW": (alpha * p_act + (1 - alpha) * p_sl + e_eq / T) * 1e3,
                 "eq13_mW": (alpha * p_act + (1 - alpha) * p_sl) * 1e3})
     return {k: r6(v) for k, v in rec.items()}
 
@@ -190,9 +206,9 @@ def checks(cells: dict, gates: dict, tol: float) -> list[str]:
             chk(f"{n} {c}: P_active vs VDD I_S (eq. 4/6)", x["p_active_uW"], x["vdd_is_uW"])
     for key, r in gates.items():
         for c, x in r.items():
-            chk(f"{key} {c}: E_ON drawn from VDD vs eq. 9'", x["e_on_pJ"], x["eq9p_pJ"])
-            chk(f"{key} {c}: E_OFF drawn from VDD vs eq. 10'", x["e_off_pJ"], x["eq10p_pJ"])
-            chk(f"{key} {c}: energy dissipated per cycle vs eq. 9 + eq. 10", x["cycle_pJ"], x["eq9_plus_10_pJ"])
+            chk(f"{key} {c}: E_ON vs eq. 9 (+ short-circuit)", x["e_on_pJ"], x["eq9_sc_pJ"])
+            chk(f"{key} {c}: E_OFF vs eq. 10 (+ short-circuit)", x["e_off_pJ"], x["eq10_sc_pJ"])
+            chk(f"{key} {c}: gating energy per cycle vs eq. 9 + eq. 10 (+ short-circuit)", x["cycle_pJ"], x["eq9_10_sc_pJ"])
             chk(f"{key} {c}: P_AV of the schedule vs eq. 11", x["p_av_meas_mW"], x["eq11_mW"])
     return fails
 

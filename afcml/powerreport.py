@@ -41,14 +41,17 @@ def cell_table(res: dict) -> list[str]:
 
 
 def gating_table(res: dict) -> list[str]:
-    out = ["| block | corner | C_G1 (fF) | C_G2 (fF) | C_G3 (fF) | V_BP / V_BN (V) | E_ON (pJ) | eq. 9' | "
-           "E_OFF (pJ) | eq. 10' | per cycle dissipated (pJ) | eq. 9 + 10 | E_ON,blk / E_OFF,blk (pJ) | "
-           "P_AV (mW) | eq. 11 | eq. 11 gating only | eq. 13 |", "|" + "---|" * 17]
+    out = ["| block | corner | C_G1 (fF) | C_G2 (fF) | C_G3 (fF) | V_BP / V_BN (V) | eq. 9 = 10 (pJ) | "
+           "E_sc on / off (pJ) | E_ON (pJ) | eq. 9 + E_sc | E_OFF (pJ) | eq. 10 + E_sc | per cycle (pJ) | "
+           "eq. 9 + 10 + E_sc | E_ON / E_OFF drawn from VDD (pJ) | E_ON,blk / E_OFF,blk (pJ) | "
+           "P_AV (mW) | eq. 11 | eq. 11 gating only | eq. 13 |", "|" + "---|" * 20]
     for key, r in res["gating"].items():
         for c, x in r.items():
             out.append(f"| {key} | {c} | {f3(x['c_g1_fF'])} | {f3(x['c_g2_fF'])} | {f3(x['c_g3_fF'])} | "
-                       f"{x['v_bp']:.3f} / {x['v_bn']:.3f} | {f3(x['e_on_pJ'])} | {f3(x['eq9p_pJ'])} | "
-                       f"{f3(x['e_off_pJ'])} | {f3(x['eq10p_pJ'])} | {f3(x['cycle_pJ'])} | {f3(x['eq9_plus_10_pJ'])} | "
+                       f"{x['v_bp']:.3f} / {x['v_bn']:.3f} | {f3(x['eq9_pJ'])} | "
+                       f"{f3(x['e_sc_on_pJ'])} / {f3(x['e_sc_off_pJ'])} | {f3(x['e_on_pJ'])} | {f3(x['eq9_sc_pJ'])} | "
+                       f"{f3(x['e_off_pJ'])} | {f3(x['eq10_sc_pJ'])} | {f3(x['cycle_pJ'])} | {f3(x['eq9_10_sc_pJ'])} | "
+                       f"{f3(x['e_on_vdd_pJ'])} / {f3(x['e_off_vdd_pJ'])} | "
                        f"{f3(x['e_on_block_pJ'])} / {f3(x['e_off_block_pJ'])} | {f3(x['p_av_meas_mW'])} | "
                        f"{f3(x['eq11_mW'])} | {f3(x['eq11_paper_mW'])} | {f3(x['eq13_mW'])} |")
     return out
@@ -85,20 +88,27 @@ def markdown(res: dict) -> str:
             "run: eq. 13). Crossover: where eq. 13 for our cell meets alpha P_kit(f) + (1 - alpha) "
             "P_kit,leak (* extrapolated beyond the simulated frequencies).", ""] + cell_table(res) + [""]
     out += ["## Gating (blocks behind a sleep driver, one schedule period)", "",
-            "E_ON / E_OFF: energy drawn from VDD by the gating in the window after the SLEEP edge; eq. 9' / "
-            "10': VDD x the charge the nets take while rising, from the same effective capacitances as "
-            "eq. 9 / 10 (C of each net: extracted C + the model's terminal capacitances along the "
-            "transient). Per cycle: the energy the gating dissipates (ideal bias sources give back the "
-            "charge VBP returns), against eq. 9 + eq. 10 (with C_G3 V_BN^2 for our VBN gating). "
-            "P_AV: energy drawn from VDD over the period / T; eq. 11 carries the block terms E_ON,blk / "
-            "E_OFF,blk (the staged wake ramps the block current up over the staging; the paper's "
-            "form, gating only, is shown beside it).", ""] + gating_table(res) + [""]
+            "C_G1: the driver's control nets (SLEEP and SLEEPD inputs, their complements and the "
+            "logic's inner nets), C_G2: VBP, C_G3: VBN (the block's gates, the driver's terminals "
+            "and the wiring). Each net's C = extracted C (every Cext touching it, to ground) + the "
+            "model's terminal capacitances (PSP cgg / cdd / css with overlap and junction parts) at "
+            "each time point of the transient; C_G = its charge over its swing. E_ON / E_OFF: the "
+            "energy the gating dissipates in the transition = the net energy of its sources (driver "
+            "VDD, ideal VBP_I / VBN_I, control inputs as CMOS gates on VDD) minus the change of the "
+            "energy stored in those capacitances. E_sc: the short-circuit current of the driver's "
+            "gates (through its PMOS and NMOS at once, from the device currents), which eq. 9 / 10 "
+            "leave out. Per cycle the stored energy returns: the sources' energy against eq. 9 + 10. "
+            "E drawn from VDD (VDD x the charges) is shown for reference: it is not split evenly. "
+            "P_AV: energy drawn from VDD by block and gating over the period / T; eq. 11 with the "
+            "block terms E_ON,blk / E_OFF,blk (the staged wake ramps the block current up over the "
+            "staging and the tails ramp off after SLEEP rises); the paper's form, gating only, beside.",
+            ""] + gating_table(res) + [""]
     out += ["## Against the kit's CMOS cells", ""] + cmos_table(res) + [""]
     out += [f"The paper's 130 nm figures (drawn beside ours in the plots, not pass marks): I_S = "
             f"{p['i_s_uA']} uA, P_active / P_sleep = {p['active_to_sleep']}, crossover "
             + ", ".join(f"{k} {v} GHz" for k, v in p["crossover_ghz"].items()) + ".", "",
             "Plots: `power_cells.png` (P_active against VDD I_S, P_active / P_sleep), `power_gating.png` "
-            "(E_ON / E_OFF against eq. 9' / 10' and 9, P_AV against alpha), `power_crossover.png`.", ""]
+            "(E_ON / E_OFF against eq. 9 / 10, P_AV against alpha), `power_crossover.png`.", ""]
     return "\n".join(out)
 
 
@@ -143,16 +153,18 @@ def plot_cells(res, plt):
 
 def plot_gating(res, plt):
     fig, (a1, a2) = plt.subplots(1, 2, figsize=(12, 4.5))
-    labels, vals = [], {k: [] for k in ("e_on_pJ", "eq9p_pJ", "e_off_pJ", "eq10p_pJ", "eq9_pJ")}
+    keys = (("e_on_pJ", "E_ON sim"), ("eq9_sc_pJ", "eq. 9 + E_sc"), ("e_off_pJ", "E_OFF sim"),
+            ("eq10_sc_pJ", "eq. 10 + E_sc"), ("e_on_vdd_pJ", "E_ON drawn from VDD"),
+            ("e_off_vdd_pJ", "E_OFF drawn from VDD"))
+    labels, vals = [], {k: [] for k, _ in keys}
     for key, r in res["gating"].items():
         for c, x in r.items():
             labels.append(f"{key.split(' / ')[0]}\n{c}")
             for k in vals:
                 vals[k].append(x[k])
-    w = 0.16
-    for j, (k, lab) in enumerate((("e_on_pJ", "E_ON sim"), ("eq9p_pJ", "eq. 9'"), ("e_off_pJ", "E_OFF sim"),
-                                   ("eq10p_pJ", "eq. 10'"), ("eq9_pJ", "eq. 9 = 10 (paper form)"))):
-        a1.bar([i + (j - 2) * w for i in range(len(labels))], vals[k], w, label=lab)
+    w = 0.13
+    for j, (k, lab) in enumerate(keys):
+        a1.bar([i + (j - 2.5) * w for i in range(len(labels))], vals[k], w, label=lab)
     a1.set_xticks(range(len(labels)))
     a1.set_xticklabels(labels, fontsize=7)
     a1.set_ylabel("pJ")
