@@ -18,14 +18,13 @@ Exit status: 0 done, 2 netlist / simulator error.
 from __future__ import annotations
 
 import argparse
-import json
 import os
 import sys
 from pathlib import Path
 
 import yaml
 
-from afcml.fileio import write_atomic
+from afcml.fileio import run_to_json
 from afcml.sim import REPO, NetlistError, SimError, integrate, r6, raw, run_ngspice
 
 POWER_YAML = REPO / "tech" / "power.yaml"
@@ -160,15 +159,8 @@ def main(argv=None) -> int:
     ap.add_argument("--work", default=None)
     ap.add_argument("--timeout", type=float, default=900)
     args = ap.parse_args(argv)
-    try:
-        res = run(args)
-    except (NetlistError, SimError, KeyError) as e:
-        print(f"afcml.cmospower: error: {e}", file=sys.stderr)
-        write_atomic(args.out, json.dumps({"run": "cmos", "error": str(e)}, indent=1))
-        return 2
-    write_atomic(args.out, json.dumps(res, indent=1))
-    print(f"afcml.cmospower: {len(res['corners'])} corner(s), {res['ngspice_seconds']} s ngspice -> {args.out}")
-    return 0
+    return run_to_json("cmospower", run, args, (NetlistError, SimError, KeyError),
+                       lambda r: f"{len(r['corners'])} corner(s), {r['ngspice_seconds']} s ngspice")
 
 
 if __name__ == "__main__":

@@ -23,14 +23,13 @@ Exit status: 0 done, 2 netlist / simulator error.
 from __future__ import annotations
 
 import argparse
-import json
 import re
 import sys
 from pathlib import Path
 
 import yaml
 
-from afcml.fileio import write_atomic
+from afcml.fileio import run_to_json
 from afcml.sim import (NetlistError, SimError, Subckt, full_conn, instance, integrate, load_supply,
                        r6, raw, run_ngspice, subckt_text, SUPPLY_YAML)
 from afcml.sleepsim import (BIAS_FROM_OP, _pwl, BIAS_SET, MOS, SLEEP_YAML, SUBPIN, bias_circuit, cell_netlist,
@@ -381,15 +380,8 @@ def main(argv=None) -> int:
     ap.add_argument("--work", default=None)
     ap.add_argument("--timeout", type=float, default=1800)
     args = ap.parse_args(argv)
-    try:
-        res = run(args)
-    except (NetlistError, SimError) as e:
-        print(f"afcml.gating: error: {e}", file=sys.stderr)
-        write_atomic(args.out, json.dumps({"run": "gating", "error": str(e)}, indent=1))
-        return 2
-    write_atomic(args.out, json.dumps(res, indent=1))
-    print(f"afcml.gating: {args.n} x {args.block}, {res['ngspice_seconds']} s ngspice -> {args.out}")
-    return 0
+    return run_to_json("gating", run, args, (NetlistError, SimError),
+                       lambda r: f"{args.n} x {args.block}, {r['ngspice_seconds']} s ngspice")
 
 
 if __name__ == "__main__":
