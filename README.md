@@ -67,3 +67,18 @@ of the extracted netlist at both corners. Liberty: delays where input and output
 per cent of VDD), transitions 20-80 % of the swing, input slews 10/40/120 ps x loads 2/10/40 fF, input
 capacitance from the charge over the swing, `cell_leakage_power` = the static (tail) power; `make`
 re-simulates one arc per cell off the grid (25 ps, 20 fF) against the interpolated table (10 %).
+
+## Power model and sleep benches on extracted netlists (`make power`, part of `records`)
+
+`mk/power.mk`. The sleep drivers are extracted with the other cells (`make pex`). `make sleep`:
+`afcml.sleepsim leak` (every logic cell and afcml_sleep_1, `--netlist-dir build/pex`) and `wake`
+(16 x afcml_buf_4 behind afcml_sleep_4, 16 x afcml_buf_1 behind afcml_sleep_1) on the extracted
+netlists at typ and slow -> `build/sleep/{leak,wake,wake_1}.json` and `reports/sleep.md`.
+`make power`: seed 000's equations 4-13 on our cells -> `build/power/power.json`,
+`reports/power.md`, `reports/power_{cells,gating,crossover}.png`:
+`afcml.gating` (one schedule period, alpha = 0.6, of a gated block: energies of every source, the
+charge model of every moving net from the extracted C and the model's terminal capacitances, the
+short-circuit current), `afcml.cmospower` (the kit's sg13g2_stdcell cells of our functions, and a
+full adder of kit cells in the deck, power against frequency), `afcml.power` (the identities,
+checked within 5 %, tech/power.yaml) and `afcml.powerreport`. The paper's 130 nm figures are drawn
+beside ours, never used as pass marks.
