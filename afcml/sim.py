@@ -457,7 +457,10 @@ def run_ngspice(deck: str, work: Path, timeout: float = 900,
     (work / "deck.sp").write_text(deck)
     for name, text in (extra or {}).items():
         (work / name).write_text(text)
-    env = dict(os.environ, PDK_ROOT=pdk_root, PDK=pdk, OMP_NUM_THREADS="1")   # make runs one per core
+    # make runs one ngspice per core. The kit's OSDI models (psp103, r3_cmc) are evaluated in an
+    # OpenMP loop whose idle threads spin by default: measured on or2_1 typ, 56 s CPU with spinning
+    # against 4.2 s with passive waiting (same iterations, same result).
+    env = dict(os.environ, PDK_ROOT=pdk_root, PDK=pdk, OMP_NUM_THREADS="1", OMP_WAIT_POLICY="passive")
     t0 = time.time()
     try:
         p = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=work, env=env, capture_output=True,

@@ -707,6 +707,35 @@ def markdown(leak: dict | None, wakes: list[dict]) -> str:
     return "\n".join(out) + "\n"
 
 
+def merge_runs(parts: list[dict], names: list[str]) -> dict:
+    """Runs of one bench (one per corner, run in parallel) as one result: corners joined,
+    failures and ngspice time summed; a part that failed to run makes the whole fail."""
+    base = next((p for p in parts if "error" not in p), parts[0])
+    res = {k: v for k, v in base.items() if k not in ("corners", "failures", "pass", "error")}
+    res.update({"corners": {}, "failures": [], "ngspice_seconds": 0.0})
+    for p, name in zip(parts, names):
+        if "error" in p:
+            res["failures"].append(f"{name}: {p['error']}")
+            continue
+        res["corners"].update(p["corners"])
+        res["failures"] += p["failures"]
+        res["ngspice_seconds"] += p["ngspice_seconds"]
+    res["pass"] = not res["failures"]
+    return res
+
+
+def merge_or_report(args) -> int:
+    if args.run == "merge":
+        res = merge_runs([json.loads(Path(p).read_text()) for p in args.parts], args.parts)
+        write_atomic(args.out, json.dumps(res, indent=1))
+        return 0 if res["pass"] else 1
+    leak = json.loads(Path(args.leak).read_text()) if args.leak else None
+    wakes = [json.loads(Path(w).read_text()) for w in args.wake]
+    write_atomic(args.out, markdown(leak if leak and "corners" in leak else None,
+                                    [w for w in wakes if w.get("corners")]))
+    return 0
+
+
 def main(argv=None) -> int:
     ap = argparse.ArgumentParser(prog="python -m afcml.sleepsim", description=__doc__.split("\n\n")[0])
     sp = ap.add_subparsers(dest="run", required=True)
@@ -729,16 +758,20 @@ def main(argv=None) -> int:
     wp.add_argument("--package", default=str(PACKAGE_YAML))
     wp.add_argument("--block", default=None)
     wp.add_argument("--n", type=int, default=None)
+    mp = sp.add_parser("merge", help="one JSON of runs of the same bench split by corner")
+    mp.add_argument("parts", nargs="+")
+    mp.add_argument("--out", required=True)
     rp = sp.add_parser("report", help="markdown summary of leak / wake JSON files")
     rp.add_argument("--leak", default=None)
     rp.add_argument("--wake", nargs="*", default=[])
     rp.add_argument("--out", required=True)
     args = ap.parse_args(argv)
-    if args.run == "report":
-        leak = json.loads(Path(args.leak).read_text()) if args.leak else None
-        wakes = [json.loads(Path(w).read_text()) for w in args.wake]
-        write_atomic(args.out, markdown(leak, [w for w in wakes if "corners" in w]))
-        return 0
+    if args.run in ("merge", "report"):
+        try:
+            return merge_or_report(args)
+        except (OSError, ValueError) as e:
+            print(f"afcml.sleepsim {args.run}: cannot read a result: {e}", file=sys.stderr)
+            return 2
     out = Path(args.out)
     out.parent.mkdir(parents=True, exist_ok=True)
     try:

@@ -12,14 +12,17 @@ $(B)/sleep/leak.json: $(LOGIC:%=$(PX)/%.spice) $(PX)/afcml_sleep_1.spice $(SLEEP
 	@mkdir -p $(@D); echo "[sleep] leak"
 	$(PY) -m afcml.sleepsim leak --cells all --netlist-dir $(PX) --driver $(PX)/afcml_sleep_1.spice \
 	  --bias $(PX)/afcml_bias.spice --out $@ || true
-$(B)/sleep/wake.json: $(PX)/afcml_buf_4.spice $(PX)/afcml_sleep_4.spice tech/package.yaml $(SLEEP_DEPS)
-	@mkdir -p $(@D); echo "[sleep] wake 16 x afcml_buf_4"
-	$(PY) -m afcml.sleepsim wake --netlist-dir $(PX) --driver $(PX)/afcml_sleep_4.spice \
-	  --bias $(PX)/afcml_bias.spice --out $@ || true
-$(B)/sleep/wake_1.json: $(PX)/afcml_buf_1.spice $(PX)/afcml_sleep_1.spice tech/package.yaml $(SLEEP_DEPS)
-	@mkdir -p $(@D); echo "[sleep] wake 16 x afcml_buf_1"
-	$(PY) -m afcml.sleepsim wake --block afcml_buf_1 --netlist-dir $(PX) --driver $(PX)/afcml_sleep_1.spice \
-	  --bias $(PX)/afcml_bias.spice --out $@ || true
+# the wake-up benches, one ngspice process per block and corner (run in parallel), then merged
+WAKE_4 := --netlist-dir $(PX) --driver $(PX)/afcml_sleep_4.spice
+WAKE_1 := --block afcml_buf_1 --netlist-dir $(PX) --driver $(PX)/afcml_sleep_1.spice
+$(B)/sleep/wake_%.json: $(PX)/afcml_buf_1.spice $(PX)/afcml_buf_4.spice $(SLEEPDRV:%=$(PX)/%.spice) tech/package.yaml $(SLEEP_DEPS)
+	@mkdir -p $(@D); echo "[sleep] wake $*"
+	$(PY) -m afcml.sleepsim wake $(if $(filter 1_%,$*),$(WAKE_1),$(WAKE_4)) --corners $(lastword $(subst _, ,$*)) \
+	  --bias $(PX)/afcml_bias.spice --timeout 3600 --out $@ || true
+$(B)/sleep/wake.json: $(CORNERS:%=$(B)/sleep/wake_4_%.json)
+	$(PY) -m afcml.sleepsim merge $^ --out $@ || true
+$(B)/sleep/wake_1.json: $(CORNERS:%=$(B)/sleep/wake_1_%.json)
+	$(PY) -m afcml.sleepsim merge $^ --out $@ || true
 reports/sleep.md: $(B)/sleep/leak.json $(B)/sleep/wake.json $(B)/sleep/wake_1.json
 	$(PY) -m afcml.sleepsim report --leak $< --wake $(B)/sleep/wake.json $(B)/sleep/wake_1.json --out $@
 

@@ -6,3 +6,4 @@ PY      := .venv/bin/python
 KLAYOUT := klayout -zz
 NPROC   := $(shell nproc)
 KLTMP    = TMPDIR=$$(mktemp -d /tmp/afcml.XXXXXX)   # the kit PCell library writes into $$TMPDIR: one per job
+export OMP_WAIT_POLICY := passive   # ngspice: the kit OSDI models spin-wait otherwise (afcml/sim.py)
