@@ -7,7 +7,10 @@ Reads: build/sim/<cell>_<corner>.json (afcml.sim on the extracted netlists: P_ac
 supply power averaged over the truth table), build/sleep/leak.json (afcml.sleepsim leak: the sleep
 current into VDD), build/power/gating_<block>.json (afcml.gating: one schedule period of a block)
 and build/power/cmos.json (afcml.cmospower: the kit's CMOS cells). Equations of seed 000:
-  (4)/(6)  P_active = VDD I_S                       I_S = tech/supply.yaml cells.<cell>.i_tail
+  (4)/(6)  P_active = VDD I_S    I_S: the cell's tail current at the corner, measured as its VSS
+           current awake (afcml.sleepsim leak's awake state: only the tail resistors reach VSS);
+           the stated tech/supply.yaml i_tail is the typical design value (the bias cell sets
+           about 12 % less at the slow corner), its ratio is reported beside
   (9)/(10) E_ON = E_OFF = 1/2 C_G1 VDD^2 + 1/2 C_G2 (VDD - V_rfp)^2   (+ 1/2 C_G3 V_BN^2: our
            driver also gates the tails' VBN, which the paper's does not)
   (11)     P_AV = alpha P_active + (1 - alpha) P_sleep + (E_ON + E_OFF) / T
@@ -68,8 +71,8 @@ def cell_powers(build: Path, cells: list[str], corners: list[str], sup: dict, le
     vdd = sup["vdd"]
     out = {}
     for n in cells:
-        i_s = float(sup["cells"][n]["i_tail"])
-        out[n] = {"i_s_uA": r6(i_s * 1e6), "corners": {}}
+        i_stated = float(sup["cells"][n]["i_tail"])
+        out[n] = {"i_s_stated_uA": r6(i_stated * 1e6), "corners": {}}
         for c in corners:
             sim = load_json(build / "sim" / f"{n}_{c}.json", f"simulation of {n} at {c}")
             if "power_uW" not in sim:
@@ -80,8 +83,14 @@ def cell_powers(build: Path, cells: list[str], corners: list[str], sup: dict, le
             if n not in rr["cells"]:
                 raise InputError(f"leak result has no {n} at {c}")
             p_sl = vdd * max(rr["cells"][n]["i_vdd_nA"].values()) * 1e-9
-            out[n]["corners"][c] = {"p_active_uW": r6(p_act * 1e6), "vdd_is_uW": r6(vdd * i_s * 1e6),
-                                    "ratio": r6(p_act / (vdd * i_s)), "p_sleep_nW": r6(p_sl * 1e9),
+            aw = leak["corners"][c].get("awake", {}).get(n)
+            if aw is None or aw["vss_devices"] != ["rsil"]:
+                raise InputError(f"leak result: no awake tail current of {n} at {c}, or devices other "
+                                 f"than the tail resistors on its VSS ({aw and aw['vss_devices']})")
+            i_s = aw["i_vss_uA"] * 1e-6
+            out[n]["corners"][c] = {"p_active_uW": r6(p_act * 1e6), "i_s_uA": r6(i_s * 1e6),
+                                    "vdd_is_uW": r6(vdd * i_s * 1e6), "ratio": r6(p_act / (vdd * i_s)),
+                                    "ratio_stated": r6(p_act / (vdd * i_stated)), "p_sleep_nW": r6(p_sl * 1e9),
                                     "active_to_sleep": r6(p_act / p_sl) if p_sl > 0 else None}
     return out
 

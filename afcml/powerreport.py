@@ -35,7 +35,8 @@ def cell_table(res: dict) -> list[str]:
                 e[3], e[4] = pav, pav + " (eq. 13)"
             xs = ", ".join(f"{fn} {f3(v['corners'][c]['f_cross_GHz'])}" +
                            ("*" if v["corners"][c]["extrapolated"] else "") for fn, v in cross.get(n, []))
-            out.append(f"| {n} | {c} | {f3(x['p_active_uW'])} | {f3(x['vdd_is_uW'])} | {x['ratio']:.3f} | "
+            out.append(f"| {n} | {c} | {f3(x['p_active_uW'])} | {f3(x['vdd_is_uW'])} | {x['ratio']:.3f} "
+                       f"({x['ratio_stated']:.3f}) | "
                        f"{f3(x['p_sleep_nW'])} | {f3(x['active_to_sleep'])} | {' | '.join(e)} | {xs or '–'} |")
     return out
 
@@ -82,8 +83,10 @@ def markdown(res: dict) -> str:
     if res["failures"]:
         out += ["Failures:", ""] + [f"- {f}" for f in res["failures"]] + [""]
     out += ["## Per cell", "",
-            "P_active: afcml.sim's DC supply power averaged over the truth table; I_S: tech/supply.yaml "
-            "i_tail; P_sleep: VDD x the sleep current into VDD (afcml.sleepsim leak, the larger of the two "
+            "P_active: afcml.sim's DC supply power averaged over the truth table; I_S: the cell's tail "
+            "current at the corner (its VSS current awake, afcml.sleepsim leak; only its tail resistors "
+            "reach VSS), ratio = P_active / (VDD I_S); in brackets against the stated typical i_tail "
+            "(tech/supply.yaml); P_sleep: VDD x the sleep current into VDD (afcml.sleepsim leak, the larger of the two "
             "input levels). E and P_AV per cell: the gated block's values / n (cells without a gating "
             "run: eq. 13). Crossover: where eq. 13 for our cell meets alpha P_kit(f) + (1 - alpha) "
             "P_kit,leak (* extrapolated beyond the simulated frequencies).", ""] + cell_table(res) + [""]
@@ -136,7 +139,10 @@ def plot_cells(res, plt):
         a1.plot(x, [res["cells"][n]["corners"][c]["p_active_uW"] / vdd for n in names], "o",
                 label=f"P_active / VDD, {c}", ms=5 - k)
         a2.semilogy(x, [res["cells"][n]["corners"][c]["active_to_sleep"] for n in names], "o", label=c)
-    a1.plot(x, [res["cells"][n]["i_s_uA"] for n in names], "k_", ms=14, label="I_S (stated)")
+    for k, c in enumerate(res["corners"]):
+        a1.plot(x, [res["cells"][n]["corners"][c]["i_s_uA"] for n in names], "_", ms=14 - 4 * k,
+                label=f"I_S (tails), {c}")
+    a1.plot(x, [res["cells"][n]["i_s_stated_uA"] for n in names], "k.", ms=3, label="I_S stated (typ)")
     a1.axhline(res["paper"]["i_s_uA"], color="r", ls="--", label=f"paper: I_S = {res['paper']['i_s_uA']} uA")
     a1.set_ylabel("current (uA)")
     a1.set_title("eq. 4/6: P_active = VDD I_S")

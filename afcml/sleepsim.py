@@ -356,6 +356,10 @@ def run_leak(args) -> dict:
             extra[f"sleep_{tag}.cir"] = sleep_circuit(sup, c, bias, drv, cells, r, lk)
             ctl += [f"echo {MARK} sleep_{tag}", f"source sleep_{tag}.cir", *BIAS_SET, "op", f"write sleep_{tag}_lo.raw all",
                     f"alter VIN dc = {vdd}", "op", f"write sleep_{tag}_hi.raw all"]
+        # the same circuit awake (SLEEP = SLEEPD = 0): each cell's active supply and tail currents
+        # (only the tail resistors reach a cell's VSS: its VSS current is its I_S), for afcml.power
+        ctl += [f"echo {MARK} awake_{c}", "alter VSLP dc = 0", f"alter VIN dc = {vdd - dv}", "op",
+                f"write awake_{c}_lo.raw all", f"alter VIN dc = {vdd}", "op", f"write awake_{c}_hi.raw all"]
     ctl += [".endc"]
     deck = "* afcml.sleepsim leak: the circuits are sourced in turn\nV0 n0 0 0\nR0 n0 0 1\n" + \
         "\n".join(ctl) + "\n.end\n"
@@ -417,6 +421,7 @@ def run_leak(args) -> dict:
                 if i > bd:
                     fails.append(f"{where}: {n} sleep current {i * 1e9:.3g} nA > bound {bd * 1e9:.3g} nA")
             cres["resolutions"][r or "none"] = rr
+        cres["awake"] = awake_currents(work, c, cells)
         res["corners"][c] = cres
     soa = soa_by_circuit(log)
     res["soa_warnings"] = {k: v[:10] for k, v in soa.items()}
@@ -426,6 +431,18 @@ def run_leak(args) -> dict:
     res["failures"] = fails
     res["pass"] = not fails
     return res
+
+
+def awake_currents(work: Path, corner: str, cells) -> dict:
+    """Per cell, awake: the current into VDD and out of VSS (mean of the two input levels)."""
+    st = [raw(work, f"awake_{corner}_{s}.raw") for s in ("lo", "hi")]
+    out = {}
+    for k, (n, _, _) in enumerate(cells):
+        ivdd = sum(-cur(d, f"vdc{k}")[0] for d in st) / len(st)
+        ivss = sum(cur(d, f"vsc{k}")[0] for d in st) / len(st)
+        out[n] = {"i_vdd_uA": r6(ivdd * 1e6), "i_vss_uA": r6(ivss * 1e6),
+                  "vss_devices": sorted({d[3] for d in devices(cells[k][1]) if "VSS" in (x.upper() for x in d[2])})}
+    return out
 
 
 # --------------------------------------------------------------------------------------------

@@ -218,3 +218,42 @@ def test_mutation_floating_sleep_pmos_gate_on_extracted_driver_fails(tmp_path):
     assert p.returncode == 1 and not res["pass"]
     assert res["undriven_nets"] == ["mps_gate_float"]
     assert any("undriven nets to VDD: block VBP" in f for f in res["failures"]), res["failures"]
+
+
+def leak_record(vss_devices=("rsil",)):
+    awake = {"afcml_buf_1": {"i_vdd_uA": 248.0, "i_vss_uA": 250.0, "vss_devices": list(vss_devices)}}
+    cells = {"afcml_buf_1": {"i_vdd_nA": {"lo": 0.006, "hi": 0.005}}}
+    return {"corners": {"typ": {"resolutions": {"none": {"cells": cells}}, "awake": awake}}}
+
+
+def sim_record(tmp_path, p_uW=820.0):
+    (tmp_path / "sim").mkdir(exist_ok=True)
+    (tmp_path / "sim" / "afcml_buf_1_typ.json").write_text(json.dumps({"power_uW": p_uW}))
+
+
+def test_cell_powers_against_the_measured_tail_current(tmp_path):
+    sim_record(tmp_path)
+    sup = {"vdd": 3.3, "cells": {"afcml_buf_1": {"i_tail": 0.00025}}}
+    r = power.cell_powers(tmp_path, ["afcml_buf_1"], ["typ"], sup, leak_record())["afcml_buf_1"]["corners"]["typ"]
+    assert r["vdd_is_uW"] == pytest.approx(825.0) and r["ratio"] == pytest.approx(820 / 825)
+    assert r["p_sleep_nW"] == pytest.approx(3.3 * 0.006)
+    assert power.checks({"afcml_buf_1": {"corners": {"typ": r}}}, {}, TOL) == []
+
+
+def test_mutation_a_non_tail_device_on_vss_is_refused(tmp_path):
+    """I_S is the VSS current only while nothing but the tail resistors reaches VSS."""
+    sim_record(tmp_path)
+    sup = {"vdd": 3.3, "cells": {"afcml_buf_1": {"i_tail": 0.00025}}}
+    with pytest.raises(power.InputError, match="tail resistors"):
+        power.cell_powers(tmp_path, ["afcml_buf_1"], ["typ"], sup, leak_record(("rsil", "sg13_hv_nmos")))
+
+
+def test_merge_of_corner_runs():
+    from afcml import sleepsim
+    a = {"run": "wake", "n": 16, "corners": {"typ": {}}, "failures": [], "pass": True, "ngspice_seconds": 1.0}
+    b = {"run": "wake", "n": 16, "corners": {"slow": {}}, "failures": ["x"], "pass": False, "ngspice_seconds": 2.0}
+    m = sleepsim.merge_runs([a, dict(b, failures=[], **{"pass": True})], ["a", "b"])
+    assert m["pass"] and set(m["corners"]) == {"typ", "slow"} and m["ngspice_seconds"] == 3.0
+    assert not sleepsim.merge_runs([a, b], ["a", "b"])["pass"]
+    m = sleepsim.merge_runs([{"run": "wake", "error": "timed out"}, a], ["a.json", "b.json"])
+    assert not m["pass"] and "a.json: timed out" in m["failures"] and m["n"] == 16
