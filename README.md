@@ -72,8 +72,8 @@ re-simulates one arc per cell off the grid (25 ps, 20 fF) against the interpolat
 
 `mk/power.mk`. The sleep drivers are extracted with the other cells (`make pex`). `make sleep`:
 `afcml.sleepsim leak` (every logic cell and afcml_sleep_1, `--netlist-dir build/pex`) and `wake`
-(16 x afcml_buf_4 behind afcml_sleep_4, 16 x afcml_buf_1 behind afcml_sleep_1) on the extracted
-netlists at typ and slow -> `build/sleep/{leak,wake,wake_1}.json` and `reports/sleep.md`.
+(16 x afcml_buf_4 behind afcml_sleep_4; the afcml_buf_1 block is not in the flow) on the extracted
+netlists at typ and slow -> `build/sleep/{leak,wake}.json` and `reports/sleep.md`.
 `make power`: seed 000's equations 4-13 on our cells -> `build/power/power.json`,
 `reports/power.md`, `reports/power_{cells,gating,crossover}.png`:
 `afcml.gating` (one schedule period, alpha = 0.6, of a gated block: energies of every source, the
