@@ -67,9 +67,12 @@ def cmos_table(res: dict) -> list[str]:
             out.append(f"| {fn} | {x['kit']} | {x['ours']} | {c} | {f3(v['cmos_a_uW'])}, {f3(v['cmos_b_uW_per_GHz'])} | "
                        f"{f3(v['cmos_leak_nW'])} | {f3(v['p_av_ours_uW'])} | {f3(v['f_cross_GHz'])}"
                        f"{' (extrapolated)' if v['extrapolated'] else ''} |")
+    dev = max(abs(p / (k["fit_a_uW"] + k["fit_b_uW_per_GHz"] * f) - 1)
+              for v in cm["corners"].values() for k in v.values() for f, p in zip(cm["f_ghz"], k["p_uW"]))
     out += ["", f"Kit cells simulated at {cm['vdd']} V, f = {', '.join(str(f) for f in cm['f_ghz'])} GHz "
-            f"(one ngspice process, {cm['ngspice_seconds']} s); P(f) is a straight line within the fit "
-            f"(the table gives the fit)."]
+            f"(one ngspice process, {cm['ngspice_seconds']} s); the simulated points lie within "
+            f"{dev:.0%} of the fitted line. An extrapolated crossover lies beyond the simulated "
+            f"frequencies (the kit cells are not shown to run there)."]
     return out
 
 
