@@ -257,3 +257,22 @@ def test_merge_of_corner_runs():
     assert not sleepsim.merge_runs([a, b], ["a", "b"])["pass"]
     m = sleepsim.merge_runs([{"run": "wake", "error": "timed out"}, a], ["a.json", "b.json"])
     assert not m["pass"] and "a.json: timed out" in m["failures"] and m["n"] == 16
+
+
+# ---------------------------------------------------------------- the flow's result, per identity
+IDENTITIES = ["P_active vs VDD I_S", "E_ON vs eq. 9", "E_OFF vs eq. 10", "per cycle vs eq. 9 + eq. 10",
+              "P_AV of the schedule vs eq. 11"]
+
+
+@pytest.mark.parametrize("identity", IDENTITIES)
+def test_flow_power_identity_holds(identity):
+    """build/power/power.json (make power): no failure of this identity at any cell, block, corner."""
+    p = REPO / "build" / "power" / "power.json"
+    if not p.exists():
+        pytest.skip(f"{p} not built (make power)")
+    res = json.loads(p.read_text())
+    assert "error" not in res, res.get("error")
+    assert res["cells"] and res["gating"]
+    words = identity.split(" vs ")
+    fails = [f for f in res["failures"] if words[0] in f and words[1].split(" + ")[0] in f]
+    assert not fails, fails
