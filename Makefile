@@ -20,7 +20,7 @@ B       := build
 all: records                                   ## build and verify every cell, print the table
 
 help:                                          ## list the targets
-	@grep -E '^[a-z]+:.*##' Makefile | sed 's/:.*##/\t/'
+	@grep -hE '^[a-z]+:.*##' Makefile mk/*.mk | sed 's/:.*##/\t/'
 
 venv: .venv/ok                                 ## Python venv with the project's packages
 .venv/ok: requirements.txt
