@@ -39,7 +39,7 @@ $(B)/power/gating_afcml_buf_%.json:
 $(B)/power/cmos.json: afcml/cmospower.py tech/power.yaml
 	@mkdir -p $(@D); echo "[power] kit CMOS cells"
 	$(PY) -m afcml.cmospower --out $@ || true
-$(B)/power/power.json: $(GATED:%=$(B)/power/gating_%.json) $(B)/power/cmos.json $(B)/sleep/leak.json reports/sleep.md \
+$(B)/power/power.json: $(GATED:%=$(B)/power/gating_%.json) $(B)/power/cmos.json $(B)/sleep/leak.json $(B)/sleep/wake.json reports/sleep.md \
     $(foreach c,$(LOGIC),$(foreach k,$(CORNERS),$(B)/sim/$(c)_$(k).json)) afcml/power.py afcml/powerreport.py
 	$(PY) -m afcml.power --build $(B) --cells "$(LOGIC)" --gating $(GATED:%=$(B)/power/gating_%.json) \
 	  --leak $(B)/sleep/leak.json --cmos $(B)/power/cmos.json --out $@ --md reports/power.md --png-dir reports || true
