@@ -276,3 +276,19 @@ def test_flow_power_identity_holds(identity):
     words = identity.split(" vs ")
     fails = [f for f in res["failures"] if words[0] in f and words[1].split(" + ")[0] in f]
     assert not fails, fails
+
+
+def test_charge_terms_self_and_cross():
+    """A driver MOS with its gate on moving net a and drain on moving net b, and a Cext between
+    them: self terms on each, the cross terms gate-drain both ways, none to the fixed VDD."""
+    drv = Subckt("d", ["VDD", "VSS"], ["Xm1 b a VDD VDD sg13_hv_pmos w=1u l=1u", "C1 a b 1f"])
+    blk = Subckt("c", ["A", "Y", "VBP", "VBN"], [])
+    spec = type("S", (), {"inputs": ["A"], "outputs": ["Y"]})()
+    terms = gating.charge_terms(drv, blk, spec, ["a", "b"], gating.mos_terms(drv, {"a", "b"}), [], 16)
+    keys = {(me, other) for me, _, other, _ in terms}
+    assert ("xdrv.a", None) in keys and ("xdrv.b", None) in keys
+    assert ("xdrv.a", "xdrv.b") in keys and ("xdrv.b", "xdrv.a") in keys
+    assert not any(o == "vdd" or me == "vdd" for me, _, o, _ in terms)
+    gate_self = next(c for me, c, o, _ in terms if me == "xdrv.a" and o is None and isinstance(c, tuple))
+    assert gate_self == ("@n.xdrv.xm1.nsg13_hv_pmos[cgg]", "@n.xdrv.xm1.nsg13_hv_pmos[cgsol]",
+                         "@n.xdrv.xm1.nsg13_hv_pmos[cgdol]")
