@@ -5,7 +5,9 @@ extracted netlists.
     answers; eq. 9 and the effective capacitances; the identity checker passes a consistent record
     and catches each damaged one (mutations: P_active 10 % off, E_ON 10 % off, E_OFF 10 % off,
     P_AV 10 % off, the per-cycle energy 10 % off); afcml.power names the missing input file;
-    afcml.cmospower rejects a kit cell with the wrong pin order;
+    afcml.cmospower rejects a kit cell with the wrong pin order; the charge model's terms; I_S
+    refused when a device other than the tail resistors reaches VSS; merging corner runs;
+  * the flow's result (build/power/power.json, skipped when not built): each identity holds;
   * slow (ngspice): the kit CMOS bench on one function gives a power rising in f; the sleep
     leakage check on the extracted driver and cells (build/pex, made by `make`) passes, and with
     the extracted driver's sleep PMOS gate left floating it fails.
