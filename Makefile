@@ -21,7 +21,7 @@ include mk/seqlib.mk
 all: records                                   ## build and verify every cell, print the table
 
 help:                                          ## list the targets
-	@grep -E '^[a-z]+:.*##' Makefile | sed 's/:.*##/\t/'
+	@grep -hE '^[a-z]+:.*##' Makefile mk/*.mk | sed 's/:.*##/\t/'
 
 venv: .venv/ok                                 ## Python venv with the project's packages
 .venv/ok: requirements.txt
@@ -83,7 +83,7 @@ endef
 $(foreach c,$(SIMCELLS),$(foreach k,$(CORNERS),$(eval $(call SIM_RULE,$(c),$(k)))))
 
 # ---- records ----------------------------------------------------------------------------
-records: drc lvs sim array qa verilog liberty datasheet $(CELLS:%=$(B)/reports/lef/%.json) $(CELLS:%=$(B)/reports/orig/%.json)                           ## per-cell sign-off records and the table
+records: drc lvs sim array qa verilog liberty datasheet power $(CELLS:%=$(B)/reports/lef/%.json) $(CELLS:%=$(B)/reports/orig/%.json)                           ## per-cell sign-off records and the table
 	$(PY) -m afcml.records --build $(B) --cells "$(CELLS)" --candidates "$(CANDIDATE)" --corners "$(CORNERS)"
 
 test: all                                      ## build and verify every cell, then the test suite
@@ -154,3 +154,4 @@ $(B)/reports/qa/%.json: $(B)/gds/%.gds klayout/template_qa.drc tech/template.yam
 	$(KLTMP) $(PY) -m afcml.qa --gds $< --top $* --rules $(B)/kit/rules.json --report $@ || true
 include mk/datasheet.mk
 include mk/block.mk
+include mk/power.mk

@@ -10,13 +10,9 @@ $(B)/lib/$(1)_$(2).json: $(B)/pex/$(1).spice $(B)/pex/afcml_bias.spice afcml/seq
 endef
 $(foreach c,$(SEQ),$(foreach k,$(CORNERS),$(eval $(call SEQLIB_RULE,$(c),$(k)))))
 
-# Sleep currents per cell (afcml.sleepsim leak: bias -> sleep driver asleep -> every cell).  The bench
-# runs on the schematic (CDL) netlists here; point SLEEP_LEAK at a result on the extracted netlists
-# when there is one.  The Liberty header names the level it came from.
-SLEEP_LEAK ?= $(B)/lib/sleep_leak.json
-$(B)/lib/sleep_leak.json: afcml/sleepsim.py afcml/sim.py tech/sleep.yaml tech/supply.yaml $(foreach c,$(LIBCELLS),cells/$(c)/$(c).cdl)
-	@mkdir -p $(@D); echo "[sleepsim leak] $(words $(LIBCELLS)) cells"
-	$(PY) -m afcml.sleepsim leak --cells $(call commas,$(LIBCELLS)) --corners $(call commas,$(CORNERS)) --out $@ || true
+# Sleep currents per cell: afcml.sleepsim leak on the extracted netlists (mk/power.mk); the
+# Liberty header names the level it came from.
+SLEEP_LEAK ?= $(B)/sleep/leak.json
 empty :=
 commas = $(subst $(empty) $(empty),$(comma),$(strip $(1)))
 comma := ,

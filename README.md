@@ -114,3 +114,18 @@ side of VREF); 1 ps resolution. The Liberty files carry `ff` / `latch` groups (d
 (`VBP & !VBN`, the bias pins as a sleep driver holds them) from `afcml.sleepsim leak`
 (`SLEEP_LEAK`, the schematic-level run by default). `make` re-simulates clock-to-Q and a setup value
 per sequential cell off the grid.
+
+## Power model and sleep benches on extracted netlists (`make power`, part of `records`)
+
+`mk/power.mk`. The sleep drivers are extracted with the other cells (`make pex`). `make sleep`:
+`afcml.sleepsim leak` (every logic cell and afcml_sleep_1, `--netlist-dir build/pex`) and `wake`
+(16 x afcml_buf_4 behind afcml_sleep_4; the afcml_buf_1 block is not in the flow) on the extracted
+netlists at typ and slow -> `build/sleep/{leak,wake}.json` and `reports/sleep.md`.
+`make power`: seed 000's equations 4-13 on our cells -> `build/power/power.json`,
+`reports/power.md`, `reports/power_{cells,gating,crossover}.png`:
+`afcml.gating` (one schedule period, alpha = 0.6, of a gated block: energies of every source, the
+charge model of every moving net from the extracted C and the model's terminal capacitances, the
+short-circuit current), `afcml.cmospower` (the kit's sg13g2_stdcell cells of our functions, and a
+full adder of kit cells in the deck, power against frequency), `afcml.power` (the identities,
+checked within 5 %, tech/power.yaml) and `afcml.powerreport`. The paper's 130 nm figures are drawn
+beside ours, never used as pass marks.
