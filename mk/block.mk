@@ -12,19 +12,19 @@ BLK_LEFS   := $(BLK_CELLS:%=$(BLK)/lef/%.lef)
 .PHONY: block
 block: $(B)/reports/block.json                 ## route the demonstrator block, kit DRC + LVS, gate
 
-$(BLK)/params.tcl: tech/template.yaml $(B)/kit/rules.json afcml/block.py
+$(BLK)/params.tcl: tech/template.yaml $(B)/kit/rules.json afcml/block.py | .venv/ok
 	$(PY) -m afcml.block params --rules $(B)/kit/rules.json --out $@
-$(BLK)/afcml_stub.lib: flow/afcml_block.v afcml/block.py mk/block.mk $(foreach c,$(BLK_STUB),cells/$(c)/cell.yaml)
+$(BLK)/afcml_stub.lib: flow/afcml_block.v afcml/block.py mk/block.mk $(foreach c,$(BLK_STUB),cells/$(c)/cell.yaml) | .venv/ok
 	$(PY) -m afcml.block stublib --cells "$(BLK_STUB)" --out $@
 # one rule per cell: a pattern rule substitutes only the first % of cells/%/%.lef
 define BLK_LEF_RULE
-$(BLK)/lef/$(1).lef: cells/$(1)/$(1).lef tech/template.yaml afcml/block.py
+$(BLK)/lef/$(1).lef: cells/$(1)/$(1).lef tech/template.yaml afcml/block.py | .venv/ok
 	$$(PY) -m afcml.block abstract --lef $$< --out $$@ \
 	  --window $$$$($$(PY) -c "import yaml; print($$(BLK_WINDOW) * yaml.safe_load(open('tech/template.yaml'))['site']['width_grid_um'])") \
 	  --supply-pins "$(if $(filter afcml_bias,$(1)),VREF,VBN VBP VREF)"
 endef
 $(foreach c,$(BLK_CELLS),$(eval $(call BLK_LEF_RULE,$(c))))
-$(BLK)/afcml_block.cdl: flow/afcml_block.v $(foreach c,$(BLK_CELLS),cells/$(c)/$(c).cdl) afcml/vlog2cdl.py
+$(BLK)/afcml_block.cdl: flow/afcml_block.v $(foreach c,$(BLK_CELLS),cells/$(c)/$(c).cdl) afcml/vlog2cdl.py | .venv/ok
 	$(PY) -m afcml.vlog2cdl --verilog $< --out $@
 
 # a clean ORFS run each time (its own make tracks its stages; ours tracks the inputs); ORFS runs

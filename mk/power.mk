@@ -36,7 +36,7 @@ $(B)/power/gating_afcml_buf_%.json:
 	@mkdir -p $(@D); echo "[power] gating 16 x afcml_buf_$*"
 	$(PY) -m afcml.gating --block afcml_buf_$* --n 16 --driver $(PX)/afcml_sleep_$*.spice --netlist-dir $(PX) \
 	  --bias $(PX)/afcml_bias.spice --out $@ || true
-$(B)/power/cmos.json: afcml/cmospower.py tech/power.yaml
+$(B)/power/cmos.json: afcml/cmospower.py tech/power.yaml | .venv/ok
 	@mkdir -p $(@D); echo "[power] kit CMOS cells"
 	$(PY) -m afcml.cmospower --out $@ || true
 $(B)/power/power.json: $(GATED:%=$(B)/power/gating_%.json) $(B)/power/cmos.json $(B)/sleep/leak.json $(B)/sleep/wake.json reports/sleep.md \
