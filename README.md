@@ -13,7 +13,10 @@ make test     # the test command (CI runs it): the whole flow from scratch, then
 
 `make` creates `.venv` (requirements.txt) and `build/venv-pex` (klayout-pex on Python 3.12) itself;
 the EDA tools and the kit come from the machine (`PDK_ROOT=/opt/pdk`, kit `ihp-sg13g2`).
-Everything generated goes under `build/` (git-ignored). `make help` lists the stage targets
+Everything generated goes under `build/` (git-ignored). ngspice runs with `OMP_WAIT_POLICY=passive`
+and one OpenMP thread (`afcml/sim.py`, `mk/tools.mk`): the kit's OSDI models (psp103, r3_cmc) are
+evaluated in an OpenMP loop whose idle threads otherwise spin; measured on afcml_or2_1 at typ,
+56 s of CPU against 4.2 s, same iterations and results. `make help` lists the stage targets
 (`rules cells drc lvs pex sim records`).
 
 ## Layout of the repository
@@ -112,13 +115,13 @@ code and in the Liberty header: the output crosses VREF once towards the capture
 side of VREF); 1 ps resolution. The Liberty files carry `ff` / `latch` groups (div2: `next_state :
 "IQN"`), and for every cell `leakage_power` when awake (`!VBP & VBN`: the static power) and asleep
 (`VBP & !VBN`, the bias pins as a sleep driver holds them) from `afcml.sleepsim leak`
-(`SLEEP_LEAK`, the schematic-level run by default). `make` re-simulates clock-to-Q and a setup value
+(`SLEEP_LEAK`: the run on the extracted netlists, `build/sleep/leak.json`). `make` re-simulates clock-to-Q and a setup value
 per sequential cell off the grid.
 
 ## Power model and sleep benches on extracted netlists (`make power`, part of `records`)
 
 `mk/power.mk`. The sleep drivers are extracted with the other cells (`make pex`). `make sleep`:
-`afcml.sleepsim leak` (every logic cell and afcml_sleep_1, `--netlist-dir build/pex`) and `wake`
+`afcml.sleepsim leak` (every logic and sequential cell and afcml_sleep_1, `--netlist-dir build/pex`) and `wake`
 (16 x afcml_buf_4 behind afcml_sleep_4; the afcml_buf_1 block is not in the flow) on the extracted
 netlists at typ and slow -> `build/sleep/{leak,wake}.json` and `reports/sleep.md`.
 `make power`: seed 000's equations 4-13 on our cells -> `build/power/power.json`,
