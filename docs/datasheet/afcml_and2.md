@@ -14,7 +14,7 @@ Kind: logic. Function: Y = A&B, YB = !(A&B).
 | min Vce, conducting HBT (V) | 0.474 | 0.399 | 0.476 | 0.400 |
 | tail node min (V) | 1.488 | 1.661 | 1.488 | 1.661 |
 | load drop max (V) | 0.346 | 0.341 | 0.344 | 0.339 |
-| sleep current (nA) | 0.0212 | 0.689 | 0.0218 | 1.48 |
+| sleep current (nA) | 0.0212 | 0.689 | 0.0219 | 1.48 |
 
 Delays per arc on the bench (ps; input -> output, output edge):
 

@@ -14,7 +14,7 @@ Kind: logic. Function: Y = A&B&C, YB = !(A&B&C).
 | min Vce, conducting HBT (V) | 0.474 | 0.397 | 0.474 | 0.397 |
 | tail node min (V) | 1.488 | 1.661 | 1.488 | 1.661 |
 | load drop max (V) | 0.347 | 0.343 | 0.346 | 0.342 |
-| sleep current (nA) | 0.04 | 1.26 | 0.0406 | 2.05 |
+| sleep current (nA) | 0.0401 | 1.27 | 0.0407 | 2.05 |
 
 Delays per arc on the bench (ps; input -> output, output edge):
 

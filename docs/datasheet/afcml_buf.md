@@ -14,7 +14,7 @@ Kind: logic. Function: Y = A, YB = !A.
 | min Vce, conducting HBT (V) | 0.461 | 0.386 | 0.463 | 0.387 |
 | tail node min (V) | 2.306 | 2.393 | 2.306 | 2.394 |
 | load drop max (V) | 0.359 | 0.348 | 0.357 | 0.347 |
-| sleep current (nA) | 0.00594 | 0.2 | 0.0064 | 0.564 |
+| sleep current (nA) | 0.00595 | 0.2 | 0.00645 | 0.564 |
 
 Delays per arc on the bench (ps; input -> output, output edge):
 

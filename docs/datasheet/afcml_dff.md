@@ -14,7 +14,7 @@ Kind: sequential. Sequential: dff.
 | min Vce, conducting HBT (V) | 0.462 | 0.391 | 0.465 | 0.396 |
 | tail node min (V) | 1.488 | 1.661 | 1.488 | 1.661 |
 | load drop max (V) | 0.347 | 0.338 | 0.347 | 0.338 |
-| sleep current (nA) | not measured | not measured | not measured | not measured |
+| sleep current (nA) | 0.0455 | 1.53 | 0.0461 | 1.89 |
 
 Delays per arc on the bench (ps; input -> output, output edge):
 
@@ -31,10 +31,10 @@ Kit figures from its LEF SIZE and Liberty (typ 1.20 V 25 C, slow 1.08 V 125 C) a
 
 | cell | output | corner | kit cell | area ours / kit (um2) | delay ours / kit (ps) | power ours / kit (uW) | kit = ours at |
 |---|---|---|---|---|---|---|---|
-| afcml_dff_1 | Q | typ | sg13g2_dfrbp_1 | 2329.7 / 52.62 | 56.3* / 223.9 | 4127 / 128.67 | 32 GHz |
-| afcml_dff_1 | Q | slow | sg13g2_dfrbp_1 | 2329.7 / 52.62 | 76.1* / 342.4 | 3580 / 97.41 | 37 GHz |
-| afcml_dff_4 | Q | typ | sg13g2_dfrbp_2 | 2612.7 / 54.43 | 73.0* / 264.6 | 6621 / 150.98 | 44 GHz |
-| afcml_dff_4 | Q | slow | sg13g2_dfrbp_2 | 2612.7 / 54.43 | 97.4* / 403.9 | 5745 / 108.92 | 53 GHz |
+| afcml_dff_1 | Q | typ | sg13g2_dfrbp_1 | 2329.7 / 52.62 | 59.0 / 223.9 | 4127 / 128.67 | 32 GHz |
+| afcml_dff_1 | Q | slow | sg13g2_dfrbp_1 | 2329.7 / 52.62 | 78.2 / 342.4 | 3580 / 97.41 | 37 GHz |
+| afcml_dff_4 | Q | typ | sg13g2_dfrbp_2 | 2612.7 / 54.43 | 68.1 / 264.6 | 6621 / 150.98 | 44 GHz |
+| afcml_dff_4 | Q | slow | sg13g2_dfrbp_2 | 2612.7 / 54.43 | 90.9 / 403.9 | 5745 / 108.92 | 53 GHz |
 
 ## Layout
 

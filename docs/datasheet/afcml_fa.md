@@ -14,7 +14,7 @@ Kind: logic. Function: S = A^B^CI, SB = !(A^B^CI), CO = A&B|A&CI|B&CI, COB = !(A
 | min Vce, conducting HBT (V) | 0.383 | 0.324 | 0.383 | 0.324 |
 | tail node min (V) | 1.488 | 1.661 | 1.488 | 1.660 |
 | load drop max (V) | 0.436 | 0.409 | 0.436 | 0.409 |
-| sleep current (nA) | 0.064 | 2 | 0.0654 | 3.85 |
+| sleep current (nA) | 0.0641 | 2 | 0.0655 | 3.85 |
 
 Delays per arc on the bench (ps; input -> output, output edge):
 

@@ -14,7 +14,7 @@ Kind: sequential. Sequential: latch.
 | min Vce, conducting HBT (V) | 0.462 | 0.389 | 0.464 | 0.394 |
 | tail node min (V) | 1.486 | 1.660 | 1.486 | 1.660 |
 | load drop max (V) | 0.346 | 0.339 | 0.346 | 0.339 |
-| sleep current (nA) | not measured | not measured | not measured | not measured |
+| sleep current (nA) | 0.0297 | 0.978 | 0.0302 | 1.34 |
 
 Delays per arc on the bench (ps; input -> output, output edge):
 
@@ -35,10 +35,10 @@ Kit figures from its LEF SIZE and Liberty (typ 1.20 V 25 C, slow 1.08 V 125 C) a
 
 | cell | output | corner | kit cell | area ours / kit (um2) | delay ours / kit (ps) | power ours / kit (uW) | kit = ours at |
 |---|---|---|---|---|---|---|---|
-| afcml_latch_1 | Q | typ | sg13g2_dlhq_1 | 1578.5 / 30.84 | 52.2* / 212.5 | 3312 / 67.49 | 49 GHz |
-| afcml_latch_1 | Q | slow | sg13g2_dlhq_1 | 1578.5 / 30.84 | 70.3* / 325.7 | 2871 / 54.06 | 53 GHz |
-| afcml_latch_4 | Q | typ | sg13g2_dlhq_1 | 1812.6 / 30.84 | 68.8* / 212.5 | 5807 / 67.49 | 86 GHz |
-| afcml_latch_4 | Q | slow | sg13g2_dlhq_1 | 1812.6 / 30.84 | 90.3* / 325.7 | 5038 / 54.06 | 93 GHz |
+| afcml_latch_1 | Q | typ | sg13g2_dlhq_1 | 1578.5 / 30.84 | 55.7 / 212.5 | 3312 / 67.49 | 49 GHz |
+| afcml_latch_1 | Q | slow | sg13g2_dlhq_1 | 1578.5 / 30.84 | 73.2 / 325.7 | 2871 / 54.06 | 53 GHz |
+| afcml_latch_4 | Q | typ | sg13g2_dlhq_1 | 1812.6 / 30.84 | 65.4 / 212.5 | 5807 / 67.49 | 86 GHz |
+| afcml_latch_4 | Q | slow | sg13g2_dlhq_1 | 1812.6 / 30.84 | 86.7 / 325.7 | 5038 / 54.06 | 93 GHz |
 
 ## Layout
 

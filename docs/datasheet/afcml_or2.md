@@ -14,7 +14,7 @@ Kind: logic. Function: Y = A|B, YB = !(A|B).
 | min Vce, conducting HBT (V) | 0.438 | 0.353 | 0.439 | 0.355 |
 | tail node min (V) | 2.306 | 2.394 | 2.306 | 2.394 |
 | load drop max (V) | 0.360 | 0.352 | 0.358 | 0.350 |
-| sleep current (nA) | 0.00895 | 0.288 | 0.00946 | 0.79 |
+| sleep current (nA) | 0.00896 | 0.288 | 0.00951 | 0.79 |
 
 Delays per arc on the bench (ps; input -> output, output edge):
 

@@ -14,7 +14,7 @@ Kind: logic. Function: Y = A|B|C, YB = !(A|B|C).
 | min Vce, conducting HBT (V) | 0.425 | 0.336 | 0.427 | 0.338 |
 | tail node min (V) | 2.306 | 2.394 | 2.306 | 2.394 |
 | load drop max (V) | 0.361 | 0.353 | 0.359 | 0.351 |
-| sleep current (nA) | 0.012 | 0.377 | 0.0125 | 1.02 |
+| sleep current (nA) | 0.012 | 0.377 | 0.0126 | 1.02 |
 
 Delays per arc on the bench (ps; input -> output, output edge):
 

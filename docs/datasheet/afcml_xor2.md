@@ -14,7 +14,7 @@ Kind: logic. Function: Y = A^B, YB = !(A^B).
 | min Vce, conducting HBT (V) | 0.474 | 0.399 | 0.476 | 0.400 |
 | tail node min (V) | 1.488 | 1.661 | 1.488 | 1.661 |
 | load drop max (V) | 0.345 | 0.334 | 0.343 | 0.333 |
-| sleep current (nA) | 0.0245 | 0.779 | 0.0252 | 1.71 |
+| sleep current (nA) | 0.0246 | 0.779 | 0.0253 | 1.71 |
 
 Delays per arc on the bench (ps; input -> output, output edge):
 
