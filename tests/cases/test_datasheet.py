@@ -40,9 +40,29 @@ def env(tmp_path):
     return {"rec": rec, "cells": cells, "img": img, "out": tmp_path / "ds"}
 
 
+def without_cell(text: str, cell: str) -> str:
+    """Liberty text with the group of one cell cut out (braces matched)."""
+    i = text.index(f"cell ({cell})")
+    depth, j = 0, text.index("{", i)
+    for j in range(j, len(text)):
+        depth += {"{": 1, "}": -1}.get(text[j], 0)
+        if depth == 0:
+            break
+    return text[:i] + text[j + 1:]
+
+
 def gen(e, cells=CELLS):
+    # our Liberty without afcml_dff_1: its comparison then takes the bench's delay (marked *),
+    # the path the fixture records pin
+    libs = e["out"].parent / "libs"
+    if not libs.exists():
+        libs.mkdir()
+        for c in ("typ", "slow"):
+            text = (ROOT / "views" / f"afcml_{c}.lib").read_text()
+            (libs / f"afcml_{c}.lib").write_text(without_cell(text, "afcml_dff_1"))
     return run([PY, "-m", "afcml.datasheet", "--build", str(e["rec"]), "--cells", " ".join(cells),
-                "--cells-dir", str(e["cells"]), "--img-dir", str(e["img"]), "--out", str(e["out"])])
+                "--cells-dir", str(e["cells"]), "--img-dir", str(e["img"]), "--out", str(e["out"]),
+                "--lib-dir", str(libs)])
 
 
 def edit_json(path, fn):

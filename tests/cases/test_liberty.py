@@ -88,7 +88,7 @@ def test_sleep_leakage_in_every_cell_and_missing_cell_stops_the_writer(tmp_path)
     asleep = re.findall(r'when : "VBP & !VBN"; value : ([0-9.e+-]+);', text)
     assert len(awake) == len(asleep) == 22
     assert all(0 < float(s) < 1e-6 * float(a) for a, s in zip(awake, asleep))
-    leak = json.loads((BUILD / "lib" / "sleep_leak.json").read_text())
+    leak = json.loads((BUILD / "sleep" / "leak.json").read_text())
     for r in leak["corners"]["typ"]["resolutions"].values():
         r["cells"].pop("afcml_dff_4")
     bad = tmp_path / "leak.json"
