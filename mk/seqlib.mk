@@ -13,6 +13,3 @@ $(foreach c,$(SEQ),$(foreach k,$(CORNERS),$(eval $(call SEQLIB_RULE,$(c),$(k))))
 # Sleep currents per cell: afcml.sleepsim leak on the extracted netlists (mk/power.mk); the
 # Liberty header names the level it came from.
 SLEEP_LEAK ?= $(B)/sleep/leak.json
-empty :=
-commas = $(subst $(empty) $(empty),$(comma),$(strip $(1)))
-comma := ,

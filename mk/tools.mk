@@ -7,3 +7,7 @@ KLAYOUT := klayout -zz
 NPROC   := $(shell nproc)
 KLTMP    = TMPDIR=$$(mktemp -d /tmp/afcml.XXXXXX)   # the kit PCell library writes into $$TMPDIR: one per job
 export OMP_WAIT_POLICY := passive   # ngspice: the kit OSDI models spin-wait otherwise (afcml/sim.py)
+# $(call commas,a b c) -> a,b,c (command lines that take comma lists)
+empty :=
+comma := ,
+commas = $(subst $(empty) $(empty),$(comma),$(strip $(1)))
