@@ -138,6 +138,7 @@ $(B)/reports/liberty_%.json: $(B)/views/afcml_%.lib views/afcml_%.lib
 	$(PY) -m afcml.liberty verify --build $(B) --cells "$(LIBCELLS)" --corner $* --lib views/afcml_$*.lib \
 	  --bias $(B)/pex/afcml_bias.spice --report $@ || true
 	cmp -s $< views/afcml_$*.lib || { echo "views/afcml_$*.lib differs from the characterisation: make libs"; \
+	  diff $< views/afcml_$*.lib | head -60; \
 	  $(PY) -c "import json,sys; p=sys.argv[1]; r=json.load(open(p)); r['pass']=False; r['problems'].append('committed file differs'); json.dump(r, open(p,'w'))" $@; }
 libs: $(foreach k,$(CORNERS),$(B)/views/afcml_$(k).lib)   ## regenerate the committed Liberty files (then commit them)
 	cp $^ views/
