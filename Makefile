@@ -87,7 +87,7 @@ records: drc lvs sim array qa verilog liberty datasheet power $(CELLS:%=$(B)/rep
 	$(PY) -m afcml.records --build $(B) --cells "$(CELLS)" --candidates "$(CANDIDATE)" --corners "$(CORNERS)"
 
 test: all                                      ## build and verify every cell, then the test suite
-	$(PY) -m pytest -q -p no:cacheprovider tests/cases
+	$(PY) -m pytest -q -p no:cacheprovider -n auto tests/cases
 
 clean:
 	rm -rf $(B)
