@@ -54,10 +54,14 @@ $(B)/dut/%_flat.gds: $(B)/gds/%.gds $(B)/gds/afcml_tap.gds afcml/sandwich.py
 	$(KLTMP) $(PY) -m afcml.sandwich --cell $* --build $(B) --gds $@ --flat --cdl $(B)/dut/$*.cdl > $(B)/dut/$*_flat.top
 
 # ---- kit DRC and LVS ---------------------------------------------------------------------
-drc: $(CELLS:%=$(B)/reports/drc/%.json)        ## kit DRC (full deck, --no_density)
-$(B)/reports/drc/%.json: $(B)/dut/%.gds
-	@mkdir -p $(@D); mk/progress.sh drc $* $(@D) $(words $(CELLS))
-	$(KLTMP) $(PY) -m afcml.drc --gds $< --top $$(cat $(B)/dut/$*.top) --run-dir $(B)/drc/$* --report $@ || true
+drc: $(CELLS:%=$(B)/reports/drc/%.json)        ## kit DRC (full deck, --no_density), every cell in one run
+# one kit run over a sheet of every device under test (afcml/sheet.py): the kit's ~40 s start-up
+# once instead of per cell; the markers are split per cell into build/reports/drc/CELL.json
+$(B)/sheet/drc.json: $(CELLS:%=$(B)/dut/%.gds) $(B)/kit/rules.json afcml/sheet.py afcml/drc.py klayout/sheet.rb
+	@mkdir -p $(@D)
+	$(KLTMP) $(PY) -m afcml.sheet --build $(B) --cells "$(CELLS)" --rules $(B)/kit/rules.json --out $@ --report-dir $(B)/reports/drc || true
+$(CELLS:%=$(B)/reports/drc/%.json): $(B)/sheet/drc.json
+	@test -f $@ || echo "$@: not written by the DRC sheet run ($<): the records report it missing"
 lvs: $(CELLS:%=$(B)/reports/lvs/%.json)        ## kit LVS against the hand-written CDL
 $(B)/reports/lvs/%.json: $(B)/dut/%_flat.gds
 	@mkdir -p $(@D); mk/progress.sh lvs $* $(@D) $(words $(CELLS))

@@ -22,7 +22,7 @@ def load(path):
 def drc_gate(r):
     if r is None:
         return {"verdict": "missing"}
-    return {"verdict": "pass" if r.get("errors_total") == 0 else "fail",
+    return {"verdict": "pass" if r.get("errors_total") == 0 and r.get("status") == "pass" else "fail",
             "errors": r.get("errors_total"), "by_rule": r.get("by_rule", {}),
             "checked_as": r.get("cell")}
 

@@ -44,8 +44,9 @@ def test_rule_table_entry_lowered_is_caught_by_kit_drc(tmp_path, built):
     assert outs["low"]["by_rule"].get("M1.b", 0) > 0
 
 
-def test_metal1_space_cut_fails_drc(tmp_path, built):
-    """A Metal1 shape 0.10 um above the VSS rail (rule M1_b 0.18) in the cell between taps."""
+def m1_space_cut(tmp_path):
+    """afcml_buf_1 between taps, and a copy with a Metal1 shape 0.10 um above the VSS rail (rule
+    M1_b 0.18). -> (good GDS, bad GDS, top cell)"""
     gds = tmp_path / "row.gds"
     r = run([PY, "-m", "afcml.sandwich", "--cell", "afcml_buf_1", "--build", str(BUILD),
              "--gds", str(gds)])
@@ -62,8 +63,34 @@ def test_metal1_space_cut_fails_drc(tmp_path, built):
     r = run([KIT_PY, EDIT, str(gds), str(bad), top, "add", "8", "0", str(x0), str(y),
              str(x0 + 1.0), str(y + 0.3)])
     assert r.returncode == 0, r.stderr
+    return gds, bad, top
+
+
+def test_metal1_space_cut_fails_drc(tmp_path, built):
+    """A Metal1 shape 0.10 um above the VSS rail (rule M1_b 0.18) in the cell between taps."""
+    gds, bad, top = m1_space_cut(tmp_path)
     assert drc(gds, top, tmp_path, "good")["errors_total"] == 0
     assert drc(bad, top, tmp_path, "bad")["by_rule"].get("M1.b", 0) > 0
+
+
+def test_sheet_gives_the_violation_to_the_damaged_cell_only(tmp_path, built):
+    """The one-run DRC sheet (afcml.sheet) with the damaged afcml_buf_1 between two clean cells:
+    the M1.b markers fall to afcml_buf_1, the neighbours stay clean, the exit status says so."""
+    _, bad, top = m1_space_cut(tmp_path)
+    b = tmp_path / "b"
+    (b / "dut").mkdir(parents=True)
+    cells = ["afcml_or2_1", "afcml_buf_1", "afcml_tap"]
+    for c in cells:
+        shutil.copy(BUILD / "dut" / f"{c}.gds", b / "dut" / f"{c}.gds")
+        shutil.copy(BUILD / "dut" / f"{c}.top", b / "dut" / f"{c}.top")
+    shutil.copy(bad, b / "dut" / "afcml_buf_1.gds")
+    r = run([PY, "-m", "afcml.sheet", "--build", str(b), "--cells", " ".join(cells), "--rules",
+             str(BUILD / "kit/rules.json"), "--out", str(b / "sheet/drc.json"), "--report-dir", str(b / "rep")])
+    assert r.returncode == 1, r.stdout + r.stderr
+    rep = {c: json.loads((b / "rep" / f"{c}.json").read_text()) for c in cells}
+    assert rep["afcml_buf_1"]["status"] == "fail" and rep["afcml_buf_1"]["by_rule"].get("M1.b", 0) > 0
+    assert rep["afcml_buf_1"]["cell"] == top
+    assert all(rep[c]["status"] == "pass" and rep[c]["errors_total"] == 0 for c in ("afcml_or2_1", "afcml_tap"))
 
 
 def test_tail_contact_removed_fails_lvs(tmp_path, built):
