@@ -17,7 +17,9 @@ Everything generated goes under `build/` (git-ignored). ngspice runs with `OMP_W
 and one OpenMP thread (`afcml/sim.py`, `mk/tools.mk`): the kit's OSDI models (psp103, r3_cmc) are
 evaluated in an OpenMP loop whose idle threads otherwise spin; measured on afcml_or2_1 at typ,
 56 s of CPU against 4.2 s, same iterations and results. `make help` lists the stage targets
-(`rules cells drc lvs pex sim records`).
+(`rules cells drc lvs pex sim records`). The kit DRC runs once over a sheet of every cell between
+its taps, 2 x LU_a apart (`afcml/sheet.py`; the kit's run starts up in about 40 s, which 26 runs
+paid each), and each marker is given to the cell it lies on (`build/reports/drc/CELL.json`).
 
 ## Layout of the repository
 
