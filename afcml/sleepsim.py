@@ -569,10 +569,12 @@ def run_wake(args) -> dict:
     for c in corners:
         extra[f"bias_{c}.cir"] = bias_circuit(sup, c, bias)
         ctl += [f"source bias_{c}.cir", "op"] + bias_nodeset_lines(bias, f"bias_ns_{c}.inc")
-        for mode in ("abrupt", "staged"):
+        # staged first: ngspice stops printing SOA warnings after maxwarns, and the abrupt mode
+        # (the reference, overstressed) must not hide the staged mode's
+        for mode in ("staged", "abrupt"):
             extra[f"wake_{c}_{mode}.cir"] = wake_circuit(sup, pkg, wk, c, bias, drv, blk, spec,
                                                          mode == "staged")
-            ctl += [f"source wake_{c}_{mode}.cir",
+            ctl += [f"echo {MARK} wake_{c}_{mode}", f"source wake_{c}_{mode}.cir",
                     f"tran {wk['tmax'] / 10:g} {wk['t_stop']:g} 0 {wk['tmax']:g}",
                     f"write wake_{c}_{mode}.raw {vecs}"]
     ctl.append(".endc")
@@ -667,14 +669,30 @@ def run_wake(args) -> dict:
             for k in ("vdd_bounce_mV", "vss_bounce_mV"):
                 if abs(s[ev][k]) >= abs(a[ev][k]):
                     fails.append(f"{c}: staged {ev} {k} {s[ev][k]:.3g} mV exceeds abrupt {a[ev][k]:.3g} mV")
-    soa = soa_by_circuit(log)
-    res["soa_warnings"] = {k: v[:10] for k, v in soa.items()}
-    for k, v in soa.items():
-        if k.startswith("sleep_"):
-            fails.append(f"{k}: {len(v)} ngspice SOA warning(s) in sleep (first: {v[0]})")
+    fails += wake_soa(log, res, corners)
     res["failures"] = fails
     res["pass"] = not fails
     return res
+
+
+def wake_soa(log: str, res: dict, corners: list[str]) -> list[str]:
+    """ngspice's SOA warnings per wake circuit into res (count, worst Vce); the failures: the
+    staged mode is the driver's use, no HBT above vce_max there; the abrupt mode is the reference
+    (recorded and reported: a reason it is not a way to wake the block)."""
+    soa = soa_by_circuit(log)
+    res["soa_warnings"] = {k: v[:10] for k, v in soa.items()}
+    for c in corners:
+        for mode in ("staged", "abrupt"):
+            v = soa.get(f"wake_{c}_{mode}", [])
+            res["corners"][c][mode]["soa"] = {"warnings": len(v),
+                                              "vce_max_warned": max((vce_of(x) for x in v), default=None)}
+    return [f"{k}: {len(v)} ngspice SOA warning(s) (first: {v[0]})" for k, v in soa.items()
+            if not k.endswith("_abrupt")]
+
+
+def vce_of(line: str) -> float:
+    m = re.search(r"\|Vce\|=([-+0-9.eE]+)", line)
+    return float(m.group(1)) if m else float("nan")
 
 
 # --------------------------------------------------------------------------------------------
@@ -714,7 +732,8 @@ def markdown(leak: dict | None, wakes: list[dict]) -> str:
                 f"bias cell {level([w.get('bias', '.cdl')])}.", "",
                 "| corner | mode | awake | I active (mA) | wake VDD / VSS bounce (mV) | wake di/dt (mA/ns) | "
                 "t wake (ns) | VREF dev wake (mV) | sleep VDD / VSS bounce (mV) | sleep di/dt (mA/ns) | "
-                "t off (ns) | VREF dev sleep (mV) |", "|---|---|---|---|---|---|---|---|---|---|---|---|"]
+                "t off (ns) | VREF dev sleep (mV) | HBT Vce > vce_max (ngspice warnings, worst Vce) |",
+                "|---|---|---|---|---|---|---|---|---|---|---|---|---|"]
         for c, v in w["corners"].items():
             for m in ("abrupt", "staged"):
                 x = v[m]
@@ -723,13 +742,25 @@ def markdown(leak: dict | None, wakes: list[dict]) -> str:
                            f"{wk_['vdd_bounce_mV']:.2f} / {wk_['vss_bounce_mV']:.2f} | {wk_['didt_max_mA_per_ns']:.2f} | "
                            f"{wk_['t_wake_ns']:.0f} | {wk_['vref_dev_max_mV']:.0f} | "
                            f"{sl['vdd_bounce_mV']:.2f} / {sl['vss_bounce_mV']:.2f} | {sl['didt_max_mA_per_ns']:.2f} | "
-                           f"{sl['t_off_ns']:.0f} | {sl['vref_dev_max_mV']:.0f} |")
+                           f"{sl['t_off_ns']:.0f} | {sl['vref_dev_max_mV']:.0f} | {soa_cell(x.get('soa'))} |")
         out.append("")
         if any(not v["abrupt"]["awake"] for v in w["corners"].values()):
             out += ["Abrupt (SLEEPD tied to SLEEP) did not wake this block: the tails come up into loads "
                     "that are still off, the HBTs saturate, their base current pulls VREF down (the VREF "
                     "deviation above) and the bias cell stays in its second stable state.", ""]
+        if any(v["abrupt"].get("soa", {}).get("warnings") for v in w["corners"].values()):
+            out += ["Abrupt wake also drives HBTs of the block above the kit's Vce limit (the last column; "
+                    "ngspice prints at most maxwarns = 400 such lines per run, the staged mode runs "
+                    "first). Staged is the only way to wake a block; a staged-mode warning fails the run.", ""]
     return "\n".join(out) + "\n"
+
+
+def soa_cell(soa: dict | None) -> str:
+    if soa is None:
+        return "not recorded"
+    if not soa["warnings"]:
+        return "none"
+    return f"{soa['warnings']} ({soa['vce_max_warned']:.3f} V)"
 
 
 def merge_runs(parts: list[dict], names: list[str]) -> dict:

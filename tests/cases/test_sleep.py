@@ -172,6 +172,26 @@ def test_wake_staged_block(tmp_path):
     st = res["corners"]["typ"]["staged"]
     assert st["awake"] and st["asleep_at_end"]
     assert st["i_block_active_mA"] == pytest.approx(16.0, rel=0.25)
+    assert st["soa"]["warnings"] == 0          # no HBT above vce_max in the staged wake
     ab = res["corners"]["typ"]["abrupt"]
+    assert "soa" in ab
     for ev in ("wake", "sleep"):
         assert abs(st[ev]["vdd_bounce_mV"]) < abs(ab[ev]["vdd_bounce_mV"])
+
+
+def test_wake_soa_fails_the_staged_mode_only():
+    """An HBT over vce_max in the staged wake fails the run; in the abrupt reference it is recorded
+    (count and worst Vce) and reported, not failed; a warning before any circuit also fails."""
+    warn = "Instance: q.xb1.x$45.qnpn13g2 Model: m Time: 7.1e-08 |Vce|={v} has exceeded Vce_max=1.6"
+    mk = lambda: {"corners": {"typ": {"staged": {}, "abrupt": {}}}}   # noqa: E731
+    res = mk()
+    log = "\n".join([f"{sleepsim.MARK} wake_typ_staged", f"{sleepsim.MARK} wake_typ_abrupt",
+                     warn.format(v=1.70), warn.format(v=1.65)])
+    assert sleepsim.wake_soa(log, res, ["typ"]) == []
+    assert res["corners"]["typ"]["abrupt"]["soa"] == {"warnings": 2, "vce_max_warned": 1.70}
+    assert res["corners"]["typ"]["staged"]["soa"] == {"warnings": 0, "vce_max_warned": None}
+    res = mk()
+    log = "\n".join([f"{sleepsim.MARK} wake_typ_staged", warn.format(v=1.61), f"{sleepsim.MARK} wake_typ_abrupt"])
+    fails = sleepsim.wake_soa(log, res, ["typ"])
+    assert len(fails) == 1 and fails[0].startswith("wake_typ_staged: 1 ")
+    assert sleepsim.wake_soa(warn.format(v=1.61), mk(), ["typ"])[0].startswith("deck: 1 ")
