@@ -443,7 +443,10 @@ def cell_entry(cell: str, a, ctx: dict) -> tuple[dict, list[str]]:
     lib_areas = [float(c.attrs["area"]) for lib in ctx["our_lib"].values()
                  for n, c in libread.cells(lib).items() if n == cell]
     bad = check_cell(cell, fig, ctx["sup"], w * h, plan["width"] * plan["height"], lib_areas[0] if lib_areas else None)
-    sleep = {k: sleep_figures(ctx["leak"], cell, k) for k in ctx["corners"]}
+    # a sleep driver other than the leak run's has its own run beside it (leak_CELL.json)
+    own = ctx["leak"].with_name(f"leak_{cell}.json")
+    sleep = {k: sleep_figures(ctx["leak"], cell, k) if sleep_figures(ctx["leak"], cell, k) is not None
+             or not own.exists() else sleep_figures(own, cell, k) for k in ctx["corners"]}
     e = {"cell": cell, "kind": kind, "desc": desc, "size": (w, h), "area": w * h, "fig": fig,
          "sleep": sleep, "vdd": ctx["vdd"]}
     eq = ctx["equiv"].get(family(cell))

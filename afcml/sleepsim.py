@@ -703,8 +703,9 @@ def level(paths: list[str]) -> str:
     return " and ".join(sorted(kinds))
 
 
-def markdown(leak: dict | None, wakes: list[dict]) -> str:
-    """A summary table of leak and wake results (JSON files of this module)."""
+def markdown(leak: dict | None, wakes: list[dict], drivers: list[dict] = ()) -> str:
+    """A summary table of leak and wake results (JSON files of this module); drivers: leak runs
+    of the other sleep drivers (their own rows)."""
     out = ["# Sleep: sleep currents and wake-up (afcml.sleepsim)", ""]
     if leak:
         out += [f"Netlists: cells and driver {level(list(leak.get('cell_netlists', {}).values()) + [leak['driver_netlist']])}, "
@@ -712,12 +713,17 @@ def markdown(leak: dict | None, wakes: list[dict]) -> str:
         cs = list(leak["corners"])
         out += [f"Sleep current per cell (bias -> {leak['driver']} asleep -> cell; the larger of the "
                 f"VDD and VSS currents over the input levels VDD-dV and VDD) and its bound "
-                f"({leak['margin']} x the sum of the cell's single-device leakages at the corner).", "",
+                f"({leak['margin']} x the sum of the cell's single-device leakages at the corner)." +
+                "".join(f" {d['driver']}: its own run, {', '.join(d.get('cell_netlists', {})) or 'its block'} behind it."
+                        for d in drivers), "",
                 "| cell | " + " | ".join(f"{c} I (nA) | {c} bound (nA)" for c in cs) + " |",
                 "|---|" + "---|---|" * len(cs)]
         res = {c: leak["corners"][c]["resolutions"].get("none") or
                next(iter(leak["corners"][c]["resolutions"].values())) for c in cs}
         rows = [(leak["driver"], {c: res[c]["driver"] for c in cs})] + \
+               [(d["driver"], {c: (d["corners"][c]["resolutions"].get("none") or
+                                   next(iter(d["corners"][c]["resolutions"].values())))["driver"] for c in cs})
+                for d in drivers] + \
                [(n, {c: res[c]["cells"][n] for c in cs}) for n in res[cs[0]]["cells"]]
         for n, r in rows:
             out.append(f"| {n} | " + " | ".join(f"{r[c]['i_sleep_nA']:.3g} | {r[c]['bound_nA']:.3g}" for c in cs) + " |")
@@ -787,8 +793,10 @@ def merge_or_report(args) -> int:
         return 0 if res["pass"] else 1
     leak = json.loads(Path(args.leak).read_text()) if args.leak else None
     wakes = [json.loads(Path(w).read_text()) for w in args.wake]
+    drivers = [json.loads(Path(d).read_text()) for d in args.driver_leak]
     write_atomic(args.out, markdown(leak if leak and "corners" in leak else None,
-                                    [w for w in wakes if w.get("corners")]))
+                                    [w for w in wakes if w.get("corners")],
+                                    [d for d in drivers if d.get("corners")]))
     return 0
 
 
@@ -820,6 +828,7 @@ def main(argv=None) -> int:
     rp = sp.add_parser("report", help="markdown summary of leak / wake JSON files")
     rp.add_argument("--leak", default=None)
     rp.add_argument("--wake", nargs="*", default=[])
+    rp.add_argument("--driver-leak", nargs="*", default=[], help="leak runs of the other drivers")
     rp.add_argument("--out", required=True)
     args = ap.parse_args(argv)
     if args.run in ("merge", "report"):

@@ -7,7 +7,7 @@ $(B)/datasheet_img/%.png: $(B)/gds/%.gds klayout/render.rb
 	$(KLTMP) $(KLAYOUT) -rd gds=$< -rd out=$@ -rd umpx=8 -rd width=1600 -r klayout/render.rb
 datasheet: $(B)/datasheet/README.md                   ## the datasheet pages (build/datasheet)
 $(B)/datasheet/README.md: $(DS_IMG) $(foreach c,$(SIMCELLS),$(foreach k,$(CORNERS),$(B)/sim/$(c)_$(k).json)) \
-  $(foreach c,$(CELLS),cells/$(c)/$(c).lef) $(CORNERS:%=views/afcml_%.lib) $(B)/sleep/leak.json \
+  $(foreach c,$(CELLS),cells/$(c)/$(c).lef) $(CORNERS:%=views/afcml_%.lib) $(B)/sleep/leak.json $(B)/sleep/leak_afcml_sleep_4.json \
   $(CELLS:%=$(B)/plan/%.json) afcml/datasheet.py afcml/libread.py tech/kit_equiv.yaml tech/supply.yaml
 	$(PY) -m afcml.datasheet --build $(B) --cells "$(CELLS)" --corners "$(CORNERS)" \
 	  --img-dir $(B)/datasheet_img --out $(B)/datasheet

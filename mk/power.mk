@@ -6,7 +6,7 @@ PX        := $(B)/pex
 GATED     := afcml_buf_1 afcml_buf_4
 pex: $(SLEEPDRV:%=$(PX)/%.spice)
 
-sleep: $(B)/sleep/leak.json $(B)/sleep/wake.json reports/sleep.md   ## sleep currents and wake-up on extracted netlists
+sleep: $(B)/sleep/leak.json $(B)/sleep/leak_afcml_sleep_4.json $(B)/sleep/wake.json reports/sleep.md   ## sleep currents and wake-up on extracted netlists
 SLEEP_DEPS := $(PX)/afcml_bias.spice afcml/sleepsim.py afcml/sim.py tech/sleep.yaml tech/supply.yaml
 $(B)/sleep/leak.json: $(LIBCELLS:%=$(PX)/%.spice) $(PX)/afcml_sleep_1.spice $(SLEEP_DEPS)
 	@mkdir -p $(@D); echo "[sleep] leak"
@@ -25,8 +25,13 @@ $(B)/sleep/wake.json: $(CORNERS:%=$(B)/sleep/wake_4_%.json)
 	$(PY) -m afcml.sleepsim merge $^ --out $@ || true
 $(B)/sleep/wake_1.json: $(CORNERS:%=$(B)/sleep/wake_1_%.json)
 	$(PY) -m afcml.sleepsim merge $^ --out $@ || true
-reports/sleep.md: $(B)/sleep/leak.json $(B)/sleep/wake.json
-	$(PY) -m afcml.sleepsim report --leak $< --wake $(B)/sleep/wake.json --out $@
+# afcml_sleep_4's own sleep current: the same bench behind it, one afcml_buf_4 as its block
+$(B)/sleep/leak_afcml_sleep_4.json: $(PX)/afcml_buf_4.spice $(PX)/afcml_sleep_4.spice $(SLEEP_DEPS)
+	@mkdir -p $(@D); echo "[sleep] leak afcml_sleep_4"
+	$(PY) -m afcml.sleepsim leak --cells afcml_buf_4 --corners $(call commas,$(CORNERS)) --netlist-dir $(PX) --driver $(PX)/afcml_sleep_4.spice \
+	  --bias $(PX)/afcml_bias.spice --out $@ || true
+reports/sleep.md: $(B)/sleep/leak.json $(B)/sleep/wake.json $(B)/sleep/leak_afcml_sleep_4.json
+	$(PY) -m afcml.sleepsim report --leak $< --wake $(B)/sleep/wake.json --driver-leak $(B)/sleep/leak_afcml_sleep_4.json --out $@
 
 power: $(B)/power/power.json                   ## power model: eq. 4-13 of seed 000 on our cells, kit CMOS crossover
 GATE_DEPS := $(PX)/afcml_bias.spice afcml/gating.py afcml/sleepsim.py tech/power.yaml tech/sleep.yaml tech/supply.yaml
