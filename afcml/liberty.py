@@ -417,6 +417,10 @@ def interp(tab, xs, ys, x, y) -> float:
             + (1 - u) * v * tab[i][j + 1] + u * v * tab[i + 1][j + 1])
 
 
+def verify_dir(args, cell) -> Path:
+    return Path(args.work or Path(args.build, "lib", "verify"), f"{cell}_{args.corner}")
+
+
 def resim_logic(cell, desc, args, sup, bias, bsubs) -> list[tuple]:
     """(arc, edge, re-simulated ns, Liberty key) of the cell's first sensitising segment."""
     netlist = Path(args.build, "pex", f"{cell}.spice")
@@ -425,8 +429,7 @@ def resim_logic(cell, desc, args, sup, bias, bsubs) -> list[tuple]:
     spec = logic_spec(desc, sc)
     deck, extra = char_deck(sc, bias, sup, args.corner, {**bsubs, **subs}, spec, [args.slew], [args.load],
                             only_first=True)
-    log, _ = run_ngspice(deck, Path(args.build, "lib", "verify", f"{cell}_{args.corner}"),
-                         timeout=900, extra=extra)
+    log, _ = run_ngspice(deck, verify_dir(args, cell), timeout=900, extra=extra)
     got = parse(log, spec, sup, [args.slew], [args.load])
     return [(arc, eo, tab[0][0], (cell, arc.split("->")[1], arc.split("->")[0], f"cell_{eo}"))
             for arc, r in got["arcs"].items() for eo, tab in r["delay"].items()]
@@ -437,8 +440,7 @@ def resim_seq(cell, args, sup) -> list[tuple]:
     data edges at data = clock transition = the off-grid slew."""
     c = seqchar.Cell(cell, Path(args.build, "pex", f"{cell}.spice"), Path(args.bias), args.corner, sup)
     c.tests = c.tests[:1]
-    got = seqchar.characterise(c, [args.slew], [args.load], [(args.slew, args.slew)],
-                               Path(args.build, "lib", "verify", f"{cell}_{args.corner}"))
+    got = seqchar.characterise(c, [args.slew], [args.load], [(args.slew, args.slew)], verify_dir(args, cell))
     if got["problems"]:
         raise SimError(f"{cell}: " + "; ".join(got["problems"][:3]))
     out = [("CK->Q", eo, tab[0][0], (cell, "Q", "CK", f"cell_{eo}"))
@@ -522,6 +524,7 @@ def main(argv=None) -> int:
     v.add_argument("--slew", type=float, default=25.0, help="input transition, ps (off the grid)")
     v.add_argument("--load", type=float, default=20.0, help="output load, fF (off the grid)")
     v.add_argument("--tol", type=float, default=0.10)
+    v.add_argument("--work", default=None, help="ngspice run directories (default BUILD/lib/verify)")
     v.add_argument("--report", required=True)
     args = ap.parse_args(argv)
     return {"char": char, "write": write, "verify": verify}[args.cmd](args)

@@ -19,6 +19,21 @@ def kit_env():
     return env
 
 
+@pytest.fixture(scope="session", autouse=True)
+def private_tmpdir(tmp_path_factory):
+    """A TMPDIR per pytest-xdist worker: the kit's KLayout PCell library writes and deletes fixed
+    names in the temp directory (bondpad_code_pre.py), and two KLayout runs sharing one lost it
+    (make gives every recipe its own for the same reason)."""
+    d = tmp_path_factory.mktemp("tmpdir")
+    old = os.environ.get("TMPDIR")
+    os.environ["TMPDIR"] = str(d)
+    yield d
+    if old is None:
+        os.environ.pop("TMPDIR", None)
+    else:
+        os.environ["TMPDIR"] = old
+
+
 def run(cmd, **kw):
     return subprocess.run(cmd, cwd=ROOT, env=kit_env(), capture_output=True, text=True, **kw)
 

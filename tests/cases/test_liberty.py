@@ -98,7 +98,9 @@ def resim(tmp_path_factory):
     out = {}
     for cell in ("afcml_or2_1", "afcml_dff_1"):
         rep = tmp_path_factory.mktemp(cell) / "v.json"
+        # runs in its own directory: pytest-xdist workers each build this fixture
         rc = liberty.main(["verify", "--build", str(BUILD), "--cells", cell, "--corner", "typ",
+                           "--work", str(rep.parent),
                            "--lib", str(REPO / "views" / "afcml_typ.lib"), "--slew", "70", "--load", "5",
                            "--bias", str(BUILD / "pex" / "afcml_bias.spice"), "--report", str(rep)])
         out[cell] = (rc, json.loads(rep.read_text()))
