@@ -12,10 +12,10 @@ P_active: afcml.sim's DC supply power averaged over the truth table; I_S: the ce
 
 | cell | corner | P_active (uW) | VDD I_S (uW) | ratio | P_sleep (nW) | P_active/P_sleep | E_ON / cell (pJ) | E_OFF / cell (pJ) | eq. 9 = 10 / cell (pJ) | P_AV a=0.6 (uW) | eq. 11 (uW) | crossover vs kit CMOS (GHz) |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
-| afcml_buf_1 | typ | 834 | 834 | 1.000 (1.011) | 0.0032 | 2.6e+08 | 0.124 | 0.121 | 0.118 | 423 | 423 | inv 94.1*, buf 54.2* |
-| afcml_buf_1 | slow | 723 | 723 | 1.000 (0.877) | 0.584 | 1.24e+06 | 0.138 | 0.134 | 0.131 | 359 | 359 | inv 82.6*, buf 48* |
-| afcml_buf_4 | typ | 3.33e+03 | 3.33e+03 | 1.000 (1.008) | 0.0125 | 2.66e+08 | 0.294 | 0.324 | 0.307 | 1.7e+03 | 1.7e+03 | – |
-| afcml_buf_4 | slow | 2.88e+03 | 2.88e+03 | 1.000 (0.874) | 1.86 | 1.55e+06 | 0.352 | 0.376 | 0.356 | 1.43e+03 | 1.43e+03 | – |
+| afcml_buf_1 | typ | 834 | 834 | 1.000 (1.011) | 0.0032 | 2.6e+08 | 0.124 | 0.121 | 0.118 | 384 | 384 | inv 94.1*, buf 54.2* |
+| afcml_buf_1 | slow | 723 | 723 | 1.000 (0.877) | 0.584 | 1.24e+06 | 0.138 | 0.134 | 0.131 | 321 | 321 | inv 82.6*, buf 48* |
+| afcml_buf_4 | typ | 3.33e+03 | 3.33e+03 | 1.000 (1.008) | 0.0125 | 2.66e+08 | 0.294 | 0.324 | 0.307 | 1.55e+03 | 1.55e+03 | – |
+| afcml_buf_4 | slow | 2.88e+03 | 2.88e+03 | 1.000 (0.874) | 1.86 | 1.55e+06 | 0.352 | 0.377 | 0.356 | 1.28e+03 | 1.28e+03 | – |
 | afcml_or2_1 | typ | 835 | 834 | 1.001 (1.012) | 0.00321 | 2.6e+08 | – | – | – | 501 | 501 (eq. 13) | or2 49.1* |
 | afcml_or2_1 | slow | 724 | 723 | 1.001 (0.878) | 0.61 | 1.19e+06 | – | – | – | 434 | 434 (eq. 13) | or2 45.1* |
 | afcml_or2_4 | typ | 3.33e+03 | 3.33e+03 | 1.001 (1.009) | 0.0126 | 2.65e+08 | – | – | – | 2e+03 | 2e+03 (eq. 13) | – |
@@ -51,10 +51,10 @@ C_G1: the driver's control nets (SLEEP and SLEEPD inputs, their complements and 
 
 | block | corner | C_G1 (fF) | C_G2 (fF) | C_G3 (fF) | V_BP / V_BN (V) | eq. 9 = 10 (pJ) | E_sc on / off (pJ) | E_ON (pJ) | eq. 9 + E_sc | E_OFF (pJ) | eq. 10 + E_sc | per cycle (pJ) | eq. 9 + 10 + E_sc | E_ON / E_OFF drawn from VDD (pJ) | E_ON,blk / E_OFF,blk (pJ) | P_AV (mW) | eq. 11 | eq. 11 gating only | eq. 13 |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| 16 x afcml_buf_1 / afcml_sleep_1 | typ | 149 | 487 | 446 | 1.665 / 1.397 | 1.89 | 0.00288 / 0.101 | 1.98 | 1.9 | 1.94 | 2 | 3.98 | 3.89 | 3.03 / 3.56 | -2.07e+03 / 201 | 6.77 | 6.76 | 8.01 | 8.01 |
-| 16 x afcml_buf_1 / afcml_sleep_1 | slow | 146 | 486 | 450 | 1.509 / 1.516 | 2.09 | 0.00214 / 0.0977 | 2.22 | 2.09 | 2.14 | 2.19 | 4.43 | 4.28 | 3.22 / 3.79 | -2.06e+03 / 249 | 5.74 | 5.74 | 6.95 | 6.94 |
-| 16 x afcml_buf_4 / afcml_sleep_4 | typ | 159 | 1.83e+03 | 1.64e+03 | 1.665 / 1.397 | 4.91 | 0.00202 / 0.109 | 4.71 | 4.91 | 5.18 | 5.02 | 9.97 | 9.93 | 8.88 / 10.8 | -7.95e+03 / 790 | 27.2 | 27.2 | 31.9 | 31.9 |
-| 16 x afcml_buf_4 / afcml_sleep_4 | slow | 156 | 1.83e+03 | 1.65e+03 | 1.509 / 1.516 | 5.69 | 0.00214 / 0.108 | 5.63 | 5.69 | 6.02 | 5.8 | 11.7 | 11.5 | 9.63 / 11.8 | -8.16e+03 / 996 | 22.9 | 22.9 | 27.7 | 27.7 |
+| 16 x afcml_buf_1 / afcml_sleep_1 | typ | 149 | 487 | 446 | 1.665 / 1.397 | 1.89 | 0.00288 / 0.101 | 1.98 | 1.9 | 1.94 | 2 | 3.98 | 3.89 | 3.03 / 3.56 | -2.07e+03 / 201 | 6.14 | 6.14 | 8.01 | 8.01 |
+| 16 x afcml_buf_1 / afcml_sleep_1 | slow | 146 | 486 | 450 | 1.509 / 1.516 | 2.09 | 0.00214 / 0.0973 | 2.22 | 2.09 | 2.14 | 2.19 | 4.43 | 4.28 | 3.22 / 3.79 | -2.06e+03 / 249 | 5.14 | 5.13 | 6.95 | 6.94 |
+| 16 x afcml_buf_4 / afcml_sleep_4 | typ | 159 | 1.83e+03 | 1.64e+03 | 1.665 / 1.397 | 4.91 | 0.00202 / 0.109 | 4.71 | 4.91 | 5.18 | 5.02 | 9.97 | 9.93 | 8.88 / 10.8 | -7.95e+03 / 790 | 24.8 | 24.8 | 31.9 | 31.9 |
+| 16 x afcml_buf_4 / afcml_sleep_4 | slow | 156 | 1.83e+03 | 1.65e+03 | 1.509 / 1.516 | 5.69 | 0.00214 / 0.108 | 5.63 | 5.69 | 6.02 | 5.8 | 11.7 | 11.5 | 9.63 / 11.8 | -8.16e+03 / 996 | 20.5 | 20.5 | 27.7 | 27.7 |
 
 ## Against the kit's CMOS cells
 
@@ -75,7 +75,7 @@ C_G1: the driver's control nets (SLEEP and SLEEPD inputs, their complements and 
 | fa | kit_fa | afcml_fa_1 | typ | 8.61, 78.3 | 0.753 | 2.96e+03 | 63 (extrapolated) |
 | fa | kit_fa | afcml_fa_1 | slow | 17.3, 66.4 | 4.34 | 2.57e+03 | 64.4 (extrapolated) |
 
-Kit cells simulated at 1.2 V, f = 0.5, 1.0, 2.0, 3.0 GHz (one ngspice process, 96.58 s); the simulated points lie within 14% of the fitted line. An extrapolated crossover lies beyond the simulated frequencies (the kit cells are not shown to run there).
+Kit cells simulated at 1.2 V, f = 0.5, 1.0, 2.0, 3.0 GHz (one ngspice process, 117.15 s); the simulated points lie within 14% of the fitted line. An extrapolated crossover lies beyond the simulated frequencies (the kit cells are not shown to run there).
 
 The paper's 130 nm figures (drawn beside ours in the plots, not pass marks): I_S = 16 uA, P_active / P_sleep = 65, crossover buf 1.35 GHz, fa 1.0 GHz.
 

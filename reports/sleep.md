@@ -2,11 +2,12 @@
 
 Netlists: cells and driver extracted (klayout-pex CC), bias cell extracted (klayout-pex CC) (its operating point as ideal sources).
 
-Sleep current per cell (bias -> afcml_sleep_1 asleep -> cell; the larger of the VDD and VSS currents over the input levels VDD-dV and VDD) and its bound (2.0 x the sum of the cell's single-device leakages at the corner).
+Sleep current per cell (bias -> afcml_sleep_1 asleep -> cell; the larger of the VDD and VSS currents over the input levels VDD-dV and VDD) and its bound (2.0 x the sum of the cell's single-device leakages at the corner). afcml_sleep_4: its own run, afcml_buf_4 behind it.
 
 | cell | typ I (nA) | typ bound (nA) | slow I (nA) | slow bound (nA) |
 |---|---|---|---|---|
-| afcml_sleep_1 | 0.00162 | 0.00573 | 0.0927 | 0.386 |
+| afcml_sleep_1 | 0.0016 | 0.00573 | 0.0927 | 0.386 |
+| afcml_sleep_4 | 0.00166 | 0.00707 | 0.098 | 0.479 |
 | afcml_buf_1 | 0.00595 | 0.0352 | 0.2 | 1.11 |
 | afcml_buf_4 | 0.00645 | 0.0626 | 0.564 | 3.92 |
 | afcml_or2_1 | 0.00896 | 0.0482 | 0.288 | 1.3 |
@@ -34,12 +35,14 @@ Level tolerances (block VBP below VDD, VBN above VSS): typ 11.0 / 4.5 mV, slow 7
 
 Wake-up: 16 x afcml_buf_4 behind afcml_sleep_4, package L 1e-09 H, R 0.1 ohm, C 1e-12 F per pin; staged: SLEEPD = SLEEP delayed 200 ns. Netlists: block and driver extracted (klayout-pex CC), bias cell extracted (klayout-pex CC).
 
-| corner | mode | awake | I active (mA) | wake VDD / VSS bounce (mV) | wake di/dt (mA/ns) | t wake (ns) | VREF dev wake (mV) | sleep VDD / VSS bounce (mV) | sleep di/dt (mA/ns) | t off (ns) | VREF dev sleep (mV) |
-|---|---|---|---|---|---|---|---|---|---|---|---|
-| typ | abrupt | no | 0.000796 | 7.10 / -7.10 | 10.49 | 450 | 2082 | 5.25 / -5.25 | 6.61 | 350 | 2082 |
-| typ | staged | yes | 16.1 | 5.25 / -5.25 | 6.59 | 231 | 26 | 3.21 / -3.21 | 5.80 | 42 | 2 |
-| slow | abrupt | no | 0.0344 | 6.40 / -6.40 | 6.64 | 61 | 2151 | 5.05 / -5.05 | 7.21 | 131 | 2150 |
-| slow | staged | yes | 14 | 4.52 / -4.52 | 11.51 | 263 | 12 | 2.95 / -2.95 | 4.49 | 62 | 3 |
+| corner | mode | awake | I active (mA) | wake VDD / VSS bounce (mV) | wake di/dt (mA/ns) | t wake (ns) | VREF dev wake (mV) | sleep VDD / VSS bounce (mV) | sleep di/dt (mA/ns) | t off (ns) | VREF dev sleep (mV) | HBT Vce > vce_max (ngspice warnings, worst Vce) |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| typ | abrupt | no | 0.00101 | 7.10 / -7.10 | 10.49 | 350 | 2082 | 5.25 / -5.25 | 6.61 | 300 | 2082 | 400 (1.655 V) |
+| typ | staged | yes | 16.1 | 5.25 / -5.25 | 6.59 | 231 | 26 | 3.21 / -3.21 | 5.79 | 42 | 2 | none |
+| slow | abrupt | no | 0.0344 | 6.40 / -6.40 | 6.64 | 61 | 2151 | 5.05 / -5.05 | 7.21 | 131 | 2150 | 400 (2.215 V) |
+| slow | staged | yes | 14 | 4.52 / -4.52 | 11.51 | 263 | 12 | 2.95 / -2.95 | 4.49 | 62 | 3 | none |
 
 Abrupt (SLEEPD tied to SLEEP) did not wake this block: the tails come up into loads that are still off, the HBTs saturate, their base current pulls VREF down (the VREF deviation above) and the bias cell stays in its second stable state.
+
+Abrupt wake also drives HBTs of the block above the kit's Vce limit (the last column; ngspice prints at most maxwarns = 400 such lines per run, the staged mode runs first). Staged is the only way to wake a block; a staged-mode warning fails the run.
 
