@@ -52,8 +52,9 @@ held output by more than the transient swing tolerance).
 
 Sleep drivers `afcml_sleep_1` / `afcml_sleep_4` (layout gates; bench `afcml/sleepsim.py`, run by the
 tests): asleep they hold a block's VBP at VDD and VBN at VSS, SLEEPD stages the wake-up (loads first,
-then a slow VBN ramp). An abrupt wake does not come back (the bias cell locks with VREF near 1 V):
-use the staged one. Figures: `reports/sleep.md`. Package model `tech/package.yaml`. The driver's
+then a slow VBN ramp). An abrupt wake does not come back (the bias cell locks with VREF near 1 V)
+and drives the block's HBTs above the kit's 1.6 V Vce limit (ngspice warns up to 2.2 V at slow): use
+the staged one, which has no SOA warning at either corner (a staged-mode warning fails the bench). Figures: `reports/sleep.md`. Package model `tech/package.yaml`. The driver's
 VBP/VBN tracks are the block's: do not abut it to the bias cell (route VBP_I/VBN_I).
 
 Supply 3.3 V, swing dV = 0.35 V (VREF = VDD - dV/2), tail 0.25 mA (`_1`) or 1 mA (`_4`, npn13G2
