@@ -160,20 +160,23 @@ def sim_figures(kind: str, path: Path, sup: dict) -> dict:
     return f
 
 
-def sleep_figures(leak_path: Path, cell: str, corner: str) -> float | None:
-    """The largest sleep current of CELL at CORNER over the runs' resolutions, nA; None if the
-    leak file does not exist or does not cover the cell."""
-    if not leak_path.exists():
-        return None
-    rec = load_json(leak_path, ["corners"])
-    res = field(rec, leak_path, "corners", corner, "resolutions") if corner in rec["corners"] else {}
-    vals = []
-    for r in res.values():
-        if cell in r.get("cells", {}):
-            vals.append(field(r["cells"][cell], leak_path, "i_sleep_nA"))
-        elif rec.get("driver") == cell:
-            vals.append(field(r, leak_path, "driver", "i_sleep_nA"))
-    return max(vals) if vals else None
+def sleep_figures(leak_paths: list[Path], cell: str, corner: str) -> float | None:
+    """The largest sleep current of CELL at CORNER over the resolutions of the first leak run that
+    covers it (the library's run, then the other drivers' own runs), nA; None if none does."""
+    for leak_path in leak_paths:
+        if not leak_path.exists():
+            continue
+        rec = load_json(leak_path, ["corners"])
+        res = field(rec, leak_path, "corners", corner, "resolutions") if corner in rec["corners"] else {}
+        vals = []
+        for r in res.values():
+            if cell in r.get("cells", {}):
+                vals.append(field(r["cells"][cell], leak_path, "i_sleep_nA"))
+            elif rec.get("driver") == cell:
+                vals.append(field(r, leak_path, "driver", "i_sleep_nA"))
+        if vals:
+            return max(vals)
+    return None
 
 
 def check_cell(cell: str, fig: dict, sup: dict, area_lef: float, area_plan: float | None,
@@ -443,10 +446,7 @@ def cell_entry(cell: str, a, ctx: dict) -> tuple[dict, list[str]]:
     lib_areas = [float(c.attrs["area"]) for lib in ctx["our_lib"].values()
                  for n, c in libread.cells(lib).items() if n == cell]
     bad = check_cell(cell, fig, ctx["sup"], w * h, plan["width"] * plan["height"], lib_areas[0] if lib_areas else None)
-    # a sleep driver other than the leak run's has its own run beside it (leak_CELL.json)
-    own = ctx["leak"].with_name(f"leak_{cell}.json")
-    sleep = {k: sleep_figures(ctx["leak"], cell, k) if sleep_figures(ctx["leak"], cell, k) is not None
-             or not own.exists() else sleep_figures(own, cell, k) for k in ctx["corners"]}
+    sleep = {k: sleep_figures(ctx["leaks"], cell, k) for k in ctx["corners"]}
     e = {"cell": cell, "kind": kind, "desc": desc, "size": (w, h), "area": w * h, "fig": fig,
          "sleep": sleep, "vdd": ctx["vdd"]}
     eq = ctx["equiv"].get(family(cell))
@@ -473,6 +473,8 @@ def context(a) -> dict:
             "equiv": field(eqf, Path(a.equiv), "equiv"), "kit_lib": kit_lib, "kit_lib_path": kit_lib_path,
             "kit_sizes": kit_lef_sizes(kit_root / field(eqf, Path(a.equiv), "kit", "lef")),
             "our_lib": our_lib, "leak": leak, "leak_found": leak.exists(),
+            # the other sleep drivers' own runs lie beside it (leak_DRIVER.json)
+            "leaks": [leak] + sorted(leak.parent.glob("leak_*.json")),
             "leak_driver": leak_rec.get("driver_netlist"), "leak_cells": (
                 f"cell netlists {leak_rec['netlist_dir']}" if leak_rec.get("netlist_dir")
                 else "the file does not state the cells' netlists")}

@@ -52,14 +52,18 @@ def count_lyrdb(path, unique=None):
             cat = _strip_quotes(item.findtext("category"))
             if unique is not None:
                 unique.add((cat, tuple(v.text or "" for v in item.iter("value"))))
-            mult_text = item.findtext("multiplicity")
-            try:
-                mult = int(mult_text) if mult_text not in (None, "") else 1
-            except ValueError:
-                mult = 1
-            by_rule[cat] = by_rule.get(cat, 0) + max(mult, 1)
+            by_rule[cat] = by_rule.get(cat, 0) + multiplicity(item)
     total = sum(by_rule.values())
     return dict(sorted(by_rule.items())), total, top, n_cat
+
+
+def multiplicity(item) -> int:
+    """How many violations a lyrdb <item> stands for (1 if it does not say)."""
+    text = item.findtext("multiplicity")
+    try:
+        return max(int(text), 1) if text not in (None, "") else 1
+    except ValueError:
+        return 1
 
 
 def _clear_stale(run_dir, stem, top):

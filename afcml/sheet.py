@@ -22,7 +22,7 @@ import sys
 import xml.etree.ElementTree as ET
 from pathlib import Path
 
-from afcml.drc import _strip_quotes, run_drc
+from afcml.drc import _strip_quotes, multiplicity, run_drc
 from afcml.fileio import write_atomic
 from afcml.kitenv import kit_env
 
@@ -111,8 +111,7 @@ def markers(lyrdb: Path) -> list[tuple[str, float]]:
                for xy in re.findall(r"(-?[\d.eE+-]+),(-?[\d.eE+-]+)", val.text.split(":", 1)[1])]
         if not pts:
             raise SheetError(f"{lyrdb}: a {cat} marker without coordinates")
-        mult = item.findtext("multiplicity")
-        n = max(1, int(mult) if mult and mult.isdigit() else 1)
+        n = multiplicity(item)
         for tr in tops.get(cell, [lambda x, y: (x, y)]):
             xs = [tr(x, y)[0] for x, y in pts]
             out += [(cat, (min(xs) + max(xs)) / 2)] * n

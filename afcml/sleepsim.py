@@ -718,12 +718,9 @@ def markdown(leak: dict | None, wakes: list[dict], drivers: list[dict] = ()) -> 
                         for d in drivers), "",
                 "| cell | " + " | ".join(f"{c} I (nA) | {c} bound (nA)" for c in cs) + " |",
                 "|---|" + "---|---|" * len(cs)]
-        res = {c: leak["corners"][c]["resolutions"].get("none") or
-               next(iter(leak["corners"][c]["resolutions"].values())) for c in cs}
+        res = {c: main_resolution(leak, c) for c in cs}
         rows = [(leak["driver"], {c: res[c]["driver"] for c in cs})] + \
-               [(d["driver"], {c: (d["corners"][c]["resolutions"].get("none") or
-                                   next(iter(d["corners"][c]["resolutions"].values())))["driver"] for c in cs})
-                for d in drivers] + \
+               [(d["driver"], {c: main_resolution(d, c)["driver"] for c in cs}) for d in drivers] + \
                [(n, {c: res[c]["cells"][n] for c in cs}) for n in res[cs[0]]["cells"]]
         for n, r in rows:
             out.append(f"| {n} | " + " | ".join(f"{r[c]['i_sleep_nA']:.3g} | {r[c]['bound_nA']:.3g}" for c in cs) + " |")
@@ -759,6 +756,12 @@ def markdown(leak: dict | None, wakes: list[dict], drivers: list[dict] = ()) -> 
                     "ngspice prints at most maxwarns = 400 such lines per run, the staged mode runs "
                     "first). Staged is the only way to wake a block; a staged-mode warning fails the run.", ""]
     return "\n".join(out) + "\n"
+
+
+def main_resolution(leak: dict, corner: str) -> dict:
+    """A leak run's result at a corner: undriven nets unresolved if there were none, else the first."""
+    r = leak["corners"][corner]["resolutions"]
+    return r.get("none") or next(iter(r.values()))
 
 
 def soa_cell(soa: dict | None) -> str:

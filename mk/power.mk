@@ -8,10 +8,17 @@ pex: $(SLEEPDRV:%=$(PX)/%.spice)
 
 sleep: $(B)/sleep/leak.json $(B)/sleep/leak_afcml_sleep_4.json $(B)/sleep/wake.json reports/sleep.md   ## sleep currents and wake-up on extracted netlists
 SLEEP_DEPS := $(PX)/afcml_bias.spice afcml/sleepsim.py afcml/sim.py tech/sleep.yaml tech/supply.yaml
-$(B)/sleep/leak.json: $(LIBCELLS:%=$(PX)/%.spice) $(PX)/afcml_sleep_1.spice $(SLEEP_DEPS)
-	@mkdir -p $(@D); echo "[sleep] leak"
-	$(PY) -m afcml.sleepsim leak --cells $(call commas,$(LIBCELLS)) --corners $(call commas,$(CORNERS)) --netlist-dir $(PX) --driver $(PX)/afcml_sleep_1.spice \
-	  --bias $(PX)/afcml_bias.spice --out $@ || true
+# sleep currents: the bench behind a driver, with the cells asleep behind it. The library's run
+# (every row cell, behind afcml_sleep_1) feeds the Liberty; afcml_sleep_4 has its own, with one
+# afcml_buf_4 behind it
+define LEAK_RULE
+$(1): $(2:%=$(PX)/%.spice) $(PX)/$(3).spice $(SLEEP_DEPS)
+	@mkdir -p $$(@D); echo "[sleep] leak behind $(3)"
+	$(PY) -m afcml.sleepsim leak --cells $(call commas,$(2)) --corners $(call commas,$(CORNERS)) --netlist-dir $(PX) \
+	  --driver $(PX)/$(3).spice --bias $(PX)/afcml_bias.spice --out $$@ || true
+endef
+$(eval $(call LEAK_RULE,$(B)/sleep/leak.json,$(LIBCELLS),afcml_sleep_1))
+$(eval $(call LEAK_RULE,$(B)/sleep/leak_afcml_sleep_4.json,afcml_buf_4,afcml_sleep_4))
 # the wake-up benches, one ngspice process per block and corner (run in parallel), then merged;
 # wake_1.json (16 x afcml_buf_1 behind afcml_sleep_1) is not in the flow: on the extracted
 # netlists its operating point at typ fails (NaN), and it costs as much again
@@ -25,11 +32,6 @@ $(B)/sleep/wake.json: $(CORNERS:%=$(B)/sleep/wake_4_%.json)
 	$(PY) -m afcml.sleepsim merge $^ --out $@ || true
 $(B)/sleep/wake_1.json: $(CORNERS:%=$(B)/sleep/wake_1_%.json)
 	$(PY) -m afcml.sleepsim merge $^ --out $@ || true
-# afcml_sleep_4's own sleep current: the same bench behind it, one afcml_buf_4 as its block
-$(B)/sleep/leak_afcml_sleep_4.json: $(PX)/afcml_buf_4.spice $(PX)/afcml_sleep_4.spice $(SLEEP_DEPS)
-	@mkdir -p $(@D); echo "[sleep] leak afcml_sleep_4"
-	$(PY) -m afcml.sleepsim leak --cells afcml_buf_4 --corners $(call commas,$(CORNERS)) --netlist-dir $(PX) --driver $(PX)/afcml_sleep_4.spice \
-	  --bias $(PX)/afcml_bias.spice --out $@ || true
 reports/sleep.md: $(B)/sleep/leak.json $(B)/sleep/wake.json $(B)/sleep/leak_afcml_sleep_4.json
 	$(PY) -m afcml.sleepsim report --leak $< --wake $(B)/sleep/wake.json --driver-leak $(B)/sleep/leak_afcml_sleep_4.json --out $@
 
