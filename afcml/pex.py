@@ -242,8 +242,11 @@ def run_pex(gds, top, out_dir, netlist, timeout=1800):
     rep["command"] = " ".join(cmd)
     t0 = time.time()
     try:
-        p = subprocess.run(cmd, env=kit_env(), stdout=subprocess.PIPE, stderr=subprocess.STDOUT,
-                           text=True, timeout=timeout)
+        # kpex orders subcircuit pins and nets by Python set iteration: with a random hash seed
+        # two runs on one GDS gave VNW/VBP in either order (afcml_bias), which moved the
+        # simulator's matrix ordering and the pA-level sleep currents in their 4th digit
+        p = subprocess.run(cmd, env=dict(kit_env(), PYTHONHASHSEED="0"), stdout=subprocess.PIPE,
+                           stderr=subprocess.STDOUT, text=True, timeout=timeout)
         rc, out = p.returncode, p.stdout
     except subprocess.TimeoutExpired:
         rc, out = None, ""

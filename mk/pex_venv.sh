@@ -14,7 +14,7 @@ if [ ! -x "$VENV/bin/kpex" ]; then
     mkdir -p "$(dirname "$VENV")"
     [ -x "$VENV/bin/python" ] || "$PY312" -m venv "$VENV"
     "$VENV/bin/python" -m pip install --quiet --upgrade pip
-    "$VENV/bin/python" -m pip install --quiet klayout-pex
+    "$VENV/bin/python" -m pip install --quiet -r "$ROOT/mk/pex_requirements.txt"
 fi
 "$VENV/bin/kpex" --help >/dev/null 2>&1 || { echo "pex_venv.sh: $VENV/bin/kpex does not run" >&2; exit 3; }
 echo "$VENV/bin/kpex"
