@@ -127,7 +127,7 @@ $(B)/reports/verilog.json: views/afcml.v afcml/verilog.py $(foreach c,$(SIMCELLS
 	  || echo '{"pass": false}' > $@
 
 # ---- views: Liberty per corner (committed, regenerated with `make libs`), NLDM from ngspice ------
-liberty: $(foreach k,$(CORNERS),$(B)/reports/liberty_$(k).json)   ## characterise, write (refreshing views/), re-simulate one arc per cell
+liberty: $(foreach k,$(CORNERS),$(B)/reports/liberty_$(k).json)   ## characterise, write, compare with the committed files, re-simulate one arc per cell
 define LIB_RULE
 $(B)/lib/$(1)_$(2).json: $(B)/pex/$(1).spice $(B)/pex/afcml_bias.spice afcml/liberty.py afcml/sim.py tech/supply.yaml
 	@mkdir -p $$(@D)
@@ -137,16 +137,15 @@ $(foreach c,$(LOGIC),$(foreach k,$(CORNERS),$(eval $(call LIB_RULE,$(c),$(k)))))
 $(B)/views/afcml_%.lib: $(foreach c,$(LIBCELLS),$(B)/lib/$(c)_%.json) $(SLEEP_LEAK)
 	@mkdir -p $(@D)
 	$(PY) -m afcml.liberty write --build $(B) --cells "$(LIBCELLS)" --corner $* --leak $(SLEEP_LEAK) --out $@
-# The committed files are snapshots the build refreshes (as reports/*.md): the characterisation is
-# not bit-identical across hosts (CI's run of 47b5aa2 wrote a Liberty that differed from this
-# host's run of the same sources), so downstream steps and `git diff` see the fresh one.
-views/afcml_%.lib: $(B)/views/afcml_%.lib
-	cp $< $@
-$(B)/reports/liberty_%.json: views/afcml_%.lib
+# The committed file must equal the one written from this run's characterisation, byte for byte
+# (the flow is deterministic: one ngspice thread, one Python hash seed); the check never rewrites
+# it: `make libs` does, and the change is committed.
+$(B)/reports/liberty_%.json: $(B)/views/afcml_%.lib views/afcml_%.lib
 	@mkdir -p $(@D)
-	$(PY) -m afcml.liberty verify --build $(B) --cells "$(LIBCELLS)" --corner $* --lib $< \
-	  --bias $(B)/pex/afcml_bias.spice --report $@ || true
-libs: $(foreach k,$(CORNERS),views/afcml_$(k).lib)   ## characterise and refresh the committed Liberty files
+	$(PY) -m afcml.liberty verify --build $(B) --cells "$(LIBCELLS)" --corner $* --lib views/afcml_$*.lib \
+	  --written $< --bias $(B)/pex/afcml_bias.spice --report $@ || { diff $< views/afcml_$*.lib | head -20; true; }
+libs: $(foreach k,$(CORNERS),$(B)/views/afcml_$(k).lib)   ## characterise and rewrite the committed Liberty files (then commit them)
+	cp $^ views/
 
 # ---- originality: no cell equals a kit sg13g2_stdcell cell (Activ, GatPoly, Metal1 XOR) ------
 $(B)/reports/orig/%.json: $(B)/gds/%.gds afcml/originality.py

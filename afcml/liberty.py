@@ -459,7 +459,7 @@ def verify(args) -> int:
     bsubs = read_netlist(Path(args.bias))
     bias = get_subckt(bsubs, Path(args.bias).stem, BIAS_PINS, args.bias)
     rep = {"corner": args.corner, "slew_ps": args.slew, "load_fF": args.load, "arcs": [], "setup": [],
-           "problems": []}
+           "problems": same_file(Path(args.lib), Path(args.written)) if args.written else []}
     for cell in args.cells.split():
         desc = cell_desc(cell)
         if desc.get("kind") == "logic":
@@ -478,6 +478,19 @@ def verify(args) -> int:
     for p in rep["problems"][:10]:
         print(f"  {p}")
     return 0 if rep["pass"] else 1
+
+
+def same_file(committed: Path, written: Path) -> list[str]:
+    """The committed Liberty against the one written from this run's characterisation: equal byte
+    for byte, or the first differing lines (regenerate with `make libs`)."""
+    a, b = committed.read_text().splitlines(), written.read_text().splitlines()
+    if a == b:
+        return []
+    diff = [f"line {k + 1}: committed {x.strip()!r}, written {y.strip()!r}"
+            for k, (x, y) in enumerate(zip(a, b)) if x != y][:3]
+    if len(a) != len(b):
+        diff.append(f"{len(a)} lines committed, {len(b)} written")
+    return [f"{committed} differs from {written} (make libs): " + "; ".join(diff)]
 
 
 def compare(rep: dict, lib: dict, key: tuple, arc: str, eo: str, sim: float, args) -> None:
@@ -519,7 +532,9 @@ def main(argv=None) -> int:
     v.add_argument("--build", default="build")
     v.add_argument("--cells", required=True)
     v.add_argument("--corner", required=True)
-    v.add_argument("--lib", required=True)
+    v.add_argument("--lib", required=True, help="the committed Liberty file")
+    v.add_argument("--written", default=None, help="the file written from this characterisation: "
+                   "--lib must equal it byte for byte")
     v.add_argument("--bias", required=True)
     v.add_argument("--slew", type=float, default=25.0, help="input transition, ps (off the grid)")
     v.add_argument("--load", type=float, default=20.0, help="output load, fF (off the grid)")

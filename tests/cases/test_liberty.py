@@ -47,6 +47,30 @@ def test_every_entry_matches_and_make_reverified(corner):
 
 
 @needs_build
+@pytest.mark.parametrize("corner", CORNERS)
+def test_regenerated_file_equals_the_committed_one(corner):
+    """make wrote build/views/afcml_CORNER.lib from this run's characterisation; the committed file
+    equals it byte for byte (make never rewrites views/: only `make libs` does)."""
+    written = BUILD / "views" / f"afcml_{corner}.lib"
+    committed = REPO / "views" / f"afcml_{corner}.lib"
+    assert liberty.same_file(committed, written) == []
+    assert committed.read_bytes() == written.read_bytes()
+
+
+def test_mutation_one_digit_of_the_committed_file_is_caught(tmp_path):
+    """same_file names a file whose sleep leakage differs in its last digit from the written one."""
+    a, b = tmp_path / "a.lib", tmp_path / "b.lib"
+    text = '  cell (x) {\n    leakage_power () { when : "VBP & !VBN"; value : 8.054e-05; }\n  }\n'
+    a.write_text(text)
+    b.write_text(text.replace("8.054e-05", "8.053e-05"))
+    assert liberty.same_file(a, a) == []
+    errs = liberty.same_file(a, b)
+    assert len(errs) == 1 and "line 2" in errs[0] and "8.053e-05" in errs[0]
+    b.write_text(text + "\n")
+    assert "3 lines committed, 4 written" in liberty.same_file(a, b)[0]
+
+
+@needs_build
 def test_mutation_one_delay_halved_is_caught(tmp_path):
     text = (REPO / "views" / "afcml_typ.lib").read_text()
     m = re.search(r"cell_rise \(afcml_nldm_3x3\) \{\s*values \(\"([0-9.e-]+)", text)

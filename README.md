@@ -31,7 +31,7 @@ paid each), and each marker is given to the cell it lies on (`build/reports/drc/
 | `cells/<cell>/` | the hand-written CDL and `cell.yaml` (kind, tap policy, pins) |
 | `afcml/` | CDL reader, planner/router, tap sandwich, kit DRC/LVS/PEX wrappers, ngspice bench, records |
 | `klayout/` | Ruby macros: PCell probe, cell drawing, row abutment, PNG render |
-| `views/` | generated, committed views: `afcml.v` (Verilog models with sleep behaviour), `afcml_typ.lib` and `afcml_slow.lib` (Liberty, NLDM from ngspice on the extracted netlists); `make` refreshes them from the build (`make libs`: the Liberty files alone) |
+| `views/` | generated, committed views: `afcml.v` (Verilog models with sleep behaviour), `afcml_typ.lib` and `afcml_slow.lib` (Liberty, NLDM from ngspice on the extracted netlists); `make` checks that each equals, byte for byte, the file written from its own characterisation and never rewrites them (`make libs` does; `make views` the Verilog) |
 | `reports/` | short snapshots of the last full run: `table.txt` (cells x gates), `headroom.md` |
 | `tests/cases/` | pytest: CDL/plan errors, sim checks, and a mutation test for every checker |
 
