@@ -86,7 +86,7 @@ def test_sheet_gives_the_violation_to_the_damaged_cell_only(tmp_path, built):
     shutil.copy(bad, b / "dut" / "afcml_buf_1.gds")
     r = run([PY, "-m", "afcml.sheet", "--build", str(b), "--cells", " ".join(cells), "--rules",
              str(BUILD / "kit/rules.json"), "--out", str(b / "sheet/drc.json"), "--report-dir", str(b / "rep")])
-    assert r.returncode == 1, r.stdout + r.stderr
+    assert r.returncode == 1 and "not clean: afcml_buf_1" in r.stdout, r.stdout + r.stderr
     rep = {c: json.loads((b / "rep" / f"{c}.json").read_text()) for c in cells}
     assert rep["afcml_buf_1"]["status"] == "fail" and rep["afcml_buf_1"]["by_rule"].get("M1.b", 0) > 0
     assert rep["afcml_buf_1"]["cell"] == top
