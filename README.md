@@ -11,12 +11,16 @@ make          # builds and verifies every cell, ends with the table of cells x g
 make test     # the test command (CI runs it): the whole flow from scratch, then pytest
 ```
 
-`make` creates `.venv` (requirements.txt) and `build/venv-pex` (klayout-pex on Python 3.12) itself;
+`make` creates `.venv` (requirements.txt) and `build/venv-pex` (klayout-pex on Python 3.12, pinned in
+`mk/pex_requirements.txt`) itself;
 the EDA tools and the kit come from the machine (`PDK_ROOT=/opt/pdk`, kit `ihp-sg13g2`).
 Everything generated goes under `build/` (git-ignored). ngspice runs with `OMP_WAIT_POLICY=passive`
 and one OpenMP thread (`afcml/sim.py`, `mk/tools.mk`): the kit's OSDI models (psp103, r3_cmc) are
 evaluated in an OpenMP loop whose idle threads otherwise spin; measured on afcml_or2_1 at typ,
-56 s of CPU against 4.2 s, same iterations and results. `make help` lists the stage targets
+56 s of CPU against 4.2 s, same iterations and results. The flow is deterministic on a host: every
+Python runs with `PYTHONHASHSEED=0` (kpex ordered subcircuit pins by set iteration, and a reordered
+netlist moved pA sleep currents in their 4th digit), so the committed Liberty files are compared
+byte for byte. `make help` lists the stage targets
 (`rules cells drc lvs pex sim records`). The kit DRC runs once over a sheet of every cell between
 its taps, 2 x LU_a apart (`afcml/sheet.py`; the kit's run starts up in about 40 s, which 26 runs
 paid each), and each marker is given to the cell it lies on (`build/reports/drc/CELL.json`).
