@@ -42,6 +42,6 @@ def run(cmd, **kw):
 def built():
     """The flow's outputs the mutation tests start from (make brings them up to date)."""
     r = run(["make", "build/gds/afcml_buf_1.gds", "build/gds/afcml_tap.gds",
-             "build/kit/rules.json", "build/plan/afcml_buf_1.json"])
+             "build/kit/rules.json", "build/plan/afcml_buf_1.json", "build/reports/drc/afcml_buf_1.json"])
     assert r.returncode == 0, r.stdout + r.stderr
     return BUILD

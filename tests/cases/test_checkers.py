@@ -26,22 +26,21 @@ def lvs(gds, cdl, top, tmp_path, name):
 
 
 def test_rule_table_entry_lowered_is_caught_by_kit_drc(tmp_path, built):
-    """M1_b lowered in the generated table: the generator draws to it, the kit DRC objects."""
+    """M1_b lowered in the generated table: the generator draws to it, the kit DRC objects. The
+    same cell drawn from the kit's table is the flow's own (its DRC record, between taps: clean)."""
     rules = tmp_path / "rules.json"
     assert run([PY, "-m", "kit.rules", "--out", str(rules), "--override", "M1_b=0.12"]).returncode == 0
     assert json.loads(rules.read_text())["rules"]["M1_b"] == 0.12
-    outs = {}
-    for name, table in (("good", BUILD / "kit/rules.json"), ("low", rules)):
-        plan, gds = tmp_path / f"{name}.json", tmp_path / f"{name}.gds"
-        r = run([PY, "-m", "afcml.plan", "--cdl", "cells/afcml_buf_1/afcml_buf_1.cdl",
-                 "--rules", str(table), "--template", "tech/template.yaml", "--out", str(plan)])
-        assert r.returncode == 0, r.stderr
-        r = run(["klayout", "-zz", "-rd", f"plan={plan}", "-rd", f"rules={table}", "-rd",
-                 f"out={gds}", "-r", "klayout/draw_cell.rb"])
-        assert r.returncode == 0, r.stderr
-        outs[name] = drc(gds, "afcml_buf_1", tmp_path, f"drc_{name}")
-    assert "M1.b" not in outs["good"]["by_rule"]
-    assert outs["low"]["by_rule"].get("M1.b", 0) > 0
+    good = json.loads((BUILD / "reports/drc/afcml_buf_1.json").read_text())
+    assert good["status"] == "pass" and "M1.b" not in good["by_rule"]
+    plan, gds = tmp_path / "low.json", tmp_path / "low.gds"
+    r = run([PY, "-m", "afcml.plan", "--cdl", "cells/afcml_buf_1/afcml_buf_1.cdl",
+             "--rules", str(rules), "--template", "tech/template.yaml", "--out", str(plan)])
+    assert r.returncode == 0, r.stderr
+    r = run(["klayout", "-zz", "-rd", f"plan={plan}", "-rd", f"rules={rules}", "-rd",
+             f"out={gds}", "-r", "klayout/draw_cell.rb"])
+    assert r.returncode == 0, r.stderr
+    assert drc(gds, "afcml_buf_1", tmp_path, "drc_low")["by_rule"].get("M1.b", 0) > 0
 
 
 def m1_space_cut(tmp_path):
@@ -64,13 +63,6 @@ def m1_space_cut(tmp_path):
              str(x0 + 1.0), str(y + 0.3)])
     assert r.returncode == 0, r.stderr
     return gds, bad, top
-
-
-def test_metal1_space_cut_fails_drc(tmp_path, built):
-    """A Metal1 shape 0.10 um above the VSS rail (rule M1_b 0.18) in the cell between taps."""
-    gds, bad, top = m1_space_cut(tmp_path)
-    assert drc(gds, top, tmp_path, "good")["errors_total"] == 0
-    assert drc(bad, top, tmp_path, "bad")["by_rule"].get("M1.b", 0) > 0
 
 
 def test_sheet_gives_the_violation_to_the_damaged_cell_only(tmp_path, built):

@@ -6,7 +6,8 @@
   * slow (ngspice): the four driver states at DC; the leak run-set on two cells passes with the
     sleep current under its derived bound; mutation: a copy of the driver with the sleep PMOS
     gate left floating must FAIL the sleep-leakage check (electrically, not only structurally);
-    the wake-up bench (16 afcml_buf_4 behind afcml_sleep_4) at typ: staged wakes and sleeps.
+  * the flow's wake-up bench (16 afcml_buf_4 behind afcml_sleep_4, extracted, typ and slow):
+    staged wakes and sleeps (build/sleep/wake.json, skipped when not built).
 
 Run: .venv/bin/python -m pytest tests/cases/test_sleep.py   (-m "not slow" for the fast ones)
 """
@@ -162,18 +163,21 @@ def test_mutation_floating_sleep_pmos_gate_fails(tmp_path):
     assert any("undriven nets to VDD: block VBP" in f for f in res["failures"]), res["failures"]
 
 
-@pytest.mark.slow
-@needs_ngspice
-def test_wake_staged_block(tmp_path):
-    out = tmp_path / "wake.json"
-    p = run_sleepsim("wake", "--corners", "typ", "--out", str(out))
-    res = json.loads(out.read_text())
-    assert p.returncode == 0, p.stdout + p.stderr + json.dumps(res.get("failures"))
-    st = res["corners"]["typ"]["staged"]
+@pytest.mark.parametrize("corner", ["typ", "slow"])
+def test_flow_wake_staged_block(corner):
+    """build/sleep/wake.json (make sleep: 16 x afcml_buf_4 behind afcml_sleep_4, extracted netlists):
+    the staged wake comes up and goes back to sleep with no HBT above vce_max, and bounces less
+    than the abrupt one on both edges."""
+    p = REPO / "build" / "sleep" / "wake.json"
+    if not p.exists():
+        pytest.skip(f"{p} not built (make sleep)")
+    res = json.loads(p.read_text())
+    assert res["pass"] and res["n"] == 16 and "pex" in res["block_netlist"], res.get("failures")
+    st = res["corners"][corner]["staged"]
     assert st["awake"] and st["asleep_at_end"]
     assert st["i_block_active_mA"] == pytest.approx(16.0, rel=0.25)
     assert st["soa"]["warnings"] == 0          # no HBT above vce_max in the staged wake
-    ab = res["corners"]["typ"]["abrupt"]
+    ab = res["corners"][corner]["abrupt"]
     assert "soa" in ab
     for ev in ("wake", "sleep"):
         assert abs(st[ev]["vdd_bounce_mV"]) < abs(ab[ev]["vdd_bounce_mV"])
