@@ -20,6 +20,7 @@ and not used here.
 Exit status: 0 checks pass, 1 a check failed, 2 kpex or its netlist missing.
 """
 import argparse
+import hashlib
 import json
 import os
 import re
@@ -212,6 +213,61 @@ def schematic_diodes(top):
                if d.model == "npn13G2" and d.nets["C"].lower() == d.nets["B"].lower())
 
 
+def canonical(text, top):
+    """The extracted netlist in a form that depends on its circuit only: kpex numbers internal nets
+    and devices in an order that changed between runs on one GDS (afcml_mux2_1: the tail net $12
+    or $13, three npn13G2 in another order), and the simulator's matrix follows the text.  Internal
+    nets are named by colour refinement of the circuit graph (each round a net takes the sorted
+    list of its elements: model, parameters, terminal, the names or colours of the other terminals,
+    capacitor values), numbered in the order of their colours; pins sorted; devices and capacitors
+    sorted.  Returns (text, tied nets): nets whose colours stay equal keep kpex's relative order."""
+    sub = read_spice(text).get(top)
+    if sub is None:
+        return text, []
+    elems = []
+    for name, toks in sub["elements"]:
+        model, nets = _element_model(name, toks)
+        rest = [t for t in toks if t not in nets and t != model]
+        elems.append((name[0].upper(), model or "", nets, " ".join(rest)))
+    inner = list(dict.fromkeys(n for e in elems for n in e[2] if n.replace("\\", "").startswith("$")))
+    colour = {n: "" for n in inner}
+
+    def name_of(n):
+        return colour[n] if n in colour else "=" + n
+    for _ in range(len(inner)):
+        sig = {n: [] for n in inner}
+        for kind, model, nets, rest in elems:
+            for k, n in enumerate(nets):
+                if n in sig:
+                    others = [name_of(m) for j, m in enumerate(nets) if j != k]
+                    sig[n].append((kind, model, rest, k if kind != "C" else 0,
+                                   tuple(sorted(others) if kind == "C" else others)))
+        new = {n: hashlib.sha1(repr(sorted(sig[n])).encode()).hexdigest() for n in inner}
+        settled = len(set(new.values())) == len(set(colour.values()))
+        colour = new
+        if settled:
+            break
+    order = sorted(inner, key=lambda n: colour[n])
+    ties = [n for n in order if list(colour.values()).count(colour[n]) > 1]
+    rename = {n: f"\\${k + 1}" for k, n in enumerate(order)}
+
+    def line(kind, model, nets, rest):
+        nets = [rename.get(n, n) for n in nets]
+        if kind == "C":
+            nets = sorted(nets)
+        return nets, " ".join(x for x in (" ".join(nets), model, rest) if x)
+    body = sorted((kind, txt) for kind, txt in
+                  ((e[0], line(*e)[1]) for e in elems))
+    count: dict[str, int] = {}
+    out = [f"* {top}: klayout-pex netlist in canonical order (afcml.pex)",
+           f".SUBCKT {top} " + " ".join(sorted(sub["pins"], key=str.lower))]
+    for kind, txt in body:
+        count[kind] = count.get(kind, 0) + 1
+        out.append(f"{'Cext_' if kind == 'C' else kind + '$'}{count[kind]} {txt}")
+    out.append(f".ENDS {top}")
+    return "\n".join(out) + "\n", ties
+
+
 def _num(s):
     m = re.fullmatch(r"([-+]?[0-9.]+(?:[eE][-+]?\d+)?)(meg|[fpnumkgaFPNUMKGA])?", s.strip())
     if not m:
@@ -238,13 +294,15 @@ def run_pex(gds, top, out_dir, netlist, timeout=1800):
     if produced.exists():
         produced.unlink()
     cmd = [str(kpex), "--pdk", "ihp-sg13g2", "--gds", str(gds), "--cell", top, "--2.5D",
-           "--mode", "CC", "--out-dir", str(out_dir), "--tool-version-checks", "warn"]
+           "--mode", "CC", "--out-dir", str(out_dir), "--tool-version-checks", "warn", "--threads", "1"]
     rep["command"] = " ".join(cmd)
     t0 = time.time()
     try:
-        # kpex orders subcircuit pins and nets by Python set iteration: with a random hash seed
-        # two runs on one GDS gave VNW/VBP in either order (afcml_bias), which moved the
-        # simulator's matrix ordering and the pA-level sleep currents in their 4th digit
+        # the same netlist on every run: kpex orders subcircuit pins by Python set iteration (with a
+        # random hash seed afcml_bias came out VNW VBP or VBP VNW), and its LVS step on 32 threads
+        # (the default) numbered internal nets by thread timing (afcml_mux2_1's tail $12 or $13 in
+        # two loaded runs); either reorders the simulator's matrix and moved pA-level sleep
+        # currents in their 4th digit
         p = subprocess.run(cmd, env=dict(kit_env(), PYTHONHASHSEED="0"), stdout=subprocess.PIPE,
                            stderr=subprocess.STDOUT, text=True, timeout=timeout)
         rc, out = p.returncode, p.stdout
@@ -271,7 +329,9 @@ def run_pex(gds, top, out_dir, netlist, timeout=1800):
         chk["ok"] = False
         rep["problems"].append(f"kpex exit code {rc}")
     netlist.parent.mkdir(parents=True, exist_ok=True)
-    shutil.copyfile(produced, netlist)
+    text, ties = canonical(produced.read_text(), top)
+    rep["tied_nets"] = ties
+    netlist.write_text(text)
     rep["netlist"] = str(netlist)
     rep["status"] = "pass" if chk["ok"] else "fail"
     return rep, 0 if chk["ok"] else 1

@@ -269,3 +269,31 @@ def test_pex_check_flags_shorted_and_floating_terminals():
     assert not r["ok"] and any("floating" in p for p in r["problems"])
     r = apex.check_netlist(PEX_OK, "T", labels + [["OUT", 8, 25]])
     assert not r["ok"] and any("OUT" in p for p in r["problems"])
+
+
+KPEX_TEXT = """*** Date: 2026-12-16 18:21:40
+.SUBCKT t VSS A Y VDD sub!
+X$1 Y A \\$3 sub! npn13G2 le=9e-07 we=7e-08 Nx=1 m=1
+X$2 VDD VREF \\$3 sub! npn13G2 le=9e-07 we=7e-08 Nx=1 m=1
+X$3 \\$3 VBN \\$4 sub! sg13_hv_nmos w=2e-06 l=1e-06 as=6.8e-13 ad=3.8e-13
++ ps=4.68e-06 pd=2.38e-06
+X$4 \\$4 VSS sub! rsil w=5e-07 l=1e-05 m=1
+Cext_1 \\$3 \\$4 0.765117f
+Cext_2 \\$3 A 0.313612f
+Cext_3 \\$4 sub! 0.0838265f
+.ENDS t
+"""
+
+
+def test_canonical_netlist_ignores_kpex_numbering_only():
+    """The same circuit with internal nets renumbered, devices and capacitors reordered, pins
+    permuted and another date gives the same text; a changed capacitor or a swapped terminal does
+    not."""
+    ref, ties = apex.canonical(KPEX_TEXT, "t")
+    assert ties == [] and "Date" not in ref
+    lines = KPEX_TEXT.replace("18:21:40", "09:00:00").replace(".SUBCKT t VSS A Y VDD", ".SUBCKT t A VDD VSS Y")
+    lines = lines.replace("\\$3", "\\$9").replace("\\$4", "\\$3").replace("\\$9", "\\$4").splitlines()
+    moved = "\n".join(lines[:2] + [lines[3], lines[2]] + lines[4:7] + [lines[8], lines[7]] + lines[9:]) + "\n"
+    assert moved != KPEX_TEXT and apex.canonical(moved, "t")[0] == ref
+    assert apex.canonical(KPEX_TEXT.replace("0.313612f", "0.313613f"), "t")[0] != ref
+    assert apex.canonical(KPEX_TEXT.replace("X$1 Y A", "X$1 A Y"), "t")[0] != ref
