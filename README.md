@@ -17,10 +17,12 @@ the EDA tools and the kit come from the machine (`PDK_ROOT=/opt/pdk`, kit `ihp-s
 Everything generated goes under `build/` (git-ignored). ngspice runs with `OMP_WAIT_POLICY=passive`
 and one OpenMP thread (`afcml/sim.py`, `mk/tools.mk`): the kit's OSDI models (psp103, r3_cmc) are
 evaluated in an OpenMP loop whose idle threads otherwise spin; measured on afcml_or2_1 at typ,
-56 s of CPU against 4.2 s, same iterations and results. The flow is deterministic on a host: every
-Python runs with `PYTHONHASHSEED=0` (kpex ordered subcircuit pins by set iteration, and a reordered
-netlist moved pA sleep currents in their 4th digit), so the committed Liberty files are compared
-byte for byte. `make help` lists the stage targets
+56 s of CPU against 4.2 s, same iterations and results. The flow is deterministic on a host, so the
+committed Liberty files are compared byte for byte: kpex numbered internal nets and devices
+differently from run to run on one GDS, and a reordered netlist moved pA sleep currents in their
+4th digit, so `afcml/pex.py` writes each extracted netlist in a canonical form (nets named by colour
+refinement of the circuit graph, pins, devices and capacitors sorted); every Python of the flow runs
+with `PYTHONHASHSEED=0`. `make help` lists the stage targets
 (`rules cells drc lvs pex sim records`). The kit DRC runs once over a sheet of every cell between
 its taps, 2 x LU_a apart (`afcml/sheet.py`; the kit's run starts up in about 40 s, which 26 runs
 paid each), and each marker is given to the cell it lies on (`build/reports/drc/CELL.json`).
