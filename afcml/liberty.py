@@ -6,8 +6,10 @@
 
 `char`: one ngspice process per cell and corner.  The bias cell's operating point is found alone
 (as in afcml.sim); then the cell, its inputs on ideal sources (held ones at VDD or VDD - dV, the
-measured one a linear ramp), each output on a capacitor, is run through every sensitising segment
-x input slew x load.  Delays are measured where input and output cross VREF (the single-ended ECL
+measured one a linear ramp), each output on a capacitor, is run through every setting of the other
+inputs that makes an output follow the measured one (each is a condition of the arc) x input slew
+x load; an arc's table per output edge is the one of its slowest condition (largest mean delay;
+the comment in the file names it), so a timer never sees a faster arc than the cell has.  Delays are measured where input and output cross VREF (the single-ended ECL
 threshold), transitions between 20 % and 80 % of the swing dV above VL, the input pin capacitance
 as the charge the input source delivers over the swing.
 
@@ -32,7 +34,7 @@ from pathlib import Path
 from afcml import seqchar
 from afcml.sim import (BIAS_PINS, NetlistError, SimError, bias_nodesets, cell_desc, eval_expr,
                        full_conn, get_subckt, header, instance, load_supply, logic_spec,
-                       read_netlist, run_ngspice, sensitising_segments, subckt_text)
+                       read_netlist, run_ngspice, subckt_text)
 
 SLEWS_PS = [10.0, 40.0, 120.0]          # input transition 20-80 %
 LOADS_FF = [2.0, 10.0, 40.0]            # output load
@@ -54,7 +56,22 @@ def unateness(spec, x: str, o: str) -> str:
     return "non_unate" if pos and neg else ("positive_unate" if pos else "negative_unate")
 
 
-def char_deck(cell, bias, sup, corner, subs, spec, slews_ps, loads_ff, only_first=False):
+def conditions(spec) -> list[tuple[str, dict[str, int], list[str]]]:
+    """Every setting of the other inputs under which some output depends on input x: [(x, held,
+    outputs that follow x)].  An arc can be slower in one setting than in another (the full adder's
+    B reaches CO through another tree level when A != CI), so each is characterised."""
+    segs = []
+    for x in spec.inputs:
+        others = [i for i in spec.inputs if i != x]
+        for k in range(2 ** len(others)):
+            held = {o: (k >> (len(others) - 1 - i)) & 1 for i, o in enumerate(others)}
+            outs = [o for o in spec.outputs if spec.value(o, {**held, x: 0}) != spec.value(o, {**held, x: 1})]
+            if outs:
+                segs.append((x, held, outs))
+    return segs
+
+
+def char_deck(cell, bias, sup, corner, subs, spec, slews_ps, loads_ff, segs):
     vdd, dv, vref = sup["vdd"], sup["dv"], sup["vref"]
     lo, hi = vdd - dv, vdd
     lv = {0: lo, 1: hi}
@@ -76,8 +93,7 @@ def char_deck(cell, bias, sup, corner, subs, spec, slews_ps, loads_ff, only_firs
            "op", "let pstat = -i(vdd) * " + f"{vdd}", 'echo "R op static_power $&pstat"']
     l20, l80 = lo + 0.2 * dv, lo + 0.8 * dv
     runs = []
-    segs = sensitising_segments(spec)
-    for k, (x, held, outs) in enumerate(segs[:1] if only_first else segs):
+    for k, (x, held, outs) in enumerate(segs):
         for i in spec.inputs:
             if i != x:
                 v = lv[held[i]]
@@ -115,8 +131,11 @@ def char_deck(cell, bias, sup, corner, subs, spec, slews_ps, loads_ff, only_firs
     return "\n".join(bdeck + ctl), {"char.cir": "\n".join(ch)}
 
 
-def parse(log: str, spec, sup, slews, loads) -> dict:
+def parse(log: str, spec, sup, slews, loads, segs) -> dict:
+    """Tables per arc and output edge from the condition (segment) with the largest mean delay;
+    its setting is recorded ("when"), with how many conditions sensitise the arc."""
     res = {"arcs": {}, "cin_pF": {}, "static_power_uW": None}
+    per: dict[tuple, dict] = {}
     for line in log.splitlines():
         t = line.split()
         if not t or t[0] != "R":
@@ -126,14 +145,33 @@ def parse(log: str, spec, sup, slews, loads) -> dict:
         elif t[1] == "cin":
             res["cin_pF"][t[2]] = sig(abs(float(t[3])) / sup["dv"] * 1e12)
         else:
-            _, si, li = int(t[1]), int(t[2]), int(t[3])
+            k, si, li = int(t[1]), int(t[2]), int(t[3])
             x, o, ei, eo, d, tr = t[4], t[5], t[6], t[7], float(t[8]), float(t[9])
-            arc = res["arcs"].setdefault(f"{x}->{o}", {
-                "sense": unateness(spec, x, o), "delay": {}, "transition": {}})
-            for key, val in (("delay", d), ("transition", tr)):
-                tab = arc[key].setdefault(eo, [[None] * len(loads) for _ in slews])
-                tab[si][li] = sig(val * 1e9)
+            rec = per.setdefault((x, o, eo, k), {key: [[None] * len(loads) for _ in slews]
+                                                 for key in ("delay", "transition")})
+            rec["delay"][si][li], rec["transition"][si][li] = sig(d * 1e9), sig(tr * 1e9)
+    res["by_condition"] = [{"arc": f"{x}->{o}", "edge": eo, "held": segs[k][1], "delay": rec["delay"]}
+                           for (x, o, eo, k), rec in sorted(per.items())]
+    for (x, o, eo, k), rec in sorted(per.items()):
+        arc = res["arcs"].setdefault(f"{x}->{o}", {"sense": unateness(spec, x, o), "delay": {},
+                                                   "transition": {}, "when": {}, "conditions": 0})
+        vals = [v for row in rec["delay"] for v in row if v is not None]
+        mean = sum(vals) / len(vals) if vals else float("inf")
+        if eo not in arc["when"] or mean > arc["when"][eo]["mean_ns"]:
+            arc["delay"][eo], arc["transition"][eo] = rec["delay"], rec["transition"]
+            arc["when"][eo] = {"held": segs[k][1], "mean_ns": sig(mean, 4)}
+    for (x, o), n in _count_conditions(segs).items():
+        if f"{x}->{o}" in res["arcs"]:
+            res["arcs"][f"{x}->{o}"]["conditions"] = n
     return res
+
+
+def _count_conditions(segs) -> dict[tuple[str, str], int]:
+    out: dict[tuple[str, str], int] = {}
+    for x, _, outs in segs:
+        for o in outs:
+            out[(x, o)] = out.get((x, o), 0) + 1
+    return out
 
 
 def char(args) -> int:
@@ -148,13 +186,14 @@ def char(args) -> int:
         spec = logic_spec(cell_desc(args.cell), cell)
         bsubs = read_netlist(Path(args.bias))
         bias = get_subckt(bsubs, Path(args.bias).stem, BIAS_PINS, args.bias)
-        deck, extra = char_deck(cell, bias, sup, args.corner, {**bsubs, **subs}, spec, SLEWS_PS, LOADS_FF)
+        segs = conditions(spec)
+        deck, extra = char_deck(cell, bias, sup, args.corner, {**bsubs, **subs}, spec, SLEWS_PS, LOADS_FF, segs)
         work = out.with_suffix("")
         log, dt = run_ngspice(deck, work, timeout=900, extra=extra)
     except (NetlistError, SimError) as e:
         print(f"afcml.liberty: {args.cell} {args.corner}: {e}", file=sys.stderr)
         return 2
-    res = parse(log, spec, sup, SLEWS_PS, LOADS_FF)
+    res = parse(log, spec, sup, SLEWS_PS, LOADS_FF, segs)
     res.update({"cell": args.cell, "corner": args.corner, "inputs": spec.inputs, "outputs": spec.outputs,
                 "slews_ps": SLEWS_PS, "loads_fF": LOADS_FF, "ngspice_seconds": round(dt, 1),
                 "netlist": str(args.netlist)})
@@ -215,6 +254,10 @@ def constraint_groups(rec: dict, pin: str) -> list[str]:
 
 def arc_lines(arc: dict, rel: str, kind_line: str) -> list[str]:
     L = ["      timing () {", f'        related_pin : "{rel}";', f"        {kind_line};"]
+    if arc.get("conditions", 0) > 1:
+        worst = "; ".join(f"{eo} at " + " ".join(f"{i}={v}" for i, v in arc["when"][eo]["held"].items())
+                          for eo in ("rise", "fall"))
+        L.append(f"        /* the slowest of {arc['conditions']} sensitising settings: {worst} */")
     for eo in ("rise", "fall"):
         L += table(f"cell_{eo}", arc["delay"][eo])
     for eo in ("rise", "fall"):
@@ -422,17 +465,26 @@ def verify_dir(args, cell) -> Path:
 
 
 def resim_logic(cell, desc, args, sup, bias, bsubs) -> list[tuple]:
-    """(arc, edge, re-simulated ns, Liberty key) of the cell's first sensitising segment."""
+    """(arc, edge, re-simulated ns, Liberty key) of the cell's first arc, each output edge in the
+    setting of the other inputs its table was taken from (build/lib/CELL_CORNER.json)."""
     netlist = Path(args.build, "pex", f"{cell}.spice")
     subs = read_netlist(netlist)
     sc = get_subckt(subs, cell, logic_spec(desc).inputs + logic_spec(desc).outputs + BIAS_PINS, netlist)
     spec = logic_spec(desc, sc)
-    deck, extra = char_deck(sc, bias, sup, args.corner, {**bsubs, **subs}, spec, [args.slew], [args.load],
-                            only_first=True)
+    rec = json.loads(Path(args.build, "lib", f"{cell}_{args.corner}.json").read_text())
+    name, arc = next(iter(rec["arcs"].items()))
+    x, o = name.split("->")
+    segs = []
+    for eo in ("rise", "fall"):
+        seg = (x, arc["when"][eo]["held"], [o])
+        if seg not in segs:
+            segs.append(seg)
+    deck, extra = char_deck(sc, bias, sup, args.corner, {**bsubs, **subs}, spec, [args.slew], [args.load], segs)
     log, _ = run_ngspice(deck, verify_dir(args, cell), timeout=900, extra=extra)
-    got = parse(log, spec, sup, [args.slew], [args.load])
-    return [(arc, eo, tab[0][0], (cell, arc.split("->")[1], arc.split("->")[0], f"cell_{eo}"))
-            for arc, r in got["arcs"].items() for eo, tab in r["delay"].items()]
+    got = parse(log, spec, sup, [args.slew], [args.load], segs)["by_condition"]
+    return [(name, eo, next(g["delay"][0][0] for g in got if g["arc"] == name and g["edge"] == eo
+                            and g["held"] == arc["when"][eo]["held"]), (cell, o, x, f"cell_{eo}"))
+            for eo in ("rise", "fall")]
 
 
 def resim_seq(cell, args, sup) -> list[tuple]:

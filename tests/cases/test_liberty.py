@@ -205,3 +205,19 @@ def test_sleep_power_reads_a_leak_result(tmp_path):
     p.write_text(json.dumps(rec))
     with pytest.raises(ValueError):
         liberty.sleep_power(p, "typ", 3.3)
+
+
+def test_each_arc_takes_its_slowest_condition():
+    """Two settings sensitise A->Y (B = 0 and B = 1); the table is the slower one's, the faster one
+    is kept in by_condition; taking the first setting instead would write 20 ps, not 35 ps."""
+    from afcml.sim import LogicSpec, parse_expr
+    spec = LogicSpec(["A", "B"], ["Y"], {"Y": parse_expr("A ^ B")})
+    segs = liberty.conditions(spec)
+    assert [(x, h) for x, h, _ in segs] == [("A", {"B": 0}), ("A", {"B": 1}), ("B", {"A": 0}), ("B", {"A": 1})]
+    log = "\n".join(f"R {k} 0 0 A Y {ei} {eo} {d} 15e-12" for k, d in ((0, 20e-12), (1, 35e-12))
+                    for ei, eo in (("rise", "rise"), ("fall", "fall")))
+    res = liberty.parse(log, spec, {"dv": 0.35}, [10.0], [2.0], segs)
+    arc = res["arcs"]["A->Y"]
+    assert arc["delay"]["rise"] == [[0.035]] and arc["when"]["rise"]["held"] == {"B": 1}
+    assert arc["conditions"] == 2 and sorted(g["delay"][0][0] for g in res["by_condition"]) == [0.02, 0.02, 0.035, 0.035]
+    assert "slowest of 2 sensitising settings: rise at B=1; fall at B=1" in "\n".join(liberty.arc_lines(arc, "A", "x"))
