@@ -465,26 +465,30 @@ def verify_dir(args, cell) -> Path:
 
 
 def resim_logic(cell, desc, args, sup, bias, bsubs) -> list[tuple]:
-    """(arc, edge, re-simulated ns, Liberty key) of the cell's first arc, each output edge in the
-    setting of the other inputs its table was taken from (build/lib/CELL_CORNER.json)."""
+    """(arc, edge, re-simulated ns, Liberty key) of the arcs from the cell's first input, each output
+    edge in the setting of the other inputs its table was taken from (build/lib/CELL_CORNER.json)."""
     netlist = Path(args.build, "pex", f"{cell}.spice")
     subs = read_netlist(netlist)
     sc = get_subckt(subs, cell, logic_spec(desc).inputs + logic_spec(desc).outputs + BIAS_PINS, netlist)
     spec = logic_spec(desc, sc)
     rec = json.loads(Path(args.build, "lib", f"{cell}_{args.corner}.json").read_text())
-    name, arc = next(iter(rec["arcs"].items()))
-    x, o = name.split("->")
+    x = spec.inputs[0]
+    arcs = {name: arc for name, arc in rec["arcs"].items() if name.split("->")[0] == x}
     segs = []
-    for eo in ("rise", "fall"):
-        seg = (x, arc["when"][eo]["held"], [o])
-        if seg not in segs:
-            segs.append(seg)
+    for name, arc in arcs.items():
+        for eo in ("rise", "fall"):
+            seg = (x, arc["when"][eo]["held"], [name.split("->")[1]])
+            same = next((s for s in segs if s[1] == seg[1]), None)
+            if same is None:
+                segs.append(seg)
+            elif seg[2][0] not in same[2]:
+                same[2].append(seg[2][0])
     deck, extra = char_deck(sc, bias, sup, args.corner, {**bsubs, **subs}, spec, [args.slew], [args.load], segs)
     log, _ = run_ngspice(deck, verify_dir(args, cell), timeout=900, extra=extra)
     got = parse(log, spec, sup, [args.slew], [args.load], segs)["by_condition"]
     return [(name, eo, next(g["delay"][0][0] for g in got if g["arc"] == name and g["edge"] == eo
-                            and g["held"] == arc["when"][eo]["held"]), (cell, o, x, f"cell_{eo}"))
-            for eo in ("rise", "fall")]
+                            and g["held"] == arc["when"][eo]["held"]), (cell, name.split("->")[1], x, f"cell_{eo}"))
+            for name, arc in arcs.items() for eo in ("rise", "fall")]
 
 
 def resim_seq(cell, args, sup) -> list[tuple]:
