@@ -78,7 +78,7 @@ runs iverilog over every input vector of every logic cell and compares with the 
 of the extracted netlist at both corners. Liberty: delays where input and output cross VREF (given as
 per cent of VDD), transitions 20-80 % of the swing, input slews 10/40/120 ps x loads 2/10/40 fF, every
 setting of the other inputs that sensitises an arc simulated and the slowest one's table written
-(a comment names it: the full adder's B->COB rise is 60.8 ps with A=1 CI=0, 27.5 ps in the other
+(a comment names it: afcml_fa_1 B->COB rise at 40 ps and 10 fF, typ, is 60.8 ps with A=1 CI=0, 27.5 ps in the other
 setting), input capacitance from the charge over the swing, `cell_leakage_power` = the static (tail)
 power; `make` re-simulates one arc per cell off the grid (25 ps, 20 fF), in the setting its table
 came from, against the interpolated table (10 %).
