@@ -333,7 +333,7 @@ def figure_rows(cells: list[dict], corners: list[str]) -> list[str]:
         row("swing, worst eye (V)", sim("swing", ".3f"))
         row("supply current (uA)", current)
         row("static power (mW)", sim("p_mW", ".2f"))
-        row("worst delay, bench (ps)", sim("worst_ps", ".1f"))
+        row("slowest arc on the bench (ps)", sim("worst_ps", ".1f"))
         row("max Vce, any HBT (V)", sim("vce_max", ".3f"))
         row("min Vce, conducting HBT (V)", sim("vce_min", ".3f"))
         row("tail node min (V)", sim("tail_node_min", ".3f"))
@@ -355,7 +355,9 @@ def arc_rows(cells: list[dict], corners: list[str]) -> list[str]:
     if not arcs:
         return []
     cols = [(c, k) for c in cells for k in corners if k in c["fig"]]
-    out = ["", "Delays per arc on the bench (ps; input -> output, output edge):", "",
+    out = ["", "Delays per arc on the bench (ps; input -> output, output edge; the bench holds the other "
+           "inputs in one sensitising setting per input, the Liberty tables are the slowest of every "
+           "setting):", "",
            "| arc | " + " | ".join(f"{c['cell']} {k}" for c, k in cols) + " |", "|---" * (len(cols) + 1) + "|"]
     for a in arcs:
         out.append(f"| {a.replace('_to_', ' -> ').replace('_', ' ')} | "
@@ -409,7 +411,7 @@ def index_page(fams: dict, corners: list[str], ctx: dict) -> str:
                f"{os.path.relpath(ctx['leak_driver'], REPO)}; {ctx['leak_cells']})." if ctx["leak_found"] else
                                                       f"{NOT_MEASURED} (no build/sleep/leak.json)."), "",
            "| cell | area (um2) | " + " | ".join(
-               f"swing {k} (V) | current {k} (uA) | worst delay {k} (ps)" for k in corners)
+               f"swing {k} (V) | current {k} (uA) | slowest bench arc {k} (ps)" for k in corners)
            + " | max toggle, " + " / ".join(corners) + " (GHz) | sleep typ (nA) |", "|---" * (4 + 3 * len(corners)) + "|"]
     for fam, cells in fams.items():
         for c in cells:
@@ -532,7 +534,8 @@ def main(argv=None) -> int:
     ap.add_argument("--supply", default=str(REPO / "tech" / "supply.yaml"))
     ap.add_argument("--equiv", default=str(REPO / "tech" / "kit_equiv.yaml"))
     ap.add_argument("--pdk-root", default=os.environ.get("PDK_ROOT", "/opt/pdk"))
-    ap.add_argument("--pdk", default=os.environ.get("PDK", "ihp-sg13g2"))
+    # the machine's default PDK is sky130A: the kit is never taken from $PDK
+    ap.add_argument("--pdk", default="ihp-sg13g2")
     a = ap.parse_args(argv)
     try:
         return generate(a)

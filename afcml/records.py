@@ -137,7 +137,7 @@ def main(argv=None):
     for k in a.corners.split():
         lib = load(os.path.join(a.build, "reports", f"liberty_{k}.json")) or {}
         ok = lib.get("pass") is True
-        text += (f"\nLiberty {k}: views/ refreshed from the characterisation, one arc per cell re-simulated: "
+        text += (f"\nLiberty {k}: committed file = this characterisation byte for byte, the first input's arcs re-simulated: "
                  f"{'pass' if ok else 'fail'}" + (f" (worst {lib['worst_error']:+.1%})" if lib.get("worst_error") is not None else ""))
         libs_bad += [] if ok else [f"liberty_{k}"]
     with open(os.path.join(a.build, "reports", "headroom.md"), "w") as fh:
