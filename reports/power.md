@@ -75,7 +75,7 @@ C_G1: the driver's control nets (SLEEP and SLEEPD inputs, their complements and 
 | fa | kit_fa | afcml_fa_1 | typ | 8.61, 78.3 | 0.753 | 2.96e+03 | 63 (extrapolated) |
 | fa | kit_fa | afcml_fa_1 | slow | 17.3, 66.4 | 4.34 | 2.57e+03 | 64.4 (extrapolated) |
 
-Kit cells simulated at 1.2 V, f = 0.5, 1.0, 2.0, 3.0 GHz (one ngspice process, 117.15 s); the simulated points lie within 14% of the fitted line. An extrapolated crossover lies beyond the simulated frequencies (the kit cells are not shown to run there).
+Kit cells simulated at 1.2 V, f = 0.5, 1.0, 2.0, 3.0 GHz (one ngspice process, 53.82 s); the simulated points lie within 14% of the fitted line. An extrapolated crossover lies beyond the simulated frequencies (the kit cells are not shown to run there).
 
 The paper's 130 nm figures (drawn beside ours in the plots, not pass marks): I_S = 16 uA, P_active / P_sleep = 65, crossover buf 1.35 GHz, fa 1.0 GHz.
 

@@ -9,25 +9,25 @@ Kind: logic. Function: Y = A&B, YB = !(A&B).
 | swing, worst eye (V) | 0.342 | 0.330 | 0.340 | 0.329 |
 | supply current (uA) | 751.0 (stated 750) | 651.2 (stated 750) | 1489.8 (stated 1500) | 1294.7 (stated 1500) |
 | static power (mW) | 2.48 | 2.15 | 4.92 | 4.27 |
-| worst delay, bench (ps) | 35.7 | 46.4 | 35.6 | 47.8 |
-| max Vce, any HBT (V) | 1.176 | 1.083 | 1.182 | 1.083 |
+| slowest arc on the bench (ps) | 35.7 | 46.4 | 36.1 | 48.2 |
+| max Vce, any HBT (V) | 1.176 | 1.083 | 1.174 | 1.083 |
 | min Vce, conducting HBT (V) | 0.474 | 0.399 | 0.476 | 0.400 |
 | tail node min (V) | 1.488 | 1.661 | 1.488 | 1.661 |
 | load drop max (V) | 0.346 | 0.341 | 0.344 | 0.339 |
 | sleep current (nA) | 0.0212 | 0.689 | 0.0219 | 1.48 |
 
-Delays per arc on the bench (ps; input -> output, output edge):
+Delays per arc on the bench (ps; input -> output, output edge; the bench holds the other inputs in one sensitising setting per input, the Liberty tables are the slowest of every setting):
 
 | arc | afcml_and2_1 typ | afcml_and2_1 slow | afcml_and2_4 typ | afcml_and2_4 slow |
 |---|---|---|---|---|
-| A -> Y rise | 22.2 | 29.7 | 19.6 | 26.4 |
-| A -> Y fall | 29.0 | 37.1 | 26.7 | 33.9 |
-| A -> YB fall | 21.9 | 27.8 | 20.1 | 25.4 |
-| A -> YB rise | 16.4 | 23.5 | 15.8 | 22.4 |
-| B -> Y rise | 27.5 | 38.1 | 27.4 | 38.4 |
-| B -> Y fall | 35.7 | 46.4 | 35.6 | 47.8 |
-| B -> YB fall | 26.8 | 36.9 | 28.9 | 39.2 |
-| B -> YB rise | 19.2 | 29.7 | 23.3 | 35.6 |
+| A -> Y rise | 22.2 | 29.7 | 19.9 | 26.7 |
+| A -> Y fall | 29.0 | 37.1 | 26.2 | 33.5 |
+| A -> YB fall | 21.9 | 27.8 | 20.4 | 25.8 |
+| A -> YB rise | 16.4 | 23.5 | 15.5 | 22.1 |
+| B -> Y rise | 27.5 | 38.1 | 26.9 | 38.0 |
+| B -> Y fall | 35.7 | 46.4 | 36.1 | 48.2 |
+| B -> YB fall | 26.8 | 36.9 | 27.7 | 38.3 |
+| B -> YB rise | 19.2 | 29.7 | 23.6 | 35.8 |
 
 ## Beside the kit's sg13g2_stdcell
 

@@ -9,29 +9,29 @@ Kind: logic. Function: Y = A&B&C, YB = !(A&B&C).
 | swing, worst eye (V) | 0.341 | 0.326 | 0.339 | 0.324 |
 | supply current (uA) | 1251.0 (stated 1250) | 1085.2 (stated 1250) | 1990.9 (stated 2000) | 1729.4 (stated 2000) |
 | static power (mW) | 4.13 | 3.58 | 6.57 | 5.71 |
-| worst delay, bench (ps) | 63.9 | 86.2 | 66.9 | 88.5 |
-| max Vce, any HBT (V) | 1.176 | 1.083 | 1.179 | 1.083 |
+| slowest arc on the bench (ps) | 64.2 | 86.2 | 64.2 | 86.7 |
+| max Vce, any HBT (V) | 1.176 | 1.083 | 1.174 | 1.083 |
 | min Vce, conducting HBT (V) | 0.474 | 0.397 | 0.474 | 0.397 |
 | tail node min (V) | 1.488 | 1.661 | 1.488 | 1.661 |
 | load drop max (V) | 0.347 | 0.343 | 0.346 | 0.342 |
 | sleep current (nA) | 0.0401 | 1.27 | 0.0407 | 2.05 |
 
-Delays per arc on the bench (ps; input -> output, output edge):
+Delays per arc on the bench (ps; input -> output, output edge; the bench holds the other inputs in one sensitising setting per input, the Liberty tables are the slowest of every setting):
 
 | arc | afcml_and3_1 typ | afcml_and3_1 slow | afcml_and3_4 typ | afcml_and3_4 slow |
 |---|---|---|---|---|
-| A -> Y rise | 22.6 | 30.1 | 19.2 | 25.8 |
-| A -> Y fall | 29.3 | 36.9 | 26.0 | 33.0 |
-| A -> YB fall | 21.2 | 27.1 | 19.5 | 24.9 |
-| A -> YB rise | 15.6 | 22.6 | 15.3 | 21.9 |
-| C -> Y rise | 55.7 | 78.2 | 58.0 | 79.9 |
-| C -> Y fall | 54.4 | 75.3 | 53.4 | 75.0 |
-| C -> YB fall | 63.9 | 86.2 | 66.9 | 88.5 |
-| C -> YB rise | 47.2 | 67.7 | 47.5 | 68.6 |
-| B -> Y rise | 49.3 | 67.7 | 49.4 | 68.3 |
-| B -> Y fall | 50.4 | 67.8 | 49.0 | 66.9 |
-| B -> YB fall | 57.8 | 75.8 | 58.3 | 76.9 |
-| B -> YB rise | 43.2 | 60.4 | 43.3 | 61.0 |
+| A -> Y rise | 22.6 | 30.1 | 19.5 | 26.1 |
+| A -> Y fall | 29.3 | 36.9 | 25.5 | 32.6 |
+| A -> YB fall | 21.2 | 27.1 | 19.9 | 25.3 |
+| A -> YB rise | 15.6 | 22.6 | 15.0 | 21.6 |
+| B -> Y rise | 49.1 | 67.6 | 48.7 | 67.7 |
+| B -> Y fall | 50.4 | 67.9 | 49.8 | 67.7 |
+| B -> YB fall | 57.3 | 75.6 | 57.0 | 76.0 |
+| B -> YB rise | 43.2 | 60.4 | 43.9 | 61.6 |
+| C -> Y rise | 55.7 | 78.1 | 55.8 | 78.5 |
+| C -> Y fall | 54.4 | 75.3 | 54.4 | 76.0 |
+| C -> YB fall | 64.2 | 86.2 | 64.2 | 86.7 |
+| C -> YB rise | 47.2 | 67.7 | 48.2 | 69.4 |
 
 ## Beside the kit's sg13g2_stdcell
 

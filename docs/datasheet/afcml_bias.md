@@ -9,7 +9,7 @@ Kind: bias.
 | swing, worst eye (V) | - | - |
 | supply current (uA) | 895.8 | 765.9 |
 | static power (mW) | 2.96 | 2.53 |
-| worst delay, bench (ps) | - | - |
+| slowest arc on the bench (ps) | - | - |
 | max Vce, any HBT (V) | 0.819 | 0.733 |
 | min Vce, conducting HBT (V) | 0.471 | 0.388 |
 | tail node min (V) | - | - |

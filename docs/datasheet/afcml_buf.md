@@ -9,14 +9,14 @@ Kind: logic. Function: Y = A, YB = !A.
 | swing, worst eye (V) | 0.356 | 0.343 | 0.354 | 0.342 |
 | supply current (uA) | 252.7 (stated 250) | 219.1 (stated 250) | 1007.8 (stated 1000) | 873.7 (stated 1000) |
 | static power (mW) | 0.83 | 0.72 | 3.33 | 2.88 |
-| worst delay, bench (ps) | 24.6 | 31.5 | 23.2 | 29.6 |
+| slowest arc on the bench (ps) | 24.6 | 31.5 | 23.2 | 29.6 |
 | max Vce, any HBT (V) | 0.994 | 0.903 | 0.994 | 0.903 |
 | min Vce, conducting HBT (V) | 0.461 | 0.386 | 0.463 | 0.387 |
 | tail node min (V) | 2.306 | 2.393 | 2.306 | 2.394 |
 | load drop max (V) | 0.359 | 0.348 | 0.357 | 0.347 |
 | sleep current (nA) | 0.00595 | 0.2 | 0.00645 | 0.564 |
 
-Delays per arc on the bench (ps; input -> output, output edge):
+Delays per arc on the bench (ps; input -> output, output edge; the bench holds the other inputs in one sensitising setting per input, the Liberty tables are the slowest of every setting):
 
 | arc | afcml_buf_1 typ | afcml_buf_1 slow | afcml_buf_4 typ | afcml_buf_4 slow |
 |---|---|---|---|---|

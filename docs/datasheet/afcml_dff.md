@@ -9,14 +9,14 @@ Kind: sequential. Sequential: dff.
 | swing, worst eye (V) | 0.355 | 0.338 | 0.353 | 0.337 |
 | supply current (uA) | 1250.6 (stated 1250) | 1084.9 (stated 1250) | 2006.4 (stated 2000) | 1741.0 (stated 2000) |
 | static power (mW) | 4.13 | 3.58 | 6.62 | 5.75 |
-| worst delay, bench (ps) | 61.5 | 81.0 | 75.8 | 97.4 |
+| slowest arc on the bench (ps) | 61.5 | 81.0 | 75.8 | 97.4 |
 | max Vce, any HBT (V) | 1.177 | 1.084 | 1.175 | 1.084 |
 | min Vce, conducting HBT (V) | 0.462 | 0.391 | 0.465 | 0.396 |
 | tail node min (V) | 1.488 | 1.661 | 1.488 | 1.661 |
 | load drop max (V) | 0.347 | 0.338 | 0.347 | 0.338 |
 | sleep current (nA) | 0.0455 | 1.53 | 0.0461 | 1.89 |
 
-Delays per arc on the bench (ps; input -> output, output edge):
+Delays per arc on the bench (ps; input -> output, output edge; the bench holds the other inputs in one sensitising setting per input, the Liberty tables are the slowest of every setting):
 
 | arc | afcml_dff_1 typ | afcml_dff_1 slow | afcml_dff_4 typ | afcml_dff_4 slow |
 |---|---|---|---|---|

@@ -9,7 +9,7 @@ Kind: sequential. Sequential: div2.
 | swing, worst eye (V) | 0.355 | 0.338 | 0.353 | 0.337 |
 | supply current (uA) | 1251.0 (stated 1250) | 1085.5 (stated 1250) | 2006.5 (stated 2000) | 1741.2 (stated 2000) |
 | static power (mW) | 4.13 | 3.58 | 6.62 | 5.75 |
-| worst delay, bench (ps) | 74.8 | 97.4 | 88.9 | 114.4 |
+| slowest arc on the bench (ps) | 74.8 | 97.4 | 88.9 | 114.4 |
 | max Vce, any HBT (V) | 1.176 | 1.083 | 1.173 | 1.083 |
 | min Vce, conducting HBT (V) | 0.462 | 0.392 | 0.465 | 0.397 |
 | tail node min (V) | 1.488 | 1.661 | 1.488 | 1.661 |
@@ -17,7 +17,7 @@ Kind: sequential. Sequential: div2.
 | max toggle rate (GHz) | 4.52 | 6.73 | 3.62 | 5.13 |
 | sleep current (nA) | 0.0442 | 1.53 | 0.0448 | 1.89 |
 
-Delays per arc on the bench (ps; input -> output, output edge):
+Delays per arc on the bench (ps; input -> output, output edge; the bench holds the other inputs in one sensitising setting per input, the Liberty tables are the slowest of every setting):
 
 | arc | afcml_div2_1 typ | afcml_div2_1 slow | afcml_div2_4 typ | afcml_div2_4 slow |
 |---|---|---|---|---|

@@ -9,41 +9,41 @@ Kind: logic. Function: S = A^B^CI, SB = !(A^B^CI), CO = A&B|A&CI|B&CI, COB = !(A
 | swing, worst eye (V) | 0.342 | 0.326 | 0.340 | 0.324 |
 | supply current (uA) | 1497.1 (stated 1500) | 1299.8 (stated 1500) | 2974.8 (stated 3000) | 2586.6 (stated 3000) |
 | static power (mW) | 4.94 | 4.29 | 9.82 | 8.54 |
-| worst delay, bench (ps) | 88.2 | 114.5 | 89.0 | 119.4 |
-| max Vce, any HBT (V) | 1.261 | 1.141 | 1.264 | 1.141 |
+| slowest arc on the bench (ps) | 81.6 | 110.1 | 85.4 | 117.1 |
+| max Vce, any HBT (V) | 1.254 | 1.141 | 1.254 | 1.141 |
 | min Vce, conducting HBT (V) | 0.383 | 0.324 | 0.383 | 0.324 |
 | tail node min (V) | 1.488 | 1.661 | 1.488 | 1.660 |
 | load drop max (V) | 0.436 | 0.409 | 0.436 | 0.409 |
 | sleep current (nA) | 0.0641 | 2 | 0.0655 | 3.85 |
 
-Delays per arc on the bench (ps; input -> output, output edge):
+Delays per arc on the bench (ps; input -> output, output edge; the bench holds the other inputs in one sensitising setting per input, the Liberty tables are the slowest of every setting):
 
 | arc | afcml_fa_1 typ | afcml_fa_1 slow | afcml_fa_4 typ | afcml_fa_4 slow |
 |---|---|---|---|---|
-| B -> S fall | 76.3 | 98.6 | 74.6 | 101.8 |
-| B -> S rise | 53.8 | 75.7 | 58.4 | 83.4 |
-| B -> SB rise | 71.4 | 95.2 | 72.1 | 98.9 |
-| B -> SB fall | 71.0 | 93.6 | 74.6 | 100.6 |
-| B -> CO rise | 28.7 | 37.4 | 21.8 | 28.9 |
-| B -> CO fall | 81.1 | 103.3 | 75.9 | 100.8 |
-| B -> COB fall | 55.8 | 66.7 | 36.1 | 42.3 |
-| B -> COB rise | 60.3 | 83.0 | 64.0 | 88.9 |
-| CI -> S fall | 81.1 | 109.4 | 86.7 | 114.9 |
-| CI -> S rise | 64.0 | 90.5 | 71.9 | 101.5 |
-| CI -> SB rise | 78.1 | 106.5 | 82.0 | 111.2 |
-| CI -> SB fall | 83.0 | 109.8 | 88.7 | 119.4 |
-| CI -> CO rise | 80.9 | 108.9 | 78.6 | 107.7 |
-| CI -> CO fall | 88.2 | 114.5 | 87.7 | 117.7 |
-| CI -> COB fall | 82.5 | 110.5 | 89.0 | 117.7 |
-| CI -> COB rise | 68.4 | 95.5 | 76.1 | 106.1 |
-| A -> S fall | 30.8 | 39.1 | 26.4 | 33.6 |
-| A -> S rise | 22.1 | 31.3 | 20.0 | 27.9 |
-| A -> SB rise | 22.4 | 30.0 | 19.5 | 26.4 |
-| A -> SB fall | 33.7 | 42.4 | 27.8 | 34.9 |
-| A -> CO rise | 26.4 | 35.5 | 22.8 | 30.7 |
-| A -> CO fall | 40.3 | 50.6 | 31.5 | 39.2 |
-| A -> COB fall | 41.0 | 50.3 | 28.4 | 36.3 |
-| A -> COB rise | 31.8 | 43.6 | 22.2 | 31.2 |
+| A -> S fall | 31.6 | 40.0 | 26.9 | 34.2 |
+| A -> S rise | 21.1 | 30.4 | 19.5 | 27.4 |
+| A -> SB rise | 23.1 | 30.7 | 20.0 | 26.9 |
+| A -> SB fall | 32.4 | 41.1 | 27.1 | 34.2 |
+| A -> CO rise | 27.3 | 36.7 | 23.3 | 31.3 |
+| A -> CO fall | 38.1 | 47.9 | 30.9 | 39.1 |
+| A -> COB fall | 41.9 | 51.4 | 28.8 | 36.2 |
+| A -> COB rise | 30.5 | 42.1 | 21.3 | 30.0 |
+| B -> S fall | 78.6 | 99.8 | 80.2 | 105.0 |
+| B -> S rise | 71.2 | 97.8 | 74.7 | 102.1 |
+| B -> SB rise | 61.1 | 82.9 | 63.3 | 87.7 |
+| B -> SB fall | 75.3 | 101.8 | 76.2 | 103.7 |
+| B -> CO rise | 62.6 | 86.2 | 67.3 | 92.1 |
+| B -> CO fall | 55.2 | 70.5 | 51.2 | 51.8 |
+| B -> COB fall | 76.1 | 99.1 | 76.0 | 101.0 |
+| B -> COB rise | 25.2 | 35.3 | 19.9 | 28.2 |
+| CI -> S fall | 78.8 | 104.5 | 84.7 | 113.6 |
+| CI -> S rise | 75.1 | 104.1 | 80.1 | 110.9 |
+| CI -> SB rise | 62.7 | 88.1 | 68.8 | 96.8 |
+| CI -> SB fall | 79.4 | 108.1 | 82.2 | 113.3 |
+| CI -> CO rise | 63.6 | 90.0 | 73.0 | 102.0 |
+| CI -> CO fall | 81.2 | 110.1 | 85.4 | 117.1 |
+| CI -> COB fall | 81.6 | 108.0 | 83.3 | 112.4 |
+| CI -> COB rise | 77.6 | 106.9 | 77.1 | 107.7 |
 
 ## Layout
 

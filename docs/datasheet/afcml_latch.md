@@ -9,14 +9,14 @@ Kind: sequential. Sequential: latch.
 | swing, worst eye (V) | 0.355 | 0.338 | 0.354 | 0.337 |
 | supply current (uA) | 1003.5 (stated 1000) | 870.1 (stated 1000) | 1759.8 (stated 1750) | 1526.6 (stated 1750) |
 | static power (mW) | 3.31 | 2.87 | 5.81 | 5.04 |
-| worst delay, bench (ps) | 60.8 | 78.5 | 76.7 | 95.7 |
+| slowest arc on the bench (ps) | 60.8 | 78.5 | 76.7 | 95.7 |
 | max Vce, any HBT (V) | 1.177 | 1.085 | 1.175 | 1.085 |
 | min Vce, conducting HBT (V) | 0.462 | 0.389 | 0.464 | 0.394 |
 | tail node min (V) | 1.486 | 1.660 | 1.486 | 1.660 |
 | load drop max (V) | 0.346 | 0.339 | 0.346 | 0.339 |
 | sleep current (nA) | 0.0297 | 0.978 | 0.0302 | 1.34 |
 
-Delays per arc on the bench (ps; input -> output, output edge):
+Delays per arc on the bench (ps; input -> output, output edge; the bench holds the other inputs in one sensitising setting per input, the Liberty tables are the slowest of every setting):
 
 | arc | afcml_latch_1 typ | afcml_latch_1 slow | afcml_latch_4 typ | afcml_latch_4 slow |
 |---|---|---|---|---|

@@ -9,14 +9,14 @@ Kind: logic. Function: Y = S&B|!S&A, YB = !(S&B|!S&A).
 | swing, worst eye (V) | 0.341 | 0.326 | 0.339 | 0.324 |
 | supply current (uA) | 751.0 (stated 750) | 651.2 (stated 750) | 1489.8 (stated 1500) | 1294.7 (stated 1500) |
 | static power (mW) | 2.48 | 2.15 | 4.92 | 4.27 |
-| worst delay, bench (ps) | 42.6 | 54.6 | 40.0 | 52.9 |
+| slowest arc on the bench (ps) | 42.6 | 54.6 | 40.0 | 52.9 |
 | max Vce, any HBT (V) | 1.176 | 1.083 | 1.175 | 1.083 |
 | min Vce, conducting HBT (V) | 0.473 | 0.394 | 0.475 | 0.395 |
 | tail node min (V) | 1.488 | 1.661 | 1.488 | 1.661 |
 | load drop max (V) | 0.346 | 0.339 | 0.344 | 0.337 |
 | sleep current (nA) | 0.0244 | 0.778 | 0.0251 | 1.71 |
 
-Delays per arc on the bench (ps; input -> output, output edge):
+Delays per arc on the bench (ps; input -> output, output edge; the bench holds the other inputs in one sensitising setting per input, the Liberty tables are the slowest of every setting):
 
 | arc | afcml_mux2_1 typ | afcml_mux2_1 slow | afcml_mux2_4 typ | afcml_mux2_4 slow |
 |---|---|---|---|---|

@@ -9,14 +9,14 @@ Kind: logic. Function: Y = A|B, YB = !(A|B).
 | swing, worst eye (V) | 0.355 | 0.339 | 0.353 | 0.337 |
 | supply current (uA) | 253.0 (stated 250) | 219.4 (stated 250) | 1009.0 (stated 1000) | 874.7 (stated 1000) |
 | static power (mW) | 0.83 | 0.72 | 3.33 | 2.89 |
-| worst delay, bench (ps) | 25.6 | 32.6 | 23.9 | 30.4 |
+| slowest arc on the bench (ps) | 25.6 | 32.6 | 23.9 | 30.4 |
 | max Vce, any HBT (V) | 0.993 | 0.900 | 0.994 | 0.900 |
 | min Vce, conducting HBT (V) | 0.438 | 0.353 | 0.439 | 0.355 |
 | tail node min (V) | 2.306 | 2.394 | 2.306 | 2.394 |
 | load drop max (V) | 0.360 | 0.352 | 0.358 | 0.350 |
 | sleep current (nA) | 0.00896 | 0.288 | 0.00951 | 0.79 |
 
-Delays per arc on the bench (ps; input -> output, output edge):
+Delays per arc on the bench (ps; input -> output, output edge; the bench holds the other inputs in one sensitising setting per input, the Liberty tables are the slowest of every setting):
 
 | arc | afcml_or2_1 typ | afcml_or2_1 slow | afcml_or2_4 typ | afcml_or2_4 slow |
 |---|---|---|---|---|

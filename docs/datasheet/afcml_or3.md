@@ -9,14 +9,14 @@ Kind: logic. Function: Y = A|B|C, YB = !(A|B|C).
 | swing, worst eye (V) | 0.354 | 0.335 | 0.352 | 0.333 |
 | supply current (uA) | 253.2 (stated 250) | 219.5 (stated 250) | 1009.6 (stated 1000) | 875.2 (stated 1000) |
 | static power (mW) | 0.84 | 0.72 | 3.33 | 2.89 |
-| worst delay, bench (ps) | 26.7 | 33.8 | 24.5 | 31.1 |
+| slowest arc on the bench (ps) | 26.7 | 33.8 | 24.5 | 31.1 |
 | max Vce, any HBT (V) | 0.993 | 0.898 | 0.993 | 0.897 |
 | min Vce, conducting HBT (V) | 0.425 | 0.336 | 0.427 | 0.338 |
 | tail node min (V) | 2.306 | 2.394 | 2.306 | 2.394 |
 | load drop max (V) | 0.361 | 0.353 | 0.359 | 0.351 |
 | sleep current (nA) | 0.012 | 0.377 | 0.0126 | 1.02 |
 
-Delays per arc on the bench (ps; input -> output, output edge):
+Delays per arc on the bench (ps; input -> output, output edge; the bench holds the other inputs in one sensitising setting per input, the Liberty tables are the slowest of every setting):
 
 | arc | afcml_or3_1 typ | afcml_or3_1 slow | afcml_or3_4 typ | afcml_or3_4 slow |
 |---|---|---|---|---|
