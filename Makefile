@@ -138,7 +138,7 @@ $(B)/views/afcml_%.lib: $(foreach c,$(LIBCELLS),$(B)/lib/$(c)_%.json) $(SLEEP_LE
 	@mkdir -p $(@D)
 	$(PY) -m afcml.liberty write --build $(B) --cells "$(LIBCELLS)" --corner $* --leak $(SLEEP_LEAK) --out $@
 # The committed file must equal the one written from this run's characterisation, byte for byte
-# (the flow is deterministic: one ngspice thread, one Python hash seed); the check never rewrites
+# (the flow is deterministic: canonical extracted netlists, one ngspice thread); the check never rewrites
 # it: `make libs` does, and the change is committed.
 $(B)/reports/liberty_%.json: $(B)/views/afcml_%.lib views/afcml_%.lib
 	@mkdir -p $(@D)

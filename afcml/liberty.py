@@ -9,9 +9,10 @@
 measured one a linear ramp), each output on a capacitor, is run through every setting of the other
 inputs that makes an output follow the measured one (each is a condition of the arc) x input slew
 x load; an arc's table per output edge is the one of its slowest condition (largest mean delay;
-the comment in the file names it), so a timer never sees a faster arc than the cell has.  Delays are measured where input and output cross VREF (the single-ended ECL
-threshold), transitions between 20 % and 80 % of the swing dV above VL, the input pin capacitance
-as the charge the input source delivers over the swing.
+the comment in the file names it), so a timer never sees a faster arc than the cell has.  Delays
+are measured where input and output cross VREF (the single-ended ECL threshold), transitions
+between 20 % and 80 % of the swing dV above VL, the input pin capacitance as the charge the input
+source delivers over the swing.
 
 `write`: one Liberty file per corner from the `char` results: NLDM delay and transition tables,
 input capacitance, static power (a current-mode cell draws its tail current in every state:
@@ -153,25 +154,15 @@ def parse(log: str, spec, sup, slews, loads, segs) -> dict:
     res["by_condition"] = [{"arc": f"{x}->{o}", "edge": eo, "held": segs[k][1], "delay": rec["delay"]}
                            for (x, o, eo, k), rec in sorted(per.items())]
     for (x, o, eo, k), rec in sorted(per.items()):
+        n = len({kk for (xx, oo, _, kk) in per if (xx, oo) == (x, o)})
         arc = res["arcs"].setdefault(f"{x}->{o}", {"sense": unateness(spec, x, o), "delay": {},
-                                                   "transition": {}, "when": {}, "conditions": 0})
+                                                   "transition": {}, "when": {}, "conditions": n})
         vals = [v for row in rec["delay"] for v in row if v is not None]
         mean = sum(vals) / len(vals) if vals else float("inf")
         if eo not in arc["when"] or mean > arc["when"][eo]["mean_ns"]:
             arc["delay"][eo], arc["transition"][eo] = rec["delay"], rec["transition"]
             arc["when"][eo] = {"held": segs[k][1], "mean_ns": sig(mean, 4)}
-    for (x, o), n in _count_conditions(segs).items():
-        if f"{x}->{o}" in res["arcs"]:
-            res["arcs"][f"{x}->{o}"]["conditions"] = n
     return res
-
-
-def _count_conditions(segs) -> dict[tuple[str, str], int]:
-    out: dict[tuple[str, str], int] = {}
-    for x, _, outs in segs:
-        for o in outs:
-            out[(x, o)] = out.get((x, o), 0) + 1
-    return out
 
 
 def char(args) -> int:

@@ -294,15 +294,13 @@ def run_pex(gds, top, out_dir, netlist, timeout=1800):
     if produced.exists():
         produced.unlink()
     cmd = [str(kpex), "--pdk", "ihp-sg13g2", "--gds", str(gds), "--cell", top, "--2.5D",
-           "--mode", "CC", "--out-dir", str(out_dir), "--tool-version-checks", "warn", "--threads", "1"]
+           "--mode", "CC", "--out-dir", str(out_dir), "--tool-version-checks", "warn"]
     rep["command"] = " ".join(cmd)
     t0 = time.time()
     try:
-        # the same netlist on every run: kpex orders subcircuit pins by Python set iteration (with a
-        # random hash seed afcml_bias came out VNW VBP or VBP VNW), and its LVS step on 32 threads
-        # (the default) numbered internal nets by thread timing (afcml_mux2_1's tail $12 or $13 in
-        # two loaded runs); either reorders the simulator's matrix and moved pA-level sleep
-        # currents in their 4th digit
+        # kpex orders subcircuit pins by Python set iteration (with a random hash seed afcml_bias came
+        # out VNW VBP or VBP VNW); its net and device numbering still varies between runs, on 32
+        # threads or 1, which canonical() below removes
         p = subprocess.run(cmd, env=dict(kit_env(), PYTHONHASHSEED="0"), stdout=subprocess.PIPE,
                            stderr=subprocess.STDOUT, text=True, timeout=timeout)
         rc, out = p.returncode, p.stdout
