@@ -127,7 +127,9 @@ def owner(x: float, spans: dict[str, list[float]]) -> str:
 
 def split(sheet_rep: dict, spans: dict[str, list[float]], cells: list[str], tops: dict[str, str]) -> dict[str, dict]:
     """Per cell: afcml.drc's report, the sheet's markers that fall to it."""
-    found = markers(Path(sheet_rep["lyrdb"])) if sheet_rep.get("lyrdb") else None
+    # afcml.drc names one lyrdb, or a list when the kit's run left several (its usual name missing)
+    lyr = sheet_rep.get("lyrdb")
+    found = [m for p in ([lyr] if isinstance(lyr, str) else lyr) for m in markers(Path(p))] if lyr else None
     out = {}
     for c in cells:
         t = tops[c]

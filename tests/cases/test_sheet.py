@@ -35,6 +35,16 @@ def test_markers_fall_to_their_cell_and_none_is_lost(tmp_path):
     assert sum(r["errors_total"] for r in per.values()) == 4
 
 
+def test_markers_of_several_lyrdbs_are_all_given_out(tmp_path):
+    """afcml.drc reports a list of lyrdbs when the kit's run left several: each is read (a list
+    taken for one path had stopped the sheet run with a traceback and no per-cell reports)."""
+    p, q = tmp_path / "s.lyrdb", tmp_path / "t.lyrdb"
+    p.write_text(LYRDB)
+    q.write_text(LYRDB.replace("'M2.a'", "'M3.a'"))
+    per = sheet.split({"status": "fail", "lyrdb": [str(p), str(q)]}, SPANS, ["a", "b"], {"a": "a_row", "b": "b"})
+    assert per["a"]["by_rule"] == {"LU.a": 4, "M2.a": 1, "M3.a": 1} and per["b"]["by_rule"] == {"M1.b": 2}
+
+
 def test_a_failed_run_marks_every_cell(tmp_path):
     per = sheet.split({"status": "error", "message": "no lyrdb produced"}, SPANS, ["a", "b"],
                       {"a": "a_row", "b": "b"})
