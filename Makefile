@@ -138,12 +138,12 @@ $(B)/views/afcml_%.lib: $(foreach c,$(LIBCELLS),$(B)/lib/$(c)_%.json) $(SLEEP_LE
 	@mkdir -p $(@D)
 	$(PY) -m afcml.liberty write --build $(B) --cells "$(LIBCELLS)" --corner $* --leak $(SLEEP_LEAK) --out $@
 # The committed file must equal the one written from this run's characterisation, byte for byte
-# (the flow is deterministic: canonical extracted netlists, one ngspice thread); the check never rewrites
-# it: `make libs` does, and the change is committed.
+# (the flow is deterministic: canonical extracted netlists, one ngspice thread); verify names the
+# first differing lines; the check never rewrites it: `make libs` does, and the change is committed.
 $(B)/reports/liberty_%.json: $(B)/views/afcml_%.lib views/afcml_%.lib
 	@mkdir -p $(@D)
 	$(PY) -m afcml.liberty verify --build $(B) --cells "$(LIBCELLS)" --corner $* --lib views/afcml_$*.lib \
-	  --written $< --bias $(B)/pex/afcml_bias.spice --report $@ || { diff $< views/afcml_$*.lib | head -20; true; }
+	  --written $< --bias $(B)/pex/afcml_bias.spice --report $@ || true
 libs: $(foreach k,$(CORNERS),$(B)/views/afcml_$(k).lib)   ## characterise and rewrite the committed Liberty files (then commit them)
 	cp $^ views/
 

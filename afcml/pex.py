@@ -21,10 +21,10 @@ Exit status: 0 checks pass, 1 a check failed, 2 kpex or its netlist missing.
 """
 import argparse
 import hashlib
+from collections import Counter
 import json
 import os
 import re
-import shutil
 import subprocess
 import sys
 import time
@@ -248,16 +248,14 @@ def canonical(text, top):
         if settled:
             break
     order = sorted(inner, key=lambda n: colour[n])
-    ties = [n for n in order if list(colour.values()).count(colour[n]) > 1]
+    shared = Counter(colour.values())
+    ties = [n for n in order if shared[colour[n]] > 1]
     rename = {n: f"\\${k + 1}" for k, n in enumerate(order)}
 
     def line(kind, model, nets, rest):
         nets = [rename.get(n, n) for n in nets]
-        if kind == "C":
-            nets = sorted(nets)
-        return nets, " ".join(x for x in (" ".join(nets), model, rest) if x)
-    body = sorted((kind, txt) for kind, txt in
-                  ((e[0], line(*e)[1]) for e in elems))
+        return kind, " ".join(x for x in (" ".join(sorted(nets) if kind == "C" else nets), model, rest) if x)
+    body = sorted(line(*e) for e in elems)
     count: dict[str, int] = {}
     out = [f"* {top}: klayout-pex netlist in canonical order (afcml.pex)",
            f".SUBCKT {top} " + " ".join(sorted(sub["pins"], key=str.lower))]
@@ -298,11 +296,8 @@ def run_pex(gds, top, out_dir, netlist, timeout=1800):
     rep["command"] = " ".join(cmd)
     t0 = time.time()
     try:
-        # kpex orders subcircuit pins by Python set iteration (with a random hash seed afcml_bias came
-        # out VNW VBP or VBP VNW); its net and device numbering still varies between runs, on 32
-        # threads or 1, which canonical() below removes
-        p = subprocess.run(cmd, env=dict(kit_env(), PYTHONHASHSEED="0"), stdout=subprocess.PIPE,
-                           stderr=subprocess.STDOUT, text=True, timeout=timeout)
+        p = subprocess.run(cmd, env=kit_env(), stdout=subprocess.PIPE, stderr=subprocess.STDOUT,
+                           text=True, timeout=timeout)
         rc, out = p.returncode, p.stdout
     except subprocess.TimeoutExpired:
         rc, out = None, ""

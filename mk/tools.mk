@@ -6,8 +6,8 @@ PY      := .venv/bin/python
 KLAYOUT := klayout -zz
 NPROC   := $(shell nproc)
 KLTMP    = TMPDIR=$$(mktemp -d /tmp/afcml.XXXXXX)   # the kit PCell library writes into $$TMPDIR: one per job
-# every Python of the flow with one hash seed: a tool that orders by set iteration (kpex's pins)
-# then writes the same file on every run, and the committed Liberty can be compared byte for byte
+# every Python of the flow with one hash seed: nothing that orders by set iteration differs
+# between runs (the extracted netlists are made canonical in afcml/pex.py for the same reason)
 export PYTHONHASHSEED := 0
 export OMP_WAIT_POLICY := passive   # ngspice: the kit OSDI models spin-wait otherwise (afcml/sim.py)
 # $(call commas,a b c) -> a,b,c (command lines that take comma lists)
