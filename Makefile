@@ -2,6 +2,8 @@
 # `make` builds and verifies every cell; `make test` runs the test suite (README.md).
 include mk/tools.mk
 MAKEFLAGS += -j$(NPROC) --no-print-directory
+# mk/seqlib.mk, included before `all`, defines rules: without this its first one was the goal of a bare `make`
+.DEFAULT_GOAL := all
 
 # LIBRARY cells pass every gate (layout, extraction, simulation at both corners); CANDIDATE
 # cells pass the layout gates but not yet the simulation gates, so they are built and
@@ -17,8 +19,7 @@ B       := build
 include mk/seqlib.mk
 
 .SECONDARY:
-.PHONY: all venv rules cells drc lvs pex sim records test clean help lef array qa views verilog liberty libs
-all: records                                   ## build and verify every cell, print the table
+.PHONY: all venv rules cells drc lvs pex sim gates records test unmet release clean help lef array qa views verilog liberty libs
 
 help:                                          ## list the targets
 	@grep -hE '^[a-z]+:.*##' Makefile mk/*.mk | sed 's/:.*##/\t/'
@@ -86,12 +87,36 @@ $(B)/sim/$(1)_$(2).json: $(B)/pex/$(1).spice $(B)/pex/afcml_bias.spice $(call DR
 endef
 $(foreach c,$(SIMCELLS),$(foreach k,$(CORNERS),$(eval $(call SIM_RULE,$(c),$(k)))))
 
-# ---- records ----------------------------------------------------------------------------
-records: drc lvs sim array qa verilog liberty datasheet power $(CELLS:%=$(B)/reports/lef/%.json) $(CELLS:%=$(B)/reports/orig/%.json)                           ## per-cell sign-off records and the table
-	$(PY) -m afcml.records --build $(B) --cells "$(CELLS)" --candidates "$(CANDIDATE)" --corners "$(CORNERS)"
-
-test: all                                      ## build and verify every cell, then the test suite
-	$(PY) -m pytest -q -p no:cacheprovider -n auto tests/cases
+# ---- records, the table and the unmet list ------------------------------------------------
+# `gates`: every stage whose records the table (afcml.records) and the unmet list (afcml.unmet,
+# rows in tech/brief.yaml) read; the fragments add theirs (mk/block.mk). A stage that fails writes
+# a fail record and make goes on; the table fails the build on a library cell's gate, and every
+# other record that is missing or past its limit is a row of the unmet list.
+gates: drc lvs sim array qa verilog liberty datasheet power $(CELLS:%=$(B)/reports/lef/%.json) $(CELLS:%=$(B)/reports/orig/%.json)
+RECORDS = $(PY) -m afcml.records --build $(B) --cells "$(CELLS)" --candidates "$(CANDIDATE)" --corners "$(CORNERS)"
+BRIEF  ?= tech/brief.yaml
+UNMET   = $(PY) -m afcml.unmet --brief $(BRIEF) --build $(B) --cells "$(CELLS)" --corners "$(CORNERS)"
+# the list is printed whatever the table says; the pytest rows read the report of a `make test`
+# of this build only (a report left by an earlier build is removed)
+all: gates                                     ## build and verify every cell: the table of cells x gates, then the unmet list
+	@rm -f $(B)/reports/pytest.xml; $(RECORDS); rc=$$?; $(UNMET); exit $$rc
+records: gates                                 ## per-cell sign-off records and the table
+	$(RECORDS)
+test: gates                                    ## build and verify every cell, the test suite, then the unmet list
+	@rm -f $(B)/reports/pytest.xml; $(RECORDS); rc=$$?; \
+	if [ $$rc -eq 0 ]; then $(PY) -m pytest -q -p no:cacheprovider -n auto --junitxml=$(B)/reports/pytest.xml tests/cases; rc=$$?; fi; \
+	$(UNMET); exit $$rc
+unmet: | .venv/ok                              ## print the unmet list from the records in build/ (make / make test write them)
+	@$(UNMET)
+# a release is a tarball of the views; it is cut from the records of a `make test` and refused,
+# with the list printed, while the list holds a row
+VERSION ?= $(shell git describe --tags --always 2>/dev/null || echo dev)
+RELEASE := $(B)/release/afcml-$(VERSION).tar.gz
+release: | .venv/ok                            ## the views as build/release/afcml-VERSION.tar.gz, refused while the unmet list holds a row
+	@$(UNMET) --strict
+	@mkdir -p $(dir $(RELEASE))
+	tar czf $(RELEASE).tmp views cells/afcml_site.lef $(foreach c,$(CELLS),cells/$(c)/$(c).lef) docs/datasheet reports && mv $(RELEASE).tmp $(RELEASE)
+	@echo "release: $(RELEASE)"
 
 clean:
 	rm -rf $(B)
@@ -144,6 +169,14 @@ $(B)/reports/liberty_%.json: $(B)/views/afcml_%.lib views/afcml_%.lib
 	@mkdir -p $(@D)
 	$(PY) -m afcml.liberty verify --build $(B) --cells "$(LIBCELLS)" --corner $* --lib views/afcml_$*.lib \
 	  --written $< --bias $(B)/pex/afcml_bias.spice --report $@ || true
+# off the grid at the tables' far corner (70 ps, 5 fF): the first input's arcs of a logic cell,
+# clock-to-Q and the setup of both data edges of a flip-flop, against the interpolated committed
+# tables (a fail record is the unmet row uc4.liberty_offgrid)
+$(B)/reports/liberty_offgrid_typ.json: views/afcml_typ.lib $(B)/lib/afcml_or2_1_typ.json $(B)/lib/afcml_dff_1_typ.json $(B)/pex/afcml_bias.spice
+	@mkdir -p $(@D)
+	$(PY) -m afcml.liberty verify --build $(B) --cells "afcml_or2_1 afcml_dff_1" --corner typ --lib views/afcml_typ.lib \
+	  --slew 70 --load 5 --work $(B)/lib/verify_offgrid --bias $(B)/pex/afcml_bias.spice --report $@ || true
+gates: $(B)/reports/liberty_offgrid_typ.json
 libs: $(foreach k,$(CORNERS),$(B)/views/afcml_$(k).lib)   ## characterise and rewrite the committed Liberty files (then commit them)
 	cp $^ views/
 

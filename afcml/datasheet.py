@@ -13,6 +13,8 @@ absent is printed as "not measured", never estimated):
   sleep current   build/sleep/leak.json (afcml.sleepsim leak)
   toggle rate     the divide-by-2's sweep (afcml.seqsim)
   layout          IMG_DIR/CELL.png (rendered from the GDS by klayout/render.rb)
+figures.json beside the pages holds the brief's columns per cell and corner (swing, current,
+delay, toggle rate, sleep current; null where the page shows none) for the unmet list.
 Beside the kit: for each family with a sg13g2_stdcell equivalent (tech/kit_equiv.yaml), area
 (kit LEF SIZE), delay and power (kit Liberty at a stated slew, load and frequency; ours from our
 Liberty at the same point, or the sequential bench), at typ and slow.
@@ -482,6 +484,25 @@ def context(a) -> dict:
                 else "the file does not state the cells' netlists")}
 
 
+FIGURE_KEYS = ("swing", "i_uA", "worst_ps", "fmax_GHz")
+
+
+def figures_record(fams: dict, corners: list[str]) -> dict:
+    """The brief's datasheet columns per cell and corner, as the pages show them (null: the page
+    shows none, or 'not measured'); the unmet list reads it (tech/brief.yaml uc4.ds_*)."""
+    out = {}
+    for cells in fams.values():
+        for c in cells:
+            per = {}
+            for k in corners:
+                f = c["fig"].get(k) or {}
+                ok = "failed" not in f
+                per[k] = {key: (f.get(key) if ok else None) for key in FIGURE_KEYS}
+                per[k]["sleep_nA"] = c["sleep"].get(k) if c["kind"] in ("logic", "sequential", "sleep") else None
+            out[c["cell"]] = {"kind": c["kind"], "corners": per, "kit_compare": bool(c["compare"])}
+    return {"corners": corners, "cells": out}
+
+
 def write_out(out: Path, pages: dict[str, str], images: dict[str, Path]) -> None:
     """Everything into a temporary directory beside OUT, then swapped in."""
     out.parent.mkdir(parents=True, exist_ok=True)
@@ -516,6 +537,7 @@ def generate(a) -> int:
         raise DatasheetError("inconsistent records:\n  " + "\n  ".join(bad))
     pages = {f"{fam}.md": family_page(fam, cells, ctx["corners"], ctx["point"]) for fam, cells in fams.items()}
     pages["README.md"] = index_page(fams, ctx["corners"], ctx)
+    pages["figures.json"] = json.dumps(figures_record(fams, ctx["corners"]), indent=1) + "\n"
     write_out(Path(a.out), pages, images)
     print(f"afcml.datasheet: {len(fams)} pages, {sum(map(len, fams.values()))} cells -> {a.out}"
           + ("" if ctx["leak_found"] else f" (sleep current {NOT_MEASURED}: no {ctx['leak']})"))

@@ -57,4 +57,4 @@ $(B)/reports/block.json: $(BLK)/drc.json $(BLK)/lvs.json $(BLK)/sta.log flow/rul
 	$(PY) -m afcml.block report --def $(BLK_RES)/6_final.def --route-log $(BLK_LOG)/5_2_route.log \
 	  --drc $(BLK)/drc.json --lvs $(BLK)/lvs.json --sta-log $(BLK)/sta.log --rules flow/rules.json --out $@
 
-records: block
+gates: block

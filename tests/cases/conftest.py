@@ -5,6 +5,8 @@ from pathlib import Path
 
 import pytest
 
+from noskip import pytest_sessionfinish  # noqa: F401  (a skipped or xfailed test fails the session)
+
 ROOT = Path(__file__).resolve().parents[2]
 BUILD = ROOT / "build"
 PY = sys.executable

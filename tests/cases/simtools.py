@@ -6,13 +6,13 @@ import subprocess
 import sys
 from pathlib import Path
 
-import pytest
+from need import need
 
 REPO = Path(__file__).resolve().parents[2]
 PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
 HAVE_NGSPICE = shutil.which("ngspice") is not None and \
     (PDK_ROOT / "ihp-sg13g2" / "libs.tech" / "ngspice" / ".spiceinit").exists()
-needs_ngspice = pytest.mark.skipif(not HAVE_NGSPICE, reason="ngspice or the IHP ngspice models missing")
+needs_ngspice = need(lambda: HAVE_NGSPICE, "ngspice or the IHP ngspice models missing")
 
 
 def run_sim(cell, netlist, corner, out, *extra, timeout=600):

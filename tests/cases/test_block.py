@@ -22,6 +22,8 @@ sys.path.insert(0, str(ROOT))
 from afcml import block, vlog2cdl  # noqa: E402
 from afcml.sandwich import subckt_pins  # noqa: E402
 
+from need import need_files  # noqa: E402
+
 VERILOG = ROOT / "flow" / "afcml_block.v"
 RULES = json.loads((ROOT / "flow" / "rules.json").read_text())
 RUN = ROOT / "build" / "block" / "orfs" / "results" / "ihp-sg13g2" / "afcml_block" / "base"
@@ -181,7 +183,7 @@ def kit_env():
     return env
 
 
-needs_block = pytest.mark.skipif(not (RUN / "6_final.gds").exists(), reason="run `make block` first")
+needs_block = need_files(RUN / "6_final.gds")
 
 
 def metal4_wire(def_text):

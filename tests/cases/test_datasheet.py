@@ -92,6 +92,13 @@ def test_pages_carry_the_records_figures(env):
     assert "sg13g2_dfrbp_1 | 2329.7 / 52.62 | 44.5* /" in dff
     assert "| sleep current (nA) | not measured | not measured |" in dff   # not in the leak file
     assert (env["out"] / "img" / "afcml_buf_1.png").read_bytes()[:4] == b"\x89PNG"
+    # figures.json (read by the unmet list) holds what the pages show, null where they show none
+    fig = json.loads((env["out"] / "figures.json").read_text())["cells"]
+    assert fig["afcml_buf_1"]["corners"]["typ"]["swing"] == pytest.approx(0.356, abs=5e-4)
+    assert fig["afcml_buf_1"]["corners"]["slow"]["sleep_nA"] == pytest.approx(0.201, rel=1e-2)
+    assert fig["afcml_buf_1"]["corners"]["typ"]["fmax_GHz"] is None and fig["afcml_buf_1"]["kit_compare"]
+    assert fig["afcml_div2_1"]["corners"]["typ"]["fmax_GHz"] == pytest.approx(14.2, rel=1e-2)
+    assert fig["afcml_dff_1"]["corners"]["typ"]["sleep_nA"] is None and not fig["afcml_div2_1"]["kit_compare"]
 
 
 def test_no_leak_file_says_not_measured(env):

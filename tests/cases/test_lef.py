@@ -86,7 +86,7 @@ def test_checker_catches_missing_pin_and_wrong_size(layouts, tmp_path):
 def test_openroad_reads_tech_site_and_cell_lefs(tmp_path):
     openroad = shutil.which("openroad")
     if openroad is None:
-        pytest.skip("openroad is not installed")
+        pytest.fail("cannot run: openroad is not on PATH", pytrace=False)
     import os
     tech = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), TECH_LEF)
     lines = [f"read_lef {tech}", f"read_lef {ROOT}/cells/afcml_site.lef"]

@@ -1,12 +1,11 @@
 """Liberty views (afcml/liberty.py): every value of the file equals the characterisation, one arc
-per cell re-simulated off the grid lies within 10 % of the table (a sequential cell: clock-to-Q
-and a setup value), OpenSTA reads them without warnings and times a flip-flop path with them, and
+per cell re-simulated off the grid lies within 10 % of the table (a sequential cell: clock-to-Q;
+its setup is a row of the unmet list), OpenSTA reads them without warnings and times a flip-flop path with them, and
 a file with one delay (one clock-to-Q, one setup value) halved is caught; every cell carries its
 sleep leakage, and a sleep result missing a cell stops the writer.  Reads the build (`make`
 characterises every cell first)."""
 import json
 import re
-import shutil
 import subprocess
 import sys
 from pathlib import Path
@@ -18,12 +17,12 @@ sys.path.insert(0, str(REPO))
 
 from afcml import liberty  # noqa: E402
 
-from simtools import needs_ngspice  # noqa: E402
+from need import need_files, need_tools, require  # noqa: E402
 
 BUILD = REPO / "build"
 CORNERS = ["typ", "slow"]
 SEQ = [f"afcml_{b}_{d}" for b in ("latch", "dff", "div2") for d in (1, 4)]
-needs_build = pytest.mark.skipif(not (BUILD / "views" / "afcml_typ.lib").exists(), reason="run make first")
+needs_build = need_files(BUILD / "views" / "afcml_typ.lib")
 
 
 @needs_build
@@ -117,38 +116,36 @@ def test_sleep_leakage_in_every_cell_and_missing_cell_stops_the_writer(tmp_path)
 
 
 @pytest.fixture(scope="module")
-def resim(tmp_path_factory):
-    """verify at 70 ps / 5 fF (off the grid) for a logic and a sequential cell, once."""
-    out = {}
-    for cell in ("afcml_or2_1", "afcml_dff_1"):
-        rep = tmp_path_factory.mktemp(cell) / "v.json"
-        # runs in its own directory: pytest-xdist workers each build this fixture
-        rc = liberty.main(["verify", "--build", str(BUILD), "--cells", cell, "--corner", "typ",
-                           "--work", str(rep.parent),
-                           "--lib", str(REPO / "views" / "afcml_typ.lib"), "--slew", "70", "--load", "5",
-                           "--bias", str(BUILD / "pex" / "afcml_bias.spice"), "--report", str(rep)])
-        out[cell] = (rc, json.loads(rep.read_text()))
-    return out
+def offgrid():
+    """make's re-simulation at 70 ps / 5 fF (off the grid, at the tables' far corner) of
+    afcml_or2_1's first input and afcml_dff_1's clock-to-Q and setup (build/reports/
+    liberty_offgrid_typ.json; the unmet list reads its setup entries, row uc4.liberty_offgrid)."""
+    rep = json.loads(require(BUILD / "reports" / "liberty_offgrid_typ.json").read_text())
+    assert rep["slew_ps"] == 70 and rep["load_fF"] == 5
+    return rep
 
 
-@needs_build
-@needs_ngspice
 @pytest.mark.parametrize("cell, n_arcs", [("afcml_or2_1", 4), ("afcml_dff_1", 2)])
-def test_resimulated_arc_within_10_percent(resim, cell, n_arcs):
+def test_resimulated_arc_within_10_percent(offgrid, cell, n_arcs):
     """Logic cell: its first sensitising segment; sequential cell: clock-to-Q (both edges)."""
-    rc, r = resim[cell]
-    assert len(r["arcs"]) == n_arcs and r["worst_error"] <= 0.10
-    assert not [p for p in r["problems"] if "setup" not in p]
+    arcs = [a for a in offgrid["arcs"] if a["cell"] == cell]
+    assert len(arcs) == n_arcs and all(abs(a["sim_ns"] - a["lib_ns"]) <= a["tol_ns"] for a in arcs), arcs
+    assert max(abs(a["error"]) for a in arcs) <= 0.10
+    assert not [p for p in offgrid["problems"] if "setup" not in p]
 
 
-@needs_build
-@needs_ngspice
-@pytest.mark.xfail(strict=True, reason="setup is not bilinear in the transitions: afcml_dff_1's rising-data "
-                   "setup at 70/70 ps is 28 ps against 35.6 ps interpolated from the 2x2 table (-21 %); "
-                   "a 3x3 grid would still interpolate 31.8 ps (-12 %); make's check at 25 ps passes")
-def test_resimulated_setup_within_10_percent(resim):
-    rc, r = resim["afcml_dff_1"]
-    assert len(r["setup"]) == 2 and rc == 0 and r["pass"]
+def test_offgrid_setup_is_re_simulated_and_read_by_the_unmet_list(offgrid, tmp_path):
+    """Both data edges of afcml_dff_1's setup are in the record, and the unmet row reads them: met
+    exactly when every entry lies within its limit (the setup is not bilinear in the transitions:
+    at 70/70 ps the 2x2 table interpolated 35.6 ps where 28 ps was simulated)."""
+    from afcml import unmet
+    setup = [a for a in offgrid["setup"] if a["cell"] == "afcml_dff_1"]
+    assert {a["edge"] for a in setup} == {"rise", "fall"}
+    ctx = unmet.Ctx(repo=REPO, build=BUILD, cells=[], corners=["typ"], junit=tmp_path / "none.xml",
+                    shared=tmp_path)
+    bad, _ = unmet.check_liberty_offgrid(ctx, {})
+    outside = [a for a in offgrid["arcs"] + setup if abs(a["sim_ns"] - a["lib_ns"]) > a["tol_ns"]]
+    assert len([b for b in bad if "simulated" in b]) == len(outside)
 
 
 def test_interpolation_hits_grid_points_and_midpoints():
@@ -158,7 +155,7 @@ def test_interpolation_hits_grid_points_and_midpoints():
     assert liberty.interp(tab, [0, 1], [0, 1], 0.5, 0.5) == pytest.approx(2.75)
 
 
-@pytest.mark.skipif(not shutil.which("sta"), reason="OpenSTA missing")
+@need_tools("sta")
 @pytest.mark.parametrize("corner", CORNERS)
 def test_opensta_reads_the_liberty(corner, tmp_path):
     tcl = tmp_path / "r.tcl"
@@ -170,7 +167,7 @@ def test_opensta_reads_the_liberty(corner, tmp_path):
     assert "Error" not in out and "Warning" not in out, out
 
 
-@pytest.mark.skipif(not shutil.which("sta"), reason="OpenSTA missing")
+@need_tools("sta")
 def test_opensta_times_a_flip_flop_path(tmp_path):
     """Two afcml_dff_1 through an afcml_buf_1: OpenSTA finds the register-to-register path and
     takes the setup check and the clock-to-Q from the library."""

@@ -7,7 +7,8 @@ extracted netlists.
     P_AV 10 % off, the per-cycle energy 10 % off); afcml.power names the missing input file;
     afcml.cmospower rejects a kit cell with the wrong pin order; the charge model's terms; I_S
     refused when a device other than the tail resistors reaches VSS; merging corner runs;
-  * the flow's result (build/power/power.json, skipped when not built): each identity holds;
+  * the flow's result (build/power/power.json, fails when not built): complete, and every identity
+    it fails is a row of the unmet list (the rows read it: tech/brief.yaml uc3.*);
   * slow (ngspice): the kit CMOS bench on one function gives a power rising in f; the sleep
     leakage check on the extracted driver and cells (build/pex, made by `make`) passes, and with
     the extracted driver's sleep PMOS gate left floating it fails.
@@ -31,6 +32,7 @@ sys.path.insert(0, str(REPO))
 from afcml import cmospower, gating, power  # noqa: E402
 from afcml.sim import Subckt  # noqa: E402
 
+from need import require  # noqa: E402
 from simtools import PDK_ROOT, needs_ngspice  # noqa: E402
 
 PEX = REPO / "build" / "pex"
@@ -178,7 +180,7 @@ def test_cmos_bench_one_function(tmp_path):
 def extracted(cell):
     p = PEX / f"{cell}.spice"
     if not p.exists():
-        pytest.skip(f"{p} not built (make pex)")
+        pytest.fail(f"cannot run: {p} not built (make pex)", pytrace=False)
     return p
 
 
@@ -261,34 +263,41 @@ def test_merge_of_corner_runs():
     assert not m["pass"] and "a.json: timed out" in m["failures"] and m["n"] == 16
 
 
-# ---------------------------------------------------------------- the flow's result, per identity
-IDENTITIES = ["P_active vs VDD I_S", "E_ON vs eq. 9", "E_OFF vs eq. 10", "per cycle vs eq. 9 + eq. 10",
-              "P_AV of the schedule vs eq. 11"]
-
-
-@pytest.mark.parametrize("identity", IDENTITIES)
-def test_flow_power_identity_holds(identity):
-    """build/power/power.json (make power): no failure of this identity at any cell, block, corner."""
-    p = REPO / "build" / "power" / "power.json"
-    if not p.exists():
-        pytest.skip(f"{p} not built (make power)")
-    res = json.loads(p.read_text())
+# ---------------------------------------------------------------- the flow's result
+# The identities are rows of the unmet list (tech/brief.yaml uc3.*, afcml/unmet.py check_power),
+# never test verdicts: a miss is listed, with its figure and the limit, and CI goes on.
+def flow_power() -> dict:
+    res = json.loads(require(REPO / "build" / "power" / "power.json", "make power").read_text())
     assert "error" not in res, res.get("error")
-    assert res["cells"] and res["gating"]
-    words = identity.split(" vs ")
-    fails = [f for f in res["failures"] if words[0] in f and words[1].split(" + ")[0] in f]
-    open_ = [f for f in fails if any(f.startswith(k) for k in OPEN_DEFECTS)]
-    assert not [f for f in fails if f not in open_], fails
-    if open_:
-        pytest.xfail(f"open defect (issue 4, not hidden: power.json pass is false): {open_}")
+    return res
 
 
-# Identities that fail today, each an open defect of issue 4 stated in the closing note; the check
-# itself is unchanged (tech/power.yaml tol) and any other failure fails the test.
-# E_ON of the 16 x afcml_buf_1 block at slow: +5.9 % (tmax 0.2 ns), +6.4 % at tmax 0.05 ns, i.e. not
-# a time-step artefact; about 0.28 pJ more is dissipated at turn-on than eq. 9 with the nets'
-# charge-equivalent C (the nonlinear gate C alone would make it 0.15 pJ less). Unexplained.
-OPEN_DEFECTS = ["16 x afcml_buf_1 / afcml_sleep_1 slow: E_ON vs eq. 9"]
+def test_flow_power_record_is_complete():
+    """build/power/power.json (make power): every logic cell and both gated blocks, at both corners,
+    with the paper's figures beside them."""
+    res = flow_power()
+    logic = {p.parent.name for p in (REPO / "cells").glob("*/cell.yaml")
+             if yaml.safe_load(p.read_text()).get("kind") == "logic"}
+    assert set(res["cells"]) == logic
+    assert all(set(r["corners"]) == {"typ", "slow"} for r in res["cells"].values())
+    blocks = yaml.safe_load((REPO / "tech" / "power.yaml").read_text())["gating"]["blocks"]
+    assert set(res["gating"]) == {f"{b['n']} x {b['cell']} / {b['driver']}" for b in blocks}
+    assert all(set(r) == {"typ", "slow"} for r in res["gating"].values())
+    assert res["paper"] and res["tol"] == TOL
+
+
+@pytest.mark.parametrize("identity, words", [("e_on", "E_ON vs eq. 9"), ("e_off", "E_OFF vs eq. 10")])
+def test_every_missed_identity_is_a_row_of_the_unmet_list(identity, words, tmp_path):
+    """afcml.power's own check and the unmet list's row, each computed from the record, name the
+    same blocks and corners."""
+    from afcml import unmet
+    res = flow_power()
+    own = {tuple(f.split(":")[0].rsplit(" ", 1)) for f in res["failures"] if words in f}
+    ctx = unmet.Ctx(repo=REPO, build=REPO / "build", cells=[], corners=["typ", "slow"],
+                    junit=tmp_path / "none.xml", shared=tmp_path)
+    bad, _ = unmet.check_power(ctx, {"identity": identity})
+    listed = {re.match(r"E_O\w+ (.+), (\w+): ", b).groups() for b in bad}
+    assert listed == own
 
 
 def test_charge_terms_self_and_cross():

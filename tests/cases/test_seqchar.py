@@ -22,6 +22,7 @@ sys.path.insert(0, str(REPO))
 from afcml import seqchar as sc  # noqa: E402
 from afcml.sim import load_supply  # noqa: E402
 
+from need import need_files  # noqa: E402
 from simtools import needs_ngspice  # noqa: E402
 
 SUP = load_supply()
@@ -141,8 +142,7 @@ def test_pwl_levels_and_order():
 
 
 # ------------------------------------------------------------------------------ after `make`
-needs_char = pytest.mark.skipif(not all((BUILD / "lib" / f"{c}_{k}.json").exists()
-                                        for c in SEQ for k in ("typ", "slow")), reason="run make first")
+needs_char = need_files(*[BUILD / "lib" / f"{c}_{k}.json" for c in SEQ for k in ("typ", "slow")])
 
 
 @needs_char

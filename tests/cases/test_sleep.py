@@ -7,7 +7,7 @@
     sleep current under its derived bound; mutation: a copy of the driver with the sleep PMOS
     gate left floating must FAIL the sleep-leakage check (electrically, not only structurally);
   * the flow's wake-up bench (16 afcml_buf_4 behind afcml_sleep_4, extracted, typ and slow):
-    staged wakes and sleeps (build/sleep/wake.json, skipped when not built).
+    staged wakes and sleeps (build/sleep/wake.json; fails when not built).
 
 Run: .venv/bin/python -m pytest tests/cases/test_sleep.py   (-m "not slow" for the fast ones)
 """
@@ -170,7 +170,7 @@ def test_flow_wake_staged_block(corner):
     than the abrupt one on both edges."""
     p = REPO / "build" / "sleep" / "wake.json"
     if not p.exists():
-        pytest.skip(f"{p} not built (make sleep)")
+        pytest.fail(f"cannot run: {p} not built (make sleep)", pytrace=False)
     res = json.loads(p.read_text())
     assert res["pass"] and res["n"] == 16 and "pex" in res["block_netlist"], res.get("failures")
     st = res["corners"][corner]["staged"]

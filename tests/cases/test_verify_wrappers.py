@@ -28,6 +28,8 @@ from afcml import drc as adrc  # noqa: E402
 from afcml import lvs as alvs  # noqa: E402
 from afcml import pex as apex  # noqa: E402
 
+from need import need, need_files  # noqa: E402
+
 KIT_PY = Path("/opt/eda/bin/python")
 PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
 KLAYOUT_PATH = PDK_ROOT / "ihp-sg13g2" / "libs.tech" / "klayout"
@@ -35,7 +37,7 @@ HAVE_KIT = KIT_PY.exists() and shutil.which("klayout") is not None and \
     (KLAYOUT_PATH / "tech" / "drc" / "run_drc.py").exists()
 KPEX = REPO / "build" / "venv-pex" / "bin" / "kpex"
 
-needs_kit = pytest.mark.skipif(not HAVE_KIT, reason="kit klayout / run_drc.py / /opt/eda/bin/python missing")
+needs_kit = need(lambda: HAVE_KIT, "kit klayout / run_drc.py / /opt/eda/bin/python missing")
 
 NMOS_RB = r"""# encoding: utf-8
 # klayout -zz -rd out=X.gds -rd variant=clean|m1cut|nocont -r this.rb
@@ -113,7 +115,7 @@ def run_module(mod, *args):
 @pytest.fixture(scope="module")
 def nmos(tmp_path_factory):
     if not HAVE_KIT:
-        pytest.skip("kit missing")
+        pytest.fail("cannot run: kit klayout / run_drc.py / /opt/eda/bin/python missing", pytrace=False)
     tmp = tmp_path_factory.mktemp("nmos")
     cdl = tmp / "TNMOS.cdl"
     cdl.write_text(NMOS_CDL)
@@ -201,7 +203,7 @@ def test_lvs_wrong_width_mismatches_even_after_a_pass_in_same_dir(nmos):
 # ------------------------------------------------------------------ PEX
 @pytest.mark.slow
 @needs_kit
-@pytest.mark.skipif(not KPEX.exists(), reason="run mk/pex_venv.sh first (build/venv-pex)")
+@need_files(KPEX, how="make builds it: mk/pex_venv.sh")
 def test_pex_npn_terminals_and_pins(tmp_path):
     good = make_gds(tmp_path, NPN_RB, "npn", "clean")
     rc, err = run_module("afcml.pex", "--gds", good, "--top", "TNPN", "--out-dir", tmp_path / "pex",

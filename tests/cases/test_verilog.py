@@ -15,10 +15,12 @@ sys.path.insert(0, str(REPO))
 from afcml import verilog  # noqa: E402
 from afcml.sim import load_supply  # noqa: E402
 
+from need import need_files, need_tools  # noqa: E402
+
 SIM = REPO / "build" / "sim"
 CELLS = ["afcml_buf_1", "afcml_or2_1", "afcml_mux2_1", "afcml_fa_1", "afcml_bias", "afcml_tap"]
-needs_build = pytest.mark.skipif(not (SIM / "afcml_or2_1_typ.json").exists(), reason="run make first")
-needs_iverilog = pytest.mark.skipif(not shutil.which("iverilog"), reason="iverilog missing")
+needs_build = need_files(SIM / "afcml_or2_1_typ.json")
+needs_iverilog = need_tools("iverilog")
 
 
 def all_cells():

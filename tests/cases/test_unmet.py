@@ -1,0 +1,260 @@
+"""The unmet list (afcml/unmet.py, tech/brief.yaml): the committed table loads; a bad table stops
+with its file and line; a record planted just past its limit puts its row in the list and one
+just inside takes it out (E_ON, P_active, Vce, a datasheet column, a pytest verdict); `make
+release` refuses while the list holds a row and cuts the tarball when it is empty; a pytest
+session with a skipped or xfailed test fails."""
+import json
+import os
+import subprocess
+import sys
+import textwrap
+from pathlib import Path
+
+import pytest
+import yaml
+
+REPO = Path(__file__).resolve().parents[2]
+sys.path.insert(0, str(REPO))
+
+from afcml import unmet  # noqa: E402
+
+CASES = Path(__file__).resolve().parent
+
+
+def run_unmet(tmp_path, table: str, build: Path, *extra):
+    brief = tmp_path / "brief.yaml"
+    brief.write_text(textwrap.dedent(table))
+    out = tmp_path / "unmet.json"
+    p = subprocess.run([sys.executable, "-m", "afcml.unmet", "--brief", str(brief), "--build", str(build),
+                        "--out", str(out), *extra], cwd=REPO, capture_output=True, text=True)
+    return p, (json.loads(out.read_text()) if out.exists() else None)
+
+
+def put(build: Path, rel: str, rec: dict) -> None:
+    p = build / rel
+    p.parent.mkdir(parents=True, exist_ok=True)
+    p.write_text(json.dumps(rec))
+
+
+def row_of(res, rid):
+    return next(r for r in res["rows"] if r["id"] == rid)
+
+
+# ------------------------------------------------------------------------------ the table
+
+def test_committed_table_loads_and_names_known_checks():
+    rows = unmet.load_table(unmet.BRIEF)
+    ids = [r["id"] for r in rows]
+    assert len(ids) == len(set(ids)) and len(rows) > 50
+    assert all(r["check"] in unmet.CHECKS for r in rows)
+    # the rows the brief's own sentences ask for, each present
+    for rid in ("uc3.e_on", "ring.cml2cmos", "uc5.tile", "uc5.tile_drc_full", "ring.sleep_1",
+                "uc4.ds_toggle", "uc1.magic", "dev.vce", "next.rload", "next.mc"):
+        assert rid in ids, rid
+    # every cell the flow builds is a row of its own
+    cells = {r.get("cell") for r in rows if r["check"] == "cell"}
+    assert set(unmet.default_cells(REPO)) <= cells
+
+
+@pytest.mark.parametrize("table, line, words", [
+    ("rows:\n- {id: a, brief: x, check: none, why: y}\n- {id: b, brief: x, check: nosuch}\n", 3, "unknown check `nosuch`"),
+    ("rows:\n- {id: a, brief: x, check: none, why: y}\n- {id: a, brief: z, check: none, why: y}\n", 3, "already used at line 2"),
+    ("rows:\n- {id: a, brief: x, check: cell}\n", 2, "needs cell"),
+    ("rows:\n- {id: a, brief: x, check: array, cell: afcml_buf_1}\n", 2, "takes no cell"),
+    ("rows:\n- {id: a, brief: x, check: none}\n", 2, "states `why`"),
+    ("rows:\n- {id: a, check: none, why: y}\n", 2, "no `brief`"),
+    ("rows:\n- {id: a, brief: x, check: pytest, tests: [tests/cases/test_unmet.py::test_nosuch]}\n", 2, "no test"),
+    ("rows:\n- {id: a, brief: x, check: power, identity: e_up}\n", 2, "not one of"),
+    ("rows:\n- {id: a, brief: x, check: file_has, file: README.md, pattern: '(('}\n", 2, "pattern"),
+    ("rows:\n- {id: a, brief: x, check: none, why: y}\n- {id: b, brief: [x\n", 3, "malformed YAML"),
+    ("- {id: a, brief: x, check: none, why: y}\n", 1, "a mapping with a list `rows`"),
+])
+def test_bad_table_stops_with_file_and_line(tmp_path, table, line, words):
+    p, res = run_unmet(tmp_path, table, tmp_path / "build")
+    assert p.returncode == 2 and res is None, p.stdout + p.stderr
+    assert f"brief.yaml:{line}: " in p.stderr and words in p.stderr, p.stderr
+
+
+# ------------------------------------------------------------------------------ planted records
+
+E_ON_ROW = """\
+rows:
+- {id: uc3.e_on, src: brief uc3, brief: "E_ON against equation (9)", check: power, identity: e_on}
+- {id: uc3.p_active, src: brief uc3, brief: "P_active against VDD I_S", check: power, identity: p_active}
+"""
+
+
+def power_record(e_on_rel: float, ratio_stated: float) -> dict:
+    blocks = yaml.safe_load((REPO / "tech" / "power.yaml").read_text())["gating"]["blocks"]
+    gate = {"e_on_pJ": 1.0 * (1 + e_on_rel), "eq9_sc_pJ": 1.0}
+    return {"run": "power", "tol": 0.05, "paper": {"i_s_uA": 16},
+            "cells": {"afcml_buf_1": {"i_s_stated_uA": 250.0, "corners": {
+                "typ": {"p_active_uW": 825.0, "ratio_stated": 1.0},
+                "slow": {"p_active_uW": 825.0 * ratio_stated, "ratio_stated": ratio_stated}}}},
+            "gating": {f"{b['n']} x {b['cell']} / {b['driver']}": {"typ": dict(gate, e_on_pJ=1.0), "slow": gate}
+                       for b in blocks}}
+
+
+def test_e_on_just_past_the_limit_is_listed_and_just_inside_is_not(tmp_path):
+    build = tmp_path / "build"
+    put(build, "power/power.json", power_record(0.051, 1.0))
+    p, res = run_unmet(tmp_path, E_ON_ROW, build)
+    assert p.returncode == 0, p.stderr
+    r = row_of(res, "uc3.e_on")
+    assert not r["met"] and res["unmet"] == 1
+    assert any("E_ON 16 x afcml_buf_1 / afcml_sleep_1, slow: +5.1 % > 5 %" in x for x in r["problems"]), r
+    assert "uc3.e_on" in p.stdout and "+5.1 % > 5 %" in p.stdout and "1 of 2 rows" in p.stdout
+    put(build, "power/power.json", power_record(0.049, 1.0))
+    p, res = run_unmet(tmp_path, E_ON_ROW, build)
+    assert row_of(res, "uc3.e_on")["met"] and res["unmet"] == 0
+    assert "uc3.e_on" not in p.stdout and "0 of 2 rows" in p.stdout
+
+
+def test_p_active_below_the_stated_tail_current_is_listed(tmp_path):
+    build = tmp_path / "build"
+    put(build, "power/power.json", power_record(0.0, 0.949))
+    _, res = run_unmet(tmp_path, E_ON_ROW, build)
+    assert row_of(res, "uc3.p_active")["problems"] == [
+        "P_active afcml_buf_1, slow: 782.9 uW vs VDD x I_S stated 250 uA: -5.1 % > 5 %"]
+    put(build, "power/power.json", power_record(0.0, 0.951))
+    _, res = run_unmet(tmp_path, E_ON_ROW, build)
+    assert row_of(res, "uc3.p_active")["met"]
+
+
+def test_a_missing_or_failed_record_is_unmet(tmp_path):
+    build = tmp_path / "build"
+    _, res = run_unmet(tmp_path, E_ON_ROW, build)
+    assert "power.json: missing (written by make power)" in row_of(res, "uc3.e_on")["problems"][0]
+    put(build, "power/power.json", {"run": "power", "pass": False, "error": "no leak result"})
+    _, res = run_unmet(tmp_path, E_ON_ROW, build)
+    assert "the run failed (make power): no leak result" in row_of(res, "uc3.e_on")["problems"][0]
+
+
+VCE_ROW = "rows:\n- {id: dev.vce, brief: no HBT above the kit's limit, check: vce}\n"
+
+
+def vce_build(build: Path, vce: float, abrupt_warnings: int = 0) -> None:
+    put(build, "sim/afcml_buf_1_typ.json", {"pass": True, "vce_max": vce})
+    soa = {"warnings": abrupt_warnings, "vce_max_warned": 1.655 if abrupt_warnings else None}
+    put(build, "sleep/wake.json", {"pass": True, "corners": {"typ": {"staged": {"soa": {"warnings": 0}},
+                                                                     "abrupt": {"soa": soa}}}})
+    for rel in ("sleep/leak.json", "sleep/leak_afcml_sleep_4.json"):
+        put(build, rel, {"pass": True, "soa_warnings": {}})
+
+
+def test_vce_one_millivolt_above_the_kit_limit_is_listed(tmp_path):
+    lim = unmet.kit_vce_max()
+    build = tmp_path / "build"
+    vce_build(build, lim + 0.001)
+    _, res = run_unmet(tmp_path, VCE_ROW, build, "--cells", "afcml_buf_1", "--corners", "typ")
+    assert row_of(res, "dev.vce")["problems"] == [f"afcml_buf_1 typ: Vce {lim + 0.001:.3f} V > {lim:g} V"]
+    vce_build(build, lim - 0.001)
+    _, res = run_unmet(tmp_path, VCE_ROW, build, "--cells", "afcml_buf_1", "--corners", "typ")
+    assert row_of(res, "dev.vce")["met"]
+    vce_build(build, lim - 0.001, abrupt_warnings=3)
+    _, res = run_unmet(tmp_path, VCE_ROW, build, "--cells", "afcml_buf_1", "--corners", "typ")
+    assert row_of(res, "dev.vce")["problems"] == [
+        f"wake abrupt, typ: 3 ngspice SOA warnings, Vce up to 1.655 V > {lim:g} V"]
+
+
+def test_a_datasheet_column_missing_for_one_cell_is_listed(tmp_path):
+    table = "rows:\n- {id: uc4.ds_toggle, brief: toggle rate, check: datasheet, column: toggle}\n"
+    build = tmp_path / "build"
+    fig = {"cells": {c: {"kind": "sequential", "corners": {"typ": {"fmax_GHz": 4.5}, "slow": {"fmax_GHz": 6.7}}}
+                     for c in ("afcml_div2_1", "afcml_dff_1")}}
+    fig["cells"]["afcml_dff_1"]["corners"]["slow"]["fmax_GHz"] = None
+    put(build, "datasheet/figures.json", fig)
+    args = ("--cells", "afcml_div2_1 afcml_dff_1")
+    _, res = run_unmet(tmp_path, table, build, *args)
+    assert row_of(res, "uc4.ds_toggle")["problems"] == ["afcml_dff_1: no toggle at slow"]
+    fig["cells"]["afcml_dff_1"]["corners"]["slow"]["fmax_GHz"] = 5.0
+    put(build, "datasheet/figures.json", fig)
+    _, res = run_unmet(tmp_path, table, build, *args)
+    assert row_of(res, "uc4.ds_toggle")["met"]
+
+
+def junit(path: Path, cases: dict) -> Path:
+    body = ""
+    for name, outcome in cases.items():
+        inner = {"passed": "", "failed": "<failure message='x'/>",
+                 "skipped": "<skipped type='pytest.skip' message='x'/>",
+                 "xfailed": "<skipped type='pytest.xfail' message='x'/>"}[outcome]
+        body += f"<testcase classname='tests.cases.test_unmet' name='{name}'>{inner}</testcase>"
+    path.write_text(f"<?xml version='1.0'?><testsuites><testsuite name='pytest'>{body}</testsuite></testsuites>")
+    return path
+
+
+def test_pytest_rows_read_the_report(tmp_path):
+    table = ("rows:\n- {id: t, brief: x, check: pytest, tests: [tests/cases/test_unmet.py::test_pytest_rows_read_the_report]}\n"
+             "- {id: c, brief: nothing skipped, check: pytest_clean}\n")
+    build = tmp_path / "build"
+    rep = build / "reports" / "pytest.xml"
+    rep.parent.mkdir(parents=True)
+    _, res = run_unmet(tmp_path, table, build)
+    assert "pytest.xml: missing (written by make test)" in row_of(res, "t")["problems"][0]
+    junit(rep, {"test_pytest_rows_read_the_report[a]": "passed", "test_pytest_rows_read_the_report[b]": "failed"})
+    _, res = run_unmet(tmp_path, table, build)
+    assert row_of(res, "t")["problems"] == ["tests/cases/test_unmet.py::test_pytest_rows_read_the_report: failed"]
+    junit(rep, {"test_pytest_rows_read_the_report": "passed", "test_other": "xfailed"})
+    _, res = run_unmet(tmp_path, table, build)
+    assert row_of(res, "t")["met"] and row_of(res, "c")["problems"] == ["1 xfailed"]
+    junit(rep, {"test_pytest_rows_read_the_report": "passed", "test_other": "passed"})
+    _, res = run_unmet(tmp_path, table, build)
+    assert res["unmet"] == 0
+
+
+def test_a_brief_cell_not_built_is_listed(tmp_path):
+    table = "rows:\n- {id: ring.cml2cmos, brief: CML-to-CMOS, check: cell, cell: afcml_cml2cmos}\n"
+    p, res = run_unmet(tmp_path, table, tmp_path / "build")
+    assert row_of(res, "ring.cml2cmos")["problems"] == ["afcml_cml2cmos: not built (no cells/afcml_cml2cmos/)"]
+
+
+def test_strict_refuses_while_a_row_is_unmet(tmp_path):
+    p, _ = run_unmet(tmp_path, "rows:\n- {id: a, brief: x, check: none, why: not built}\n", tmp_path / "b", "--strict")
+    assert p.returncode == 1 and "refused: the list holds 1 rows" in p.stderr
+    assert "no check yet: not built" in p.stdout
+
+
+# ------------------------------------------------------------------------------ make release
+
+def make(*args, cwd=REPO):
+    env = {k: v for k, v in os.environ.items() if k not in ("MAKEFLAGS", "MFLAGS", "MAKELEVEL")}
+    return subprocess.run(["make", "-s", *args], cwd=cwd, env=env, capture_output=True, text=True)
+
+
+def test_make_release_refuses_while_the_list_holds_a_row(tmp_path):
+    build = tmp_path / "build"
+    p = make("release", f"B={build}", "VERSION=t1")
+    assert p.returncode != 0, p.stdout + p.stderr
+    assert "The unmet list" in p.stdout and "refused" in p.stderr
+    assert not (build / "release").exists()
+
+
+def test_make_release_cuts_the_tarball_when_the_list_is_empty(tmp_path):
+    brief = tmp_path / "met.yaml"
+    brief.write_text("rows:\n- {id: uc2.template, brief: the template in one file, check: template}\n")
+    build = tmp_path / "build"
+    p = make("release", f"B={build}", f"BRIEF={brief}", "VERSION=t2")
+    assert p.returncode == 0, p.stdout + p.stderr
+    tar = build / "release" / "afcml-t2.tar.gz"
+    names = subprocess.run(["tar", "tzf", str(tar)], capture_output=True, text=True).stdout.split()
+    assert "views/afcml_typ.lib" in names and "cells/afcml_buf_1/afcml_buf_1.lef" in names
+
+
+# ------------------------------------------------------------------------------ nothing skipped
+
+@pytest.mark.parametrize("body, rc", [
+    ("def test_a():\n    pass\n", 0),
+    ("import pytest\ndef test_a():\n    pytest.skip('no tool')\n", 1),
+    ("import pytest\n@pytest.mark.skipif(True, reason='x')\ndef test_a():\n    pass\n", 1),
+    ("import pytest\n@pytest.mark.xfail(reason='open defect')\ndef test_a():\n    assert False\n", 1),
+    ("import pytest\n@pytest.mark.xfail(reason='x')\ndef test_a():\n    pass\n", 1),
+])
+def test_a_session_with_a_skip_or_xfail_fails(tmp_path, body, rc):
+    (tmp_path / "test_x.py").write_text(body)
+    env = dict(os.environ, PYTHONPATH=str(CASES))
+    p = subprocess.run([sys.executable, "-m", "pytest", "-q", "-p", "no:cacheprovider", "-p", "noskip",
+                        "--rootdir", str(tmp_path), str(tmp_path)], capture_output=True, text=True, env=env)
+    assert p.returncode == rc, p.stdout + p.stderr
+    if rc:
+        assert "noskip:" in p.stdout
