@@ -551,7 +551,7 @@ def check_file_has(ctx, row):
     rx = re.compile(row["pattern"], re.M)
     if any(rx.search(f.read_text(errors="replace")) for f in files):
         return [], f"{row['file']} has it"
-    return [f"{row['file']}: nothing matches {row['pattern']!r}"], ""
+    return [f"{row['file']}: no line matches /{row['pattern']}/"], ""
 
 
 def _validate_pattern(row, where):

@@ -5,6 +5,7 @@ release` refuses while the list holds a row and cuts the tarball when it is empt
 session with a skipped or xfailed test fails."""
 import json
 import os
+import re
 import subprocess
 import sys
 import textwrap
@@ -258,3 +259,46 @@ def test_a_session_with_a_skip_or_xfail_fails(tmp_path, body, rc):
     assert p.returncode == rc, p.stdout + p.stderr
     if rc:
         assert "noskip:" in p.stdout
+
+
+# ------------------------------------------------------------------------------ no hidden failures
+
+# Every stage that may fail and let make go on (`|| true`) writes a record that something reads:
+# the table (afcml.records, which fails the build on a library cell's gate), the block gate, the
+# Liberty writer, or a row of the unmet list. A new `|| true` needs its reader named here.
+READERS = {
+    ("Makefile", "afcml.sheet"): "afcml.records: gate drc",
+    ("Makefile", "afcml.lvs"): "afcml.records: gate lvs",
+    ("Makefile", "afcml.seqsim"): "afcml.records: gates sim_typ, sim_slow; unmet rows dev.headroom, dev.vce",
+    ("Makefile", "afcml.drc"): "afcml.records: the abutment array",
+    ("Makefile", "afcml.liberty char"): "afcml.liberty write (stops on a missing characterisation)",
+    ("Makefile", "afcml.liberty verify"): "afcml.records: Liberty; unmet row uc4.liberty_offgrid",
+    ("Makefile", "afcml.originality"): "afcml.records: gate orig",
+    ("Makefile", "afcml.qa"): "afcml.records: gate qa",
+    ("mk/seqlib.mk", "afcml.liberty char"): "afcml.liberty write (stops on a missing characterisation)",
+    ("mk/block.mk", "afcml.drc"): "afcml.block report: the block gate",
+    ("mk/block.mk", "afcml.lvs"): "afcml.block report: the block gate",
+    ("mk/block.mk", "sta"): "afcml.block report: the block gate (OpenSTA)",
+    ("mk/power.mk", "afcml.sleepsim leak"): "unmet rows dev.sleep, dev.vce",
+    ("mk/power.mk", "afcml.sleepsim wake"): "afcml.sleepsim merge -> wake.json",
+    ("mk/power.mk", "afcml.sleepsim merge"): "unmet rows dev.wake, dev.vce",
+    ("mk/power.mk", "afcml.gating"): "afcml.power -> power.json",
+    ("mk/power.mk", "afcml.cmospower"): "afcml.power -> power.json",
+    ("mk/power.mk", "afcml.power"): "unmet rows uc3.*",
+}
+
+
+def or_true_stages() -> set:
+    found = set()
+    for f in [REPO / "Makefile", *sorted((REPO / "mk").glob("*.mk"))]:
+        text = f.read_text().replace("\\\n", " ")
+        for line in text.splitlines():
+            if "|| true" not in line or line.lstrip().startswith("#"):
+                continue
+            m = re.search(r"(?:-m |,)(afcml\.\w+)\)?(?: (char|verify|leak|wake|merge)\b)?", line) or re.search(r"\b(sta) -no_init", line)
+            found.add((str(f.relative_to(REPO)), " ".join(g for g in m.groups() if g) if m else line.strip()))
+    return found
+
+
+def test_every_stage_that_may_fail_writes_a_record_that_is_read():
+    assert or_true_stages() == set(READERS)
