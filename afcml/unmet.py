@@ -518,6 +518,16 @@ def check_vce(ctx, row):
         for circ, lines in (r.get("soa_warnings") or {}).items():
             if lines and what != "wake":
                 bad.append(f"{what} {circ}: ngspice SOA warnings ({lines[0][:80]})")
+    # the other benches on our HBTs: each must record ngspice's SOA warnings (none) to show it
+    for what, glob in (("Liberty characterisation (afcml.liberty char)", "lib/*_*.json"),
+                       ("gating schedule (afcml.gating)", "power/gating_*.json")):
+        runs = sorted(ctx.build.glob(glob))
+        silent = [p for p in runs if "soa_warnings" not in json.loads(p.read_text())]
+        warned = [p for p in runs if json.loads(p.read_text()).get("soa_warnings")]
+        if silent:
+            bad.append(f"{what}: {len(silent)} of {len(runs)} runs record no Vce (the bench does not read "
+                       f"ngspice's SOA warnings)")
+        bad += [f"{what} {ctx.rel(p)}: ngspice SOA warnings" for p in warned]
     return bad, f"worst cell Vce {worst:.3f} V <= {lim:g} V (kit npn13G2 vce_max)"
 
 

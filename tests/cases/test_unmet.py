@@ -156,6 +156,14 @@ def test_vce_one_millivolt_above_the_kit_limit_is_listed(tmp_path):
     _, res = run_unmet(tmp_path, VCE_ROW, build, "--cells", "afcml_buf_1", "--corners", "typ")
     assert row_of(res, "dev.vce")["problems"] == [
         f"wake abrupt, typ: 3 ngspice SOA warnings, Vce up to 1.655 V > {lim:g} V"]
+    # a bench on our HBTs that does not record ngspice's SOA warnings shows nothing about Vce
+    vce_build(build, lim - 0.001)
+    put(build, "lib/afcml_buf_1_typ.json", {"pass": True})
+    put(build, "power/gating_afcml_buf_1.json", {"run": "gating", "soa_warnings": []})
+    _, res = run_unmet(tmp_path, VCE_ROW, build, "--cells", "afcml_buf_1", "--corners", "typ")
+    assert row_of(res, "dev.vce")["problems"] == [
+        "Liberty characterisation (afcml.liberty char): 1 of 1 runs record no Vce (the bench does not read "
+        "ngspice's SOA warnings)"]
 
 
 def test_a_datasheet_column_missing_for_one_cell_is_listed(tmp_path):
