@@ -190,27 +190,20 @@ def check_cell(ctx, row):
     if cell not in ctx.cells:
         return [f"{cell}: not in the flow's cell list (Makefile CELLS)"], ""
     bad = []
-    try:
-        rec = ctx.record(f"reports/{cell}.json", "make records")
-        bad += [f"{cell}: gate {p}" for p in _gate_problems(rec)]
-        if rec.get("pass") is not True and not bad:
+    got = dict(readable(ctx, bad, [("rec", f"reports/{cell}.json", "make records"),
+                                   ("array", "reports/array.json", "make array"),
+                                   ("block", "reports/block.json", "make block")]))
+    if "rec" in got:
+        bad += [f"{cell}: gate {p}" for p in _gate_problems(got["rec"])]
+        if got["rec"].get("pass") is not True and not bad:
             bad.append(f"{cell}: record does not pass")
-    except Unmet as e:
-        bad.append(str(e))
-    try:
-        arr = ctx.record("reports/array.json", "make array")
-        if arr.get("errors_total") != 0 or arr.get("status") != "pass":
-            bad.append(f"abutment array: kit DRC {arr.get('errors_total')} errors")
-    except Unmet as e:
-        bad.append(str(e))
-    try:
-        blk = ctx.record("reports/block.json", "make block")
-        if cell not in (blk.get("masters") or {}):
+    if "array" in got:
+        bad += check_array(ctx, row, got["array"])[0]
+    if "block" in got:
+        if cell not in (got["block"].get("masters") or {}):
             bad.append(f"{cell}: not in the routed block (flow/afcml_block.v)")
-        if blk.get("pass") is not True:
-            bad.append("routed block: " + "; ".join(blk.get("gate") or ["does not pass"]))
-    except Unmet as e:
-        bad.append(str(e))
+        if got["block"].get("pass") is not True:
+            bad.append("routed block: " + "; ".join(got["block"].get("gate") or ["does not pass"]))
     return bad, "every gate, abutment array, routed block"
 
 
@@ -226,8 +219,8 @@ def check_gate(ctx, row):
     return bad, ", ".join(f"{g}: {n} cells pass" for g, n in seen.items())
 
 
-def check_array(ctx, row):
-    arr = ctx.record("reports/array.json", "make array")
+def check_array(ctx, row, arr=None):
+    arr = arr or ctx.record("reports/array.json", "make array")
     if arr.get("errors_total") == 0 and arr.get("status") == "pass":
         return [], "kit DRC 0"
     return [f"abutment array: kit DRC {arr.get('errors_total')} errors {arr.get('by_rule', {})}"], ""
@@ -242,12 +235,7 @@ def check_verilog(ctx, row):
 
 def check_liberty(ctx, row):
     bad, worst = [], []
-    for k in ctx.corners:
-        try:
-            r = ctx.record(f"reports/liberty_{k}.json", "make liberty")
-        except Unmet as e:
-            bad.append(str(e))
-            continue
+    for k, r in readable(ctx, bad, [(k, f"reports/liberty_{k}.json", "make liberty") for k in ctx.corners]):
         if r.get("pass") is not True:
             bad += [f"{k}: {p}" for p in (r.get("problems") or ["fail"])]
         if r.get("worst_error") is not None:

@@ -218,6 +218,24 @@ def test_a_brief_cell_not_built_is_listed(tmp_path):
     assert row_of(res, "ring.cml2cmos")["problems"] == ["afcml_cml2cmos: not built (no cells/afcml_cml2cmos/)"]
 
 
+def test_a_cell_counts_when_it_routes_in_the_block(tmp_path):
+    """A cell that passes every gate and abuts but is not in the routed block is listed."""
+    table = "rows:\n- {id: ring.sleep_1, brief: sleep driver, check: cell, cell: afcml_sleep_1}\n"
+    build = tmp_path / "build"
+    put(build, "reports/afcml_sleep_1.json", {"pass": True, "gates": {"drc": {"verdict": "pass"}}})
+    put(build, "reports/array.json", {"status": "pass", "errors_total": 0})
+    put(build, "reports/block.json", {"pass": True, "masters": {"afcml_sleep_4": 1}})
+    _, res = run_unmet(tmp_path, table, build)
+    assert row_of(res, "ring.sleep_1")["problems"] == ["afcml_sleep_1: not in the routed block (flow/afcml_block.v)"]
+    put(build, "reports/block.json", {"pass": True, "masters": {"afcml_sleep_4": 1, "afcml_sleep_1": 1}})
+    put(build, "reports/afcml_sleep_1.json", {"pass": False, "gates": {"drc": {"verdict": "fail", "errors": 2}}})
+    _, res = run_unmet(tmp_path, table, build)
+    assert row_of(res, "ring.sleep_1")["problems"] == ["afcml_sleep_1: gate drc fail (2)"]
+    put(build, "reports/afcml_sleep_1.json", {"pass": True, "gates": {"drc": {"verdict": "pass"}}})
+    _, res = run_unmet(tmp_path, table, build)
+    assert row_of(res, "ring.sleep_1")["met"]
+
+
 def test_strict_refuses_while_a_row_is_unmet(tmp_path):
     p, _ = run_unmet(tmp_path, "rows:\n- {id: a, brief: x, check: none, why: not built}\n", tmp_path / "b", "--strict")
     assert p.returncode == 1 and "refused: the list holds 1 rows" in p.stderr
