@@ -52,7 +52,9 @@ uc3.e_on  [brief uc3] E_ON against equation (9)
 ```
 
 Each entry is the row's id, where the brief says it, what it asks, and under it each problem with
-its figure and limit. Every row's verdict (met rows with their figure) is in `build/reports/unmet.json`.
+its figure and limit. `.ci/run` records its start and core count in `build/reports/ci_run.json`
+for the rows `ci.rebuild` (every cell drawn in this run) and `ci.minutes` (the 60-minute limit):
+after a plain `make` those two are in the list. Every row's verdict (met rows with their figure) is in `build/reports/unmet.json`.
 CI passes with rows in the list (a library cell failing a gate of the table still fails it); the
 list is empty only when every row of the brief is met, and `make release` (a tarball of the views,
 `build/release/afcml-VERSION.tar.gz`) refuses, printing the list, while it holds a row. Nothing
