@@ -96,16 +96,16 @@ gates: drc lvs sim array qa verilog liberty datasheet power $(CELLS:%=$(B)/repor
 RECORDS = $(PY) -m afcml.records --build $(B) --cells "$(CELLS)" --candidates "$(CANDIDATE)" --corners "$(CORNERS)"
 BRIEF  ?= tech/brief.yaml
 UNMET   = $(PY) -m afcml.unmet --brief $(BRIEF) --build $(B) --cells "$(CELLS)" --corners "$(CORNERS)"
-# the list is printed whatever the table says; the pytest rows read the report of a `make test`
-# of this build only (a report left by an earlier build is removed)
+PYTEST  = $(PY) -m pytest -q -p no:cacheprovider -n auto --junitxml=$(B)/reports/pytest.xml tests/cases
+# the table, then $(1) if the table passed, then the list whatever they said; the pytest rows read
+# the report of a `make test` of this build only (a report left by an earlier build is removed)
+VERIFY  = @rm -f $(B)/reports/pytest.xml; $(RECORDS); rc=$$?; if [ $$rc -eq 0 ]; then $(1); rc=$$?; fi; $(UNMET); exit $$rc
 all: gates                                     ## build and verify every cell: the table of cells x gates, then the unmet list
-	@rm -f $(B)/reports/pytest.xml; $(RECORDS); rc=$$?; $(UNMET); exit $$rc
+	$(call VERIFY,true)
 records: gates                                 ## per-cell sign-off records and the table
 	$(RECORDS)
 test: gates                                    ## build and verify every cell, the test suite, then the unmet list
-	@rm -f $(B)/reports/pytest.xml; $(RECORDS); rc=$$?; \
-	if [ $$rc -eq 0 ]; then $(PY) -m pytest -q -p no:cacheprovider -n auto --junitxml=$(B)/reports/pytest.xml tests/cases; rc=$$?; fi; \
-	$(UNMET); exit $$rc
+	$(call VERIFY,$(PYTEST))
 unmet: | .venv/ok                              ## print the unmet list from the records in build/ (make / make test write them)
 	@$(UNMET)
 # a release is a tarball of the views; it is cut from the records of a `make test` and refused,

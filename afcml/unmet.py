@@ -252,8 +252,9 @@ def check_views_equal(ctx, row):
         written, committed = ctx.build / "views" / f"afcml_{k}.lib", ctx.repo / "views" / f"afcml_{k}.lib"
         if not written.exists():
             bad.append(f"{ctx.rel(written)}: missing (written by make liberty)")
-        elif not committed.exists() or committed.read_bytes() != written.read_bytes():
-            bad.append(f"views/afcml_{k}.lib differs from {ctx.rel(written)} (make libs)")
+        else:
+            from afcml.liberty import same_file      # the flow's own byte comparison
+            bad += same_file(committed, written)
     return bad, f"{len(ctx.cells)} LEF, {len(ctx.corners)} Liberty files equal"
 
 
@@ -322,7 +323,7 @@ def check_power_plots(ctx, row):
         p = ctx.repo / "reports" / name
         if not p.exists():
             bad.append(f"reports/{name}: missing")
-        elif p.stat().st_mtime < t0 - 5:
+        elif p.stat().st_mtime < t0:             # afcml.power writes them after power.json
             bad.append(f"reports/{name}: not written by the power run that wrote power.json")
     return bad, "plotted beside ours"
 
@@ -521,8 +522,8 @@ def check_vce(ctx, row):
 
 def check_sleep_leak(ctx, row):
     bad = []
-    for rel in ("sleep/leak.json", "sleep/leak_afcml_sleep_4.json"):
-        r = ctx.record(rel, "make sleep")
+    rels = ("sleep/leak.json", "sleep/leak_afcml_sleep_4.json")
+    for rel, r in readable(ctx, bad, [(rel, rel, "make sleep") for rel in rels]):
         if r.get("pass") is not True:
             bad += [f"{rel}: {f}" for f in r.get("failures") or ["fails"]]
         missing = [k for k in ctx.corners if k not in (r.get("corners") or {})]

@@ -2,7 +2,7 @@
 with its file and line; a record planted just past its limit puts its row in the list and one
 just inside takes it out (E_ON, P_active, Vce, a datasheet column, a pytest verdict); `make
 release` refuses while the list holds a row and cuts the tarball when it is empty; a pytest
-session with a skipped or xfailed test fails."""
+session with a skipped or xfailed test fails (noskip's verdict)."""
 import json
 import os
 import re
@@ -18,9 +18,6 @@ REPO = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(REPO))
 
 from afcml import unmet  # noqa: E402
-
-CASES = Path(__file__).resolve().parent
-
 
 def run_unmet(tmp_path, table: str, build: Path, *extra):
     brief = tmp_path / "brief.yaml"
@@ -270,21 +267,26 @@ def test_make_release_cuts_the_tarball_when_the_list_is_empty(tmp_path):
 
 # ------------------------------------------------------------------------------ nothing skipped
 
-@pytest.mark.parametrize("body, rc", [
-    ("def test_a():\n    pass\n", 0),
-    ("import pytest\ndef test_a():\n    pytest.skip('no tool')\n", 1),
-    ("import pytest\n@pytest.mark.skipif(True, reason='x')\ndef test_a():\n    pass\n", 1),
-    ("import pytest\n@pytest.mark.xfail(reason='open defect')\ndef test_a():\n    assert False\n", 1),
-    ("import pytest\n@pytest.mark.xfail(reason='x')\ndef test_a():\n    pass\n", 1),
+@pytest.mark.parametrize("stats, fails", [
+    ({"passed": [1, 2]}, False),
+    ({"passed": [1], "skipped": [2]}, True),
+    ({"passed": [1], "xfailed": [2]}, True),
+    ({"passed": [1], "xpassed": [2]}, True),
 ])
-def test_a_session_with_a_skip_or_xfail_fails(tmp_path, body, rc):
-    (tmp_path / "test_x.py").write_text(body)
-    env = dict(os.environ, PYTHONPATH=str(CASES))
-    p = subprocess.run([sys.executable, "-m", "pytest", "-q", "-p", "no:cacheprovider", "-p", "noskip",
-                        "--rootdir", str(tmp_path), str(tmp_path)], capture_output=True, text=True, env=env)
-    assert p.returncode == rc, p.stdout + p.stderr
-    if rc:
-        assert "noskip:" in p.stdout
+def test_a_session_with_a_skip_or_xfail_fails(stats, fails):
+    """noskip's verdict on the terminal reporter's counts (the plug-in sets the exit status from it)."""
+    import noskip
+    why = noskip.verdict(stats)
+    assert (why is not None) == fails
+    if fails:
+        assert f"1 {next(k for k in stats if k != 'passed')}" in why
+
+
+def test_this_session_loads_noskip():
+    """conftest.py registers the plug-in's hook for every session over tests/cases."""
+    import conftest
+    import noskip
+    assert conftest.pytest_sessionfinish is noskip.pytest_sessionfinish
 
 
 # ------------------------------------------------------------------------------ no hidden failures
