@@ -126,7 +126,7 @@ def run(args) -> dict:
     deck = "* afcml.cmospower: the circuits are sourced in turn\nV0 n0 0 0\nR0 n0 0 1\n" + \
         "\n".join(ctl + [".endc"]) + "\n.end\n"
     work = Path(args.work) if args.work else Path(args.out).with_suffix("")
-    _, dt = run_ngspice(deck, work, timeout=args.timeout, extra=extra)
+    _, dt = run_ngspice(deck, work, extra=extra)
     res = {"run": "cmos", "kit_netlist": str(kit), "vdd": cm["vdd"], "f_ghz": cm["f_ghz"],
            "window_ns": [r6(t0 * 1e9), r6((t0 + tw) * 1e9)], "ngspice_seconds": round(dt, 2),
            "corners": {}}
@@ -157,7 +157,6 @@ def main(argv=None) -> int:
     ap.add_argument("--out", required=True)
     ap.add_argument("--power-yaml", default=str(POWER_YAML))
     ap.add_argument("--work", default=None)
-    ap.add_argument("--timeout", type=float, default=900)
     args = ap.parse_args(argv)
     return run_to_json("cmospower", run, args, (NetlistError, SimError, KeyError),
                        lambda r: f"{len(r['corners'])} corner(s), {r['ngspice_seconds']} s ngspice")

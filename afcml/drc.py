@@ -75,7 +75,7 @@ def _clear_stale(run_dir, stem, top):
             p.unlink()
 
 
-def run_drc(gds, top, run_dir, timeout=1800):
+def run_drc(gds, top, run_dir):
     gds = Path(gds).resolve()
     run_dir = Path(run_dir).resolve()
     report = {
@@ -100,12 +100,8 @@ def run_drc(gds, top, run_dir, timeout=1800):
            "--no_density"]
     report["command"] = " ".join(cmd)
     t0 = time.time()
-    try:
-        proc = subprocess.run(cmd, env=env, stdout=subprocess.PIPE, stderr=subprocess.STDOUT,
-                              text=True, timeout=timeout)
-        rc, out = proc.returncode, proc.stdout
-    except subprocess.TimeoutExpired as e:
-        rc, out = None, (e.stdout or "") if isinstance(e.stdout, str) else ""
+    proc = subprocess.run(cmd, env=env, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+    rc, out = proc.returncode, proc.stdout
     report["runtime"] = round(time.time() - t0, 2)
     report["kit_exit_code"] = rc
     (run_dir / "afcml_drc_stdout.log").write_text(out or "")
@@ -152,9 +148,8 @@ def main(argv=None):
     ap.add_argument("--top", required=True)
     ap.add_argument("--run-dir", required=True)
     ap.add_argument("--report", required=True)
-    ap.add_argument("--timeout", type=float, default=1800)
     a = ap.parse_args(argv)
-    report, code = run_drc(a.gds, a.top, a.run_dir, a.timeout)
+    report, code = run_drc(a.gds, a.top, a.run_dir)
     Path(a.report).parent.mkdir(parents=True, exist_ok=True)
     Path(a.report).write_text(json.dumps(report, indent=2) + "\n")
     summary = f"DRC {report['cell']}: {report['status']} errors={report['errors_total']}"

@@ -179,7 +179,7 @@ def run(args) -> dict:
     deck = "* afcml.gating: the circuits are sourced in turn\nV0 n0 0 0\nR0 n0 0 1\n" + \
         "\n".join(ctl + [".endc"]) + "\n.end\n"
     work = Path(args.work) if args.work else Path(args.out).with_suffix("")
-    _, dt = run_ngspice(deck, work, timeout=args.timeout, extra=extra)
+    _, dt = run_ngspice(deck, work, extra=extra)
     res = {"run": "gating", "block": args.block, "n": args.n, "driver": drv.name,
            "driver_netlist": str(args.driver), "block_netlist": str(cell_netlist(args.block, args.netlist_dir)),
            "bias": str(args.bias), "vdd": vdd, "alpha": pw["alpha"], "period_s": pw["gating"]["period"],
@@ -378,7 +378,6 @@ def main(argv=None) -> int:
     ap.add_argument("--power-yaml", default=str(POWER_YAML))
     ap.add_argument("--sleep-yaml", default=str(SLEEP_YAML))
     ap.add_argument("--work", default=None)
-    ap.add_argument("--timeout", type=float, default=1800)
     args = ap.parse_args(argv)
     return run_to_json("gating", run, args, (NetlistError, SimError),
                        lambda r: f"{args.n} x {args.block}, {r['ngspice_seconds']} s ngspice")

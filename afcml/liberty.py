@@ -180,7 +180,7 @@ def char(args) -> int:
         segs = conditions(spec)
         deck, extra = char_deck(cell, bias, sup, args.corner, {**bsubs, **subs}, spec, SLEWS_PS, LOADS_FF, segs)
         work = out.with_suffix("")
-        log, dt = run_ngspice(deck, work, timeout=900, extra=extra)
+        log, dt = run_ngspice(deck, work, extra=extra)
     except (NetlistError, SimError) as e:
         print(f"afcml.liberty: {args.cell} {args.corner}: {e}", file=sys.stderr)
         return 2
@@ -475,7 +475,7 @@ def resim_logic(cell, desc, args, sup, bias, bsubs) -> list[tuple]:
             elif seg[2][0] not in same[2]:
                 same[2].append(seg[2][0])
     deck, extra = char_deck(sc, bias, sup, args.corner, {**bsubs, **subs}, spec, [args.slew], [args.load], segs)
-    log, _ = run_ngspice(deck, verify_dir(args, cell), timeout=900, extra=extra)
+    log, _ = run_ngspice(deck, verify_dir(args, cell), extra=extra)
     got = parse(log, spec, sup, [args.slew], [args.load], segs)["by_condition"]
     return [(name, eo, next(g["delay"][0][0] for g in got if g["arc"] == name and g["edge"] == eo
                             and g["held"] == arc["when"][eo]["held"]), (cell, name.split("->")[1], x, f"cell_{eo}"))

@@ -165,7 +165,7 @@ def _clear_stale(run_dir, stem):
         p.unlink()
 
 
-def run_lvs(gds, cdl, top, run_dir, timeout=1800, extra=(), port_labels=False):
+def run_lvs(gds, cdl, top, run_dir, extra=(), port_labels=False):
     gds, cdl, run_dir = Path(gds).resolve(), Path(cdl).resolve(), Path(run_dir).resolve()
     stem = gds.name.split(".")[0]  # the kit names outputs after basename.split(".")[0]
     rep = {"cell": top, "gds": str(gds), "cdl": str(cdl), "match": False, "status": "error",
@@ -184,12 +184,8 @@ def run_lvs(gds, cdl, top, run_dir, timeout=1800, extra=(), port_labels=False):
            f"--run_dir={run_dir}", *extra]
     rep["command"] = " ".join(cmd)
     t0 = time.time()
-    try:
-        proc = subprocess.run(cmd, env=env, stdout=subprocess.PIPE, stderr=subprocess.STDOUT,
-                              text=True, timeout=timeout)
-        rc, out = proc.returncode, proc.stdout
-    except subprocess.TimeoutExpired:
-        rc, out = None, ""
+    proc = subprocess.run(cmd, env=env, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+    rc, out = proc.returncode, proc.stdout
     rep["runtime"] = round(time.time() - t0, 2)
     rep["kit_exit_code"] = rc
     (run_dir / "afcml_lvs_stdout.log").write_text(out or "")
@@ -210,9 +206,9 @@ def run_lvs(gds, cdl, top, run_dir, timeout=1800, extra=(), port_labels=False):
     try:
         pr = subprocess.run([KIT_PYTHON, str(Path(__file__).resolve()), "--_parse-lvsdb", str(db_p),
                              "--top", top], env=env, stdout=subprocess.PIPE,
-                            stderr=subprocess.PIPE, text=True, timeout=300)
+                            stderr=subprocess.PIPE, text=True)
         parsed = json.loads(pr.stdout) if pr.returncode == 0 else None
-    except (subprocess.TimeoutExpired, json.JSONDecodeError):
+    except json.JSONDecodeError:
         parsed = None
     if parsed is None:
         rep["message"] = "could not read the .lvsdb with klayout.db"
@@ -262,7 +258,6 @@ def main(argv=None):
     ap.add_argument("--top", required=True)
     ap.add_argument("--run-dir", required=True)
     ap.add_argument("--report", required=True)
-    ap.add_argument("--timeout", type=float, default=1800)
     ap.add_argument("--run-mode", choices=("flat", "deep"), help="the kit's --run_mode")
     ap.add_argument("--implicit-nets", help="the kit's --implicit_nets (label names joined)")
     ap.add_argument("--port-labels", action="store_true",
@@ -271,7 +266,7 @@ def main(argv=None):
     extra = [f"--run_mode={a.run_mode}"] * bool(a.run_mode) + \
         [f"--implicit_nets={a.implicit_nets}"] * bool(a.implicit_nets) + \
         ["--ignore_top_ports_mismatch"] * a.port_labels
-    rep, code = run_lvs(a.gds, a.cdl, a.top, a.run_dir, a.timeout, extra, a.port_labels)
+    rep, code = run_lvs(a.gds, a.cdl, a.top, a.run_dir, extra, a.port_labels)
     Path(a.report).parent.mkdir(parents=True, exist_ok=True)
     Path(a.report).write_text(json.dumps(rep, indent=2) + "\n")
     msg = f"LVS {a.top}: {rep['status']} match={rep['match']}"

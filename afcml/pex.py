@@ -275,7 +275,7 @@ def _num(s):
     return float(m.group(1)) * scale.get((m.group(2) or "").lower(), 1.0)
 
 
-def run_pex(gds, top, out_dir, netlist, timeout=1800):
+def run_pex(gds, top, out_dir, netlist):
     gds, out_dir, netlist = Path(gds).resolve(), Path(out_dir).resolve(), Path(netlist).resolve()
     rep = {"cell": top, "gds": str(gds), "status": "error", "netlist": None, "runtime": None}
     if not gds.is_file():
@@ -295,12 +295,8 @@ def run_pex(gds, top, out_dir, netlist, timeout=1800):
            "--mode", "CC", "--out-dir", str(out_dir), "--tool-version-checks", "warn"]
     rep["command"] = " ".join(cmd)
     t0 = time.time()
-    try:
-        p = subprocess.run(cmd, env=kit_env(), stdout=subprocess.PIPE, stderr=subprocess.STDOUT,
-                           text=True, timeout=timeout)
-        rc, out = p.returncode, p.stdout
-    except subprocess.TimeoutExpired:
-        rc, out = None, ""
+    p = subprocess.run(cmd, env=kit_env(), stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+    rc, out = p.returncode, p.stdout
     rep["runtime"] = round(time.time() - t0, 2)
     rep["kpex_exit_code"] = rc
     (out_dir / "afcml_kpex_stdout.log").write_text(out or "")
@@ -337,9 +333,8 @@ def main(argv=None):
     ap.add_argument("--out-dir", required=True)
     ap.add_argument("--netlist", required=True)
     ap.add_argument("--report", help="JSON report (default: OUT.spice with .json suffix)")
-    ap.add_argument("--timeout", type=float, default=1800)
     a = ap.parse_args(argv)
-    rep, code = run_pex(a.gds, a.top, a.out_dir, a.netlist, a.timeout)
+    rep, code = run_pex(a.gds, a.top, a.out_dir, a.netlist)
     report = Path(a.report) if a.report else Path(a.netlist).with_suffix(".json")
     report.parent.mkdir(parents=True, exist_ok=True)
     report.write_text(json.dumps(rep, indent=2) + "\n")

@@ -33,7 +33,7 @@ def categories(path):
             for c in root.findall("./categories/category")}
 
 
-def run_qa(gds, top, template, rules, lyrdb, timeout=600):
+def run_qa(gds, top, template, rules, lyrdb):
     gds, lyrdb = Path(gds).resolve(), Path(lyrdb).resolve()
     report = {"cell": top, "gds": str(gds), "errors_total": None,
               "by_check": {}, "lyrdb": str(lyrdb), "status": "error"}
@@ -49,11 +49,8 @@ def run_qa(gds, top, template, rules, lyrdb, timeout=600):
            "-rd", f"report={lyrdb}"]
     report["command"] = " ".join(cmd)
     t0 = time.time()
-    try:
-        proc = subprocess.run(cmd, env=kit_env(), capture_output=True, text=True, timeout=timeout)
-        rc, out = proc.returncode, proc.stdout + proc.stderr
-    except subprocess.TimeoutExpired:
-        rc, out = None, "timeout"
+    proc = subprocess.run(cmd, env=kit_env(), capture_output=True, text=True)
+    rc, out = proc.returncode, proc.stdout + proc.stderr
     report["runtime"] = round(time.time() - t0, 2)
     report["klayout_exit_code"] = rc
     if not lyrdb.is_file():

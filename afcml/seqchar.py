@@ -456,7 +456,7 @@ def characterise(c: Cell, slews, loads, points, work: Path) -> dict:
         extra["cons.cir"] = cb.text()
         ctl += bisect_control(searches, dslew, t_stop, cb.vecs, sup)
     deck = "\n".join(bias_top(c.bias, c.bsubs, sup, c.corner) + ctl + [".endc", ".end", ""])
-    log, dt = run_ngspice(deck, work, timeout=1800, extra=extra)
+    log, dt = run_ngspice(deck, work, extra=extra)
     d = raw(work, "arcs.raw")
     arcs, probs = parse_arcs(d, c.kind, st, slews, loads, sup)
     res = {"arcs": arcs, "cin_pF": pin_caps(d, c.kind, st, slews, len(loads), sup["dv"]),

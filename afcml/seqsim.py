@@ -278,7 +278,7 @@ def check_seq(args, sup, kind, cell, buf, bias, subs_all, inputs, state=None) ->
     tol_tr = chk.get("swing_tol_tran", 2 * chk["swing_tol"]) * dv
     deck, extra, meta = seq_deck(kind, cell, buf, bias, sup, corner, subs_all, inputs, state)
     work = Path(args.work) if args.work else Path(args.out).with_suffix("")
-    log, dt = run_ngspice(deck, work, extra=extra, timeout=1800)
+    log, dt = run_ngspice(deck, work, extra=extra)
     seq = meta["seq"]
     fails: list[str] = []
     res: dict = {"cell": cell.name, "type": kind, "corner": corner, "corner_def": sup["corners"][corner],

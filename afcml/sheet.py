@@ -161,7 +161,6 @@ def main(argv=None) -> int:
     ap.add_argument("--rules", required=True, help="the rule table (build/kit/rules.json)")
     ap.add_argument("--out", required=True, help="the sheet's report (JSON); the GDS lies beside it")
     ap.add_argument("--report-dir", required=True, help="one afcml.drc report per cell")
-    ap.add_argument("--timeout", type=float, default=3600)
     a = ap.parse_args(argv)
     build, out, cells = Path(a.build), Path(a.out), a.cells.split()
     try:
@@ -169,7 +168,7 @@ def main(argv=None) -> int:
         tops = {c: (build / "dut" / f"{c}.top").read_text().strip() if (build / "dut" / f"{c}.top").is_file() else c
                 for c in cells}
         spans = build_sheet(build, cells, gap, out.with_suffix(".gds"))
-        rep, code = run_drc(out.with_suffix(".gds"), TOP, out.parent / "drc", a.timeout)
+        rep, code = run_drc(out.with_suffix(".gds"), TOP, out.parent / "drc")
         per = split(rep, spans, cells, tops)
     except (SheetError, subprocess.CalledProcessError, ET.ParseError, OSError) as e:
         print(f"afcml.sheet: {e}", file=sys.stderr)

@@ -443,8 +443,10 @@ def bias_deck(bias: Subckt, sup: dict, corner: str, subs_all: dict) -> tuple[str
 # --------------------------------------------------------------------------------------------
 # running
 # --------------------------------------------------------------------------------------------
-def run_ngspice(deck: str, work: Path, timeout: float = 900,
-                extra: dict[str, str] | None = None) -> tuple[str, float]:
+def run_ngspice(deck: str, work: Path, extra: dict[str, str] | None = None) -> tuple[str, float]:
+    """Run DECK in WORK; (log, seconds). No wall-clock limit: a run is bounded by ngspice's own
+    counts, the iteration limits itl1 (DC) and itl4 (per transient time point) and the smallest
+    time step, past which it stops with 'timestep too small' (a failure here, as is any error)."""
     work.mkdir(parents=True, exist_ok=True)
     pdk_root = os.environ.get("PDK_ROOT", "/opt/pdk")
     pdk = "ihp-sg13g2"      # the machine default PDK is sky130A: never inherit it
@@ -464,11 +466,9 @@ def run_ngspice(deck: str, work: Path, timeout: float = 900,
     t0 = time.time()
     try:
         p = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=work, env=env, capture_output=True,
-                           text=True, timeout=timeout)
+                           text=True)
     except FileNotFoundError as e:
         raise SimError("ngspice not found on PATH") from e
-    except subprocess.TimeoutExpired as e:
-        raise SimError(f"ngspice timed out after {timeout} s") from e
     dt = time.time() - t0
     log = p.stdout + "\n" + p.stderr
     (work / "ngspice.log").write_text(log)

@@ -372,7 +372,7 @@ def run_leak(args) -> dict:
     deck = "* afcml.sleepsim leak: the circuits are sourced in turn\nV0 n0 0 0\nR0 n0 0 1\n" + \
         "\n".join(ctl) + "\n.end\n"
     work = Path(args.work) if args.work else Path(args.out).with_suffix("")
-    log, dt = run_ngspice(deck, work, timeout=args.timeout, extra=extra)
+    log, dt = run_ngspice(deck, work, extra=extra)
 
     res = {"run": "leak", "driver": drv.name, "driver_netlist": str(args.driver), "bias": str(args.bias),
            "cell_netlists": {n: str(cell_netlist(n, args.netlist_dir)) for n in names},
@@ -581,7 +581,7 @@ def run_wake(args) -> dict:
     deck = "* afcml.sleepsim wake: the circuits are sourced in turn\nV0 n0 0 0\nR0 n0 0 1\n" + \
         "\n".join(ctl) + "\n.end\n"
     work = Path(args.work) if args.work else Path(args.out).with_suffix("")
-    log, dt = run_ngspice(deck, work, timeout=args.timeout, extra=extra)
+    log, dt = run_ngspice(deck, work, extra=extra)
     res = {"run": "wake", "block": wk["block"], "n": wk["n"], "driver": drv.name, "bias": str(args.bias),
            "block_netlist": str(cell_netlist(wk["block"], args.netlist_dir)),
            "driver_netlist": str(drvpath), "package": pkg, "schedule": wk,
@@ -814,7 +814,6 @@ def main(argv=None) -> int:
         p.add_argument("--supply", default=str(SUPPLY_YAML))
         p.add_argument("--sleep-yaml", default=str(SLEEP_YAML))
         p.add_argument("--work", default=None, help="run directory (default: --out without .json)")
-        p.add_argument("--timeout", type=float, default=1800)
         p.add_argument("--netlist-dir", default=None,
                        help="cell netlists DIR/CELL.spice (extracted) or DIR/CELL/CELL.cdl (default: cells/ CDL)")
     lp = sp.choices["leak"]

@@ -543,14 +543,27 @@ def check_wake(ctx, row):
     return bad, f"{r.get('n')} x {r.get('block', 'block')} staged, every corner"
 
 
+def _grep(ctx, row) -> tuple[list[Path], list[str]]:
+    """The files of row['file'] (a glob or a list of globs) and their lines matching row['pattern']."""
+    files = sorted({f for g in listed(row["file"]) for f in ctx.repo.glob(g)})
+    rx = re.compile(row["pattern"])
+    hits = [f"{ctx.rel(f)}:{n}: {line.strip()[:100]}" for f in files
+            for n, line in enumerate(f.read_text(errors="replace").splitlines(), 1) if rx.search(line)]
+    return files, hits
+
+
 def check_file_has(ctx, row):
-    files = sorted(ctx.repo.glob(row["file"]))
+    files, hits = _grep(ctx, row)
     if not files:
         return [f"{row['file']}: no such file"], ""
-    rx = re.compile(row["pattern"], re.M)
-    if any(rx.search(f.read_text(errors="replace")) for f in files):
-        return [], f"{row['file']} has it"
-    return [f"{row['file']}: no line matches /{row['pattern']}/"], ""
+    return ([] if hits else [f"{row['file']}: no line matches /{row['pattern']}/"]), (hits[:1] or [""])[0]
+
+
+def check_file_lacks(ctx, row):
+    files, hits = _grep(ctx, row)
+    if not files:
+        return [f"{row['file']}: no such file"], ""
+    return hits, f"{len(files)} files, no line matches /{row['pattern']}/"
 
 
 def _validate_pattern(row, where):
@@ -676,6 +689,7 @@ CHECKS = {
     "sleep_leak": Check(check_sleep_leak),
     "wake": Check(check_wake),
     "file_has": Check(check_file_has, {"file", "pattern"}, validate=_validate_pattern),
+    "file_lacks": Check(check_file_lacks, {"file", "pattern"}, validate=_validate_pattern),
     "gitignore": Check(check_gitignore, {"patterns"}),
     "git_files": Check(check_git_files, {"forbidden"}),
     "tests_dirs": Check(check_tests_dirs),

@@ -30,7 +30,7 @@ WAKE_1 := --block afcml_buf_1 --netlist-dir $(PX) --driver $(PX)/afcml_sleep_1.s
 $(B)/sleep/wake_%.json: $(PX)/afcml_buf_1.spice $(PX)/afcml_buf_4.spice $(SLEEPDRV:%=$(PX)/%.spice) tech/package.yaml $(SLEEP_DEPS)
 	@mkdir -p $(@D); echo "[sleep] wake $*"
 	$(PY) -m afcml.sleepsim wake $(if $(filter 1_%,$*),$(WAKE_1),$(WAKE_4)) --corners $(lastword $(subst _, ,$*)) \
-	  --bias $(PX)/afcml_bias.spice --timeout 3600 --out $@ || true
+	  --bias $(PX)/afcml_bias.spice --out $@ || true
 $(B)/sleep/wake.json: $(CORNERS:%=$(B)/sleep/wake_4_%.json)
 	$(PY) -m afcml.sleepsim merge $^ --out $@ || true
 $(B)/sleep/wake_1.json: $(CORNERS:%=$(B)/sleep/wake_1_%.json)

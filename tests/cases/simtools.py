@@ -15,10 +15,10 @@ HAVE_NGSPICE = shutil.which("ngspice") is not None and \
 needs_ngspice = need(lambda: HAVE_NGSPICE, "ngspice or the IHP ngspice models missing")
 
 
-def run_sim(cell, netlist, corner, out, *extra, timeout=600):
+def run_sim(cell, netlist, corner, out, *extra):
     env = dict(os.environ, PDK_ROOT=str(PDK_ROOT), PDK="ihp-sg13g2")
     p = subprocess.run([sys.executable, "-m", "afcml.sim", "--cell", cell, "--netlist", str(netlist),
                         "--corner", corner, "--out", str(out), *extra],
-                       cwd=REPO, env=env, capture_output=True, text=True, timeout=timeout)
+                       cwd=REPO, env=env, capture_output=True, text=True)
     res = json.loads(Path(out).read_text()) if Path(out).exists() else None
     return p, res

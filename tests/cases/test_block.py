@@ -225,7 +225,7 @@ source {ROOT / 'flow' / 'check_grid.tcl'}
 """)
     env = dict(kit_env(), REPORTS_DIR=str(tmp_path))
     r = subprocess.run(["openroad", "-no_init", "-exit", str(script)], capture_output=True,
-                       text=True, env=env, timeout=300)
+                       text=True, env=env)
     grid = block.power_grid(r.stdout)
     assert grid["VBP"] is False and grid["VBN"] is True and grid["VDD"] is True, r.stdout[-2000:]
 

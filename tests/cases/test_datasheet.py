@@ -222,13 +222,13 @@ def test_liberty_errors_name_the_line(damage, where):
 
 
 def test_failed_run_is_shown_not_invented(env):
-    """A bench that stopped (ngspice timeout) writes pass false and its error: the sheet says so."""
+    """A bench that stopped (ngspice gave up) writes pass false and its error: the sheet says so."""
     (env["rec"] / "sim" / "afcml_div2_1_slow.json").write_text(json.dumps(
-        {"cell": "afcml_div2_1", "corner": "slow", "pass": False, "error": "ngspice timed out after 1800 s"}))
+        {"cell": "afcml_div2_1", "corner": "slow", "pass": False, "error": "ngspice failed (rc 1): timestep too small"}))
     r = gen(env)
     assert r.returncode == 0, r.stderr
     div2 = (env["out"] / "afcml_div2.md").read_text()
-    assert "| simulation verdict | pass | FAIL: ngspice timed out after 1800 s |" in div2
+    assert "| simulation verdict | pass | FAIL: ngspice failed (rc 1): timestep too small |" in div2
     assert "| max toggle rate (GHz) | 14.2 | not measured (run failed) |" in div2
     assert "| [afcml_div2_1](afcml_div2.md) | 2362.3 | 0.344 | 1262 | 47.3 | run failed" \
         in (env["out"] / "README.md").read_text()

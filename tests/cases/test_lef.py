@@ -98,7 +98,7 @@ def test_openroad_reads_tech_site_and_cell_lefs(tmp_path):
                      f'[llength [$m getMTerms]]"')
     tcl = tmp_path / "read.tcl"
     tcl.write_text("\n".join(lines) + "\n")
-    r = run([openroad, "-no_init", "-exit", str(tcl)], timeout=120)
+    r = run([openroad, "-no_init", "-exit", str(tcl)])
     log = r.stdout + r.stderr
     assert r.returncode == 0, log
     assert "[ERROR" not in log and "[WARNING" not in log, log

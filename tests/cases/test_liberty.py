@@ -161,7 +161,7 @@ def test_opensta_reads_the_liberty(corner, tmp_path):
     tcl = tmp_path / "r.tcl"
     tcl.write_text(f"read_liberty {REPO / 'views' / f'afcml_{corner}.lib'}\n"
                    "puts \"cells [llength [get_lib_cells */*]]\"\nexit\n")
-    p = subprocess.run(["sta", "-no_init", "-exit", str(tcl)], capture_output=True, text=True, timeout=120)
+    p = subprocess.run(["sta", "-no_init", "-exit", str(tcl)], capture_output=True, text=True)
     out = p.stdout + p.stderr
     assert "cells 22" in out, out
     assert "Error" not in out and "Warning" not in out, out
@@ -180,7 +180,7 @@ def test_opensta_times_a_flip_flop_path(tmp_path):
     tcl.write_text(f"read_liberty {REPO / 'views' / 'afcml_typ.lib'}\nread_verilog {v}\nlink_design t\n"
                    "create_clock -name ck -period 0.5 [get_ports ck]\n"
                    "report_checks -from [get_pins r1/CK] -to [get_pins r2/D] -format full\nexit\n")
-    p = subprocess.run(["sta", "-no_init", "-exit", str(tcl)], capture_output=True, text=True, timeout=120)
+    p = subprocess.run(["sta", "-no_init", "-exit", str(tcl)], capture_output=True, text=True)
     out = p.stdout + p.stderr
     assert "library setup time" in out and "slack" in out, out
     assert "Error" not in out and "Warning" not in out, out

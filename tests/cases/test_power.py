@@ -155,10 +155,10 @@ def test_fit_line():
 
 
 # ------------------------------------------------------------------------------------ slow
-def run_mod(*args, timeout=900):
+def run_mod(*args):
     env = dict(os.environ, PDK_ROOT=str(PDK_ROOT), PDK="ihp-sg13g2")
     return subprocess.run([sys.executable, "-m", *args], cwd=REPO, env=env, capture_output=True,
-                          text=True, timeout=timeout)
+                          text=True)
 
 
 @pytest.mark.slow

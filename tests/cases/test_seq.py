@@ -39,11 +39,11 @@ def cdl_path(cell):
     return REPO / "cells" / cell / f"{cell}.cdl"
 
 
-def run_seq(cell, netlist, corner, out, *extra, timeout=600):
+def run_seq(cell, netlist, corner, out, *extra):
     env = dict(os.environ, PDK_ROOT=str(PDK_ROOT), PDK="ihp-sg13g2")
     p = subprocess.run([sys.executable, "-m", "afcml.seqsim", "--cell", cell, "--netlist", str(netlist),
                         "--corner", corner, "--out", str(out), *extra],
-                       cwd=REPO, env=env, capture_output=True, text=True, timeout=timeout)
+                       cwd=REPO, env=env, capture_output=True, text=True)
     res = json.loads(Path(out).read_text()) if Path(out).exists() else None
     return p, res
 

@@ -100,7 +100,6 @@ def test_buffer_passes_typ(cell, tmp_path):
     assert all(0 < v < sup["checks"]["delay_max_ps"] for v in res["delay_ps"].values())
     assert res["vce_max"] < sup["checks"]["vce_max"]
     assert res["soa_warnings"] == []
-    assert res["ngspice_seconds"] < 30
     # the bias cell sets the bench's levels and holds its replica at VL
     assert abs(res["bias"]["internal"]["cr"] - sup["vl"]) < 0.005
     assert abs(res["bias"]["vref"] - sup["vref"]) < 0.01

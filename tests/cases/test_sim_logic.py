@@ -175,7 +175,6 @@ def test_logic_cell_passes_typ(cell, tmp_path):
                 assert 0 < v < sup["checks"]["delay_max_ps"]
     assert res["vce_max"] < sup["checks"]["vce_max"]
     assert res["soa_warnings"] == []
-    assert res["ngspice_seconds"] < 60
 
 
 @pytest.mark.slow

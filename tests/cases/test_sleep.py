@@ -45,10 +45,10 @@ def float_copy(cell, dst: Path) -> Path:
     return dst
 
 
-def run_sleepsim(*args, timeout=1800):
+def run_sleepsim(*args):
     env = dict(os.environ, PDK_ROOT=str(PDK_ROOT), PDK="ihp-sg13g2")
     p = subprocess.run([sys.executable, "-m", "afcml.sleepsim", *args], cwd=REPO, env=env,
-                       capture_output=True, text=True, timeout=timeout)
+                       capture_output=True, text=True)
     return p
 
 

@@ -233,6 +233,21 @@ def test_a_cell_counts_when_it_routes_in_the_block(tmp_path):
     assert row_of(res, "ring.sleep_1")["met"]
 
 
+@pytest.mark.parametrize("line", (Path(__file__).parent / "planted_limits.txt").read_text().splitlines())
+def test_a_limit_in_seconds_is_listed(tmp_path, line):
+    """The committed row dev.count_limits on a tree with one limit in seconds planted (the lines
+    live in planted_limits.txt, which the row does not scan)."""
+    row = next(r for r in unmet.load_table(unmet.BRIEF) if r["id"] == "dev.count_limits")
+    (tmp_path / "afcml").mkdir()
+    bench = tmp_path / "afcml" / "bench.py"
+    bench.write_text("def run(deck):\n    return run_ngspice(deck, work)\n")
+    ctx = unmet.Ctx(repo=tmp_path, build=tmp_path / "build", cells=[], corners=["typ"],
+                    junit=tmp_path / "none.xml", shared=tmp_path)
+    assert unmet.check_file_lacks(ctx, row)[0] == []
+    bench.write_text(f"def run(deck):\n{line}\n")
+    assert unmet.check_file_lacks(ctx, row)[0] == [f"afcml/bench.py:2: {line.strip()}"]
+
+
 def test_strict_refuses_while_a_row_is_unmet(tmp_path):
     p, _ = run_unmet(tmp_path, "rows:\n- {id: a, brief: x, check: none, why: not built}\n", tmp_path / "b", "--strict")
     assert p.returncode == 1 and "refused: the list holds 1 rows" in p.stderr

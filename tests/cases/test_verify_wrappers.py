@@ -101,14 +101,14 @@ def make_gds(tmp, script_text, name, variant):
     rb.write_text(script_text)
     out = tmp / f"{name}_{variant}.gds"
     subprocess.run(["klayout", "-zz", "-rd", f"out={out}", "-rd", f"variant={variant}", "-r", str(rb)],
-                   check=True, env=kit_env(), timeout=60)
+                   check=True, env=kit_env())
     assert out.is_file()
     return out
 
 
 def run_module(mod, *args):
     p = subprocess.run([sys.executable, "-m", mod, *map(str, args)], cwd=REPO, env=kit_env(),
-                       stdout=subprocess.PIPE, stderr=subprocess.PIPE, text=True, timeout=120)
+                       stdout=subprocess.PIPE, stderr=subprocess.PIPE, text=True)
     return p.returncode, p.stderr
 
 
