@@ -2,7 +2,7 @@
 
     python -m afcml.block params --rules build/kit/rules.json --out build/block/params.tcl
     python -m afcml.block stublib --cells "afcml_dff_1 ..." --out build/block/afcml_stub.lib
-    python -m afcml.block abstract --lef cells/C/C.lef --window 2.88 --supply-pins "VBN VBP VREF" --out X.lef
+    python -m afcml.block abstract --lef cells/C/C.lef --window 2.88 --out X.lef
     python -m afcml.block report --def D --route-log L --drc D.json --lvs L.json --sta-log S.log --rules flow/rules.json --out R.json
 
 params: the numbers flow/*.tcl use (row height, Metal3 track centres, track and rail widths),
@@ -85,13 +85,14 @@ def _rect(r, indent="      "):
     return f"{indent}RECT {r[0]:.3f} {r[1]:.3f} {r[2]:.3f} {r[3]:.3f} ;"
 
 
-def abstract(lef_text, window, supply_pins=(), blocked=("Metal1", "Metal2")):
+def abstract(lef_text, window, blocked=("Metal1", "Metal2")):
     """The cell's LEF as the block router sees it, more conservative than the exact abstract
     (no route can come closer to the cell's metal than with the exact one):
       - OBS on the `blocked` layers is one rectangle over the whole cell;
-      - a signal pin (not one of `supply_pins`, which the flow joins to its special nets)
-        longer than `window` (um) keeps a central window as pin, the rest of
-        its metal becomes OBS (same net inside the cell; the route lands in the window).
+      - a signal or clock pin (USE SIGNAL / CLOCK: the bias pins that the flow joins to its
+        special nets are USE POWER and keep their full-width tracks) longer than `window` (um)
+        keeps a central window as pin, the rest of its metal becomes OBS (same net inside the
+        cell; the route lands in the window).
     Why: the detailed router's pin-access search runs its DRC engine over every OBS shape for
     each pair of candidate access points; hundreds of Metal1/Metal2 shapes and Metal3 pins up
     to 350 um long (hundreds of candidates each) kept it busy for over 15 minutes."""
@@ -103,7 +104,7 @@ def abstract(lef_text, window, supply_pins=(), blocked=("Metal1", "Metal2")):
 
     def cut(pm):
         pin = pm.group(0)
-        if pm.group(1) in supply_pins or not re.search(r"USE (SIGNAL|CLOCK) ;", pin) or "LAYER Metal3 ;" not in pin:
+        if not re.search(r"USE (SIGNAL|CLOCK) ;", pin) or "LAYER Metal3 ;" not in pin:
             return pin
         rm = re.search(r"RECT ([-0-9.]+) ([-0-9.]+) ([-0-9.]+) ([-0-9.]+) ;", pin)
         keep, rest = _pin_window(tuple(float(v) for v in rm.groups()), window)
@@ -228,7 +229,6 @@ def main(argv=None):
     p = sub.add_parser("abstract")
     p.add_argument("--lef", required=True)
     p.add_argument("--window", type=float, required=True, help="longest pin kept (um)")
-    p.add_argument("--supply-pins", default="", help="pins the flow makes supply pins")
     p.add_argument("--out", required=True)
     p = sub.add_parser("report")
     p.add_argument("--def", dest="def_path", required=True)
@@ -244,7 +244,7 @@ def main(argv=None):
     elif a.cmd == "stublib":
         write(a.out, stublib(a.cells.split()))
     elif a.cmd == "abstract":
-        write(a.out, abstract(open(a.lef).read(), a.window, a.supply_pins.split()))
+        write(a.out, abstract(open(a.lef).read(), a.window))
     elif a.cmd == "report":
         rep = report(a.def_path, a.route_log, a.drc, a.lvs, a.sta_log)
         rep["gate"] = gate(rep, json.load(open(a.rules)))

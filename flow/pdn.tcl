@@ -5,21 +5,13 @@
 # VBP / VBN stripes run over the block rows only: the top row's bias cell drives VBP_I /
 # VBN_I on its tracks at the same heights (routed to the sleep driver as ordinary nets).
 # SLEEP is an ordinary signal: the logic cells' SLEEP track is a pass-through, not a pin.
+# The cells' LEF says which bias pins are on these nets: USE POWER (the logic and sequential
+# cells' VBN / VBP / VREF, the bias cell's VREF, the sleep driver's VBP / VBN outputs); the bias
+# cell's VBP / VBN and the driver's VBP_I / VBN_I are USE SIGNAL (cell.yaml use bias_signal).
 source $::env(AFCML_PARAMS)
 set block [ord::get_db_block]
 set bias_nets {VBN VBP VREF}
 
-# the bias pins of the cells on those nets are supply pins to the router, as the nets are
-foreach lib [[ord::get_db] getLibs] {
-  foreach master [$lib getMasters] {
-    foreach mterm [$master getMTerms] {
-      set pin [$mterm getName]
-      if { [lsearch $bias_nets $pin] < 0 } continue
-      if { [$master getName] eq "afcml_bias" && $pin ne "VREF" } continue
-      $mterm setSigType POWER
-    }
-  }
-}
 foreach name $bias_nets {
   set net [$block findNet $name]
   $net setSpecial

@@ -6,7 +6,8 @@ BLK_RES    := $(BLK)/orfs/results/ihp-sg13g2/afcml_block/base
 BLK_LOG    := $(BLK)/orfs/logs/ihp-sg13g2/afcml_block/base
 BLK_CELLS  := $(sort $(shell grep -o '^ *afcml_[a-z0-9_]* ' flow/afcml_block.v))
 BLK_STUB   := $(filter-out $(LOGIC) $(SEQ),$(BLK_CELLS))
-# longest signal pin the router sees (sites), and the pins the flow joins to its bias nets
+# longest signal pin the router sees (sites); bias pins on the block's bias nets are USE POWER
+# in the LEF and keep their tracks (afcml/block.py abstract)
 BLK_WINDOW := 6
 BLK_LEFS   := $(BLK_CELLS:%=$(BLK)/lef/%.lef)
 .PHONY: block
@@ -20,8 +21,7 @@ $(BLK)/afcml_stub.lib: flow/afcml_block.v afcml/block.py mk/block.mk $(foreach c
 define BLK_LEF_RULE
 $(BLK)/lef/$(1).lef: cells/$(1)/$(1).lef tech/template.yaml afcml/block.py | .venv/ok
 	$$(PY) -m afcml.block abstract --lef $$< --out $$@ \
-	  --window $$$$($$(PY) -c "import yaml; print($$(BLK_WINDOW) * yaml.safe_load(open('tech/template.yaml'))['site']['width_grid_um'])") \
-	  --supply-pins "$(if $(filter afcml_bias,$(1)),VREF,VBN VBP VREF)"
+	  --window $$$$($$(PY) -c "import yaml; print($$(BLK_WINDOW) * yaml.safe_load(open('tech/template.yaml'))['site']['width_grid_um'])")
 endef
 $(foreach c,$(BLK_CELLS),$(eval $(call BLK_LEF_RULE,$(c))))
 $(BLK)/afcml_block.cdl: flow/afcml_block.v $(foreach c,$(BLK_CELLS),cells/$(c)/$(c).cdl) afcml/vlog2cdl.py | .venv/ok

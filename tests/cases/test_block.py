@@ -97,17 +97,35 @@ def test_convert_cli_writes_nothing_on_error(tmp_path):
 # ---- routing abstract, parameters, stub Liberty -------------------------------------------------
 def test_abstract_windows_long_signal_pins_and_blocks_low_metal():
     lef = (ROOT / "cells" / "afcml_fa_4" / "afcml_fa_4.lef").read_text()
-    out = block.abstract(lef, 2.88, ["VBN", "VBP", "VREF"])
+    out = block.abstract(lef, 2.88)
     pin_a = re.search(r"PIN A\n.*?RECT (\S+) \S+ (\S+) \S+ ;", out, re.S)
     assert abs(float(pin_a.group(2)) - float(pin_a.group(1)) - 2.88) < 1e-6
     orig = re.search(r"PIN A\n.*?RECT (\S+) (\S+) (\S+) (\S+) ;", lef, re.S).groups()
     # the cut-off ends of pin A are OBS on Metal3, on the pin's own y
     assert f"RECT {orig[0]} {orig[1]} {pin_a.group(1)} {orig[3]} ;" in out.split("  OBS")[1]
-    # supply pins keep their full-width tracks
+    # the bias pins on the block's special nets (USE POWER in the LEF) keep their full-width tracks
     assert re.search(r"PIN VBN\n.*?RECT 0\.000 0\.530 352\.320 0\.730", out, re.S)
     obs = out.split("  OBS")[1]
     assert "LAYER Metal1 ;\n      RECT 0.000 0.000 352.320 11.340 ;\n    LAYER Metal2" in obs
     assert obs.count("RECT") < lef.split("  OBS")[1].count("RECT")
+
+
+def pin_rect(lef, pin):
+    return [float(v) for v in re.search(rf"PIN {pin}\n.*?RECT (\S+) (\S+) (\S+) (\S+) ;", lef, re.S).groups()]
+
+
+def test_abstract_windows_routed_bias_pins_only():
+    """The bias cell's VBP / VBN (USE SIGNAL: routed to the sleep driver) get a window; its VREF
+    and the driver's VBP / VBN (USE POWER: the block's tracks) keep their full length."""
+    for cell, windowed, full in (("afcml_bias", ("VBP", "VBN"), ("VREF",)),
+                                 ("afcml_sleep_4", ("VBP_I", "VBN_I"), ("VBP", "VBN"))):
+        lef = (ROOT / "cells" / cell / f"{cell}.lef").read_text()
+        out = block.abstract(lef, 2.88)
+        for pin in windowed:
+            x0, _, x1, _ = pin_rect(out, pin)
+            assert abs(x1 - x0 - 2.88) < 1e-6, (cell, pin, x0, x1)
+        for pin in full:
+            assert pin_rect(out, pin) == pin_rect(lef, pin), (cell, pin)
 
 
 def test_params_from_template_and_rules(tmp_path):

@@ -1,6 +1,8 @@
 """LEF abstracts: regenerated from a fresh layout they equal the committed cells/CELL/CELL.lef; the
-LEF checker (afcml.lef --check) passes the real LEF and catches a damaged copy; OpenROAD reads the
-LEFs with the kit's tech LEF without an error.
+LEF checker (afcml.lef --check) passes the real LEF and catches a damaged copy (a pin off its shape,
+a missing pin, a wrong SIZE, a bias pin's USE turned back); the bias pins that the block joins to
+its special nets are USE POWER and those it routes as nets USE SIGNAL, as flow/afcml_block.v wires
+them; OpenROAD reads the LEFs with the kit's tech LEF without an error.
 
 Run: .venv/bin/python -m pytest tests/cases/test_lef.py
 """
@@ -10,6 +12,8 @@ import shutil
 import pytest
 
 from conftest import BUILD, PY, ROOT, run
+
+from afcml.lef import parse_lef
 
 CELLS = ["afcml_tap", "afcml_buf_1", "afcml_buf_4", "afcml_bias"]
 TECH_LEF = "ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef"
@@ -81,6 +85,67 @@ def test_checker_catches_missing_pin_and_wrong_size(layouts, tmp_path):
     bad.write_text(re.sub(r"SIZE (\S+) BY", lambda s: f"SIZE {float(s.group(1)) + 0.48:.3f} BY", text))
     r = run(lef_cmd(layouts["afcml_buf_1"], "afcml_buf_1", "--check", str(bad)))
     assert r.returncode == 1 and "SIZE" in r.stderr, r.stderr
+
+
+def lef_uses(cell):
+    return parse_lef((ROOT / "cells" / cell / f"{cell}.lef").read_text())["use"]
+
+
+def test_logic_cell_bias_pins_are_power_and_signals_signal():
+    use = lef_uses("afcml_buf_1")
+    assert {p: use[p] for p in ("VBP", "VBN", "VREF")} == dict.fromkeys(("VBP", "VBN", "VREF"), "POWER")
+    assert use["A"] == use["Y"] == use["YB"] == "SIGNAL"
+    assert use["VDD"] == "POWER" and use["VSS"] == "GROUND"
+
+
+def test_bias_cell_and_sleep_driver_routed_bias_pins_stay_signal():
+    bias, drv = lef_uses("afcml_bias"), lef_uses("afcml_sleep_4")
+    assert bias["VBP"] == bias["VBN"] == "SIGNAL" and bias["VREF"] == "POWER"
+    assert drv["VBP"] == drv["VBN"] == "POWER" and drv["VBP_I"] == drv["VBN_I"] == "SIGNAL"
+
+
+def test_bias_pin_use_follows_the_block_wiring():
+    """Every pin that flow/afcml_block.v connects to a net flow/pdn.tcl lays as a special bias net
+    is USE POWER in its cell's LEF; every other bias pin (on VBP_I / VBN_I) is USE SIGNAL."""
+    special = {"VBN", "VBP", "VREF"}
+    text = (ROOT / "flow" / "afcml_block.v").read_text()
+    seen = set()
+    for cell, body in re.findall(r"^\s*(afcml_\w+) \w+ \((.*?)\);", text, re.M | re.S):
+        use = lef_uses(cell)
+        for pin, net in re.findall(r"\.(\w+)\((\w+)\)", body):
+            if net in special:
+                assert use[pin] == "POWER", f"{cell}.{pin} on {net} is USE {use[pin]}"
+                seen.add((cell, pin))
+            elif net in ("VBP_I", "VBN_I"):
+                assert use[pin] == "SIGNAL", f"{cell}.{pin} on {net} is USE {use[pin]}"
+                seen.add((cell, pin))
+    assert ("afcml_bias", "VREF") in seen and ("afcml_bias", "VBP") in seen
+    assert ("afcml_sleep_4", "VBN") in seen and ("afcml_sleep_4", "VBN_I") in seen
+
+
+@pytest.mark.parametrize("cell, pin, was, planted", [
+    ("afcml_buf_1", "VBN", "POWER", "SIGNAL"),     # a block bias pin turned back to SIGNAL
+    ("afcml_bias", "VBP", "SIGNAL", "POWER"),      # a routed bias output made a supply
+])
+def test_checker_catches_a_bias_pin_use_mismatch(layouts, tmp_path, cell, pin, was, planted):
+    text = (ROOT / "cells" / cell / f"{cell}.lef").read_text()
+    m = pin_block(text, pin)
+    assert f"    USE {was} ;" in m.group(0)
+    bad = tmp_path / "use.lef"
+    bad.write_text(text[:m.start()] + m.group(0).replace(f"USE {was} ;", f"USE {planted} ;") + text[m.end():])
+    r = run(lef_cmd(layouts[cell], cell, "--check", str(bad)))
+    assert r.returncode == 1, r.stdout + r.stderr
+    assert f"pin {pin}: USE {planted}, cell.yaml says use" in r.stderr and f"(USE {was})" in r.stderr, r.stderr
+
+
+def test_checker_catches_a_direction_mismatch(layouts, tmp_path):
+    text = (ROOT / "cells/afcml_buf_1/afcml_buf_1.lef").read_text()
+    m = pin_block(text, "Y")
+    bad = tmp_path / "dir.lef"
+    bad.write_text(text[:m.start()] + m.group(0).replace("DIRECTION OUTPUT ;", "DIRECTION INPUT ;")
+                   + text[m.end():])
+    r = run(lef_cmd(layouts["afcml_buf_1"], "afcml_buf_1", "--check", str(bad)))
+    assert r.returncode == 1 and "pin Y: DIRECTION INPUT, cell.yaml says direction output" in r.stderr, r.stderr
 
 
 def test_openroad_reads_tech_site_and_cell_lefs(tmp_path):

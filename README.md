@@ -145,7 +145,10 @@ ADDITIONAL_GDS, ADDITIONAL_TYP_LIBS, no synthesis) places and routes it on EclSi
 the bias cell alone in the top row, the tapless buffer between two taps, power channels at both
 core ends (`flow/place.tcl`); VBN, VBP, VREF are special POWER nets laid as Metal3 stripes on the
 cells' own tracks and joined on Metal4 in the channels, VBP/VBN over the block rows only
-(`flow/pdn.tcl`); SLEEP is an ordinary signal (the logic cells' SLEEP track is a pass-through).
+(`flow/pdn.tcl`); the cells' LEF writes the pins on those nets USE POWER (cell.yaml `use: bias`)
+and the bias voltages routed as ordinary nets, the bias cell's VBP/VBN into the sleep driver's
+VBP_I/VBN_I, USE SIGNAL (`use: bias_signal`), so OpenROAD's global connections and pdngen take
+them as read; SLEEP is an ordinary signal (the logic cells' SLEEP track is a pass-through).
 Nothing is resized, buffered or clock-tree-synthesised (dont_touch). The merged GDS goes through
 the kit DRC (`--no_density`) and the kit LVS (flat; the NWells are one net by their VNW labels;
 ports checked by label) against a CDL made by `afcml/vlog2cdl.py` from the same Verilog and the
