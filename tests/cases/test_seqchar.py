@@ -6,11 +6,18 @@
     switch, one that glitches back, a latch that lets a held output flip) that must fail; the
     boundary of a bisection; the deck's own verdict lines read back; ngspice: the deck's verdict
     (judge_lines) on ideal waveforms agrees with Python's, a late or wrong-way output fails;
+  * minimum pulse width, fast: a clock pulse narrower than its ramp (a triangle) and a wide one (a
+    trapezoid) cross VREF at the stated times, and the deck's clock (alter_clock, evaluated here)
+    is the same PWL; the pulse criterion on synthetic outputs just inside and just past each of
+    its limits (one crossing, direction, 1.1 x the reference delay, dV/4 at the window's end);
+    the divider's expected edge is the complement of Q before it; the table takes the wider
+    capture and no value from a search with a problem;
   * build (after `make`): every sequential cell at both corners characterised without problems,
     the deck's verdicts agree with Python's re-judging, setup + hold > 0 (a capture window exists)
-    and the clock-to-Q tables grow with the load.
+    and the clock-to-Q tables grow with the load; afcml_dff_1's record has both pulse widths.
 """
 import json
+import re
 import sys
 from pathlib import Path
 
@@ -141,6 +148,192 @@ def test_pwl_levels_and_order():
     assert ts[2] - ts[1] == pytest.approx(sc.ramp_s(60.0))
 
 
+# ------------------------------------------------------------------------------ pulse width
+def pwl_points(text):
+    vals = [float(x) for x in text[4:-1].split()]
+    return vals[0::2], vals[1::2]
+
+
+@pytest.mark.parametrize("w_ps, full", [(30.0, False), (120.0, False), (260.0, True)])
+def test_pulse_pwl_crosses_vref_at_stated_times(w_ps, full):
+    """120 ps transition (200 ps ramp): 30 and 120 ps pulses are triangles short of VDD, 260 ps
+    a trapezoid; each crosses VREF exactly at its two stated times, with the ramp's slope."""
+    slew, t_r = 120.0, 1e-9
+    ts, vs = pwl_points(sc.pwl([t_r, t_r + w_ps * 1e-12], slew, VDD - DV, VDD, 0, 3e-9))
+    assert ts == sorted(ts)
+    cr = sc.crossings(ts, vs, VREF, 0.0, 3e-9)
+    assert [up for _, up in cr] == [True, False]
+    assert cr[0][0] == pytest.approx(t_r, abs=1e-16) and cr[1][0] == pytest.approx(t_r + w_ps * 1e-12, abs=1e-16)
+    top = max(vs)
+    if full:
+        assert top == pytest.approx(VDD) and len(ts) == 6
+    else:
+        # the apex: half the pulse up the ramp's slope (dV over the ramp), below VDD
+        assert len(ts) == 5 and top < VDD
+        assert top == pytest.approx(VREF + DV * (w_ps / 2) / (sc.ramp_s(slew) * 1e12), abs=1e-9)
+    slopes = {round(abs(v1 - v0) / (t1 - t0) * 1e-9, 6)
+              for t0, v0, t1, v1 in zip(ts, vs, ts[1:], vs[1:]) if v1 != v0}
+    assert slopes == {round(DV / sc.ramp_s(slew) * 1e-9, 6)}
+
+
+def deck_clock(s, w_ps):
+    """The PWL points alter_clock gives ngspice for short phases of w_ps, evaluated in Python."""
+    env = {}
+    lines = sc.alter_clock(s, VDD - DV, VDD)
+    for ln in lines[:-1]:
+        name, expr = ln[4:].split(" = ", 1)
+        expr = re.sub(r"\$m_\w+", repr(w_ps), expr).replace(" gt ", " > ")
+        env[name] = float(eval(expr, {}, env))
+    body = re.search(r"\[ (.*) \]", lines[-1]).group(1).split()
+    vals = [env[x[2:]] if x.startswith("$&") else float(x) for x in body]
+    return vals[0::2], vals[1::2]
+
+
+@pytest.mark.parametrize("test", ["high", "low"])
+@pytest.mark.parametrize("slew", sc.CONS_SLEWS_PS)
+@pytest.mark.parametrize("w_ps", [sc.PULSE_PS[0], 57.0, sc.PULSE_PS[1]])
+def test_deck_clock_is_the_pwl(test, slew, w_ps):
+    s = sc.Pulse("x", test, 0, slew, "dff")
+    ts, vs = deck_clock(s, w_ps)
+    ref_t, ref_v = pwl_points(sc.pwl(sc.pulse_clock(test, "dff", (w_ps * 1e-12,) * 2), slew, VDD - DV, VDD, 0,
+                                     sc.PULSE_T_STOP))
+    # the same waveform (below the ramp the deck's third point lies on the way back, pwl draws the
+    # apex alone), to the 5 digits of pwl's times: 0.05 ps on the 10 ps ramp's 21 mV / ps
+    for t in [k * 1e-12 for k in range(0, int(sc.PULSE_T_STOP * 1e12))]:
+        assert sc.value_at(ts, vs, t) == pytest.approx(sc.value_at(ref_t, ref_v, t), abs=1.1e-3), (t, test, slew)
+    assert all(b > a for a, b in zip(ts, ts[1:]))             # ngspice warns at a repeated time
+    want = sc.pulse_clock(test, "dff", (w_ps * 1e-12,) * 2)
+    got = [t for t, _ in sc.crossings(ts, vs, VREF, 0.0, sc.PULSE_T_STOP)]
+    assert got == pytest.approx(want, abs=1e-16)
+
+
+@pytest.mark.parametrize("test", ["high", "low"])
+@pytest.mark.parametrize("kind", ["latch", "dff", "div2"])
+def test_pulse_stimulus(test, kind):
+    """Every phase but the short ones at least PULSE_LONG at the widest pulse, the short phase
+    of the test's polarity ending (low) or starting (high) at the capturing rising edge, D away
+    from every clock ramp and set before each capture as the capture expects."""
+    w = sc.PULSE_PS[1] * 1e-12
+    pl = sc.pulse_plan(test, kind)
+    edges = sc.pulse_clock(test, kind, (w, w))
+    levels = [1 - k % 2 for k in range(len(edges))]          # level after each toggle (from low)
+    for j, tc in enumerate(pl["caps"]):
+        i = edges.index(tc)
+        assert levels[i] == 1                                 # a rising crossing
+        other = edges[i + 1] if test == "high" else edges[i - 1]
+        assert abs(other - tc) == pytest.approx(w)
+    gaps = [b - a for a, b in zip(edges, edges[1:])]
+    assert sorted(gaps)[2] >= sc.PULSE_LONG - 1e-15 and pl["t_stop"] - edges[-1] >= sc.PULSE_LONG - 1e-15
+    r = sc.ramp_s(max(sc.CONS_SLEWS_PS))
+    for t in pl["d"]:
+        assert min(abs(t - e) for e in edges) > r / 2 + sc.ramp_s(sc.PULSE_D_SLEW_PS) / 2
+    if kind == "div2":
+        assert pl["d"] == [] and len(edges) == (6 if test == "high" else 5)     # no recovery pulse
+        return
+    # D before capture j: 1 then 0; the recovery pulse between the captures sees D = 1
+    d = pl["d"]
+    assert d[0] < pl["caps"][0] < d[1] < pl["caps"][1]
+    rec = [e for e in edges if pl["caps"][0] < e < d[1] and e not in (pl["caps"][0] + w,)]
+    assert len(rec) == 2
+    for s in (sc.Pulse("x", test, j, 120.0, kind) for j in range(2)):
+        assert s.t_end < pl["t_stop"] and s.t_end - s.t_cap >= sc.PULSE_LONG - r / 2 - 1e-15
+
+
+def pulse(kind="dff", j=0, test="high"):
+    return sc.Pulse("x", test, j, 10.0, kind)
+
+
+def out(t, edges, v0):
+    """An output from level v0 through VREF at each time in edges, alternately (ramps of `level`)."""
+    v, up = [VDD if v0 else VDD - DV] * len(t), not v0
+    for te in edges:
+        v = [a if x < te - 20e-12 else b for x, a, b in zip(t, v, level(t, te, up))]
+        up = not up
+    return v
+
+
+def ptimes():
+    return [k * 1e-12 for k in range(0, int(sc.PULSE_T_STOP * 1e12))]
+
+
+REFS = {True: 50e-12, False: 50e-12}
+
+
+def test_pulse_capture_delay_limit():
+    t, s = ptimes(), pulse()
+    ok, d = sc.pulse_capture(t, out(t, [s.t_cap + 50e-12], 0), s, None, SUP)
+    assert ok and d == pytest.approx(50e-12, abs=1e-13)
+    # 1.1 x the reference delay, just inside and just past
+    assert sc.pulse_capture(t, out(t, [s.t_cap + 54.8e-12], 0), s, REFS, SUP)[0]
+    assert not sc.pulse_capture(t, out(t, [s.t_cap + 55.2e-12], 0), s, REFS, SUP)[0]
+    # the reference of the same Q edge counts
+    assert not sc.pulse_capture(t, out(t, [s.t_cap + 54.8e-12], 0), s, {True: 40e-12, False: 60e-12}, SUP)[0]
+
+
+def test_pulse_capture_once_and_direction():
+    t, s = ptimes(), pulse()
+    assert not sc.pulse_capture(t, [VDD - DV] * len(t), s, REFS, SUP)[0]                       # no capture
+    assert not sc.pulse_capture(t, out(t, [s.t_cap + 50e-12, s.t_cap + 200e-12], 0), s, REFS, SUP)[0]  # and back
+    assert not sc.pulse_capture(t, out(t, [s.t_cap + 50e-12], 1), s, REFS, SUP)[0]             # wrong way
+    s1 = pulse(j=1)                                                                             # Q to 0
+    assert sc.pulse_capture(t, out(t, [s1.t_cap + 50e-12], 1), s1, REFS, SUP)[0]
+    assert not sc.pulse_capture(t, out(t, [s1.t_cap + 50e-12], 0), s1, REFS, SUP)[0]
+    # a crossing before the window does not count (Q had moved already); one back just inside the
+    # window's end does
+    assert not sc.pulse_capture(t, out(t, [s.t_cap - 100e-12], 0), s, REFS, SUP)[0]
+    assert not sc.pulse_capture(t, out(t, [s.t_cap + 50e-12, s.t_end - 5e-12], 0), s, REFS, SUP)[0]
+
+
+@pytest.mark.parametrize("margin, ok", [(+2e-3, True), (-2e-3, False)])
+def test_pulse_capture_end_level(margin, ok):
+    """Q crosses once, on time, but settles at VREF + dV/4 +- 2 mV at the window's end."""
+    t, s = ptimes(), pulse()
+    top = VREF + DV / 4 + margin
+    v = [VDD - DV if x < s.t_cap + 30e-12 else
+         min(top, VDD - DV + (x - s.t_cap - 30e-12) / 40e-12 * DV) for x in t]
+    got = sc.pulse_capture(t, v, s, REFS, SUP)
+    assert got[0] is ok and got[1] is not None
+
+
+def test_pulse_capture_div2_expects_the_complement():
+    t = ptimes()
+    s = pulse("div2", 0)
+    assert sc.pulse_capture(t, out(t, [s.t_cap + 50e-12], 0), s, REFS, SUP)[0]         # 0 -> 1
+    assert sc.pulse_capture(t, out(t, [s.t_cap + 50e-12], 1), s, REFS, SUP)[0]         # 1 -> 0 too
+    assert not sc.pulse_capture(t, [VDD] * len(t), s, REFS, SUP)[0]                    # no toggle
+    # the falling edge is held to the falling reference
+    assert not sc.pulse_capture(t, out(t, [s.t_cap + 50e-12], 1), s, {True: 50e-12, False: 40e-12}, SUP)[0]
+
+
+def test_pulse_boundary_and_table():
+    rows = [(4.0, False), (36.0, False), (68.0, True), (132.0, True), (260.0, True)]
+    assert sc.boundary(rows, "width") == (36.0, 68.0, None)
+    assert sc.boundary([(4.0, True), (260.0, True)], "width")[2].startswith("every tested width down to 4 ps")
+    assert sc.boundary([(4.0, False), (260.0, False)], "width")[2] == "the largest width does not pass"
+    ps = [sc.Pulse("ph0", "high", j, 10.0, "dff") for j in range(2)] + \
+         [sc.Pulse("ph1", "high", j, 120.0, "dff") for j in range(2)]
+    f = {"value_ps": 57.0, "problem": None}
+    found = {"ph0_0": f, "ph0_1": {**f, "value_ps": 61.0}, "ph1_0": f,
+             "ph1_1": {"value_ps": 4.0, "problem": "every tested width down to 4 ps passes (at the range's end)"}}
+    tab, probs = sc.pulse_table(ps, found)
+    assert tab == {"high": {"10.0": 0.061, "120.0": None}}
+    assert len(probs) == 1 and "capture 1 at clock 120 ps" in probs[0]
+
+
+def test_pulse_check_refuses_what_it_cannot_judge(tmp_path):
+    """pulse_check stops before ngspice on a test the cell has not, or a width past the long phases."""
+    from afcml.sim import SimError
+
+    def cell(name):
+        return sc.Cell(name, REPO / "cells" / name / f"{name}.cdl", REPO / "cells" / "afcml_bias" / "afcml_bias.cdl",
+                       "typ", SUP)
+    with pytest.raises(SimError, match="no pulse test low"):
+        sc.pulse_check(cell("afcml_latch_1"), {"low": {"10.0": 0.05}}, tmp_path)
+    with pytest.raises(SimError, match="outside"):
+        sc.pulse_check(cell("afcml_dff_1"), {"high": {"10.0": 0.5}}, tmp_path)
+    assert not list(tmp_path.iterdir())
+
+
 # ------------------------------------------------------------------------------ after `make`
 needs_char = need_files(*[BUILD / "lib" / f"{c}_{k}.json" for c in SEQ for k in ("typ", "slow")])
 
@@ -193,6 +386,16 @@ def test_deck_verdicts_match_python(tmp_path):
     hold = sc.Search("x", "hold", 0, (10.0, 10.0), "latch")       # holds 1 after the closing edge B
     assert not deck_verdict(tmp_path, hold, t_b + 30e-12, False, 1.0, "flips")
     assert deck_verdict(tmp_path, hold, t_b - 300e-12, True, 1.0, "holds")
+
+
+@need_files(BUILD / "lib" / "afcml_dff_1_typ.json")
+def test_dff_record_has_pulse_widths():
+    r = json.loads((BUILD / "lib" / "afcml_dff_1_typ.json").read_text())
+    assert "pulse" in r, "no minimum pulse width in the record (characterised before the pulse bench?)"
+    for test in ("high", "low"):
+        got = r["pulse"][test]
+        assert set(got) == {str(x) for x in sc.CONS_SLEWS_PS}
+        assert all(v is not None and v > 0 for v in got.values()), (test, got)
 
 
 @pytest.mark.parametrize("cell, ins", [("afcml_dff_1", ["D", "CK"]), ("afcml_div2_4", ["CK"])])
