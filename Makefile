@@ -19,7 +19,7 @@ B       := build
 include mk/seqlib.mk
 
 .SECONDARY:
-.PHONY: all venv rules cells drc lvs pex sim gates records test unmet release clean help lef array qa views verilog liberty libs
+.PHONY: all venv rules cells drc lvs pex sim gates records test unmet release clean help lef array qa views verilog liberty libs libuse
 
 help:                                          ## list the targets
 	@grep -hE '^[a-z]+:.*##' Makefile mk/*.mk | sed 's/:.*##/\t/'
@@ -159,7 +159,9 @@ $(B)/lib/$(1)_$(2).json: $(B)/pex/$(1).spice $(B)/pex/afcml_bias.spice afcml/lib
 	$(PY) -m afcml.liberty char --cell $(1) --netlist $$< --bias $(B)/pex/afcml_bias.spice --corner $(2) --out $$@ || true
 endef
 $(foreach c,$(LOGIC),$(foreach k,$(CORNERS),$(eval $(call LIB_RULE,$(c),$(k)))))
-$(B)/views/afcml_%.lib: $(foreach c,$(LIBCELLS),$(B)/lib/$(c)_%.json) $(SLEEP_LEAK)
+# the voltage_map takes afcml_bias's operating point, the dividers' min_period their toggle rate
+$(B)/views/afcml_%.lib: $(foreach c,$(LIBCELLS),$(B)/lib/$(c)_%.json) $(SLEEP_LEAK) \
+                        $(foreach c,afcml_bias $(filter afcml_div2_%,$(SEQ)),$(B)/sim/$(c)_%.json)
 	@mkdir -p $(@D)
 	$(PY) -m afcml.liberty write --build $(B) --cells "$(LIBCELLS)" --corner $* --leak $(SLEEP_LEAK) --out $@
 # The committed file must equal the one written from this run's characterisation, byte for byte
@@ -168,7 +170,7 @@ $(B)/views/afcml_%.lib: $(foreach c,$(LIBCELLS),$(B)/lib/$(c)_%.json) $(SLEEP_LE
 $(B)/reports/liberty_%.json: $(B)/views/afcml_%.lib views/afcml_%.lib
 	@mkdir -p $(@D)
 	$(PY) -m afcml.liberty verify --build $(B) --cells "$(LIBCELLS)" --corner $* --lib views/afcml_$*.lib \
-	  --written $< --bias $(B)/pex/afcml_bias.spice --report $@ || true
+	  --written $< --bias $(B)/pex/afcml_bias.spice --power-cell afcml_buf_1 --pulse-cell afcml_dff_1 --report $@ || true
 # off the grid at the tables' far corner (70 ps, 5 fF): the first input's arcs of a logic cell,
 # clock-to-Q and the setup of both data edges of a flip-flop, against the interpolated committed
 # tables (a fail record is the unmet row uc4.liberty_offgrid)
@@ -177,6 +179,22 @@ $(B)/reports/liberty_offgrid_typ.json: views/afcml_typ.lib $(B)/lib/afcml_or2_1_
 	$(PY) -m afcml.liberty verify --build $(B) --cells "afcml_or2_1 afcml_dff_1" --corner typ --lib views/afcml_typ.lib \
 	  --slew 70 --load 5 --work $(B)/lib/verify_offgrid --bias $(B)/pex/afcml_bias.spice --report $@ || true
 gates: $(B)/reports/liberty_offgrid_typ.json
+# ---- views: the Liberty as a block flow reads it (afcml/libuse.py): lint against the records,
+# OpenSTA (no warning; report_power of the block's netlist = the cells' static power), yosys
+# (read_liberty -lib; synth, dfflibmap, abc -liberty on a small design of tests/cases/synth) --------
+libuse: $(foreach k,$(CORNERS),$(B)/reports/libuse_lint_$(k).json $(B)/reports/libuse_sta_$(k).json) $(B)/reports/libuse_synth.json   ## Liberty lint, OpenSTA power, yosys mapping
+$(B)/reports/libuse_lint_%.json: views/afcml_%.lib $(foreach c,$(LIBCELLS),$(B)/lib/$(c)_%.json) $(SLEEP_LEAK) afcml/libuse.py
+	@mkdir -p $(@D)
+	$(PY) -m afcml.libuse lint --lib $< --build $(B) --corner $* --cells "$(LIBCELLS)" --leak $(SLEEP_LEAK) --report $@ || true
+$(B)/reports/libuse_sta_%.json: views/afcml_%.lib $(foreach c,$(LIBCELLS),$(B)/lib/$(c)_%.json) $(B)/block/afcml_stub.lib flow/afcml_block.v flow/constraint.sdc afcml/libuse.py
+	@mkdir -p $(@D)
+	$(PY) -m afcml.libuse sta --lib $< --stub $(B)/block/afcml_stub.lib --netlist flow/afcml_block.v --top afcml_block \
+	  --sdc flow/constraint.sdc --build $(B) --corner $* --work $(B)/libuse/sta_$* --report $@ || true
+$(B)/reports/libuse_synth.json: views/afcml_typ.lib tests/cases/synth/counter4.v afcml/libuse.py
+	@mkdir -p $(@D)
+	$(PY) -m afcml.libuse synth --lib views/afcml_typ.lib --design tests/cases/synth/counter4.v --top counter4 \
+	  --work $(B)/libuse/synth --report $@ || true
+gates: libuse
 libs: $(foreach k,$(CORNERS),$(B)/views/afcml_$(k).lib)   ## characterise and rewrite the committed Liberty files (then commit them)
 	cp $^ views/
 

@@ -90,7 +90,8 @@ def char_deck(cell, bias, sup, corner, subs, spec, slews_ps, loads_ff, segs):
     ctl = [".control", "set filetype=ascii", "op",
            "let vbp0 = v(vbp)", "let vbn0 = v(vbn)", "let vref0 = v(vref)",
            'set vbp0 = "$&vbp0"', 'set vbn0 = "$&vbn0"', 'set vref0 = "$&vref0"',
-           "source char.cir", "alter VBPS dc = $vbp0", "alter VBNS dc = $vbn0", "alter VREFS dc = $vref0",
+           'echo "R bias $vbp0 $vbn0 $vref0"', "source char.cir",
+           "alter VBPS dc = $vbp0", "alter VBNS dc = $vbn0", "alter VREFS dc = $vref0",
            "op", "let pstat = -i(vdd) * " + f"{vdd}", 'echo "R op static_power $&pstat"']
     l20, l80 = lo + 0.2 * dv, lo + 0.8 * dv
     runs = []
@@ -143,6 +144,8 @@ def parse(log: str, spec, sup, slews, loads, segs) -> dict:
             continue
         if t[1] == "op":
             res["static_power_uW"] = sig(float(t[3]) * 1e6, 4)
+        elif t[1] == "bias":
+            res["bias_V"] = {n: round(float(v), 4) for n, v in zip(("VBP", "VBN", "VREF"), t[2:5])}
         elif t[1] == "cin":
             res["cin_pF"][t[2]] = sig(abs(float(t[3])) / sup["dv"] * 1e12)
         else:
@@ -206,26 +209,111 @@ def table(name: str, tab, template: str = "afcml_nldm_3x3") -> list[str]:
     return [f"        {name} ({template}) {{", f"          values ({rows});", "        }"]
 
 
+# The bias pins are supplies of the cell, not logic: afcml_bias makes them (through a sleep driver)
+# and no timing arc starts at them.  pg_type: VBP (the PMOS load gates, about 1.7 V below VDD) and
+# VREF (VDD - dV/2) are held from VDD, VBN (the tail mirror gates) from VSS; a sleep driver switches
+# VBP to VDD and VBN to VSS as a header / footer switch does an internal rail, hence internal_power /
+# internal_ground.
+PG_PINS = {"VDD": "primary_power", "VSS": "primary_ground", "VBP": "internal_power",
+           "VBN": "internal_ground", "VREF": "internal_power"}
+SLEEP_MODE = "afcml_sleep"
+
+
 def power_lines(rec: dict, sleep_uW: float) -> list[str]:
-    """Static power awake (every state: the tail currents) and asleep (bias pins as a sleep driver
-    holds them, VBP = VDD, VBN = VSS; the cell has no sleep pin of its own)."""
+    """Static power (every logic state: the tail currents) and the two power modes: awake, and
+    asleep (the bias pins as a sleep driver holds them, VBP = VDD, VBN = VSS; the cell has no sleep
+    pin of its own).  The awake group comes last: OpenSTA 3.1 ignores `mode` and takes the last
+    unconditional leakage_power group, so its report_power sees the awake (static) power."""
     p = rec["static_power_uW"]
     return [f"    cell_leakage_power : {p:g};  /* static: the tail current, every state */",
-            f'    leakage_power () {{ when : "!VBP & VBN"; value : {p:g}; }}  /* awake */',
-            f'    leakage_power () {{ when : "VBP & !VBN"; value : {sleep_uW:.4g}; }}  /* asleep */']
+            f"    mode_definition ({SLEEP_MODE}) {{",
+            "      mode_value (asleep) { }  /* VBP = VDD, VBN = VSS (sleep driver) */",
+            "      mode_value (awake) { }   /* VBP, VBN from afcml_bias */", "    }",
+            f'    leakage_power () {{ mode ({SLEEP_MODE}, "asleep"); value : {sleep_uW:.4g}; }}',
+            f'    leakage_power () {{ mode ({SLEEP_MODE}, "awake"); value : {p:g}; }}']
+
+
+def pg_pin_lines() -> list[str]:
+    return [f"    pg_pin ({n}) {{ voltage_name : {n}; pg_type : {t}; }}" for n, t in PG_PINS.items()]
+
+
+SUPPLY_REL = ["      related_power_pin : VDD;", "      related_ground_pin : VSS;"]
 
 
 def input_pins(rec: dict, clock: str | None = None) -> list[str]:
+    """Logic inputs: capacitance, the largest characterised input transition as max_transition
+    (the tables end there; a timer must not extrapolate past it), setup / hold, and on the clock
+    its minimum pulse widths and period."""
     L = []
     for i in rec["inputs"]:
-        L += [f"    pin ({i}) {{", "      direction : input;", "      input_voltage : afcml_ecl;"]
+        L += [f"    pin ({i}) {{", "      direction : input;", *SUPPLY_REL, "      input_voltage : afcml_ecl;"]
         L += ["      clock : true;"] if i == clock else []
-        L += [f"      capacitance : {rec['cin_pF'].get(i, 0):g};"]
-        L += constraint_groups(rec, i) + ["    }"]
-    for p in ("VBP", "VBN", "VREF"):
-        L += [f"    pin ({p}) {{", "      direction : input;  /* bias track (Metal3), from afcml_bias */",
-              "      capacitance : 0;", "    }"]
+        L += [f"      capacitance : {rec['cin_pF'].get(i, 0):g};",
+              f"      max_transition : {max_transition(rec, i):g};"]
+        L += constraint_groups(rec, i) + (clock_limits(rec) if i == clock else []) + ["    }"]
     return L
+
+
+def max_transition(rec: dict, pin: str) -> float:
+    """ns: the largest transition up to which every table the pin indexes is characterised (the
+    arcs from it, the setup / hold grid, the pulse widths)."""
+    tops = []
+    if pin != "D" or rec.get("type") in (None, "latch"):
+        tops.append(max(rec["slews_ps"]))
+    if rec.get("type") in ("dff", "latch") or (pin == "CK" and rec.get("pulse")):
+        tops.append(max(rec["cons_slews_ps"]))
+    return min(tops) / 1000
+
+
+def min_period(rec: dict, fmax_GHz: float | None) -> float | None:
+    """ns: the shortest period of a 50 % duty clock the cell follows: twice the longer of its
+    shortest high and low pulses, at the worse of the characterised clock transitions, and for the
+    divider not above its measured toggle rate either (a timer checks the pulse widths only on a
+    clock pin with timing checks, which the divider lacks, so its period must carry them); None for
+    the latch (no low-pulse limit, see afcml/seqchar.py)."""
+    pulse = rec.get("pulse") or {}
+    if "low" not in pulse:
+        return None
+    per = max(2 * max(pulse["high"][k], pulse["low"][k]) for k in pulse["high"])
+    if fmax_GHz:
+        per = max(per, 1 / fmax_GHz)
+    return sig(per, 3)
+
+
+def clock_limits(rec: dict) -> list[str]:
+    """min_pulse_width (rise_constraint: the shortest high pulse, fall_constraint: the shortest
+    low pulse, over the clock transition) and min_period of a sequential cell's clock pin."""
+    pulse = rec.get("pulse") or {}
+    L = []
+    if pulse:
+        L += ["      timing () {", '        related_pin : "CK";', "        timing_type : min_pulse_width;"]
+        for e, key in (("rise", "high"), ("fall", "low")):
+            if key in pulse:
+                row = [pulse[key][str(float(s))] for s in rec["cons_slews_ps"]]
+                L += table(f"{e}_constraint", [row], "afcml_mpw_2")
+        L.append("      }")
+    if rec.get("min_period_ns") is not None:
+        L.append(f"      min_period : {rec['min_period_ns']:g};  /* {rec['min_period_why']} */")
+    return L
+
+
+def ecl_internal_power(rel: str, vdd: float, loads_ff) -> list[str]:
+    """The energy a transition of the output takes from the supply beyond what a timer counts: a
+    timer charges 0.5 C VDD^2 per output transition (switching power), but a current-mode cell
+    draws its tail current whatever its outputs do (the load PMOS charges the output with current
+    the tail would otherwise sink), so the cell's internal energy per transition is -0.5 C VDD^2
+    and the two add up to zero (afcml.liberty verify re-simulates it)."""
+    vals = [-0.5 * c / 1000 * vdd * vdd for c in loads_ff]
+    row = ['"' + ", ".join(f"{v:.5g}" for v in vals) + '"']
+    L = ["      internal_power () {", f'        related_pin : "{rel}";']
+    for e in ("rise", "fall"):
+        L += [f"        {e}_power (afcml_ecl_power) {{", f"          values ({row[0]});", "        }"]
+    return L + ["      }"]
+
+
+def output_pin_head(o: str, fn: str, rec: dict) -> list[str]:
+    return [f"    pin ({o}) {{", "      direction : output;", *SUPPLY_REL, "      output_voltage : afcml_ecl;",
+            f'      function : "{fn}";', f"      max_capacitance : {max(rec['loads_fF']) / 1000:g};"]
 
 
 def constraint_groups(rec: dict, pin: str) -> list[str]:
@@ -261,14 +349,16 @@ STORAGE = {"latch": 'latch (IQ, IQN) { data_in : "D"; enable : "CK"; }',
            "div2": 'ff (IQ, IQN) { next_state : "IQN"; clocked_on : "CK"; }  /* Q toggles */'}
 
 
-def seq_cell_text(rec: dict, area: float, sleep_uW: float) -> list[str]:
+def seq_cell_text(rec: dict, area: float, sleep_uW: float, vdd: float) -> list[str]:
     """A sequential cell: its storage group, clock-to-output arcs (latch: also D-to-output while
-    transparent), setup and hold of D."""
-    L = [f"  cell ({rec['cell']}) {{", f"    area : {area:g};", *power_lines(rec, sleep_uW),
+    transparent), setup and hold of D, the clock's pulse widths and period."""
+    L = [f"  cell ({rec['cell']}) {{", f"    area : {area:g};", *power_lines(rec, sleep_uW), *pg_pin_lines(),
          f"    {STORAGE[rec['type']]}", *input_pins(rec, clock="CK")]
     for o, fn in (("Q", "IQ"), ("QB", "IQN")):
-        L += [f"    pin ({o}) {{", "      direction : output;", "      output_voltage : afcml_ecl;",
-              f'      function : "{fn}";']
+        L += output_pin_head(o, fn, rec)
+        rel = ["CK"] + (["D"] if rec["type"] == "latch" else [])
+        for r in rel:
+            L += ecl_internal_power(r, vdd, rec["loads_fF"])
         L += arc_lines(rec["arcs"][f"CK->{o}"], "CK", "timing_type : rising_edge")
         if rec["type"] == "latch":
             sense = "positive_unate" if o == "Q" else "negative_unate"
@@ -277,16 +367,19 @@ def seq_cell_text(rec: dict, area: float, sleep_uW: float) -> list[str]:
     return L + ["  }"]
 
 
-def cell_text(rec: dict, desc: dict, area: float, sleep_uW: float) -> list[str]:
+def cell_text(rec: dict, desc: dict, area: float, sleep_uW: float, vdd: float) -> list[str]:
     fn = desc["function"]
-    L = [f"  cell ({rec['cell']}) {{", f"    area : {area:g};", *power_lines(rec, sleep_uW), *input_pins(rec)]
+    L = [f"  cell ({rec['cell']}) {{", f"    area : {area:g};"]
+    if len(rec["outputs"]) > 1:
+        L.append("    dont_use : true;  /* two outputs: ABC cannot map onto it; for hand-instantiated use */")
+    L += [*power_lines(rec, sleep_uW), *pg_pin_lines(), *input_pins(rec)]
     for o in rec["outputs"]:
-        L += [f"    pin ({o}) {{", "      direction : output;", "      output_voltage : afcml_ecl;",
-              f'      function : "{fn[o]}";']
-        for i in rec["inputs"]:
-            arc = rec["arcs"].get(f"{i}->{o}")
-            if arc:
-                L += arc_lines(arc, i, f"timing_sense : {arc['sense']}")
+        L += output_pin_head(o, fn[o], rec)
+        arcs = [(i, rec["arcs"][f"{i}->{o}"]) for i in rec["inputs"] if f"{i}->{o}" in rec["arcs"]]
+        for i, _ in arcs:
+            L += ecl_internal_power(i, vdd, rec["loads_fF"])
+        for i, arc in arcs:
+            L += arc_lines(arc, i, f"timing_sense : {arc['sense']}")
         L.append("    }")
     L.append("  }")
     return L
@@ -308,60 +401,102 @@ def sleep_power(path: Path, corner: str, vdd: float) -> tuple[dict[str, float], 
     return out, level
 
 
-def write(args) -> int:
-    sup = load_supply()
+def bias_voltages(build: Path, corner: str) -> dict[str, float]:
+    """VBP, VBN, VREF of afcml_bias's operating point at the corner (afcml.sim on its extracted
+    netlist), for the library's voltage_map."""
+    path = Path(build, "sim", f"afcml_bias_{corner}.json")
+    dc = json.loads(path.read_text())["dc"]
+    return {n: round(dc[n.lower()], 4) for n in ("VBP", "VBN", "VREF")}
+
+
+def toggle_rate(build: Path, cell: str, corner: str) -> float | None:
+    """GHz: the divider's measured maximum toggle rate (afcml.seqsim), None for other cells."""
+    path = Path(build, "sim", f"{cell}_{corner}.json")
+    if (cell_desc(cell).get("sequential") or {}).get("type") != "div2":
+        return None
+    return json.loads(path.read_text())["fmax"]["max_toggle_GHz"]
+
+
+def header_lines(corner: str, sup: dict, bias_v: dict, level: str, pulse_criterion: str) -> list[str]:
     vdd, dv, vref = sup["vdd"], sup["dv"], sup["vref"]
     lo = vdd - dv
     pct = lambda v: f"{100 * v / vdd:.2f}"                                       # noqa: E731
-    c = sup["corners"][args.corner]
-    L = [f"/* afcml_synth, corner {args.corner} ({c['hbt']}, {c['mos']}, {c['res']}, {c['temp']} C):",
-         "   generated by afcml/liberty.py from ngspice on the extracted netlists; do not edit.",
-         f"   Single-ended ECL levels: low {lo:g} V, high {vdd:g} V; delays at the crossing with",
-         f"   VREF = {vref:g} V ({pct(vref)} % of VDD); transitions 20-80 % of the swing.",
-         "   Power: a current-mode cell draws its tail currents in every logic state, so",
-         "   cell_leakage_power (and leakage_power when awake) is that static power.  Sleep has no",
-         "   pin of its own: a sleep driver holds the block's bias tracks at VBP = VDD (loads off) and",
-         "   VBN = VSS (tails off), i.e. when \"VBP & !VBN\" with the bias pins read as logic levels;",
-         "   awake, afcml_bias drives them to VBP = 0, VBN = 1 in that reading (as the Verilog models",
-         "   do).  Sleep leakage: the larger of the VDD and VSS currents (afcml.sleepsim leak) x VDD.",
-         "   Sequential cells (afcml/seqchar.py): clock-to-output from the clock's crossing; setup /",
-         "   hold tables over data transition x clock transition, Q loaded with "
-         f"{seqchar.CONS_LOAD_FF:g} fF; pass / fail of a",
-         *textwrap.wrap(seqchar.CRITERION + ". */", 92, initial_indent="   ", subsequent_indent="   "),
-         f"library (afcml_{args.corner}) {{", "  delay_model : table_lookup;",
-         "  time_unit : \"1ns\";", "  voltage_unit : \"1V\";", "  current_unit : \"1mA\";",
-         "  capacitive_load_unit (1, pf);", "  leakage_power_unit : \"1uW\";",
-         "  pulling_resistance_unit : \"1kohm\";",
-         f"  nom_voltage : {vdd:g};", f"  nom_temperature : {c['temp']};", "  nom_process : 1;",
-         f"  input_threshold_pct_rise : {pct(vref)};", f"  input_threshold_pct_fall : {pct(vref)};",
-         f"  output_threshold_pct_rise : {pct(vref)};", f"  output_threshold_pct_fall : {pct(vref)};",
-         f"  slew_lower_threshold_pct_rise : {pct(lo + 0.2 * dv)};",
-         f"  slew_upper_threshold_pct_rise : {pct(lo + 0.8 * dv)};",
-         f"  slew_lower_threshold_pct_fall : {pct(lo + 0.2 * dv)};",
-         f"  slew_upper_threshold_pct_fall : {pct(lo + 0.8 * dv)};",
-         "  slew_derate_from_library : 1;",
-         f"  input_voltage (afcml_ecl) {{ vil : {lo:g}; vih : {vdd:g}; vimin : {lo:g}; vimax : {vdd:g}; }}",
-         f"  output_voltage (afcml_ecl) {{ vol : {lo:g}; voh : {vdd:g}; vomin : {lo:g}; vomax : {vdd:g}; }}",
-         "  lu_table_template (afcml_nldm_3x3) {", "    variable_1 : input_net_transition;",
-         "    variable_2 : total_output_net_capacitance;",
-         "    index_1 (\"" + ", ".join(f"{s / 1000:g}" for s in SLEWS_PS) + "\");",
-         "    index_2 (\"" + ", ".join(f"{x / 1000:g}" for x in LOADS_FF) + "\");", "  }",
-         "  lu_table_template (afcml_cons_2x2) {", "    variable_1 : constrained_pin_transition;",
-         "    variable_2 : related_pin_transition;",
-         *(f"    index_{k} (\"" + ", ".join(f"{x / 1000:g}" for x in seqchar.CONS_SLEWS_PS) + "\");" for k in (1, 2)),
-         "  }"]
+    c = sup["corners"][corner]
+    cond = f"afcml_{corner}_{str(f'{vdd:.2f}').replace('.', 'p')}V_{c['temp']}C"
+    lists = lambda xs: ", ".join(f"{x / 1000:g}" for x in xs)                   # noqa: E731
+    return [f"/* afcml_synth, corner {corner} ({c['hbt']}, {c['mos']}, {c['res']}, {c['temp']} C):",
+            "   generated by afcml/liberty.py from ngspice on the extracted netlists; do not edit.",
+            f"   Single-ended ECL levels: low {lo:g} V, high {vdd:g} V; delays at the crossing with",
+            f"   VREF = {vref:g} V ({pct(vref)} % of VDD); transitions 20-80 % of the swing.",
+            "   Supplies: VDD, VSS and the bias tracks VBP, VBN, VREF are pg_pins (voltage_map: afcml_bias's",
+            "   operating point at this corner); no timing arc starts at a bias pin.",
+            "   Power: a current-mode cell draws its tail currents in every logic state, so",
+            "   cell_leakage_power is that static power, and each output transition takes no energy from",
+            "   the supply beyond it: internal_power is -0.5 C VDD^2 per transition, which cancels the",
+            "   switching power a timer adds.  Two power modes (mode_definition afcml_sleep): awake, and",
+            "   asleep (a sleep driver holds VBP = VDD, VBN = VSS; the cell has no sleep pin of its own),",
+            "   whose leakage_power is the larger of the VDD and VSS currents (afcml.sleepsim leak) x VDD.",
+            "   Limits: max_capacitance and max_transition are the largest characterised load and input",
+            "   transition; past them a timer would extrapolate the tables.",
+            "   Sequential cells (afcml/seqchar.py): clock-to-output from the clock's crossing; setup /",
+            "   hold tables over data transition x clock transition, Q loaded with "
+            f"{seqchar.CONS_LOAD_FF:g} fF; pass / fail of a",
+            *textwrap.wrap(seqchar.CRITERION + ".", 92, initial_indent="   ", subsequent_indent="   "),
+            *textwrap.wrap("   Clock pulse widths: " + pulse_criterion + "; min_period: twice the "
+                           "longer of the shortest high and low pulses (a 50 % duty clock) at the worse "
+                           "characterised clock transition (the divider: not above its measured toggle "
+                           "rate either). */",
+                           92, initial_indent="", subsequent_indent="   "),
+            f"/* Sleep currents of this file: afcml.sleepsim leak on the {level} netlists. */",
+            f"library (afcml_{corner}) {{", "  delay_model : table_lookup;",
+            "  time_unit : \"1ns\";", "  voltage_unit : \"1V\";", "  current_unit : \"1mA\";",
+            "  capacitive_load_unit (1, pf);", "  leakage_power_unit : \"1uW\";",
+            "  pulling_resistance_unit : \"1kohm\";",
+            f"  nom_voltage : {vdd:g};", f"  nom_temperature : {c['temp']};", "  nom_process : 1;",
+            f"  operating_conditions ({cond}) {{", "    process : 1;", f"    voltage : {vdd:g};",
+            f"    temperature : {c['temp']};", "  }", f"  default_operating_conditions : {cond};",
+            f"  voltage_map (VDD, {vdd:g});", "  voltage_map (VSS, 0);",
+            *(f"  voltage_map ({n}, {v:g});" for n, v in bias_v.items()),
+            f"  input_threshold_pct_rise : {pct(vref)};", f"  input_threshold_pct_fall : {pct(vref)};",
+            f"  output_threshold_pct_rise : {pct(vref)};", f"  output_threshold_pct_fall : {pct(vref)};",
+            f"  slew_lower_threshold_pct_rise : {pct(lo + 0.2 * dv)};",
+            f"  slew_upper_threshold_pct_rise : {pct(lo + 0.8 * dv)};",
+            f"  slew_lower_threshold_pct_fall : {pct(lo + 0.2 * dv)};",
+            f"  slew_upper_threshold_pct_fall : {pct(lo + 0.8 * dv)};",
+            "  slew_derate_from_library : 1;",
+            f"  input_voltage (afcml_ecl) {{ vil : {lo:g}; vih : {vdd:g}; vimin : {lo:g}; vimax : {vdd:g}; }}",
+            f"  output_voltage (afcml_ecl) {{ vol : {lo:g}; voh : {vdd:g}; vomin : {lo:g}; vomax : {vdd:g}; }}",
+            "  lu_table_template (afcml_nldm_3x3) {", "    variable_1 : input_net_transition;",
+            "    variable_2 : total_output_net_capacitance;",
+            f"    index_1 (\"{lists(SLEWS_PS)}\");", f"    index_2 (\"{lists(LOADS_FF)}\");", "  }",
+            "  lu_table_template (afcml_cons_2x2) {", "    variable_1 : constrained_pin_transition;",
+            "    variable_2 : related_pin_transition;",
+            *(f"    index_{k} (\"{lists(seqchar.CONS_SLEWS_PS)}\");" for k in (1, 2)), "  }",
+            "  lu_table_template (afcml_mpw_2) {", "    variable_1 : constrained_pin_transition;",
+            f"    index_1 (\"{lists(seqchar.CONS_SLEWS_PS)}\");", "  }",
+            "  power_lut_template (afcml_ecl_power) {", "    variable_1 : total_output_net_capacitance;",
+            f"    index_1 (\"{lists(LOADS_FF)}\");", "  }"]
+
+
+def write(args) -> int:
+    sup = load_supply()
     try:
-        sleep, level = sleep_power(Path(args.leak), args.corner, vdd)
+        sleep, level = sleep_power(Path(args.leak), args.corner, sup["vdd"])
     except (OSError, KeyError, ValueError) as e:
         print(f"afcml.liberty: {args.leak}: no sleep currents for {args.corner} ({e})", file=sys.stderr)
         return 1
-    lib = L.index(f"library (afcml_{args.corner}) {{")
-    L[lib:lib] = [f"/* Sleep currents of this file: afcml.sleepsim leak on the {level} netlists. */"]
+    try:
+        bias_v = bias_voltages(Path(args.build), args.corner)
+    except (OSError, KeyError, ValueError) as e:
+        print(f"afcml.liberty: no afcml_bias operating point at {args.corner} ({e})", file=sys.stderr)
+        return 1
+    L, crit = [], None
     for cell in args.cells.split():
         desc = cell_desc(cell)
         if desc.get("kind") not in ("logic", "sequential"):
             continue
         rec = json.loads(Path(args.build, "lib", f"{cell}_{args.corner}.json").read_text())
+        crit = crit or rec.get("pulse_criterion")
         if not rec.get("pass"):
             print(f"afcml.liberty: {cell} {args.corner}: characterisation has problems", file=sys.stderr)
             return 1
@@ -370,9 +505,23 @@ def write(args) -> int:
             return 1
         plan = json.loads(Path(args.build, "plan", f"{cell}.json").read_text())
         area = sig(plan["width"] * plan["height"], 6)
-        L += (cell_text(rec, desc, area, sleep[cell]) if desc["kind"] == "logic"
-              else seq_cell_text(rec, area, sleep[cell]))
-    L += ["}", ""]
+        if desc["kind"] == "logic":
+            L += cell_text(rec, desc, area, sleep[cell], sup["vdd"])
+            continue
+        try:
+            fmax = toggle_rate(Path(args.build), cell, args.corner)
+        except (OSError, KeyError, ValueError) as e:
+            print(f"afcml.liberty: {cell} {args.corner}: no toggle rate ({e})", file=sys.stderr)
+            return 1
+        rec["min_period_ns"] = min_period(rec, fmax)
+        rec["min_period_why"] = ("twice the longer pulse" if not fmax or rec["min_period_ns"] > sig(1 / fmax, 3)
+                                 else f"toggle rate {fmax:g} GHz")
+        L += seq_cell_text(rec, area, sleep[cell], sup["vdd"])
+    if crit is None:
+        print(f"afcml.liberty: no sequential cell with measured clock pulse widths at {args.corner}",
+              file=sys.stderr)
+        return 1
+    L = header_lines(args.corner, sup, bias_v, level, crit) + L + ["}", ""]
     tmp = Path(args.out).with_suffix(".tmp")
     tmp.write_text("\n".join(L))
     os.replace(tmp, args.out)
@@ -434,6 +583,9 @@ def lib_vs_char(lib: dict, build: Path, corner: str, tol: float) -> list[str]:
 
 def char_table(rec: dict, pin: str, rel: str, name: str):
     """The characterisation's table behind a Liberty table (read_lib's key)."""
+    if name.startswith("min_pulse_width/"):
+        key = {"rise": "high", "fall": "low"}[name.split("/")[1].split("_")[0]]
+        return [[rec["pulse"][key][str(float(s))] for s in rec["cons_slews_ps"]]]
     if "/" in name:
         ttype, which = name.split("/")
         return rec["constraints"][ttype.split("_")[0]][which.split("_")[0]]
@@ -498,6 +650,108 @@ def resim_seq(cell, args, sup) -> list[tuple]:
     return out
 
 
+POWER_F_GHZ, POWER_LOAD_FF, POWER_PERIODS = 1.0, 40.0, (4, 8)   # toggle rate, load, settle / measured periods
+POWER_TOL = 0.02
+
+
+def resim_power(cell, desc, args, sup, bias, bsubs) -> dict:
+    """The supply power of the cell toggling: its first input a square wave at POWER_F_GHZ (the
+    other inputs in the first setting that sensitises an output), every output on POWER_LOAD_FF;
+    the mean of VDD x the VDD current over POWER_PERIODS[1] periods after POWER_PERIODS[0].  The
+    Liberty file's prediction is what a timer adds up: cell_leakage_power + per output transition
+    0.5 C VDD^2 (switching) + the internal_power table at C."""
+    netlist = Path(args.build, "pex", f"{cell}.spice")
+    subs = read_netlist(netlist)
+    sc = get_subckt(subs, cell, logic_spec(desc).inputs + logic_spec(desc).outputs + BIAS_PINS, netlist)
+    spec = logic_spec(desc, sc)
+    vdd, dv = sup["vdd"], sup["dv"]
+    lo, hi = vdd - dv, vdd
+    x, held, outs = conditions(spec)[0]
+    per = 1e-9 / POWER_F_GHZ
+    n0, n1 = POWER_PERIODS
+    bconn = full_conn(bias, {"VBP": "vbp", "VBN": "vbn", "VREF": "vref", "VDD": "vddb", "VSS": "0"}, "bias")
+    bdeck = [header(sup, args.corner), subckt_text(bias, bsubs), f"VDDB vddb 0 {vdd}",
+             instance("XBIAS", bias, bconn)] + bias_nodesets("XBIAS", bias, vdd, dv, bconn)
+    conn = {"VBP": "vbp", "VBN": "vbn", "VREF": "vref", "VDD": "vdd", "VSS": "0",
+            **{i: f"in_{i.lower()}" for i in spec.inputs}, **{o: f"out_{o.lower()}" for o in spec.outputs}}
+    ramp = 20e-12
+    ch = [header(sup, args.corner), subckt_text(sc, subs),
+          f"VDD vdd 0 {vdd}\nVBPS vbp 0 {vdd - 1.9:.3f}\nVBNS vbn 0 1.4\nVREFS vref 0 {sup['vref']}",
+          instance("XDUT", sc, full_conn(sc, conn, "cell")),
+          f"VI_{x} in_{x.lower()} 0 PULSE({lo} {hi} {per / 4:g} {ramp:g} {ramp:g} {per / 2 - ramp:g} {per:g})"]
+    ch += [f"VI_{i} in_{i.lower()} 0 {(lo, hi)[held[i]]}" for i in spec.inputs if i != x]
+    ch += [f"CL_{o} out_{o.lower()} 0 {POWER_LOAD_FF}f" for o in spec.outputs] + [".end", ""]
+    t0, t1 = n0 * per, (n0 + n1) * per
+    ctl = [".control", "set filetype=ascii", "op", "let vbp0 = v(vbp)", "let vbn0 = v(vbn)", "let vref0 = v(vref)",
+           'set vbp0 = "$&vbp0"', 'set vbn0 = "$&vbn0"', 'set vref0 = "$&vref0"', "source power.cir",
+           "alter VBPS dc = $vbp0", "alter VBNS dc = $vbn0", "alter VREFS dc = $vref0",
+           f"tran 1p {t1:g} 0 2p", f"meas tran iavg avg i(vdd) from={t0:g} to={t1:g}",
+           'echo "R power $&iavg"', ".endc", ".end", ""]
+    log, _ = run_ngspice("\n".join(bdeck + ctl), verify_dir(args, cell).with_name(f"{cell}_{args.corner}_power"),
+                         extra={"power.cir": "\n".join(ch)})
+    m = re.search(r"^R power (\S+)", log, re.M)
+    if not m:
+        raise SimError(f"{cell}: no mean supply current in the power re-simulation")
+    return {"cell": cell, "f_GHz": POWER_F_GHZ, "load_fF": POWER_LOAD_FF, "outputs": spec.outputs,
+            "sim_uW": sig(-float(m.group(1)) * vdd * 1e6, 5)}
+
+
+def predicted_power(lib_text: str, cell: str, outputs, f_GHz: float, load_fF: float, vdd: float) -> dict:
+    """uW a timer takes from the Liberty file for the toggling cell: leakage, and per output two
+    transitions a period of 0.5 C VDD^2 (switching) and the internal_power table at C (mean of the
+    rise and fall tables of every related pin)."""
+    from afcml import libread
+    lib = libread.parse(lib_text)
+    c = libread.cells(lib)[cell]
+    c_pf = load_fF / 1000
+    e_sw = 0.5 * c_pf * vdd * vdd                                       # pJ per transition
+    e_int = []
+    for pin in c.sub("pin"):
+        if pin.args[0] in outputs:
+            vals = [libread.table_at(lib, t, c_pf) for ip in pin.sub("internal_power") for t in ip.groups]
+            e_int.append(sum(vals) / len(vals) if vals else 0.0)
+    trans = 2 * f_GHz * 1e9                                             # per output per second
+    leak = float(c.attrs["cell_leakage_power"])
+    return {"leakage_uW": leak, "switching_uW": sig(len(e_int) * trans * e_sw * 1e-6, 5),
+            "internal_uW": sig(sum(trans * e * 1e-6 for e in e_int), 5),
+            "total_uW": sig(leak + len(e_int) * trans * e_sw * 1e-6 + sum(trans * e * 1e-6 for e in e_int), 5)}
+
+
+PULSE_FACTORS = (1.1, 0.8)      # a written pulse width re-simulated 10 % wider (passes) and 20 % narrower (fails)
+
+
+def resim_pulse(cell: str, args, sup) -> dict:
+    """The clock pulse widths a sequential cell's Liberty file states (its min_pulse_width tables)
+    re-simulated (afcml.seqchar.pulse_check): at PULSE_FACTORS[0] x the width both captures of every
+    (pulse, clock transition) must pass, at PULSE_FACTORS[1] x one of them must fail (a value too
+    large by more than that, or high and low swapped where they differ, would pass there)."""
+    from afcml import libread
+    lib = libread.read(args.lib)
+    ck = next(p for p in libread.cells(lib)[cell].sub("pin") if p.args[0] == "CK")
+    t = next(t for t in ck.sub("timing") if t.attrs.get("timing_type") == "min_pulse_width")
+    widths = {}
+    for g in t.groups:
+        key = {"rise_constraint": "high", "fall_constraint": "low"}[g.kind]
+        tmpl = lib.sub("lu_table_template", g.args[0])[0]
+        widths[key] = dict(zip(libread.floats(tmpl.attrs["index_1"]), libread.floats(g.attrs["values"])))
+    c = seqchar.Cell(cell, Path(args.build, "pex", f"{cell}.spice"), Path(args.bias), args.corner, sup)
+    out = {"cell": cell, "written_ns": {k: {f"{s * 1000:g}": w for s, w in v.items()} for k, v in widths.items()},
+           "runs": {}, "problems": []}
+    for f in PULSE_FACTORS:
+        got = seqchar.pulse_check(c, {k: {s * 1000: w * f for s, w in v.items()} for k, v in widths.items()},
+                                  verify_dir(args, cell).with_name(f"{cell}_{args.corner}_pulse_{f:g}"))
+        out["runs"][f"{f:g}"] = got
+        for test, v in widths.items():
+            for s in v:
+                caps = [g["pass"] for g in got if g["test"] == test and abs(g["slew_ps"] - s * 1000) < 1e-6]
+                ok = bool(caps) and (all(caps) if f > 1 else not all(caps))
+                if not ok:
+                    out["problems"].append(f"{cell} {test} pulse at {s * 1000:g} ps clock transition: "
+                                           f"{f:g} x the written {v[s] * 1000:g} ps "
+                                           f"{'fails' if f > 1 else 'still passes'} when re-simulated")
+    return out
+
+
 def verify(args) -> int:
     """Re-simulate one arc per cell (and a setup value per sequential cell) at an off-grid slew and
     load; the Liberty table, interpolated there, must agree within --tol."""
@@ -517,6 +771,20 @@ def verify(args) -> int:
             continue
         for arc, eo, sim, key in got:
             compare(rep, lib, key, arc, eo, sim, args)
+    if args.power_cell:
+        pw = resim_power(args.power_cell, cell_desc(args.power_cell), args, sup, bias, bsubs)
+        pw["liberty"] = predicted_power(Path(args.lib).read_text(), args.power_cell, pw["outputs"],
+                                        pw["f_GHz"], pw["load_fF"], sup["vdd"])
+        pw["error"] = sig((pw["sim_uW"] - pw["liberty"]["total_uW"]) / pw["liberty"]["total_uW"], 3)
+        pw["tol"] = POWER_TOL
+        rep["power"] = pw
+        if abs(pw["error"]) > POWER_TOL:
+            rep["problems"].append(f"{args.power_cell} toggling at {pw['f_GHz']:g} GHz on {pw['load_fF']:g} fF: "
+                                   f"simulated {pw['sim_uW']:g} uW, the Liberty file's power "
+                                   f"{pw['liberty']['total_uW']:g} uW ({pw['error']:+.1%}, limit {POWER_TOL:.0%})")
+    if args.pulse_cell:
+        rep["pulse"] = resim_pulse(args.pulse_cell, args, sup)
+        rep["problems"] += rep["pulse"]["problems"]
     rep["worst_error"] = max((abs(a["error"]) for a in rep["arcs"]), default=None)
     rep["pass"] = not rep["problems"] and bool(rep["arcs"])
     Path(args.report).write_text(json.dumps(rep, indent=1))
@@ -587,6 +855,10 @@ def main(argv=None) -> int:
     v.add_argument("--load", type=float, default=20.0, help="output load, fF (off the grid)")
     v.add_argument("--tol", type=float, default=0.10)
     v.add_argument("--work", default=None, help="ngspice run directories (default BUILD/lib/verify)")
+    v.add_argument("--pulse-cell", default=None, help="a sequential cell whose written clock pulse widths "
+                   "are re-simulated just wider (passes) and narrower (fails)")
+    v.add_argument("--power-cell", default=None, help="a logic cell whose supply power is re-simulated "
+                   "toggling against the Liberty file's leakage + switching + internal power")
     v.add_argument("--report", required=True)
     args = ap.parse_args(argv)
     return {"char": char, "write": write, "verify": verify}[args.cmd](args)

@@ -25,6 +25,7 @@ class Group:
     args: list[str]
     attrs: dict = field(default_factory=dict)        # simple and complex attributes (last wins)
     groups: list["Group"] = field(default_factory=list)
+    multi: dict = field(default_factory=dict)        # complex attributes, every occurrence (voltage_map)
 
     def sub(self, kind: str, name: str | None = None) -> list["Group"]:
         return [g for g in self.groups if g.kind == kind and (name is None or g.args[:1] == [name])]
@@ -85,6 +86,7 @@ def parse(text: str, path="<liberty>") -> Group:
                 k = j + 2
             else:
                 stack[-1].attrs[tok] = args
+                stack[-1].multi.setdefault(tok, []).append(args)
                 k = j + (2 if after == ";" else 1)
         else:
             raise LibertyError(f"{path}:{ln}: expected ':' or '(' after {tok!r}, found {nxt!r}")

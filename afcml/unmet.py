@@ -276,6 +276,32 @@ def check_liberty_offgrid(ctx, row):
     return bad, f"{n} entries within their limit"
 
 
+def check_libuse(ctx, row):
+    """The Liberty as a block flow reads it (afcml.libuse): lint and OpenSTA at every corner, and
+    yosys's mapping of the flip-flops (abc may stop on the logic: row uc4.synth_logic)."""
+    bad, figs = [], []
+    items = [(("lint", k), f"reports/libuse_lint_{k}.json", "make libuse") for k in ctx.corners]
+    items += [(("sta", k), f"reports/libuse_sta_{k}.json", "make libuse") for k in ctx.corners]
+    items += [(("synth", ""), "reports/libuse_synth.json", "make libuse")]
+    for (what, k), r in readable(ctx, bad, items):
+        if r.get("pass") is not True:
+            bad += [f"{what} {k}".strip() + f": {p}" for p in (r.get("problems") or ["fail"])]
+        if what == "sta" and r.get("sta_W"):
+            figs.append(f"OpenSTA {k} {r['sta_W']['total'] * 1e3:.4g} mW = static {r['static_W'] * 1e3:.4g} mW "
+                        f"{r['power_error']:+.2%}")
+        if what == "synth":
+            figs.append(f"dfflibmap {r.get('flops')}")
+    return bad, "; ".join(figs)
+
+
+def check_synth_logic(ctx, row):
+    r = ctx.record("reports/libuse_synth.json", "make libuse")
+    if r.get("abc") == "mapped" and r.get("logic"):
+        return [], f"abc mapped {r['logic']}"
+    return [f"yosys abc -liberty on {r.get('design')}: {r.get('abc')} ({r.get('abc_message')}); "
+            f"every logic cell drives two outputs (dont_use), which abc cannot map (issue 12)"], ""
+
+
 def _power(ctx) -> dict:
     return ctx.record("power/power.json", "make power")
 
@@ -676,6 +702,8 @@ CHECKS = {
     "liberty": Check(check_liberty),
     "views_equal": Check(check_views_equal),
     "liberty_offgrid": Check(check_liberty_offgrid),
+    "libuse": Check(check_libuse),
+    "synth_logic": Check(check_synth_logic),
     "power": Check(check_power, {"identity"}, validate=_one_of("identity", ("p_active", "e_on", "e_off", "p_av"))),
     "power_plots": Check(check_power_plots),
     "datasheet": Check(check_datasheet, {"column"}, validate=_one_of("column", (*DS_KINDS, "kit"))),

@@ -59,7 +59,7 @@ def test_regenerated_file_equals_the_committed_one(corner):
 def test_mutation_one_digit_of_the_committed_file_is_caught(tmp_path):
     """same_file names a file whose sleep leakage differs in its last digit from the written one."""
     a, b = tmp_path / "a.lib", tmp_path / "b.lib"
-    text = '  cell (x) {\n    leakage_power () { when : "VBP & !VBN"; value : 8.054e-05; }\n  }\n'
+    text = '  cell (x) {\n    leakage_power () { mode (afcml_sleep, "asleep"); value : 8.054e-05; }\n  }\n'
     a.write_text(text)
     b.write_text(text.replace("8.054e-05", "8.053e-05"))
     assert liberty.same_file(a, a) == []
@@ -99,11 +99,13 @@ def test_mutation_clock_to_q_and_setup_halved_are_caught():
 
 @needs_build
 def test_sleep_leakage_in_every_cell_and_missing_cell_stops_the_writer(tmp_path):
+    """Each cell has both power modes: awake (the static power, the last group: OpenSTA takes the
+    last mode-less one) and asleep (six orders of magnitude below)."""
     text = (REPO / "views" / "afcml_typ.lib").read_text()
-    awake = re.findall(r'when : "!VBP & VBN"; value : ([0-9.e+-]+);', text)
-    asleep = re.findall(r'when : "VBP & !VBN"; value : ([0-9.e+-]+);', text)
-    assert len(awake) == len(asleep) == 22
-    assert all(0 < float(s) < 1e-6 * float(a) for a, s in zip(awake, asleep))
+    modes = re.findall(r'leakage_power \(\) \{ mode \(afcml_sleep, "(\w+)"\); value : ([0-9.e+-]+); \}', text)
+    assert [m for m, _ in modes] == ["asleep", "awake"] * 22
+    asleep, awake = [float(v) for m, v in modes if m == "asleep"], [float(v) for m, v in modes if m == "awake"]
+    assert all(0 < s < 1e-6 * a for a, s in zip(awake, asleep))
     leak = json.loads((BUILD / "sleep" / "leak.json").read_text())
     for r in leak["corners"]["typ"]["resolutions"].values():
         r["cells"].pop("afcml_dff_4")
@@ -113,6 +115,55 @@ def test_sleep_leakage_in_every_cell_and_missing_cell_stops_the_writer(tmp_path)
     rc = liberty.main(["write", "--build", str(BUILD), "--cells", "afcml_buf_1 afcml_dff_4", "--corner", "typ",
                        "--leak", str(bad), "--out", str(out)])
     assert rc == 1 and not out.exists()
+
+
+@needs_build
+@pytest.mark.parametrize("corner", CORNERS)
+def test_supply_power_of_a_toggling_cell_is_what_the_liberty_says(corner):
+    """make's re-simulation (build/reports/liberty_CORNER.json): afcml_buf_1 toggling at 1 GHz on
+    40 fF draws its static power; the file's leakage + switching + internal power says the same
+    within 2 %, where the switching power alone is about as large as the static power (a missing
+    or sign-swapped internal_power would be off by 100 % or 200 %)."""
+    pw = json.loads((BUILD / "reports" / f"liberty_{corner}.json").read_text())["power"]
+    lib = pw["liberty"]
+    assert pw["cell"] == "afcml_buf_1" and abs(pw["error"]) <= 0.02
+    assert lib["switching_uW"] > 0.5 * lib["leakage_uW"] and lib["internal_uW"] == pytest.approx(-lib["switching_uW"])
+    wrong = lib["leakage_uW"] + lib["switching_uW"] - lib["internal_uW"]          # internal power sign-swapped
+    assert abs(pw["sim_uW"] - wrong) / wrong > 0.5
+
+
+@needs_build
+def test_pulse_widths_are_resimulated_and_a_halved_one_is_caught(tmp_path):
+    """make's re-simulation of afcml_dff_1's written pulse widths (build/reports/liberty_typ.json):
+    every capture passes 10 % wider and one fails 20 % narrower; a copy of the file with the high
+    pulse at 10 ps halved is named by the same re-simulation (10 s of ngspice a run)."""
+    from types import SimpleNamespace
+    from afcml.sim import load_supply
+    rep = json.loads((BUILD / "reports" / "liberty_typ.json").read_text())["pulse"]
+    assert rep["cell"] == "afcml_dff_1" and rep["problems"] == [] and set(rep["written_ns"]) == {"high", "low"}
+    assert all(g["pass"] for g in rep["runs"]["1.1"]) and len(rep["runs"]["1.1"]) == 8
+    text = (REPO / "views" / "afcml_typ.lib").read_text()
+    bad = halve(text, r"cell \(afcml_dff_1\) \{.*?timing_type : min_pulse_width;\s*rise_constraint \(afcml_mpw_2\) "
+                      r"\{\s*values \(\"([0-9.e-]+)")
+    (tmp_path / "x.lib").write_text(bad)
+    args = SimpleNamespace(build=str(BUILD), corner="typ", work=str(tmp_path / "w"),
+                           bias=str(BUILD / "pex" / "afcml_bias.spice"), lib=str(tmp_path / "x.lib"))
+    got = liberty.resim_pulse("afcml_dff_1", args, load_supply())
+    assert len(got["problems"]) == 1 and "high pulse at 10 ps clock transition: 1.1 x" in got["problems"][0], got
+
+
+def test_predicted_power_adds_leakage_switching_and_internal_tables():
+    text = """library (t) {
+  power_lut_template (p) { variable_1 : total_output_net_capacitance; index_1 ("0.002, 0.04"); }
+  cell (c) { cell_leakage_power : 100;
+    pin (Y) { direction : output;
+      internal_power () { related_pin : "A";
+        rise_power (p) { values ("-0.01, -0.2"); } fall_power (p) { values ("-0.03, -0.4"); } } } }
+}"""
+    got = liberty.predicted_power(text, "c", ["Y"], 1.0, 40.0, 3.3)
+    assert got["leakage_uW"] == 100 and got["switching_uW"] == pytest.approx(2e9 * 0.5 * 0.04 * 3.3 ** 2 * 1e-6, rel=1e-4)
+    assert got["internal_uW"] == pytest.approx(2e9 * -0.3 * 1e-6)
+    assert got["total_uW"] == pytest.approx(100 + got["switching_uW"] + got["internal_uW"], rel=1e-4)
 
 
 @pytest.fixture(scope="module")

@@ -209,6 +209,40 @@ def test_pytest_rows_read_the_report(tmp_path):
     assert res["unmet"] == 0
 
 
+LIBUSE_ROWS = """\
+rows:
+- {id: uc4.liberty_synth, src: developers, brief: "the Liberty a block flow needs", check: libuse}
+- {id: uc4.synth_logic, src: developers, brief: "abc maps logic", check: synth_logic}
+"""
+
+
+def libuse_records(build: Path, power_error: float, abc: str) -> None:
+    for k in ("typ", "slow"):
+        put(build, f"reports/libuse_lint_{k}.json", {"problems": [], "pass": True})
+        ok = abs(power_error) <= 0.01
+        put(build, f"reports/libuse_sta_{k}.json", {
+            "problems": [] if ok else [f"OpenSTA report_power: {power_error:+.2%} (limit 1%)"], "pass": ok,
+            "sta_W": {"total": 0.09 * (1 + power_error)}, "static_W": 0.09, "power_error": power_error})
+    put(build, "reports/libuse_synth.json", {
+        "design": "counter4.v", "flops": {"afcml_dff_1": 8}, "abc": abc, "abc_message": "m",
+        "logic": {"afcml_inv_1": 3} if abc == "mapped" else {},
+        "problems": [] if abc != "crash" else ["abc -liberty crashed: m"], "pass": abc != "crash"})
+
+
+@pytest.mark.parametrize("power_error, abc, unmet_ids", [
+    (0.0101, "no_cells", {"uc4.liberty_synth", "uc4.synth_logic"}),    # OpenSTA 1 % past the static power
+    (-0.0099, "no_cells", {"uc4.synth_logic"}),                        # just inside; abc maps no logic
+    (0.0, "crash", {"uc4.liberty_synth", "uc4.synth_logic"}),
+    (0.0, "mapped", set()),
+])
+def test_liberty_rows_read_the_libuse_records(tmp_path, power_error, abc, unmet_ids):
+    build = tmp_path / "build"
+    libuse_records(build, power_error, abc)
+    p, res = run_unmet(tmp_path, LIBUSE_ROWS, build, "--corners", "typ slow")
+    assert p.returncode == 0, p.stderr
+    assert {r["id"] for r in res["rows"] if not r["met"]} == unmet_ids, res
+
+
 def test_a_brief_cell_not_built_is_listed(tmp_path):
     table = "rows:\n- {id: ring.cml2cmos, brief: CML-to-CMOS, check: cell, cell: afcml_cml2cmos}\n"
     p, res = run_unmet(tmp_path, table, tmp_path / "build")
@@ -318,6 +352,7 @@ READERS = {
     ("Makefile", "afcml.liberty verify"): "afcml.records: Liberty; unmet row uc4.liberty_offgrid",
     ("Makefile", "afcml.originality"): "afcml.records: gate orig",
     ("Makefile", "afcml.qa"): "afcml.records: gate qa",
+    ("Makefile", "afcml.libuse"): "unmet rows uc4.liberty_synth, uc4.synth_logic",
     ("mk/seqlib.mk", "afcml.liberty char"): "afcml.liberty write (stops on a missing characterisation)",
     ("mk/block.mk", "afcml.drc"): "afcml.block report: the block gate",
     ("mk/block.mk", "afcml.lvs"): "afcml.block report: the block gate",

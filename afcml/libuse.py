@@ -1,0 +1,351 @@
+"""The Liberty files as a block flow reads them: what OpenSTA, OpenROAD and yosys need of a library.
+
+    python -m afcml.libuse lint --lib views/afcml_typ.lib --build build --corner typ --leak L.json --report R.json
+    python -m afcml.libuse sta --lib views/afcml_typ.lib --stub build/block/afcml_stub.lib \
+        --netlist flow/afcml_block.v --top afcml_block --sdc flow/constraint.sdc --build build \
+        --corner typ --work DIR --report R.json
+    python -m afcml.libuse synth --lib views/afcml_typ.lib --design tests/cases/synth/counter4.v \
+        --top counter4 --work DIR --report R.json
+
+lint: the file against the characterisation records (build/lib/CELL_CORNER.json) and the supply:
+VDD, VSS and the bias pins VBP, VBN, VREF are pg_pins with their pg_type and a voltage_map entry
+(the bias voltages as the characterisation's own operating point of afcml_bias had them), none is
+a logic pin and no `when` names one; every output has max_capacitance and every input
+max_transition at the end of the characterised range; an operating_conditions group with the
+corner's voltage and temperature is the default; the leakage of both power modes; on every
+sequential cell's clock a min_pulse_width (and, where the cell has a low-pulse limit, min_period).
+
+sta: OpenSTA reads the file with no warning, and its report_power of a hand-mapped design (the
+routed block's netlist) equals the sum of its cells' static power from the characterisation
+records within POWER_TOL (a current-mode cell's power does not depend on activity).
+
+synth: yosys reads the file (`read_liberty -lib`), maps a small design (`synth; dfflibmap; abc
+-liberty`): every flip-flop onto the library's flip-flops, and abc either maps the logic or stops
+with its own message; a crash of abc fails the record.
+"""
+from __future__ import annotations
+
+import argparse
+import json
+import os
+import re
+import subprocess
+import sys
+import tempfile
+from pathlib import Path
+
+from afcml import libread, liberty
+from afcml.sim import cell_desc, load_supply
+
+POWER_TOL = 0.01          # OpenSTA's total power against the cells' static power
+REL = 1e-3                # a written value against its record (%g keeps 6 digits)
+SUPPLY = ("VDD", "VSS")
+
+
+def close(a: float, b: float, rel: float = REL) -> bool:
+    return abs(a - b) <= rel * max(abs(a), abs(b), 1e-12)
+
+
+def records(build: Path, corner: str, cells) -> dict[str, dict]:
+    out = {}
+    for c in cells:
+        p = Path(build, "lib", f"{c}_{corner}.json")
+        if p.exists():
+            out[c] = json.loads(p.read_text())
+    return out
+
+
+def whens(g: libread.Group):
+    """Every `when` expression in a group and its sub-groups."""
+    if "when" in g.attrs:
+        yield str(g.attrs["when"])
+    for s in g.groups:
+        yield from whens(s)
+
+
+# ---------------------------------------------------------------------------------------------
+# lint
+# ---------------------------------------------------------------------------------------------
+def lint_library(lib: libread.Group, corner: str, sup: dict, bias_v: dict) -> list[str]:
+    bad = []
+    c = sup["corners"][corner]
+    dflt = lib.attrs.get("default_operating_conditions")
+    oc = next((g for g in lib.sub("operating_conditions") if g.args[:1] == [dflt]), None)
+    if oc is None:
+        bad.append(f"library: no operating_conditions group named by default_operating_conditions ({dflt})")
+    else:
+        for key, want in (("voltage", sup["vdd"]), ("temperature", c["temp"])):
+            got = float(oc.attrs.get(key, "nan"))
+            if not close(got, want):
+                bad.append(f"operating_conditions {dflt}: {key} {got:g}, characterised at {want:g}")
+    vmap = {a[0]: float(a[1]) for a in lib.multi.get("voltage_map", [])}
+    for n, v in {"VDD": sup["vdd"], "VSS": 0.0, **bias_v}.items():
+        if n not in vmap:
+            bad.append(f"library: no voltage_map ({n}, ...)")
+        elif abs(vmap[n] - v) > 1e-3:
+            bad.append(f"voltage_map {n} {vmap[n]:g} V, the characterisation's operating point {v:g} V")
+    return bad
+
+
+def lint_cell(name: str, cell: libread.Group, rec: dict, sleep_uW: float | None) -> list[str]:
+    bad = []
+    pgs = {g.args[0]: g for g in cell.sub("pg_pin")}
+    pins = {g.args[0]: g for g in cell.sub("pin")}
+    for n, t in liberty.PG_PINS.items():
+        g = pgs.get(n)
+        if g is None:
+            bad.append(f"{name}: {n} is not a pg_pin")
+        elif g.attrs.get("pg_type") != t:
+            bad.append(f"{name}: pg_pin {n} pg_type {g.attrs.get('pg_type')}, stated {t}")
+        if n in pins:
+            bad.append(f"{name}: {n} is a logic pin (pin group)")
+    for w in whens(cell):
+        named = set(re.findall(r"\w+", w)) & set(liberty.PG_PINS)
+        if named:
+            bad.append(f"{name}: a `when` names supply / bias pin(s) {sorted(named)}: {w!r}")
+    for pn, pin in pins.items():
+        if pn in liberty.PG_PINS:
+            continue                                    # named above
+        d = pin.attrs.get("direction")
+        if d == "output":
+            want, key = max(rec["loads_fF"]) / 1000, "max_capacitance"
+        elif d == "input":
+            want, key = liberty.max_transition(rec, pn), "max_transition"
+        else:
+            bad.append(f"{name}: pin {pn} direction {d!r}")
+            continue
+        got = pin.attrs.get(key)
+        if got is None:
+            bad.append(f"{name}: {d} pin {pn} has no {key}")
+        elif not close(float(got), want):
+            bad.append(f"{name}: pin {pn} {key} {got}, characterised range ends at {want:g}")
+    static = rec["static_power_uW"]
+    if not close(float(cell.attrs.get("cell_leakage_power", "nan")), static):
+        bad.append(f"{name}: cell_leakage_power {cell.attrs.get('cell_leakage_power')}, static power {static:g} uW")
+    modes = {}
+    for g in cell.sub("leakage_power"):
+        m = g.attrs.get("mode")
+        if m and len(m) == 2:
+            modes[m[1]] = float(g.attrs.get("value", "nan"))
+    if not close(modes.get("awake", float("nan")), static):
+        bad.append(f"{name}: awake leakage_power {modes.get('awake')}, static power {static:g} uW")
+    if sleep_uW is not None and not close(modes.get("asleep", float("nan")), sleep_uW, 1e-3):
+        bad.append(f"{name}: asleep leakage_power {modes.get('asleep')}, sleep bench {sleep_uW:.4g} uW")
+    if rec.get("type"):
+        bad += lint_clock(name, pins.get("CK"), rec)
+    return bad
+
+
+def lint_clock(name: str, ck: libread.Group | None, rec: dict) -> list[str]:
+    """The clock's pulse-width group (high; low where the record has it) and min_period."""
+    if ck is None:
+        return [f"{name}: no clock pin CK"]
+    mpw = [t for t in ck.sub("timing") if t.attrs.get("timing_type") == "min_pulse_width"]
+    have = {g.kind for t in mpw for g in t.groups}
+    want = {"rise_constraint"} | ({"fall_constraint"} if "low" in (rec.get("pulse") or {}) else set())
+    bad = [f"{name}: CK has no min_pulse_width {k}" for k in sorted(want - have)]
+    if "fall_constraint" in want and "min_period" not in ck.attrs:
+        bad.append(f"{name}: CK has no min_period")
+    return bad
+
+
+def lint(lib: libread.Group, recs: dict[str, dict], corner: str, sup: dict,
+         sleep: dict[str, float] | None) -> list[str]:
+    bias = next((r["bias_V"] for r in recs.values() if r.get("bias_V")), None)
+    bad = [] if bias else ["no characterisation record has afcml_bias's operating point (bias_V)"]
+    bad += lint_library(lib, corner, sup, bias or {})
+    cells = libread.cells(lib)
+    for name, cell in cells.items():
+        if name not in recs:
+            bad.append(f"{name}: no characterisation record at {corner}")
+            continue
+        bad += lint_cell(name, cell, recs[name], (sleep or {}).get(name))
+    bad += [f"{c}: characterised but not in the file" for c in sorted(set(recs) - set(cells))]
+    return bad
+
+
+# ---------------------------------------------------------------------------------------------
+# OpenSTA
+# ---------------------------------------------------------------------------------------------
+def run_sta(tcl: str, work: Path) -> str:
+    work.mkdir(parents=True, exist_ok=True)
+    (work / "run.tcl").write_text(tcl + "\nexit\n")
+    p = subprocess.run(["sta", "-no_init", "-exit", str(work / "run.tcl")], capture_output=True, text=True)
+    out = p.stdout + p.stderr
+    (work / "sta.log").write_text(out)
+    return out
+
+
+def messages(out: str) -> list[str]:
+    return [ln for ln in out.splitlines() if re.match(r"\s*(Warning|Error)\b", ln)]
+
+
+def report_power_total(out: str) -> dict[str, float]:
+    """Watts per column of report_power's Total line."""
+    m = re.search(r"^Total\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)", out, re.M)
+    if not m:
+        raise ValueError("no Total line in OpenSTA's report_power")
+    return dict(zip(("internal", "switching", "leakage", "total"), map(float, m.groups())))
+
+
+def instances(netlist: str) -> dict[str, int]:
+    """Instances per cell of a structural Verilog netlist of afcml cells."""
+    out: dict[str, int] = {}
+    for m in re.finditer(r"^\s*(afcml_\w+)\s+\w+\s*\(", netlist, re.M):
+        out[m.group(1)] = out.get(m.group(1), 0) + 1
+    return out
+
+
+def power_verdict(sta_W: float, static_W: float, tol: float = POWER_TOL) -> tuple[bool, float]:
+    err = (sta_W - static_W) / static_W
+    return abs(err) <= tol, err
+
+
+def sta_check(a) -> dict:
+    work = Path(a.work)
+    rep = {"corner": a.corner, "lib": a.lib, "design": a.top, "tol": POWER_TOL, "problems": []}
+    out = run_sta(f"read_liberty {a.lib}\nputs \"afcml cells [llength [get_lib_cells */*]]\"", work / "read")
+    rep["read_messages"] = messages(out)
+    rep["problems"] += [f"OpenSTA reading {a.lib}: {m.strip()}" for m in rep["read_messages"]]
+    net = Path(a.netlist).read_text()
+    inst = instances(net)
+    recs = records(Path(a.build), a.corner, inst)
+    lib_cells = set(libread.cells(libread.read(a.lib)))
+    counted = {c: n for c, n in inst.items() if c in lib_cells}
+    missing = sorted(c for c in counted if c not in recs)
+    rep["problems"] += [f"{c}: no characterisation record" for c in missing]
+    static_uW = sum(n * recs[c]["static_power_uW"] for c, n in counted.items() if c in recs)
+    out = run_sta("\n".join([f"read_liberty {a.lib}", *(f"read_liberty {s}" for s in a.stub),
+                             f"read_verilog {a.netlist}", f"link_design {a.top}", f"read_sdc {a.sdc}",
+                             "report_power -digits 6"]), work / "power")
+    try:
+        pw = report_power_total(out)
+    except ValueError as e:
+        rep["problems"].append(f"{e} ({work / 'power' / 'sta.log'})")
+        pw = None
+    rep.update({"instances": counted, "static_W": static_uW * 1e-6, "sta_W": pw})
+    if pw:
+        ok, err = power_verdict(pw["total"], static_uW * 1e-6)
+        rep["power_error"] = round(err, 6)
+        if not ok:
+            rep["problems"].append(f"OpenSTA report_power {pw['total'] * 1e3:.4g} mW against the cells' "
+                                   f"static power {static_uW * 1e-3:.4g} mW: {err:+.2%} (limit {POWER_TOL:.0%})")
+    rep["pass"] = not rep["problems"]
+    return rep
+
+
+# ---------------------------------------------------------------------------------------------
+# yosys
+# ---------------------------------------------------------------------------------------------
+def yosys_script(lib: str, design: str, top: str) -> str:
+    return "\n".join([f"read_liberty -lib {lib}", f"read_verilog {design}", f"synth -top {top}",
+                      f"dfflibmap -liberty {lib}", "tee -o flops.stat stat", f"abc -liberty {lib}",
+                      "tee -o logic.stat stat", ""])
+
+
+def stat_cells(text: str) -> dict[str, int]:
+    """{cell type: count} of a yosys `stat` report (yosys's internal gates and afcml cells)."""
+    return {m.group(2): int(m.group(1))
+            for m in re.finditer(r"^\s+(\d+)\s+\\?(\$_\w+|afcml_\w+)\s*$", text, re.M)}
+
+
+def abc_outcome(rc: int, log: str) -> tuple[str, str]:
+    """('mapped' | 'no_cells' | 'crash' | 'error', the line that says so)."""
+    m = re.search(r"^ERROR: ABC failed with status (\S+)", log, re.M)
+    if rc < 0 or m:
+        return "crash", m.group(0) if m else f"yosys ended by signal {-rc}"
+    m = re.search(r"^ABC: Error: (.*)$", log, re.M)
+    if m:
+        return ("no_cells" if "library is not available" in m.group(1) else "error"), m.group(1)
+    m = re.search(r"^ERROR: .*$", log, re.M)
+    if rc != 0 or m:
+        return "error", m.group(0) if m else f"yosys exit {rc}"
+    return "mapped", ""
+
+
+def synth_check(a) -> dict:
+    work = Path(a.work)
+    work.mkdir(parents=True, exist_ok=True)
+    (work / "synth.ys").write_text(yosys_script(os.path.abspath(a.lib), os.path.abspath(a.design), a.top))
+    # yosys's abc hangs with a long TMPDIR or TERM unset / dumb: a short one per run
+    with tempfile.TemporaryDirectory(prefix="afcml.", dir="/tmp") as tmp:
+        term = os.environ.get("TERM") if os.environ.get("TERM") not in (None, "", "dumb") else "xterm"
+        env = {**os.environ, "TMPDIR": tmp, "TERM": term}
+        p = subprocess.run(["yosys", "-q", "-l", "synth.log", "synth.ys"], cwd=work, env=env,
+                           capture_output=True, text=True)
+    log = (work / "synth.log").read_text() if (work / "synth.log").exists() else p.stdout + p.stderr
+    rep = {"design": a.design, "top": a.top, "lib": a.lib, "yosys_exit": p.returncode, "problems": []}
+    rep["read"] = "read_liberty" not in "".join(re.findall(r"^ERROR: .*$", log, re.M)) and \
+        "Executing Liberty frontend" in log
+    flops = stat_cells((work / "flops.stat").read_text()) if (work / "flops.stat").exists() else {}
+    rep["flops"] = {c: n for c, n in flops.items() if c.startswith("afcml_")}
+    rep["unmapped_flops"] = {c: n for c, n in flops.items() if re.match(r"\$_(DFF|DLATCH|SDFF|ALDFF)", c)}
+    rep["abc"], rep["abc_message"] = abc_outcome(p.returncode, log)
+    logic = stat_cells((work / "logic.stat").read_text()) if (work / "logic.stat").exists() else {}
+    rep["logic"] = {c: n for c, n in logic.items() if c not in rep["flops"]}
+    if not rep["read"]:
+        rep["problems"].append(f"yosys read_liberty -lib {a.lib} failed")
+    if not rep["flops"]:
+        rep["problems"].append("dfflibmap mapped no flip-flop onto the library")
+    if rep["unmapped_flops"]:
+        rep["problems"].append(f"flip-flops left unmapped: {rep['unmapped_flops']}")
+    if rep["abc"] == "crash":
+        rep["problems"].append(f"abc -liberty crashed: {rep['abc_message']}")
+    rep["pass"] = not rep["problems"]
+    return rep
+
+
+# ---------------------------------------------------------------------------------------------
+def lint_main(a) -> dict:
+    sup = load_supply()
+    lib = libread.read(a.lib)
+    cells = [c for c in libread.cells(lib)] + [c for c in (a.cells or "").split()]
+    recs = records(Path(a.build), a.corner, dict.fromkeys(cells))
+    sleep = liberty.sleep_power(Path(a.leak), a.corner, sup["vdd"])[0] if a.leak else None
+    bad = lint(lib, recs, a.corner, sup, sleep)
+    return {"corner": a.corner, "lib": a.lib, "cells": len(libread.cells(lib)), "problems": bad, "pass": not bad}
+
+
+def main(argv=None) -> int:
+    ap = argparse.ArgumentParser(prog="python -m afcml.libuse", description=__doc__.split("\n\n")[0])
+    sp = ap.add_subparsers(dest="cmd", required=True)
+    lp = sp.add_parser("lint")
+    lp.add_argument("--lib", required=True)
+    lp.add_argument("--build", default="build")
+    lp.add_argument("--corner", required=True)
+    lp.add_argument("--cells", default="", help="cells that must be in the file (their records are read)")
+    lp.add_argument("--leak", default=None, help="afcml.sleepsim leak result: the asleep leakage")
+    sp_ = sp.add_parser("sta")
+    sp_.add_argument("--lib", required=True)
+    sp_.add_argument("--stub", nargs="*", default=[], help="pins-only Liberty of the cells without timing")
+    sp_.add_argument("--netlist", required=True)
+    sp_.add_argument("--top", required=True)
+    sp_.add_argument("--sdc", required=True)
+    sp_.add_argument("--build", default="build")
+    sp_.add_argument("--corner", required=True)
+    sp_.add_argument("--work", required=True)
+    yp = sp.add_parser("synth")
+    yp.add_argument("--lib", required=True)
+    yp.add_argument("--design", required=True)
+    yp.add_argument("--top", required=True)
+    yp.add_argument("--work", required=True)
+    for x in (lp, sp_, yp):
+        x.add_argument("--report", required=True)
+    a = ap.parse_args(argv)
+    try:
+        rep = {"lint": lint_main, "sta": sta_check, "synth": synth_check}[a.cmd](a)
+    except (OSError, libread.LibertyError, ValueError, KeyError) as e:
+        print(f"afcml.libuse {a.cmd}: {e}", file=sys.stderr)
+        return 2
+    Path(a.report).parent.mkdir(parents=True, exist_ok=True)
+    tmp = Path(a.report).with_suffix(".tmp")
+    tmp.write_text(json.dumps(rep, indent=1))
+    tmp.replace(a.report)
+    print(f"afcml.libuse {a.cmd} {Path(a.lib).name}: {'pass' if rep['pass'] else 'FAIL'}")
+    for p in rep["problems"][:10]:
+        print(f"  {p}")
+    return 0 if rep["pass"] else 1
+
+
+if __name__ == "__main__":
+    sys.exit(main())

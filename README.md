@@ -122,7 +122,9 @@ setting of the other inputs that sensitises an arc simulated and the slowest one
 (a comment names it: afcml_fa_1 B->COB rise at 40 ps and 10 fF, typ, is 60.8 ps with A=1 CI=0, 27.5 ps in the other
 setting), input capacitance from the charge over the swing, `cell_leakage_power` = the static (tail)
 power; `make` re-simulates one arc per cell off the grid (25 ps, 20 fF), in the setting its table
-came from, against the interpolated table (10 %).
+came from, against the interpolated table (10 %). How a block flow reads the Liberty files (supplies
+and bias pins as pg_pins, limits, operating conditions, power, the clock's pulse widths, synthesis):
+[The Liberty in a block flow](#the-liberty-in-a-block-flow-make-libuse).
 
 ## Datasheet
 
@@ -168,11 +170,53 @@ x clock transition (10 / 120 ps). Setup and hold are found by bisection, all sea
 by side in one transient (the deck moves every data edge with `alter`); the criterion, stated in the
 code and in the Liberty header: the output crosses VREF once towards the captured value with at most
 10 % pushout over the delay at the largest offset (the latch's hold: the held output stays on its
-side of VREF); 1 ps resolution. The Liberty files carry `ff` / `latch` groups (div2: `next_state :
-"IQN"`), and for every cell `leakage_power` when awake (`!VBP & VBN`: the static power) and asleep
-(`VBP & !VBN`, the bias pins as a sleep driver holds them) from `afcml.sleepsim leak`
-(`SLEEP_LEAK`: the run on the extracted netlists, `build/sleep/leak.json`). `make` re-simulates clock-to-Q and a setup value
-per sequential cell off the grid.
+side of VREF); 1 ps resolution. The minimum clock pulse widths (record key `pulse`: the shortest
+high phase, and for the flip-flop and divider the shortest low one, at clock transitions 10 / 120
+ps; a pulse narrower than its ramp is drawn as a triangle) are bisected the same way in a third
+circuit of the same process (`PULSE_CRITERION`: Q crosses VREF once the expected way, within 1.1 x
+its delay at a 260 ps pulse, and ends dV/4 beyond VREF; 1 ps); `seqchar.pulse_check` re-simulates
+given widths. The Liberty files carry `ff` / `latch` groups (div2: `next_state :
+"IQN"`), and for every cell a `leakage_power` per power mode (`mode_definition afcml_sleep`): awake
+(the static power) and asleep (the bias pins as a sleep driver holds them, VBP = VDD, VBN = VSS)
+from `afcml.sleepsim leak` (`SLEEP_LEAK`: the run on the extracted netlists,
+`build/sleep/leak.json`). `make` re-simulates clock-to-Q and a setup value per sequential cell off
+the grid.
+
+### The Liberty in a block flow (`make libuse`)
+
+What OpenSTA, OpenROAD and yosys need of the files, written by `afcml.liberty write` and checked by
+`afcml/libuse.py` (records `build/reports/libuse_*.json`, rows `uc4.liberty_synth` and
+`uc4.synth_logic` of the unmet list):
+
+- Supplies: VDD (`primary_power`), VSS (`primary_ground`) and the bias tracks are `pg_pin`s with a
+  `voltage_map` (the bias voltages are afcml_bias's operating point at the corner): VBP and VREF
+  `internal_power`, VBN `internal_ground` (a sleep driver switches VBP to VDD and VBN to VSS as a
+  header / footer switch does an internal rail). No timing arc and no `when` names a bias pin; the
+  LEF writes the same pins USE POWER.
+- Limits: every output's `max_capacitance` is the largest characterised load (40 fF), every
+  input's `max_transition` the largest characterised transition (120 ps); past them a timer
+  would extrapolate the tables.
+- `operating_conditions` per corner (process 1, VDD, the corner's temperature), the default.
+- Power: current-mode cells draw their tail current whatever their outputs do, so the cell's power
+  is `cell_leakage_power`; each output carries `internal_power` of -0.5 C VDD^2 per transition,
+  which cancels the switching power a timer adds. `make` checks it in ngspice: afcml_buf_1
+  toggling at 1 GHz on 40 fF draws its static power (`liberty verify --power-cell`, within 2 %),
+  and OpenSTA's `report_power` of the block's netlist equals the sum of its cells' static power
+  from the characterisation (within 1 %).
+- Sleep: `mode_definition (afcml_sleep)` with `leakage_power` per mode, the awake group last
+  (OpenSTA 3.1 ignores `mode` and takes the last group).
+- Clock pins of the latch, flip-flop and divider: `min_pulse_width` tables over the clock
+  transition (rise_constraint: the shortest high pulse, fall_constraint: the shortest low pulse;
+  the latch has only the high one) measured by bisection in `afcml/seqchar.py`, and `min_period`
+  (flip-flop and divider): twice the longer pulse (a 50 % duty clock) at the worse clock
+  transition, for the divider not above its measured toggle rate either. OpenSTA checks pulse
+  widths only on clock pins with timing checks (not on the divider, which has no data pin: its
+  `min_period` carries them), and `min_period` on all. `make` re-simulates afcml_dff_1's written
+  widths 10 % wider (every capture passes) and 20 % narrower (one fails) (`--pulse-cell`).
+- Synthesis: the logic cells have two outputs and are `dont_use` (abc cannot map onto them; with
+  them offered, abc crashed). On `tests/cases/synth/counter4.v`, `synth; dfflibmap; abc -liberty`
+  maps all 8 flip-flops onto afcml_dff_1 and abc stops with "Current library is not available":
+  the logic is not mapped until single-output cells exist (row `uc4.synth_logic`).
 
 ## Power model and sleep benches on extracted netlists (`make power`, part of `records`)
 
