@@ -4,9 +4,10 @@ turned back into a logic input, a `when` naming a bias pin, a limit or a voltage
 value) is named; OpenSTA reports a load just past max_capacitance, a transition just past
 max_transition, a clock just shorter than a divider's min_period and a high phase just shorter than
 a flip-flop's min_pulse_width, and nothing just inside them; OpenSTA's power of the block equals the
-cells' static power (the verdict is tested just either side of 1 %); yosys maps the counter's
-flip-flops onto the library and abc stops without crashing (a library whose two-output cells are
-offered to abc makes it crash, and the record says so)."""
+cells' static power (the verdict is tested just either side of 1 %); yosys reads both files
+without a warning, maps the counter's flip-flops and a latch onto the library's, and abc stops
+without crashing (a library whose two-output cells are offered to abc makes it crash, and the
+record says so)."""
 import json
 import re
 import subprocess
@@ -202,6 +203,24 @@ def test_yosys_maps_the_counters_flip_flops_and_abc_does_not_crash():
     r = json.loads(require(BUILD / "reports" / "libuse_synth.json").read_text())
     assert r["read"] and r["flops"] == {"afcml_dff_1": 8} and r["unmapped_flops"] == {}, r
     assert r["abc"] != "crash" and r["pass"], r
+
+
+@need_tools("yosys")
+@pytest.mark.parametrize("corner", CORNERS)
+def test_yosys_reads_the_liberty_without_a_warning(tmp_path, corner):
+    (tmp_path / "r.ys").write_text(f"read_liberty -lib {LIB[corner]}\n")
+    p = subprocess.run(["yosys", "-l", "r.log", "r.ys"], cwd=tmp_path, capture_output=True, text=True)
+    log = (tmp_path / "r.log").read_text()
+    assert p.returncode == 0 and "Imported 22 cell types from liberty file." in log, log[-2000:]
+    assert not re.search(r"^(Warning|ERROR)", log, re.M), log[-2000:]
+
+
+@need_tools("yosys")
+def test_dfflibmap_maps_latches_onto_the_library_latch(tmp_path):
+    rc = libuse.main(["synth", "--lib", str(LIB["typ"]), "--design", str(REPO / "tests/cases/synth/latch2.v"),
+                      "--top", "latch2", "--work", str(tmp_path / "w"), "--report", str(tmp_path / "r.json")])
+    r = json.loads((tmp_path / "r.json").read_text())
+    assert rc == 0 and r["flops"] == {"afcml_latch_1": 2, "afcml_dff_1": 2} and r["unmapped_flops"] == {}, r
 
 
 @need_tools("yosys")
