@@ -775,10 +775,11 @@ def verify(args) -> int:
         pw = resim_power(args.power_cell, cell_desc(args.power_cell), args, sup, bias, bsubs)
         pw["liberty"] = predicted_power(Path(args.lib).read_text(), args.power_cell, pw["outputs"],
                                         pw["f_GHz"], pw["load_fF"], sup["vdd"])
-        pw["error"] = sig((pw["sim_uW"] - pw["liberty"]["total_uW"]) / pw["liberty"]["total_uW"], 3)
-        pw["tol"] = POWER_TOL
+        from afcml.libuse import power_verdict
+        ok, err = power_verdict(pw["sim_uW"], pw["liberty"]["total_uW"], POWER_TOL)
+        pw["error"], pw["tol"] = sig(err, 3), POWER_TOL
         rep["power"] = pw
-        if abs(pw["error"]) > POWER_TOL:
+        if not ok:
             rep["problems"].append(f"{args.power_cell} toggling at {pw['f_GHz']:g} GHz on {pw['load_fF']:g} fF: "
                                    f"simulated {pw['sim_uW']:g} uW, the Liberty file's power "
                                    f"{pw['liberty']['total_uW']:g} uW ({pw['error']:+.1%}, limit {POWER_TOL:.0%})")

@@ -196,8 +196,9 @@ def instances(netlist: str) -> dict[str, int]:
     return out
 
 
-def power_verdict(sta_W: float, static_W: float, tol: float = POWER_TOL) -> tuple[bool, float]:
-    err = (sta_W - static_W) / static_W
+def power_verdict(got: float, want: float, tol: float = POWER_TOL) -> tuple[bool, float]:
+    """(within tol, relative error) of a power against the one it must equal."""
+    err = (got - want) / want
     return abs(err) <= tol, err
 
 

@@ -135,8 +135,10 @@ def test_supply_power_of_a_toggling_cell_is_what_the_liberty_says(corner):
 @needs_build
 def test_pulse_widths_are_resimulated_and_a_halved_one_is_caught(tmp_path):
     """make's re-simulation of afcml_dff_1's written pulse widths (build/reports/liberty_typ.json):
-    every capture passes 10 % wider and one fails 20 % narrower; a copy of the file with the high
-    pulse at 10 ps halved is named by the same re-simulation (10 s of ngspice a run)."""
+    every capture passes 10 % wider and one fails 20 % narrower; in a copy of the file with the high
+    pulse at 10 ps halved and the low pulse at 120 ps doubled, the same re-simulation names both
+    (the halved one fails 10 % wider, the doubled one still passes 20 % narrower; 10 s of ngspice a
+    run)."""
     from types import SimpleNamespace
     from afcml.sim import load_supply
     rep = json.loads((BUILD / "reports" / "liberty_typ.json").read_text())["pulse"]
@@ -145,11 +147,16 @@ def test_pulse_widths_are_resimulated_and_a_halved_one_is_caught(tmp_path):
     text = (REPO / "views" / "afcml_typ.lib").read_text()
     bad = halve(text, r"cell \(afcml_dff_1\) \{.*?timing_type : min_pulse_width;\s*rise_constraint \(afcml_mpw_2\) "
                       r"\{\s*values \(\"([0-9.e-]+)")
+    m = re.search(r"cell \(afcml_dff_1\) \{.*?timing_type : min_pulse_width;.*?fall_constraint \(afcml_mpw_2\) "
+                  r"\{\s*values \(\"[0-9.e-]+, ([0-9.e-]+)", bad, flags=re.S)
+    bad = bad[:m.start(1)] + f"{2 * float(m.group(1)):g}" + bad[m.end(1):]
     (tmp_path / "x.lib").write_text(bad)
     args = SimpleNamespace(build=str(BUILD), corner="typ", work=str(tmp_path / "w"),
                            bias=str(BUILD / "pex" / "afcml_bias.spice"), lib=str(tmp_path / "x.lib"))
-    got = liberty.resim_pulse("afcml_dff_1", args, load_supply())
-    assert len(got["problems"]) == 1 and "high pulse at 10 ps clock transition: 1.1 x" in got["problems"][0], got
+    got = liberty.resim_pulse("afcml_dff_1", args, load_supply())["problems"]
+    assert len(got) == 2, got
+    assert "high pulse at 10 ps clock transition: 1.1 x" in got[0] and "fails" in got[0], got
+    assert "low pulse at 120 ps clock transition: 0.8 x" in got[1] and "still passes" in got[1], got
 
 
 def test_predicted_power_adds_leakage_switching_and_internal_tables():

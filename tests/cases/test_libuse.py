@@ -170,9 +170,13 @@ def test_opensta_refuses_a_high_phase_shorter_than_the_flip_flops_min_pulse_widt
     assert ("u1/CK (high)" in out and "VIOLATED" in out) == violated, out
 
 
-@pytest.mark.parametrize("sta_W, ok", [(1.0101, False), (0.9899, False), (1.0099, True), (0.9901, True)])
-def test_power_verdict_just_either_side_of_one_percent(sta_W, ok):
-    assert libuse.power_verdict(sta_W, 1.0)[0] == ok
+@pytest.mark.parametrize("got, tol, ok", [(1.0101, 0.01, False), (0.9899, 0.01, False), (1.0099, 0.01, True),
+                                         (0.9901, 0.01, True), (1.0201, 0.02, False), (0.9799, 0.02, False),
+                                         (1.0199, 0.02, True), (0.9801, 0.02, True)])
+def test_power_verdict_just_either_side_of_its_limit(got, tol, ok):
+    """1 %: OpenSTA's power of the block against the static power; 2 %: the toggling cell's
+    simulated supply power against the Liberty file's (afcml.liberty verify)."""
+    assert libuse.power_verdict(got, 1.0, tol)[0] == ok
 
 
 @needs_records
