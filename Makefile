@@ -183,14 +183,14 @@ gates: $(B)/reports/liberty_offgrid_typ.json
 # OpenSTA (no warning; report_power of the block's netlist = the cells' static power), yosys
 # (read_liberty -lib; synth, dfflibmap, abc -liberty on a small design of tests/cases/synth) --------
 libuse: $(foreach k,$(CORNERS),$(B)/reports/libuse_lint_$(k).json $(B)/reports/libuse_sta_$(k).json) $(B)/reports/libuse_synth.json   ## Liberty lint, OpenSTA power, yosys mapping
-$(B)/reports/libuse_lint_%.json: views/afcml_%.lib $(foreach c,$(LIBCELLS),$(B)/lib/$(c)_%.json) $(SLEEP_LEAK) afcml/libuse.py
+$(B)/reports/libuse_lint_%.json: views/afcml_%.lib $(foreach c,$(LIBCELLS),$(B)/lib/$(c)_%.json) $(SLEEP_LEAK) afcml/libuse.py | .venv/ok
 	@mkdir -p $(@D)
 	$(PY) -m afcml.libuse lint --lib $< --build $(B) --corner $* --cells "$(LIBCELLS)" --leak $(SLEEP_LEAK) --report $@ || true
-$(B)/reports/libuse_sta_%.json: views/afcml_%.lib $(foreach c,$(LIBCELLS),$(B)/lib/$(c)_%.json) $(B)/block/afcml_stub.lib flow/afcml_block.v flow/constraint.sdc afcml/libuse.py
+$(B)/reports/libuse_sta_%.json: views/afcml_%.lib $(foreach c,$(LIBCELLS),$(B)/lib/$(c)_%.json) $(B)/block/afcml_stub.lib flow/afcml_block.v flow/constraint.sdc afcml/libuse.py | .venv/ok
 	@mkdir -p $(@D)
 	$(PY) -m afcml.libuse sta --lib $< --stub $(B)/block/afcml_stub.lib --netlist flow/afcml_block.v --top afcml_block \
 	  --sdc flow/constraint.sdc --build $(B) --corner $* --work $(B)/libuse/sta_$* --report $@ || true
-$(B)/reports/libuse_synth.json: views/afcml_typ.lib tests/cases/synth/counter4.v afcml/libuse.py
+$(B)/reports/libuse_synth.json: views/afcml_typ.lib tests/cases/synth/counter4.v afcml/libuse.py | .venv/ok
 	@mkdir -p $(@D)
 	$(PY) -m afcml.libuse synth --lib views/afcml_typ.lib --design tests/cases/synth/counter4.v --top counter4 \
 	  --work $(B)/libuse/synth --report $@ || true
