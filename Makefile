@@ -89,13 +89,13 @@ $(foreach c,$(SIMCELLS),$(foreach k,$(CORNERS),$(eval $(call SIM_RULE,$(c),$(k))
 
 # ---- records, the table and the unmet list ------------------------------------------------
 # `gates`: every stage whose records the table (afcml.records) and the unmet list (afcml.unmet,
-# rows in tech/brief.yaml) read; the fragments add theirs (mk/block.mk). A stage that fails writes
+# rows in tech/spec.yaml) read; the fragments add theirs (mk/block.mk). A stage that fails writes
 # a fail record and make goes on; the table fails the build on a library cell's gate, and every
 # other record that is missing or past its limit is a row of the unmet list.
 gates: drc lvs sim array qa verilog liberty datasheet power $(CELLS:%=$(B)/reports/lef/%.json) $(CELLS:%=$(B)/reports/orig/%.json)
 RECORDS = $(PY) -m afcml.records --build $(B) --cells "$(CELLS)" --candidates "$(CANDIDATE)" --corners "$(CORNERS)"
-BRIEF  ?= tech/brief.yaml
-UNMET   = $(PY) -m afcml.unmet --brief $(BRIEF) --build $(B) --cells "$(CELLS)" --corners "$(CORNERS)"
+TABLE  ?= tech/spec.yaml
+UNMET   = $(PY) -m afcml.unmet --table $(TABLE) --build $(B) --cells "$(CELLS)" --corners "$(CORNERS)"
 PYTEST  = $(PY) -m pytest -q -p no:cacheprovider -n auto --junitxml=$(B)/reports/pytest.xml tests/cases
 # the table, then $(1) if the table passed, then the list whatever they said; the pytest rows read
 # the report of a `make test` of this build only (a report left by an earlier build is removed)

@@ -13,7 +13,7 @@ absent is printed as "not measured", never estimated):
   sleep current   build/sleep/leak.json (afcml.sleepsim leak)
   toggle rate     the divide-by-2's sweep (afcml.seqsim)
   layout          IMG_DIR/CELL.png (rendered from the GDS by klayout/render.rb)
-figures.json beside the pages holds the brief's columns per cell and corner (swing, current,
+figures.json beside the pages holds the specification's columns per cell and corner (swing, current,
 delay, toggle rate, sleep current; null where the page shows none) for the unmet list.
 Beside the kit: for each family with a sg13g2_stdcell equivalent (tech/kit_equiv.yaml), area
 (kit LEF SIZE), delay and power (kit Liberty at a stated slew, load and frequency; ours from our
@@ -488,8 +488,8 @@ FIGURE_KEYS = ("swing", "i_uA", "worst_ps", "fmax_GHz")
 
 
 def figures_record(fams: dict, corners: list[str]) -> dict:
-    """The brief's datasheet columns per cell and corner, as the pages show them (null: the page
-    shows none, or 'not measured'); the unmet list reads it (tech/brief.yaml uc4.ds_*)."""
+    """The specification's datasheet columns per cell and corner, as the pages show them (null: the page
+    shows none, or 'not measured'); the unmet list reads it (tech/spec.yaml uc4.ds_*)."""
     out = {}
     for cells in fams.values():
         for c in cells:

@@ -1,6 +1,7 @@
-"""The unmet list: every row of the brief (tech/brief.yaml) that the flow's records do not show met.
+"""The unmet list: every row of the specification table (tech/spec.yaml) that the flow's records do
+not show met.
 
-    python -m afcml.unmet [--brief tech/brief.yaml] [--build build] [--cells "..."]
+    python -m afcml.unmet [--table tech/spec.yaml] [--build build] [--cells "..."]
                           [--junit build/reports/pytest.xml] [--out build/reports/unmet.json] [--strict]
 
 Each row of the table names a check (CHECKS below) with its arguments. A check reads what the flow
@@ -33,12 +34,12 @@ import yaml
 from afcml.fileio import write_atomic
 
 REPO = Path(__file__).resolve().parent.parent
-BRIEF = REPO / "tech" / "brief.yaml"
+TABLE = REPO / "tech" / "spec.yaml"
 MAX_SHOWN = 6          # problems printed per row (the JSON holds all)
 
 
 class TableError(Exception):
-    """A bad brief table: the message starts with file:line."""
+    """A bad table: the message starts with file:line."""
 
 
 class Unmet(Exception):
@@ -61,7 +62,7 @@ _LineLoader.add_constructor(yaml.resolver.BaseResolver.DEFAULT_MAPPING_TAG, _map
 
 
 def load_table(path: Path) -> list[dict]:
-    """The rows of the brief table, each with its line; every row validated against CHECKS."""
+    """The rows of the table, each with its line; every row validated against CHECKS."""
     try:
         doc = yaml.load(path.read_text(), Loader=_LineLoader)
     except OSError as e:
@@ -80,7 +81,7 @@ def load_table(path: Path) -> list[dict]:
         if not isinstance(row, dict):
             raise TableError(f"{path}: a row that is not a mapping: {row!r}")
         where = f"{path}:{row['__line__']}"
-        for k in ("id", "brief", "check"):
+        for k in ("id", "asks", "check"):
             if not isinstance(row.get(k), str) or not row[k].strip():
                 raise TableError(f"{where}: the row has no `{k}`")
         if row["id"] in seen:
@@ -89,7 +90,7 @@ def load_table(path: Path) -> list[dict]:
         if row["check"] not in CHECKS:
             raise TableError(f"{where}: unknown check `{row['check']}` (known: {', '.join(sorted(CHECKS))})")
         spec = CHECKS[row["check"]]
-        args = {k for k in row if k not in ("id", "src", "brief", "check", "why", "__line__")}
+        args = {k for k in row if k not in ("id", "src", "asks", "check", "why", "__line__")}
         missing, unknown = spec.required - args, args - spec.required
         if missing:
             raise TableError(f"{where}: check `{row['check']}` needs {', '.join(sorted(missing))}")
@@ -738,17 +739,17 @@ def evaluate(rows: list[dict], ctx: Ctx) -> list[dict]:
             problems, note = [str(e)], ""
         except (KeyError, TypeError, ValueError) as e:     # a record without the field the check reads
             problems, note = [f"a record lacks what the check reads: {type(e).__name__} {e}"], ""
-        out.append({"id": row["id"], "src": row.get("src", ""), "brief": row["brief"], "check": row["check"],
+        out.append({"id": row["id"], "src": row.get("src", ""), "asks": row["asks"], "check": row["check"],
                     "line": row["__line__"], "met": not problems, "problems": problems, "note": note})
     return out
 
 
-def render(res: list[dict], brief: str) -> str:
+def render(res: list[dict], table: str) -> str:
     unmet = [r for r in res if not r["met"]]
-    lines = [f"==== The unmet list: {len(unmet)} of {len(res)} rows of {brief} not met "
+    lines = [f"==== The unmet list: {len(unmet)} of {len(res)} rows of {table} not met "
              f"(README: 'The unmet list') ===="]
     for r in unmet:
-        lines.append(f"{r['id']}  [{r['src']}] {r['brief']}")
+        lines.append(f"{r['id']}  [{r['src']}] {r['asks']}")
         for p in r["problems"][:MAX_SHOWN]:
             lines.append(f"    - {p}")
         if len(r["problems"]) > MAX_SHOWN:
@@ -763,7 +764,7 @@ def default_cells(repo: Path) -> list[str]:
 
 def main(argv=None) -> int:
     ap = argparse.ArgumentParser(prog="python -m afcml.unmet", description=__doc__.split("\n\n")[0])
-    ap.add_argument("--brief", default=str(BRIEF))
+    ap.add_argument("--table", default=str(TABLE))
     ap.add_argument("--build", default="build")
     ap.add_argument("--cells", default=None, help="the library's cells (default: every cells/*/cell.yaml)")
     ap.add_argument("--corners", default="typ slow")
@@ -773,7 +774,7 @@ def main(argv=None) -> int:
     ap.add_argument("--strict", action="store_true", help="exit 1 while the list holds a row (make release)")
     a = ap.parse_args(argv)
     try:
-        rows = load_table(Path(a.brief))
+        rows = load_table(Path(a.table))
     except TableError as e:
         print(f"afcml.unmet: {e}", file=sys.stderr)
         return 2
@@ -783,8 +784,8 @@ def main(argv=None) -> int:
               shared=Path(a.shared))
     res = evaluate(rows, ctx)
     write_atomic(a.out or build / "reports" / "unmet.json",
-                 json.dumps({"brief": a.brief, "unmet": sum(not r["met"] for r in res), "rows": res}, indent=1))
-    print(render(res, os.path.relpath(a.brief, REPO) if Path(a.brief).is_absolute() else a.brief))
+                 json.dumps({"table": a.table, "unmet": sum(not r["met"] for r in res), "rows": res}, indent=1))
+    print(render(res, os.path.relpath(a.table, REPO) if Path(a.table).is_absolute() else a.table))
     unmet = sum(not r["met"] for r in res)
     if a.strict and unmet:
         print(f"afcml.unmet: refused: the list holds {unmet} rows", file=sys.stderr)

@@ -2,7 +2,7 @@
 # afcml.cmospower, afcml.power); `power` is part of `gates`. Outputs: build/sleep/*.json,
 # build/power/*.json, and the committed reports/sleep.md, reports/power.md, reports/power_*.png.
 # A bench that fails writes its fail record and make goes on (`|| true`): the unmet list reads
-# every record here (tech/brief.yaml: uc3.* power.json, dev.sleep leak*.json, dev.wake and dev.vce
+# every record here (tech/spec.yaml: uc3.* power.json, dev.sleep leak*.json, dev.wake and dev.vce
 # wake.json), so a failed or missing one is a row of the list, never a pass.
 .PHONY: sleep power
 PX        := $(B)/pex

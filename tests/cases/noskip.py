@@ -1,5 +1,5 @@
 """pytest plug-in: a session with a skipped, xfailed or xpassed test fails. Nothing may turn a
-failed or missing check into a pass; an unmet figure is a row of the unmet list (tech/brief.yaml),
+failed or missing check into a pass; an unmet figure is a row of the unmet list (tech/spec.yaml),
 never an xfail. Loaded by conftest.py."""
 import pytest
 

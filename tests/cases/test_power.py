@@ -8,7 +8,7 @@ extracted netlists.
     afcml.cmospower rejects a kit cell with the wrong pin order; the charge model's terms; I_S
     refused when a device other than the tail resistors reaches VSS; merging corner runs;
   * the flow's result (build/power/power.json, fails when not built): complete, and every identity
-    it fails is a row of the unmet list (the rows read it: tech/brief.yaml uc3.*);
+    it fails is a row of the unmet list (the rows read it: tech/spec.yaml uc3.*);
   * slow (ngspice): the kit CMOS bench on one function gives a power rising in f; the sleep
     leakage check on the extracted driver and cells (build/pex, made by `make`) passes, and with
     the extracted driver's sleep PMOS gate left floating it fails.
@@ -264,7 +264,7 @@ def test_merge_of_corner_runs():
 
 
 # ---------------------------------------------------------------- the flow's result
-# The identities are rows of the unmet list (tech/brief.yaml uc3.*, afcml/unmet.py check_power),
+# The identities are rows of the unmet list (tech/spec.yaml uc3.*, afcml/unmet.py check_power),
 # never test verdicts: a miss is listed, with its figure and the limit, and CI goes on.
 def flow_power() -> dict:
     res = json.loads(require(REPO / "build" / "power" / "power.json", "make power").read_text())

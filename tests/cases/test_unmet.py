@@ -1,4 +1,4 @@
-"""The unmet list (afcml/unmet.py, tech/brief.yaml): the committed table loads; a bad table stops
+"""The unmet list (afcml/unmet.py, tech/spec.yaml): the committed table loads; a bad table stops
 with its file and line; a record planted just past its limit puts its row in the list and one
 just inside takes it out (E_ON, P_active, Vce, a datasheet column, a pytest verdict); `make
 release` refuses while the list holds a row and cuts the tarball when it is empty; a pytest
@@ -20,10 +20,10 @@ sys.path.insert(0, str(REPO))
 from afcml import unmet  # noqa: E402
 
 def run_unmet(tmp_path, table: str, build: Path, *extra):
-    brief = tmp_path / "brief.yaml"
-    brief.write_text(textwrap.dedent(table))
+    path = tmp_path / "spec.yaml"
+    path.write_text(textwrap.dedent(table))
     out = tmp_path / "unmet.json"
-    p = subprocess.run([sys.executable, "-m", "afcml.unmet", "--brief", str(brief), "--build", str(build),
+    p = subprocess.run([sys.executable, "-m", "afcml.unmet", "--table", str(path), "--build", str(build),
                         "--out", str(out), *extra], cwd=REPO, capture_output=True, text=True)
     return p, (json.loads(out.read_text()) if out.exists() else None)
 
@@ -41,11 +41,11 @@ def row_of(res, rid):
 # ------------------------------------------------------------------------------ the table
 
 def test_committed_table_loads_and_names_known_checks():
-    rows = unmet.load_table(unmet.BRIEF)
+    rows = unmet.load_table(unmet.TABLE)
     ids = [r["id"] for r in rows]
     assert len(ids) == len(set(ids)) and len(rows) > 50
     assert all(r["check"] in unmet.CHECKS for r in rows)
-    # the rows the brief's own sentences ask for, each present
+    # the rows the specification's own sentences ask for, each present
     for rid in ("uc3.e_on", "ring.cml2cmos", "uc5.tile", "uc5.tile_drc_full", "ring.sleep_1",
                 "uc4.ds_toggle", "uc1.magic", "dev.vce", "next.rload", "next.mc"):
         assert rid in ids, rid
@@ -55,30 +55,30 @@ def test_committed_table_loads_and_names_known_checks():
 
 
 @pytest.mark.parametrize("table, line, words", [
-    ("rows:\n- {id: a, brief: x, check: none, why: y}\n- {id: b, brief: x, check: nosuch}\n", 3, "unknown check `nosuch`"),
-    ("rows:\n- {id: a, brief: x, check: none, why: y}\n- {id: a, brief: z, check: none, why: y}\n", 3, "already used at line 2"),
-    ("rows:\n- {id: a, brief: x, check: cell}\n", 2, "needs cell"),
-    ("rows:\n- {id: a, brief: x, check: array, cell: afcml_buf_1}\n", 2, "takes no cell"),
-    ("rows:\n- {id: a, brief: x, check: none}\n", 2, "states `why`"),
-    ("rows:\n- {id: a, check: none, why: y}\n", 2, "no `brief`"),
-    ("rows:\n- {id: a, brief: x, check: pytest, tests: [tests/cases/test_unmet.py::test_nosuch]}\n", 2, "no test"),
-    ("rows:\n- {id: a, brief: x, check: power, identity: e_up}\n", 2, "not one of"),
-    ("rows:\n- {id: a, brief: x, check: file_has, file: README.md, pattern: '(('}\n", 2, "pattern"),
-    ("rows:\n- {id: a, brief: x, check: none, why: y}\n- {id: b, brief: [x\n", 3, "malformed YAML"),
-    ("- {id: a, brief: x, check: none, why: y}\n", 1, "a mapping with a list `rows`"),
+    ("rows:\n- {id: a, asks: x, check: none, why: y}\n- {id: b, asks: x, check: nosuch}\n", 3, "unknown check `nosuch`"),
+    ("rows:\n- {id: a, asks: x, check: none, why: y}\n- {id: a, asks: z, check: none, why: y}\n", 3, "already used at line 2"),
+    ("rows:\n- {id: a, asks: x, check: cell}\n", 2, "needs cell"),
+    ("rows:\n- {id: a, asks: x, check: array, cell: afcml_buf_1}\n", 2, "takes no cell"),
+    ("rows:\n- {id: a, asks: x, check: none}\n", 2, "states `why`"),
+    ("rows:\n- {id: a, check: none, why: y}\n", 2, "no `asks`"),
+    ("rows:\n- {id: a, asks: x, check: pytest, tests: [tests/cases/test_unmet.py::test_nosuch]}\n", 2, "no test"),
+    ("rows:\n- {id: a, asks: x, check: power, identity: e_up}\n", 2, "not one of"),
+    ("rows:\n- {id: a, asks: x, check: file_has, file: README.md, pattern: '(('}\n", 2, "pattern"),
+    ("rows:\n- {id: a, asks: x, check: none, why: y}\n- {id: b, asks: [x\n", 3, "malformed YAML"),
+    ("- {id: a, asks: x, check: none, why: y}\n", 1, "a mapping with a list `rows`"),
 ])
 def test_bad_table_stops_with_file_and_line(tmp_path, table, line, words):
     p, res = run_unmet(tmp_path, table, tmp_path / "build")
     assert p.returncode == 2 and res is None, p.stdout + p.stderr
-    assert f"brief.yaml:{line}: " in p.stderr and words in p.stderr, p.stderr
+    assert f"spec.yaml:{line}: " in p.stderr and words in p.stderr, p.stderr
 
 
 # ------------------------------------------------------------------------------ planted records
 
 E_ON_ROW = """\
 rows:
-- {id: uc3.e_on, src: brief uc3, brief: "E_ON against equation (9)", check: power, identity: e_on}
-- {id: uc3.p_active, src: brief uc3, brief: "P_active against VDD I_S", check: power, identity: p_active}
+- {id: uc3.e_on, src: spec uc3, asks: "E_ON against equation (9)", check: power, identity: e_on}
+- {id: uc3.p_active, src: spec uc3, asks: "P_active against VDD I_S", check: power, identity: p_active}
 """
 
 
@@ -128,7 +128,7 @@ def test_a_missing_or_failed_record_is_unmet(tmp_path):
     assert "the run failed (make power): no leak result" in row_of(res, "uc3.e_on")["problems"][0]
 
 
-VCE_ROW = "rows:\n- {id: dev.vce, brief: no HBT above the kit's limit, check: vce}\n"
+VCE_ROW = "rows:\n- {id: dev.vce, asks: no HBT above the kit's limit, check: vce}\n"
 
 
 def vce_build(build: Path, vce: float, abrupt_warnings: int = 0) -> None:
@@ -164,7 +164,7 @@ def test_vce_one_millivolt_above_the_kit_limit_is_listed(tmp_path):
 
 
 def test_a_datasheet_column_missing_for_one_cell_is_listed(tmp_path):
-    table = "rows:\n- {id: uc4.ds_toggle, brief: toggle rate, check: datasheet, column: toggle}\n"
+    table = "rows:\n- {id: uc4.ds_toggle, asks: toggle rate, check: datasheet, column: toggle}\n"
     build = tmp_path / "build"
     fig = {"cells": {c: {"kind": "sequential", "corners": {"typ": {"fmax_GHz": 4.5}, "slow": {"fmax_GHz": 6.7}}}
                      for c in ("afcml_div2_1", "afcml_dff_1")}}
@@ -191,8 +191,8 @@ def junit(path: Path, cases: dict) -> Path:
 
 
 def test_pytest_rows_read_the_report(tmp_path):
-    table = ("rows:\n- {id: t, brief: x, check: pytest, tests: [tests/cases/test_unmet.py::test_pytest_rows_read_the_report]}\n"
-             "- {id: c, brief: nothing skipped, check: pytest_clean}\n")
+    table = ("rows:\n- {id: t, asks: x, check: pytest, tests: [tests/cases/test_unmet.py::test_pytest_rows_read_the_report]}\n"
+             "- {id: c, asks: nothing skipped, check: pytest_clean}\n")
     build = tmp_path / "build"
     rep = build / "reports" / "pytest.xml"
     rep.parent.mkdir(parents=True)
@@ -211,8 +211,8 @@ def test_pytest_rows_read_the_report(tmp_path):
 
 LIBUSE_ROWS = """\
 rows:
-- {id: uc4.liberty_synth, src: developers, brief: "the Liberty a block flow needs", check: libuse}
-- {id: uc4.synth_logic, src: developers, brief: "abc maps logic", check: synth_logic}
+- {id: uc4.liberty_synth, src: project, asks: "the Liberty a block flow needs", check: libuse}
+- {id: uc4.synth_logic, src: project, asks: "abc maps logic", check: synth_logic}
 """
 
 
@@ -243,15 +243,15 @@ def test_liberty_rows_read_the_libuse_records(tmp_path, power_error, abc, unmet_
     assert {r["id"] for r in res["rows"] if not r["met"]} == unmet_ids, res
 
 
-def test_a_brief_cell_not_built_is_listed(tmp_path):
-    table = "rows:\n- {id: ring.cml2cmos, brief: CML-to-CMOS, check: cell, cell: afcml_cml2cmos}\n"
+def test_a_specified_cell_not_built_is_listed(tmp_path):
+    table = "rows:\n- {id: ring.cml2cmos, asks: CML-to-CMOS, check: cell, cell: afcml_cml2cmos}\n"
     p, res = run_unmet(tmp_path, table, tmp_path / "build")
     assert row_of(res, "ring.cml2cmos")["problems"] == ["afcml_cml2cmos: not built (no cells/afcml_cml2cmos/)"]
 
 
 def test_a_cell_counts_when_it_routes_in_the_block(tmp_path):
     """A cell that passes every gate and abuts but is not in the routed block is listed."""
-    table = "rows:\n- {id: ring.sleep_1, brief: sleep driver, check: cell, cell: afcml_sleep_1}\n"
+    table = "rows:\n- {id: ring.sleep_1, asks: sleep driver, check: cell, cell: afcml_sleep_1}\n"
     build = tmp_path / "build"
     put(build, "reports/afcml_sleep_1.json", {"pass": True, "gates": {"drc": {"verdict": "pass"}}})
     put(build, "reports/array.json", {"status": "pass", "errors_total": 0})
@@ -271,7 +271,7 @@ def test_a_cell_counts_when_it_routes_in_the_block(tmp_path):
 def test_a_limit_in_seconds_is_listed(tmp_path, line):
     """The committed row dev.count_limits on a tree with one limit in seconds planted (the lines
     live in planted_limits.txt, which the row does not scan)."""
-    row = next(r for r in unmet.load_table(unmet.BRIEF) if r["id"] == "dev.count_limits")
+    row = next(r for r in unmet.load_table(unmet.TABLE) if r["id"] == "dev.count_limits")
     (tmp_path / "afcml").mkdir()
     bench = tmp_path / "afcml" / "bench.py"
     bench.write_text("def run(deck):\n    return run_ngspice(deck, work)\n")
@@ -283,7 +283,7 @@ def test_a_limit_in_seconds_is_listed(tmp_path, line):
 
 
 def test_strict_refuses_while_a_row_is_unmet(tmp_path):
-    p, _ = run_unmet(tmp_path, "rows:\n- {id: a, brief: x, check: none, why: not built}\n", tmp_path / "b", "--strict")
+    p, _ = run_unmet(tmp_path, "rows:\n- {id: a, asks: x, check: none, why: not built}\n", tmp_path / "b", "--strict")
     assert p.returncode == 1 and "refused: the list holds 1 rows" in p.stderr
     assert "no check yet: not built" in p.stdout
 
@@ -304,10 +304,10 @@ def test_make_release_refuses_while_the_list_holds_a_row(tmp_path):
 
 
 def test_make_release_cuts_the_tarball_when_the_list_is_empty(tmp_path):
-    brief = tmp_path / "met.yaml"
-    brief.write_text("rows:\n- {id: uc2.template, brief: the template in one file, check: template}\n")
+    table = tmp_path / "met.yaml"
+    table.write_text("rows:\n- {id: uc2.template, asks: the template in one file, check: template}\n")
     build = tmp_path / "build"
-    p = make("release", f"B={build}", f"BRIEF={brief}", "VERSION=t2")
+    p = make("release", f"B={build}", f"TABLE={table}", "VERSION=t2")
     assert p.returncode == 0, p.stdout + p.stderr
     tar = build / "release" / "afcml-t2.tar.gz"
     names = subprocess.run(["tar", "tzf", str(tar)], capture_output=True, text=True).stdout.split()

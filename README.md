@@ -31,12 +31,12 @@ paid each), and each marker is given to the cell it lies on (`build/reports/drc/
 
 ## The unmet list
 
-What the brief asks for and the build does not yet show is in one list, and nowhere else.
-`tech/brief.yaml` holds the brief as data: one row per item (every ring cell at its two tails, the
+What the specification asks for and the build does not yet show is in one list, and nowhere else.
+`tech/spec.yaml` holds it as data: one row per item (every ring cell at its two tails, the
 bias cell, the sleep drivers, taps, CML-to-CMOS; each acceptance sentence of use cases 1-5; the four
 planted faults; each clause and damage kind of "CI must run this check"; the views and datasheet
 columns; the demonstrator and its full-density DRC target; the next release; README and shared/
-items; the developers' brief). Each row names the check that shows it met (`afcml/unmet.py`,
+items; the project's own working rules). Each row names the check that shows it met (`afcml/unmet.py`,
 `CHECKS`): a check reads the records the flow wrote (`build/reports/*.json`,
 `build/power/power.json`, `build/sleep/*.json`, `build/datasheet/figures.json`, pytest's report
 `build/reports/pytest.xml`, the committed tree). A record that is missing, failed or past its limit
@@ -46,24 +46,24 @@ is unmet by definition.
 `make` and `make test` (so `.ci/run`) end by printing the list, headed with its row count:
 
 ```
-==== The unmet list: N of M rows of tech/brief.yaml not met (README: 'The unmet list') ====
-uc3.e_on  [brief uc3] E_ON against equation (9)
+==== The unmet list: N of M rows of tech/spec.yaml not met (README: 'The unmet list') ====
+uc3.e_on  [spec uc3] E_ON against equation (9)
     - E_ON 16 x afcml_buf_1 / afcml_sleep_1, slow: +5.9 % > 5 % (...)
 ```
 
-Each entry is the row's id, where the brief says it, what it asks, and under it each problem with
+Each entry is the row's id, where it is asked (`spec ucN`: the specification's use case N; `project`: the working rules), what it asks, and under it each problem with
 its figure and limit. `.ci/run` records its start and core count in `build/reports/ci_run.json`
 for the rows `ci.rebuild` (every cell drawn in this run) and `ci.minutes` (the 60-minute limit):
 after a plain `make` those two are in the list. Every row's verdict (met rows with their figure) is in `build/reports/unmet.json`.
 CI passes with rows in the list (a library cell failing a gate of the table still fails it); the
-list is empty only when every row of the brief is met, and `make release` (a tarball of the views,
+list is empty only when every row of the table is met, and `make release` (a tarball of the views,
 `build/release/afcml-VERSION.tar.gz`) refuses, printing the list, while it holds a row. Nothing
 else may hide an unmet figure: no `|| true` whose record nobody reads, no skip, skipif or xfail (a
 test that cannot run fails, `tests/cases/need.py`, and a session with a skipped or xfailed test
 fails, `tests/cases/noskip.py`). A table row that names an unknown check or argument, a test that
 does not exist, or malformed YAML stops `afcml.unmet` with the file and line.
 
-Extraction is klayout-pex, not the Magic 8.3 the brief names: Magic 8.3 with the kit's tech leaves
+Extraction is klayout-pex, not the Magic 8.3 the specification names: Magic 8.3 with the kit's tech leaves
 npn13G2's emitter floating and swaps le/we (IHP-Open-PDK issue 994), so the row `uc1.magic` stays in
 the list, and the swing and truth-table rows read the klayout-pex netlists.
 
@@ -74,7 +74,7 @@ the list, and the swing and truth-table rows read the klayout-pex netlists.
 | `kit/rules.py`, `kit/rule_keys.txt` | the one rule table, generated from the kit's `sg13g2_tech_default.json` (and two npn spacings the kit states only in `sg13g2_maximal.drc`) into `build/kit/rules.json` |
 | `tech/template.yaml` | the cell template: height, grids, rails, Metal3 bias/sleep tracks, wells, tap policy |
 | `tech/supply.yaml` | VDD, swing, reference, tail currents, corners, headroom budget per series level |
-| `tech/brief.yaml`, `afcml/unmet.py` | the brief as data and the unmet list (`make unmet`, `make release`) |
+| `tech/spec.yaml`, `afcml/unmet.py` | the specification as data and the unmet list (`make unmet`, `make release`) |
 | `cells/<cell>/` | the hand-written CDL and `cell.yaml` (kind, tap policy, pins) |
 | `afcml/` | CDL reader, planner/router, tap sandwich, kit DRC/LVS/PEX wrappers, ngspice bench, records |
 | `klayout/` | Ruby macros: PCell probe, cell drawing, row abutment, PNG render |
