@@ -186,7 +186,7 @@ libuse: $(foreach k,$(CORNERS),$(B)/reports/libuse_lint_$(k).json $(B)/reports/l
 $(B)/reports/libuse_lint_%.json: views/afcml_%.lib $(foreach c,$(LIBCELLS),$(B)/lib/$(c)_%.json) $(SLEEP_LEAK) afcml/libuse.py | .venv/ok
 	@mkdir -p $(@D)
 	$(PY) -m afcml.libuse lint --lib $< --build $(B) --corner $* --cells "$(LIBCELLS)" --leak $(SLEEP_LEAK) --report $@ || true
-$(B)/reports/libuse_sta_%.json: views/afcml_%.lib $(foreach c,$(LIBCELLS),$(B)/lib/$(c)_%.json) $(B)/block/afcml_stub.lib flow/afcml_block.v flow/constraint.sdc afcml/libuse.py | .venv/ok
+$(B)/reports/libuse_sta_%.json: views/afcml_%.lib $(foreach c,$(LIBCELLS),$(B)/lib/$(c)_%.json) $(B)/block/afcml_stub.lib flow/afcml_block.v flow/constraint.sdc afcml/libuse.py afcml/vlog2cdl.py | .venv/ok
 	@mkdir -p $(@D)
 	$(PY) -m afcml.libuse sta --lib $< --stub $(B)/block/afcml_stub.lib --netlist flow/afcml_block.v --top afcml_block \
 	  --sdc flow/constraint.sdc --build $(B) --corner $* --work $(B)/libuse/sta_$* --report $@ || true

@@ -33,7 +33,7 @@ import textwrap
 from pathlib import Path
 
 from afcml import seqchar
-from afcml.sim import (BIAS_PINS, NetlistError, SimError, bias_nodesets, cell_desc, eval_expr,
+from afcml.sim import (BIAS_PINS, NetlistError, SimError, cell_desc, eval_expr,
                        full_conn, get_subckt, header, instance, load_supply, logic_spec,
                        read_netlist, run_ngspice, subckt_text)
 
@@ -72,26 +72,27 @@ def conditions(spec) -> list[tuple[str, dict[str, int], list[str]]]:
     return segs
 
 
+def dut_lines(cell, subs, sup, corner, spec) -> list[str]:
+    """The circuit a logic bench sources: the cell on VDD, its bias from ideal sources (set to
+    afcml_bias's operating point by seqchar.BIAS_ALTER), inputs in_X and outputs out_Y."""
+    vdd = sup["vdd"]
+    conn = {"VBP": "vbp", "VBN": "vbn", "VREF": "vref", "VDD": "vdd", "VSS": "0",
+            **{i: f"in_{i.lower()}" for i in spec.inputs}, **{o: f"out_{o.lower()}" for o in spec.outputs}}
+    return [header(sup, corner), subckt_text(cell, subs),
+            f"VDD vdd 0 {vdd}\nVBPS vbp 0 {vdd - 1.9:.3f}\nVBNS vbn 0 1.4\nVREFS vref 0 {sup['vref']}",
+            instance("XDUT", cell, full_conn(cell, conn, "cell"))]
+
+
 def char_deck(cell, bias, sup, corner, subs, spec, slews_ps, loads_ff, segs):
     vdd, dv, vref = sup["vdd"], sup["dv"], sup["vref"]
     lo, hi = vdd - dv, vdd
     lv = {0: lo, 1: hi}
-    bconn = full_conn(bias, {"VBP": "vbp", "VBN": "vbn", "VREF": "vref", "VDD": "vddb", "VSS": "0"}, "bias")
-    bdeck = [header(sup, corner), subckt_text(bias, subs), f"VDDB vddb 0 {vdd}",
-             instance("XBIAS", bias, bconn)] + bias_nodesets("XBIAS", bias, vdd, dv, bconn)
-    conn = {"VBP": "vbp", "VBN": "vbn", "VREF": "vref", "VDD": "vdd", "VSS": "0",
-            **{i: f"in_{i.lower()}" for i in spec.inputs}, **{o: f"out_{o.lower()}" for o in spec.outputs}}
-    ch = [header(sup, corner), subckt_text(cell, subs),
-          f"VDD vdd 0 {vdd}\nVBPS vbp 0 {vdd - 1.9:.3f}\nVBNS vbn 0 1.4\nVREFS vref 0 {vref}",
-          instance("XDUT", cell, full_conn(cell, conn, "cell"))]
+    bdeck = seqchar.bias_top(bias, subs, sup, corner)
+    ch = dut_lines(cell, subs, sup, corner, spec)
     ch += [f"VI_{i} in_{i.lower()} 0 PULSE({lo} {lo} 0 1p 1p 1n 2n)" for i in spec.inputs]
     ch += [f"CL_{o} out_{o.lower()} 0 {loads_ff[0]}f" for o in spec.outputs]
     ch += [".end", ""]
-    ctl = [".control", "set filetype=ascii", "op",
-           "let vbp0 = v(vbp)", "let vbn0 = v(vbn)", "let vref0 = v(vref)",
-           'set vbp0 = "$&vbp0"', 'set vbn0 = "$&vbn0"', 'set vref0 = "$&vref0"',
-           'echo "R bias $vbp0 $vbn0 $vref0"', "source char.cir",
-           "alter VBPS dc = $vbp0", "alter VBNS dc = $vbn0", "alter VREFS dc = $vref0",
+    ctl = [*seqchar.BIAS_OP, 'echo "R bias $vbp0 $vbn0 $vref0"', "source char.cir", *seqchar.BIAS_ALTER,
            "op", "let pstat = -i(vdd) * " + f"{vdd}", 'echo "R op static_power $&pstat"']
     l20, l80 = lo + 0.2 * dv, lo + 0.8 * dv
     runs = []
@@ -607,13 +608,19 @@ def verify_dir(args, cell) -> Path:
     return Path(args.work or Path(args.build, "lib", "verify"), f"{cell}_{args.corner}")
 
 
+def pex_logic_cell(cell: str, desc: dict, build) -> tuple:
+    """(subcircuits, the cell's subcircuit, its logic spec in the netlist's pin order) of a logic
+    cell's extracted netlist build/pex/CELL.spice."""
+    netlist = Path(build, "pex", f"{cell}.spice")
+    subs = read_netlist(netlist)
+    sc = get_subckt(subs, cell, logic_spec(desc).inputs + logic_spec(desc).outputs + BIAS_PINS, netlist)
+    return subs, sc, logic_spec(desc, sc)
+
+
 def resim_logic(cell, desc, args, sup, bias, bsubs) -> list[tuple]:
     """(arc, edge, re-simulated ns, Liberty key) of the arcs from the cell's first input, each output
     edge in the setting of the other inputs its table was taken from (build/lib/CELL_CORNER.json)."""
-    netlist = Path(args.build, "pex", f"{cell}.spice")
-    subs = read_netlist(netlist)
-    sc = get_subckt(subs, cell, logic_spec(desc).inputs + logic_spec(desc).outputs + BIAS_PINS, netlist)
-    spec = logic_spec(desc, sc)
+    subs, sc, spec = pex_logic_cell(cell, desc, args.build)
     rec = json.loads(Path(args.build, "lib", f"{cell}_{args.corner}.json").read_text())
     x = spec.inputs[0]
     arcs = {name: arc for name, arc in rec["arcs"].items() if name.split("->")[0] == x}
@@ -660,34 +667,22 @@ def resim_power(cell, desc, args, sup, bias, bsubs) -> dict:
     the mean of VDD x the VDD current over POWER_PERIODS[1] periods after POWER_PERIODS[0].  The
     Liberty file's prediction is what a timer adds up: cell_leakage_power + per output transition
     0.5 C VDD^2 (switching) + the internal_power table at C."""
-    netlist = Path(args.build, "pex", f"{cell}.spice")
-    subs = read_netlist(netlist)
-    sc = get_subckt(subs, cell, logic_spec(desc).inputs + logic_spec(desc).outputs + BIAS_PINS, netlist)
-    spec = logic_spec(desc, sc)
+    subs, sc, spec = pex_logic_cell(cell, desc, args.build)
     vdd, dv = sup["vdd"], sup["dv"]
     lo, hi = vdd - dv, vdd
-    x, held, outs = conditions(spec)[0]
+    x, held, _ = conditions(spec)[0]
     per = 1e-9 / POWER_F_GHZ
-    n0, n1 = POWER_PERIODS
-    bconn = full_conn(bias, {"VBP": "vbp", "VBN": "vbn", "VREF": "vref", "VDD": "vddb", "VSS": "0"}, "bias")
-    bdeck = [header(sup, args.corner), subckt_text(bias, bsubs), f"VDDB vddb 0 {vdd}",
-             instance("XBIAS", bias, bconn)] + bias_nodesets("XBIAS", bias, vdd, dv, bconn)
-    conn = {"VBP": "vbp", "VBN": "vbn", "VREF": "vref", "VDD": "vdd", "VSS": "0",
-            **{i: f"in_{i.lower()}" for i in spec.inputs}, **{o: f"out_{o.lower()}" for o in spec.outputs}}
+    t0, t1 = POWER_PERIODS[0] * per, sum(POWER_PERIODS) * per
     ramp = 20e-12
-    ch = [header(sup, args.corner), subckt_text(sc, subs),
-          f"VDD vdd 0 {vdd}\nVBPS vbp 0 {vdd - 1.9:.3f}\nVBNS vbn 0 1.4\nVREFS vref 0 {sup['vref']}",
-          instance("XDUT", sc, full_conn(sc, conn, "cell")),
-          f"VI_{x} in_{x.lower()} 0 PULSE({lo} {hi} {per / 4:g} {ramp:g} {ramp:g} {per / 2 - ramp:g} {per:g})"]
+    ch = dut_lines(sc, subs, sup, args.corner, spec)
+    ch.append(f"VI_{x} in_{x.lower()} 0 PULSE({lo} {hi} {per / 4:g} {ramp:g} {ramp:g} {per / 2 - ramp:g} {per:g})")
     ch += [f"VI_{i} in_{i.lower()} 0 {(lo, hi)[held[i]]}" for i in spec.inputs if i != x]
     ch += [f"CL_{o} out_{o.lower()} 0 {POWER_LOAD_FF}f" for o in spec.outputs] + [".end", ""]
-    t0, t1 = n0 * per, (n0 + n1) * per
-    ctl = [".control", "set filetype=ascii", "op", "let vbp0 = v(vbp)", "let vbn0 = v(vbn)", "let vref0 = v(vref)",
-           'set vbp0 = "$&vbp0"', 'set vbn0 = "$&vbn0"', 'set vref0 = "$&vref0"', "source power.cir",
-           "alter VBPS dc = $vbp0", "alter VBNS dc = $vbn0", "alter VREFS dc = $vref0",
+    ctl = [*seqchar.BIAS_OP, "source power.cir", *seqchar.BIAS_ALTER,
            f"tran 1p {t1:g} 0 2p", f"meas tran iavg avg i(vdd) from={t0:g} to={t1:g}",
            'echo "R power $&iavg"', ".endc", ".end", ""]
-    log, _ = run_ngspice("\n".join(bdeck + ctl), verify_dir(args, cell).with_name(f"{cell}_{args.corner}_power"),
+    log, _ = run_ngspice("\n".join(seqchar.bias_top(bias, bsubs, sup, args.corner) + ctl),
+                         verify_dir(args, cell).with_name(f"{cell}_{args.corner}_power"),
                          extra={"power.cir": "\n".join(ch)})
     m = re.search(r"^R power (\S+)", log, re.M)
     if not m:

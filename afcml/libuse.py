@@ -32,9 +32,10 @@ import re
 import subprocess
 import sys
 import tempfile
+from collections import Counter
 from pathlib import Path
 
-from afcml import libread, liberty
+from afcml import libread, liberty, vlog2cdl
 from afcml.sim import cell_desc, load_supply
 
 POWER_TOL = 0.01          # OpenSTA's total power against the cells' static power
@@ -188,14 +189,6 @@ def report_power_total(out: str) -> dict[str, float]:
     return dict(zip(("internal", "switching", "leakage", "total"), map(float, m.groups())))
 
 
-def instances(netlist: str) -> dict[str, int]:
-    """Instances per cell of a structural Verilog netlist of afcml cells."""
-    out: dict[str, int] = {}
-    for m in re.finditer(r"^\s*(afcml_\w+)\s+\w+\s*\(", netlist, re.M):
-        out[m.group(1)] = out.get(m.group(1), 0) + 1
-    return out
-
-
 def power_verdict(got: float, want: float, tol: float = POWER_TOL) -> tuple[bool, float]:
     """(within tol, relative error) of a power against the one it must equal."""
     err = (got - want) / want
@@ -208,8 +201,7 @@ def sta_check(a) -> dict:
     out = run_sta(f"read_liberty {a.lib}\nputs \"afcml cells [llength [get_lib_cells */*]]\"", work / "read")
     rep["read_messages"] = messages(out)
     rep["problems"] += [f"OpenSTA reading {a.lib}: {m.strip()}" for m in rep["read_messages"]]
-    net = Path(a.netlist).read_text()
-    inst = instances(net)
+    inst = Counter(cell for _, cell, _, _ in vlog2cdl.parse(a.netlist)[2])
     recs = records(Path(a.build), a.corner, inst)
     lib_cells = set(libread.cells(libread.read(a.lib)))
     counted = {c: n for c, n in inst.items() if c in lib_cells}
@@ -335,7 +327,7 @@ def main(argv=None) -> int:
     a = ap.parse_args(argv)
     try:
         rep = {"lint": lint_main, "sta": sta_check, "synth": synth_check}[a.cmd](a)
-    except (OSError, libread.LibertyError, ValueError, KeyError) as e:
+    except (OSError, libread.LibertyError, vlog2cdl.VlogError, ValueError, KeyError) as e:
         print(f"afcml.libuse {a.cmd}: {e}", file=sys.stderr)
         return 2
     Path(a.report).parent.mkdir(parents=True, exist_ok=True)
