@@ -262,7 +262,7 @@ def q_y(circuit, d, g, tech):
     return y
 
 
-def place(circuit, geos, tech):
+def place(circuit, geos, tech, pack_ties=True):
     t = tech.t
     fixed = set(t["tracks"]) | set(RAILS)
     by_name = {d.name: d for d in circuit.devices}
@@ -307,7 +307,7 @@ def place(circuit, geos, tech):
                 cover.device(prev.bbox[0], prev.bbox[2])
         if not order and ptaps:            # every tie in the CDL is placed
             order.append(ptaps.pop(0))
-    place_p_band(circuit, geos, tech, placed)
+    place_p_band(circuit, geos, tech, placed, pack_ties)
     check_latchup(circuit, tech, placed)
     right = max(p.bbox[2] for p in placed.values()) + margin
     width = math.ceil(right / tech.wgrid - 1e-9) * tech.wgrid
@@ -351,7 +351,19 @@ def p_y(circuit, d, g, tech):
     return y
 
 
-def place_p_band(circuit, geos, tech, placed):
+def free_slot(placed, width, gap, x0, x_end):
+    """Leftmost x >= x0 where [x, x + width] keeps `gap` from every P-band outline placed so far
+    and ends before x_end - gap; x_end when there is none."""
+    boxes = sorted(p.bbox for p in placed.values() if p.dev.band == "P")
+    x = x0
+    for b in boxes:
+        if x + width + gap <= b[0]:
+            break
+        x = max(x, b[2] + gap)
+    return x if x + width <= x_end - gap else x_end
+
+
+def place_p_band(circuit, geos, tech, placed, pack_ties=True):
     """Left to right, each P-band device at or right of the mean x of the Q devices it shares
     a net with; an ntap goes in first wherever the next device would reach past LU_a from
     the last one. Returns the right end."""
@@ -376,17 +388,30 @@ def place_p_band(circuit, geos, tech, placed):
         if d is None or (taps and cover.tie_first(start, start + g["bbox"][2] - g["bbox"][0])):
             tap = taps.pop(0)
             tw = geos[tap.name]["bbox"][2] - geos[tap.name]["bbox"][0]
-            start = x if d is None else start - tw - gap        # right before the device,
-            if cover.uncovered is not None:                       # unless that leaves the last
-                start = min(start, cover.uncovered + cover.reach - tw)   # one unreached
-            start = max(x, start)
+            if d is None and not pack_ties:
+                start = x
+            elif d is None:
+                # a tie left over goes into the first free stretch of the band from the left, not
+                # past the last device (that widens the cell); while a device is not yet
+                # covered, no further left than still reaches the band's last device
+                x0 = tech["TGO_e"] / 2
+                if cover.uncovered is not None:
+                    x0 = max(x0, x - gap - cover.reach - tw)
+                start = free_slot(placed, tw, gap, x0, x)
+                if cover.uncovered is not None and start > cover.uncovered + cover.reach - tw:
+                    start = x
+            else:
+                start = start - tw - gap                          # right before the device,
+                if cover.uncovered is not None:                   # unless that leaves the last
+                    start = min(start, cover.uncovered + cover.reach - tw)   # one unreached
+                start = max(x, start)
             d = tap
         else:
             order.pop(0)
         g = geos[d.name]
         placed[d.name] = Placed(d, g, tech.snap(start - g["bbox"][0]),
                                 tech.snap(p_y(circuit, d, g, tech)))
-        x = placed[d.name].bbox[2] + gap
+        x = max(x, placed[d.name].bbox[2] + gap)      # a packed tie may lie left of x
         if d.model == "ntap1":
             cover.tie(placed[d.name].bbox[2])
         else:
@@ -841,15 +866,20 @@ def plan(cdl_path, rules, template, workdir, expect_pins=None):
     os.makedirs(workdir, exist_ok=True)
     geo = probe(specs, os.path.join(workdir, "devices.json"), workdir)
     geos = {d.name: keep_nbl_apart(geo[keyof[d.name]], tech) for d in circuit.devices}
-    placed, width = place(circuit, geos, tech)
-    router = Router(circuit, tech, placed, width)
-    try:
-        router.run()
-    except PlanError:
-        if os.environ.get("AFCML_DEBUG_PLAN"):      # what was wired so far, to look at
-            json.dump(emit(circuit, cdl_path, tech, placed, width, router),
-                      open(os.environ["AFCML_DEBUG_PLAN"], "w"), indent=1)
-        raise
+    # the ties left over after the last P-band device packed into free room on the left first;
+    # where the router then finds no way, they go after the last device (a wider cell)
+    for pack in (True, False):
+        placed, width = place(circuit, geos, tech, pack)
+        router = Router(circuit, tech, placed, width)
+        try:
+            router.run()
+            break
+        except PlanError:
+            if os.environ.get("AFCML_DEBUG_PLAN"):      # what was wired so far, to look at
+                json.dump(emit(circuit, cdl_path, tech, placed, width, router),
+                          open(os.environ["AFCML_DEBUG_PLAN"], "w"), indent=1)
+            if not pack:
+                raise
     return emit(circuit, cdl_path, tech, placed, width, router)
 
 
