@@ -8,12 +8,17 @@ MAKEFLAGS += -j$(NPROC) --no-print-directory
 # LIBRARY cells pass every gate (layout, extraction, simulation at both corners); CANDIDATE
 # cells pass the layout gates but not yet the simulation gates, so they are built and
 # reported, not admitted (afcml/records.py).
-LOGIC     := $(foreach g,buf or2 or3 and2 and3 xor2 mux2 fa,afcml_$(g)_1 afcml_$(g)_4)
+# two-output logic cells (Y and YB; for hand instantiation) and their one-output twins (abc maps
+# onto these: it cannot use a cell with two outputs), then the tie cells
+DUAL      := $(foreach g,bufd or2d or3 and2d and3 xor2d mux2 fa,afcml_$(g)_1 afcml_$(g)_4)
+SINGLE    := $(foreach g,buf inv and2 nand2 or2 nor2 xor2 xnor2,afcml_$(g)_1 afcml_$(g)_4)
+LOGIC     := $(DUAL) $(SINGLE)
+TIE       := afcml_tiehi afcml_tielo
 SEQ       := $(foreach g,latch dff div2,afcml_$(g)_1 afcml_$(g)_4)
 SLEEPDRV  := afcml_sleep_1 afcml_sleep_4
 CANDIDATE :=
-CELLS     := afcml_tap $(LOGIC) $(SEQ) afcml_bias $(SLEEPDRV) $(CANDIDATE)
-SIMCELLS  := $(LOGIC) $(SEQ) afcml_bias
+CELLS     := afcml_tap $(LOGIC) $(TIE) $(SEQ) afcml_bias $(SLEEPDRV) $(CANDIDATE)
+SIMCELLS  := $(LOGIC) $(TIE) $(SEQ) afcml_bias
 CORNERS := typ slow
 B       := build
 include mk/seqlib.mk
@@ -78,7 +83,7 @@ $(B)/pex/%.spice: $(B)/gds/%.gds afcml/pex.py | $(B)/venv-pex/bin/kpex
 
 sim: $(foreach c,$(SIMCELLS),$(foreach k,$(CORNERS),$(B)/sim/$(c)_$(k).json))   ## ngspice on extracted netlists, both corners
 # inputs driven and outputs loaded by the extracted buffer of the same drive (_1 or _4)
-DRIVE = $(if $(filter afcml_bias,$(1)),,$(B)/pex/afcml_buf_$(lastword $(subst _, ,$(1))).spice)
+DRIVE = $(if $(filter afcml_bias,$(1)),,$(B)/pex/afcml_bufd_$(if $(filter $(TIE),$(1)),1,$(lastword $(subst _, ,$(1)))).spice)
 define SIM_RULE
 $(B)/sim/$(1)_$(2).json: $(B)/pex/$(1).spice $(B)/pex/afcml_bias.spice $(call DRIVE,$(1)) afcml/sim.py afcml/seqsim.py tech/supply.yaml
 	@mkdir -p $$(@D); mk/progress.sh sim "$(1) $(2)" $$(@D) $(words $(SIMCELLS) $(SIMCELLS))
@@ -160,7 +165,7 @@ $(B)/lib/$(1)_$(2).json: $(B)/pex/$(1).spice $(B)/pex/afcml_bias.spice afcml/lib
 endef
 $(foreach c,$(LOGIC),$(foreach k,$(CORNERS),$(eval $(call LIB_RULE,$(c),$(k)))))
 # the voltage_map takes afcml_bias's operating point, the dividers' min_period their toggle rate
-$(B)/views/afcml_%.lib: $(foreach c,$(LIBCELLS),$(B)/lib/$(c)_%.json) $(SLEEP_LEAK) \
+$(B)/views/afcml_%.lib: $(foreach c,$(LIBCELLS),$(call LIBREC,$(c),%)) $(SLEEP_LEAK) \
                         $(foreach c,afcml_bias $(filter afcml_div2_%,$(SEQ)),$(B)/sim/$(c)_%.json)
 	@mkdir -p $(@D)
 	$(PY) -m afcml.liberty write --build $(B) --cells "$(LIBCELLS)" --corner $* --leak $(SLEEP_LEAK) --out $@
@@ -170,29 +175,32 @@ $(B)/views/afcml_%.lib: $(foreach c,$(LIBCELLS),$(B)/lib/$(c)_%.json) $(SLEEP_LE
 $(B)/reports/liberty_%.json: $(B)/views/afcml_%.lib views/afcml_%.lib
 	@mkdir -p $(@D)
 	$(PY) -m afcml.liberty verify --build $(B) --cells "$(LIBCELLS)" --corner $* --lib views/afcml_$*.lib \
-	  --written $< --bias $(B)/pex/afcml_bias.spice --power-cell afcml_buf_1 --pulse-cell afcml_dff_1 --report $@ || true
+	  --written $< --bias $(B)/pex/afcml_bias.spice --power-cell afcml_bufd_1 --pulse-cell afcml_dff_1 --report $@ || true
 # off the grid at the tables' far corner (70 ps, 5 fF): the first input's arcs of a logic cell,
 # clock-to-Q and the setup of both data edges of a flip-flop, against the interpolated committed
 # tables (a fail record is the unmet row uc4.liberty_offgrid)
-$(B)/reports/liberty_offgrid_typ.json: views/afcml_typ.lib $(B)/lib/afcml_or2_1_typ.json $(B)/lib/afcml_dff_1_typ.json $(B)/pex/afcml_bias.spice
+$(B)/reports/liberty_offgrid_typ.json: views/afcml_typ.lib $(B)/lib/afcml_or2d_1_typ.json $(B)/lib/afcml_dff_1_typ.json $(B)/pex/afcml_bias.spice
 	@mkdir -p $(@D)
-	$(PY) -m afcml.liberty verify --build $(B) --cells "afcml_or2_1 afcml_dff_1" --corner typ --lib views/afcml_typ.lib \
+	$(PY) -m afcml.liberty verify --build $(B) --cells "afcml_or2d_1 afcml_dff_1" --corner typ --lib views/afcml_typ.lib \
 	  --slew 70 --load 5 --work $(B)/lib/verify_offgrid --bias $(B)/pex/afcml_bias.spice --report $@ || true
 gates: $(B)/reports/liberty_offgrid_typ.json
 # ---- views: the Liberty as a block flow reads it (afcml/libuse.py): lint against the records,
 # OpenSTA (no warning; report_power of the block's netlist = the cells' static power), yosys
-# (read_liberty -lib; synth, dfflibmap, abc -liberty on a small design of tests/cases/synth) --------
+# (read_liberty -lib; synth, dfflibmap, abc -liberty on the designs of tests/cases/synth, each proven
+# equivalent to its RTL on the functional models of views/afcml.v) --------
 libuse: $(foreach k,$(CORNERS),$(B)/reports/libuse_lint_$(k).json $(B)/reports/libuse_sta_$(k).json) $(B)/reports/libuse_synth.json   ## Liberty lint, OpenSTA power, yosys mapping
-$(B)/reports/libuse_lint_%.json: views/afcml_%.lib $(foreach c,$(LIBCELLS),$(B)/lib/$(c)_%.json) $(SLEEP_LEAK) afcml/libuse.py | .venv/ok
+$(B)/reports/libuse_lint_%.json: views/afcml_%.lib $(foreach c,$(LIBCELLS),$(call LIBREC,$(c),%)) $(SLEEP_LEAK) afcml/libuse.py | .venv/ok
 	@mkdir -p $(@D)
 	$(PY) -m afcml.libuse lint --lib $< --build $(B) --corner $* --cells "$(LIBCELLS)" --leak $(SLEEP_LEAK) --report $@ || true
-$(B)/reports/libuse_sta_%.json: views/afcml_%.lib $(foreach c,$(LIBCELLS),$(B)/lib/$(c)_%.json) $(B)/block/afcml_stub.lib flow/afcml_block.v flow/constraint.sdc afcml/libuse.py afcml/vlog2cdl.py | .venv/ok
+$(B)/reports/libuse_sta_%.json: views/afcml_%.lib $(foreach c,$(LIBCELLS),$(call LIBREC,$(c),%)) $(B)/block/afcml_stub.lib flow/afcml_block.v flow/constraint.sdc afcml/libuse.py afcml/vlog2cdl.py | .venv/ok
 	@mkdir -p $(@D)
 	$(PY) -m afcml.libuse sta --lib $< --stub $(B)/block/afcml_stub.lib --netlist flow/afcml_block.v --top afcml_block \
 	  --sdc flow/constraint.sdc --build $(B) --corner $* --work $(B)/libuse/sta_$* --report $@ || true
-$(B)/reports/libuse_synth.json: views/afcml_typ.lib tests/cases/synth/counter4.v afcml/libuse.py | .venv/ok
+SYNTH_DESIGNS := counter4 adder8 parity16
+$(B)/reports/libuse_synth.json: views/afcml_typ.lib views/afcml.v $(SYNTH_DESIGNS:%=tests/cases/synth/%.v) afcml/libuse.py | .venv/ok
 	@mkdir -p $(@D)
-	$(PY) -m afcml.libuse synth --lib views/afcml_typ.lib --design tests/cases/synth/counter4.v --top counter4 \
+	$(PY) -m afcml.libuse synth --lib views/afcml_typ.lib --models views/afcml.v \
+	  --design $(SYNTH_DESIGNS:%=tests/cases/synth/%.v) --top $(SYNTH_DESIGNS) \
 	  --work $(B)/libuse/synth --report $@ || true
 gates: libuse
 libs: $(foreach k,$(CORNERS),$(B)/views/afcml_$(k).lib)   ## characterise and rewrite the committed Liberty files (then commit them)

@@ -4,8 +4,9 @@
     python -m afcml.libuse sta --lib views/afcml_typ.lib --stub build/block/afcml_stub.lib \
         --netlist flow/afcml_block.v --top afcml_block --sdc flow/constraint.sdc --build build \
         --corner typ --work DIR --report R.json
-    python -m afcml.libuse synth --lib views/afcml_typ.lib --design tests/cases/synth/counter4.v \
-        --top counter4 --work DIR --report R.json
+    python -m afcml.libuse synth --lib views/afcml_typ.lib --models views/afcml.v \
+        --design tests/cases/synth/counter4.v tests/cases/synth/adder8.v tests/cases/synth/parity16.v \
+        --top counter4 adder8 parity16 --work DIR --report R.json
 
 lint: the file against the characterisation records (build/lib/CELL_CORNER.json) and the supply:
 VDD, VSS and the bias pins VBP, VBN, VREF are pg_pins with their pg_type and a voltage_map entry
@@ -19,9 +20,18 @@ sta: OpenSTA reads the file with no warning, and its report_power of a hand-mapp
 routed block's netlist) equals the sum of its cells' static power from the characterisation
 records within POWER_TOL (a current-mode cell's power does not depend on activity).
 
-synth: yosys reads the file (`read_liberty -lib`), maps a small design (`synth; dfflibmap; abc
--liberty`): every flip-flop onto the library's flip-flops, and abc either maps the logic or stops
-with its own message; a crash of abc fails the record.
+synth: yosys reads the file (`read_liberty -lib`) and maps each design with the plain flow
+(`synth -top T; dfflibmap -liberty L; abc -liberty L`): every flip-flop onto the library's
+flip-flops, every gate onto its cells; the mapped netlist holds library cells only (no yosys
+internal `$_` cell, no other library's cell, no dont_use cell). A design whose mapped netlist has
+constant bits is mapped again with `hilomap` onto the library's tie cells and `opt_clean`: an ECL
+logic 0 is VDD - dV, so no supply rail can stand for it. Then yosys proves the mapped netlist
+equivalent to the RTL with the cells' functional Verilog models (views/afcml.v read without
+USE_POWER_PINS, flattened; clk2fflogic on both; equiv_make, equiv_simple and equiv_induct over
+EQUIV_SEQ steps), and the verdict is read from equiv_status's own lines. Per design the record
+has the cells and their count, the area from the Liberty, whether only library cells were used,
+and the verdict; a yosys stop (a flip-flop kind the library lacks, a design that does not read),
+an abc crash, a foreign or dont_use cell, or a verdict other than proven is a problem.
 """
 from __future__ import annotations
 
@@ -50,6 +60,10 @@ def close(a: float, b: float, rel: float = REL) -> bool:
 def records(build: Path, corner: str, cells) -> dict[str, dict]:
     out = {}
     for c in cells:
+        if (cell_desc(c) or {}).get("kind") == "tie":      # no arc: its operating-point bench
+            if Path(build, "sim", f"{c}_{corner}.json").exists():
+                out[c] = liberty.tie_record(Path(build), c, corner)
+            continue
         p = Path(build, "lib", f"{c}_{corner}.json")
         if p.exists():
             out[c] = json.loads(p.read_text())
@@ -92,7 +106,12 @@ def lint_cell(name: str, cell: libread.Group, rec: dict, sleep_uW: float | None)
     bad = []
     pgs = {g.args[0]: g for g in cell.sub("pg_pin")}
     pins = {g.args[0]: g for g in cell.sub("pin")}
+    has = set((cell_desc(name) or {}).get("pins") or liberty.PG_PINS)
     for n, t in liberty.PG_PINS.items():
+        if n not in has:
+            if n in pgs:
+                bad.append(f"{name}: pg_pin {n}, which the cell does not have")
+            continue
         g = pgs.get(n)
         if g is None:
             bad.append(f"{name}: {n} is not a pg_pin")
@@ -230,16 +249,55 @@ def sta_check(a) -> dict:
 # ---------------------------------------------------------------------------------------------
 # yosys
 # ---------------------------------------------------------------------------------------------
-def yosys_script(lib: str, design: str, top: str) -> str:
-    return "\n".join([f"read_liberty -lib {lib}", f"read_verilog {design}", f"synth -top {top}",
-                      f"dfflibmap -liberty {lib}", "tee -o flops.stat stat", f"abc -liberty {lib}",
-                      "tee -o logic.stat stat", ""])
+EQUIV_SEQ = 5             # equiv_simple / equiv_induct: time steps looked back
+ERROR = r"^(?:\S+:\d+: )?ERROR: .*$"   # yosys's error line (a frontend's: prefixed with file:line)
+
+
+def tie_cells(lib: libread.Group) -> dict[str, tuple[str, str]]:
+    """{'1' | '0': (cell, output pin)}: the library's usable cells with no input and a constant output."""
+    out = {}
+    for name, cell in sorted(libread.cells(lib).items()):
+        if str(cell.attrs.get("dont_use", "")).strip('"') == "true":
+            continue
+        pins = cell.sub("pin")
+        if any(p.attrs.get("direction") == "input" for p in pins):
+            continue
+        for p in pins:
+            f = str(p.attrs.get("function", "")).strip('"').strip()
+            if p.attrs.get("direction") == "output" and f in ("0", "1"):
+                out.setdefault(f, (name, p.args[0]))
+    return out
+
+
+def yosys_script(lib: str, design: str, top: str, tie: dict | None = None) -> str:
+    """The plain flow; with tie cells ({'1': (cell, pin), '0': ...}) hilomap gives every constant
+    its cell."""
+    lines = [f"read_liberty -lib {lib}", f"read_verilog {design}", f"synth -top {top}",
+             f"dfflibmap -liberty {lib}", "tee -o flops.stat stat", f"abc -liberty {lib}"]
+    if tie:
+        lines += [f"hilomap -hicell {tie['1'][0]} {tie['1'][1]} -locell {tie['0'][0]} {tie['0'][1]}", "opt_clean"]
+    return "\n".join(lines + ["tee -o logic.stat stat", "write_verilog -noattr mapped.v",
+                              "write_json mapped.json", ""])
+
+
+def equiv_script(design: str, top: str, models: str, mapped: str) -> str:
+    """The mapped netlist (gate: the cells' functional models, no USE_POWER_PINS, flattened)
+    against its RTL (gold). clk2fflogic makes clock edges and latch enables explicit on both
+    sides (equiv_simple / equiv_induct otherwise treat every flip-flop as clocked by one global
+    step, blind to a cell that captures on the wrong edge)."""
+    return "\n".join([
+        f"read_verilog {design}", f"prep -top {top}", f"rename {top} gold", "design -stash gold",
+        f"read_verilog {models}", f"read_verilog {mapped}", f"hierarchy -check -top {top}",
+        f"prep -top {top} -flatten", f"rename {top} gate", "design -stash gate",
+        "design -copy-from gold -as gold gold", "design -copy-from gate -as gate gate",
+        "clk2fflogic", "equiv_make gold gate equiv", "hierarchy -top equiv",
+        f"equiv_simple -seq {EQUIV_SEQ}", f"equiv_induct -seq {EQUIV_SEQ}", "tee -o status.txt equiv_status", ""])
 
 
 def stat_cells(text: str) -> dict[str, int]:
     """{cell type: count} of a yosys `stat` report (yosys's internal gates and afcml cells)."""
     return {m.group(2): int(m.group(1))
-            for m in re.finditer(r"^\s+(\d+)\s+\\?(\$_\w+|afcml_\w+)\s*$", text, re.M)}
+            for m in re.finditer(r"^\s+(\d+)\s+(?:\S+\s+)?\\?(\$_\w+|afcml_\w+)\s*$", text, re.M)}
 
 
 def abc_outcome(rc: int, log: str) -> tuple[str, str]:
@@ -250,40 +308,175 @@ def abc_outcome(rc: int, log: str) -> tuple[str, str]:
     m = re.search(r"^ABC: Error: (.*)$", log, re.M)
     if m:
         return ("no_cells" if "library is not available" in m.group(1) else "error"), m.group(1)
-    m = re.search(r"^ERROR: .*$", log, re.M)
+    m = re.search(ERROR, log, re.M)
     if rc != 0 or m:
         return "error", m.group(0) if m else f"yosys exit {rc}"
     return "mapped", ""
 
 
-def synth_check(a) -> dict:
-    work = Path(a.work)
+def stopped_at(log: str) -> str | None:
+    """The script's pass yosys was in when it stopped with an ERROR (None: no ERROR)."""
+    m = re.search(ERROR, log, re.M)
+    if not m:
+        return None
+    passes = re.findall(r"^\d+\. Executing (\S+)", log[:m.start()], re.M)     # the script's pass, not a sub-pass
+    return passes[-1] if passes else "reading the script"
+
+
+def equiv_verdict(rc: int, log: str, status: str) -> dict:
+    """yosys's own verdict: equiv_status's 'Found N $equiv cells', 'N are proven and M are
+    unproven', 'Equivalence successfully proven!', and the unproven signals."""
+    r = {"verdict": "error", "equiv_cells": None, "unproven": None, "unproven_signals": [], "message": ""}
+    err = re.search(ERROR, log, re.M)
+    m = re.search(r"Found (\d+) \$equiv cells in", status)
+    n = re.search(r"Of those cells (\d+) are proven and (\d+) are unproven", status)
+    if err or rc != 0 or not m:
+        r["message"] = err.group(0) if err else f"yosys exit {rc}, no equiv_status"
+        return r
+    r["equiv_cells"] = int(m.group(1))
+    r["unproven"] = int(n.group(2)) if n else (0 if r["equiv_cells"] == 0 else None)
+    r["unproven_signals"] = [f"{a.replace('_gold', '')}" for a in
+                             re.findall(r"^\s+Unproven \$equiv \S+: (\\\S+(?: \[\d+\])?)", status, re.M)]
+    proven = "Equivalence successfully proven!" in status and r["unproven"] == 0 and r["equiv_cells"] > 0
+    r["verdict"] = "proven" if proven else "not proven"
+    r["message"] = ("Equivalence successfully proven!" if proven else
+                    f"{r['unproven']} of {r['equiv_cells']} $equiv cells unproven")
+    return r
+
+
+OUTPUTS = {"synth": ("synth.log", "flops.stat", "logic.stat", "mapped.v", "mapped.json"),
+           "equiv": ("equiv.log", "status.txt")}
+
+
+def run_yosys(script: str, work: Path, name: str) -> tuple[int, str]:
+    """yosys -q on the script in work (its outputs of an earlier run removed first); -> (exit
+    code, log and output)."""
     work.mkdir(parents=True, exist_ok=True)
-    (work / "synth.ys").write_text(yosys_script(os.path.abspath(a.lib), os.path.abspath(a.design), a.top))
+    for f in OUTPUTS.get(name, ()):
+        (work / f).unlink(missing_ok=True)
+    (work / f"{name}.ys").write_text(script)
     # yosys's abc hangs with a long TMPDIR or TERM unset / dumb: a short one per run
     with tempfile.TemporaryDirectory(prefix="afcml.", dir="/tmp") as tmp:
         term = os.environ.get("TERM") if os.environ.get("TERM") not in (None, "", "dumb") else "xterm"
         env = {**os.environ, "TMPDIR": tmp, "TERM": term}
-        p = subprocess.run(["yosys", "-q", "-l", "synth.log", "synth.ys"], cwd=work, env=env,
+        p = subprocess.run(["yosys", "-q", "-l", f"{name}.log", f"{name}.ys"], cwd=work, env=env,
                            capture_output=True, text=True)
-    log = (work / "synth.log").read_text() if (work / "synth.log").exists() else p.stdout + p.stderr
-    rep = {"design": a.design, "top": a.top, "lib": a.lib, "yosys_exit": p.returncode, "problems": []}
-    rep["read"] = "read_liberty" not in "".join(re.findall(r"^ERROR: .*$", log, re.M)) and \
-        "Executing Liberty frontend" in log
+    log = work / f"{name}.log"
+    return p.returncode, (log.read_text() if log.exists() else "") + p.stdout + p.stderr
+
+
+def netlist_cells(mapped: dict, top: str) -> tuple[dict[str, int], int, int]:
+    """(cells by type, output port bits, constant bits on output ports and cell inputs) of
+    yosys's write_json of the mapped design."""
+    mod = (mapped.get("modules") or {}).get(top) or {}
+    cells = Counter(c["type"] for c in (mod.get("cells") or {}).values())
+    outs = [b for p in (mod.get("ports") or {}).values() if p.get("direction") == "output" for b in p["bits"]]
+    consts = sum(1 for b in outs if isinstance(b, str))
+    for c in (mod.get("cells") or {}).values():
+        dirs = c.get("port_directions") or {}
+        consts += sum(1 for pn, bits in (c.get("connections") or {}).items() if dirs.get(pn) != "output"
+                      for b in bits if isinstance(b, str))
+    return dict(sorted(cells.items())), len(outs), consts
+
+
+def synth_design(lib_path: str, lib: libread.Group, design: str, top: str, models: str, work: Path) -> dict:
+    """One design: map it (the plain flow; hilomap only when the mapped netlist has constants),
+    then prove the mapped netlist equivalent to the RTL."""
+    rep = {"design": design, "top": top, "problems": []}
+    rc, log = run_yosys(yosys_script(lib_path, design, top), work, "synth")
+    consts = 0
+    if rc == 0 and (work / "mapped.json").exists():
+        consts = netlist_cells(json.loads((work / "mapped.json").read_text()), top)[2]
+    rep["constants"] = consts
+    rep["tie"] = None
+    if consts:
+        # ECL levels are VDD (1) and VDD - dV (0): a supply rail is no logic 0, so every constant
+        # comes from a tie cell
+        tie = tie_cells(lib)
+        if set(tie) == {"0", "1"}:
+            rep["tie"] = f"{consts} constant bit(s): hilomap onto {tie['1'][0]} / {tie['0'][0]} (a logic 0 " \
+                         "is VDD - dV, not a supply rail)"
+            rc, log = run_yosys(yosys_script(lib_path, design, top, tie), work, "synth")
+        else:
+            rep["problems"].append(f"{consts} constant bit(s) and the library has no tie cell for "
+                                   f"{' and '.join(sorted({'0', '1'} - set(tie)))}")
+    rep["yosys_exit"] = rc
+    rep["read"] = "Executing Liberty frontend" in log and stopped_at(log) != "Liberty"
     flops = stat_cells((work / "flops.stat").read_text()) if (work / "flops.stat").exists() else {}
     rep["flops"] = {c: n for c, n in flops.items() if c.startswith("afcml_")}
     rep["unmapped_flops"] = {c: n for c, n in flops.items() if re.match(r"\$_(DFF|DLATCH|SDFF|ALDFF)", c)}
-    rep["abc"], rep["abc_message"] = abc_outcome(p.returncode, log)
-    logic = stat_cells((work / "logic.stat").read_text()) if (work / "logic.stat").exists() else {}
-    rep["logic"] = {c: n for c, n in logic.items() if c not in rep["flops"]}
+    rep["abc"], rep["abc_message"] = abc_outcome(rc, log)
+    rep["stopped_at"] = stopped_at(log)
+    mapped_ok = rc == 0 and rep["stopped_at"] is None and (work / "mapped.json").exists()
+    cells, n_out, left = (netlist_cells(json.loads((work / "mapped.json").read_text()), top)
+                          if mapped_ok else ({}, 0, 0))
+    rep["cells"] = cells
+    rep["logic"] = {c: n for c, n in cells.items() if c not in rep["flops"]}
+    libcells = libread.cells(lib)
+    area = {c: float(str(libcells[c].attrs.get("area", "nan")).strip('"')) for c in cells if c in libcells}
+    rep["area"] = round(sum(n * area[c] for c, n in cells.items() if c in area), 3) if mapped_ok else None
+    rep["foreign"] = {c: n for c, n in cells.items() if not c.startswith("afcml_") or c not in libcells}
+    rep["dont_use"] = {c: n for c, n in cells.items() if c in libcells and
+                       str(libcells[c].attrs.get("dont_use", "")).strip('"') == "true"}
+    rep["library_only"] = mapped_ok and bool(cells) and not rep["foreign"] and not rep["dont_use"]
     if not rep["read"]:
-        rep["problems"].append(f"yosys read_liberty -lib {a.lib} failed")
-    if not rep["flops"]:
-        rep["problems"].append("dfflibmap mapped no flip-flop onto the library")
+        rep["problems"].append(f"yosys read_liberty -lib {lib_path} failed")
     if rep["unmapped_flops"]:
         rep["problems"].append(f"flip-flops left unmapped: {rep['unmapped_flops']}")
     if rep["abc"] == "crash":
         rep["problems"].append(f"abc -liberty crashed: {rep['abc_message']}")
+    elif rep["stopped_at"] or rc != 0:
+        hint = (" (the library has no flip-flop with asynchronous set / reset)"
+                if "async set or reset" in rep["abc_message"] else "")
+        rep["problems"].append(f"yosys stopped in {rep['stopped_at']}: {rep['abc_message']}{hint} "
+                               f"({work / 'synth.log'})")
+    if rep["foreign"]:
+        rep["problems"].append(f"cells outside the library in the mapped netlist: {rep['foreign']}")
+    if rep["dont_use"]:
+        rep["problems"].append(f"dont_use cells in the mapped netlist: {rep['dont_use']}")
+    if mapped_ok and left:
+        rep["problems"].append(f"{left} constant bit(s) left in the mapped netlist (no tie cell)")
+    if mapped_ok:
+        erc, elog = run_yosys(equiv_script(design, top, models, "mapped.v"), work, "equiv")
+        status = (work / "status.txt").read_text() if (work / "status.txt").exists() else ""
+        rep["equivalence"] = {**equiv_verdict(erc, elog, status), "models": models, "log": str(work / "equiv.log")}
+        eq = rep["equivalence"]
+        if eq["verdict"] == "proven" and eq["equiv_cells"] < n_out:
+            eq["verdict"] = "not proven"
+            eq["message"] = f"{eq['equiv_cells']} $equiv cells for {n_out} output bits"
+        if eq["verdict"] != "proven":
+            sig = f" ({', '.join(eq['unproven_signals'][:6])})" if eq["unproven_signals"] else ""
+            rep["problems"].append(f"mapped netlist against its RTL with {models}: {eq['verdict']}: "
+                                   f"{eq['message']}{sig} ({eq['log']})")
+    else:
+        rep["equivalence"] = {"verdict": "not run", "message": "no mapped netlist", "models": models}
+    rep["pass"] = not rep["problems"]
+    return rep
+
+
+WORST = ("crash", "error", "no_cells", "mapped")
+
+
+def synth_check(a) -> dict:
+    if len(a.design) != len(a.top):
+        raise ValueError(f"{len(a.design)} --design file(s) and {len(a.top)} --top name(s)")
+    lib = libread.read(a.lib)
+    work = Path(a.work)
+    designs = {t: synth_design(os.path.abspath(a.lib), lib, os.path.abspath(d), t, os.path.abspath(a.models),
+                               work / t) for d, t in zip(a.design, a.top)}
+    for r in designs.values():                      # paths as given
+        r["design"] = a.design[a.top.index(r["top"])]
+    rep = {"lib": a.lib, "models": a.models, "design": " ".join(a.design), "top": " ".join(a.top),
+           "designs": designs, "problems": [f"{t}: {p}" for t, r in designs.items() for p in r["problems"]]}
+    # the whole run as one record (keys read by the unmet list's checks libuse and synth_logic)
+    rep["read"] = all(r["read"] for r in designs.values())
+    rep["flops"] = dict(sum((Counter(r["flops"]) for r in designs.values()), Counter()))
+    rep["unmapped_flops"] = dict(sum((Counter(r["unmapped_flops"]) for r in designs.values()), Counter()))
+    rep["logic"] = dict(sorted(sum((Counter(r["logic"]) for r in designs.values()), Counter()).items()))
+    worst = min(designs.values(), key=lambda r: WORST.index(r["abc"]))
+    rep["abc"] = worst["abc"]
+    rep["abc_message"] = f"{worst['top']}: {worst['abc_message']}" if worst["abc_message"] else ""
+    rep["equivalence"] = {t: r["equivalence"]["verdict"] for t, r in designs.items()}
     rep["pass"] = not rep["problems"]
     return rep
 
@@ -319,8 +512,10 @@ def main(argv=None) -> int:
     sp_.add_argument("--work", required=True)
     yp = sp.add_parser("synth")
     yp.add_argument("--lib", required=True)
-    yp.add_argument("--design", required=True)
-    yp.add_argument("--top", required=True)
+    yp.add_argument("--design", required=True, nargs="+", help="RTL files, one design each")
+    yp.add_argument("--top", required=True, nargs="+", help="their top modules, in the same order")
+    yp.add_argument("--models", default=str(Path(__file__).resolve().parents[1] / "views" / "afcml.v"),
+                    help="the cells' Verilog models (their functional view is read)")
     yp.add_argument("--work", required=True)
     for x in (lp, sp_, yp):
         x.add_argument("--report", required=True)

@@ -296,11 +296,18 @@ def check_libuse(ctx, row):
 
 
 def check_synth_logic(ctx, row):
+    """yosys maps every design of tests/cases/synth onto the library's one-output and tie cells
+    only (no dont_use cell) and each mapped netlist is proven equivalent to its RTL."""
     r = ctx.record("reports/libuse_synth.json", "make libuse")
-    if r.get("abc") == "mapped" and r.get("logic"):
-        return [], f"abc mapped {r['logic']}"
-    return [f"yosys abc -liberty on {r.get('design')}: {r.get('abc')} ({r.get('abc_message')}); "
-            f"every logic cell drives two outputs (dont_use), which abc cannot map (issue 12)"], ""
+    designs = r.get("designs") or []
+    bad = [] if designs else ["no design was mapped (reports/libuse_synth.json has no designs)"]
+    for d in designs:
+        bad += [f"{d.get('top')}: {p}" for p in d.get("problems") or []]
+        if d.get("pass") is not True and not d.get("problems"):
+            bad.append(f"{d.get('top')}: does not pass")
+    figs = [f"{d.get('top')}: {sum((d.get('cells') or {}).values())} cells, {d.get('area')} um2, "
+            f"{(d.get('equivalence') or {}).get('verdict')}" for d in designs]
+    return bad, "; ".join(figs)
 
 
 def _power(ctx) -> dict:

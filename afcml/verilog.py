@@ -5,14 +5,19 @@
     python -m afcml.verilog --cells "..." --models views/afcml.v --sim-dir build/sim \
         --corners "typ slow" --report build/reports/verilog.json         # iverilog vs ngspice
 
-Bias as logic: the models carry the bias pins, with VBP = 0 (load gates pulled down: on),
-VBN = 1 (tail mirror on) and VREF = 1 as the awake levels the bias cell's model drives. In sleep
-(VBP pulled to VDD, VBN to VSS) loads and tails are off and the outputs float: the models give z.
-Any other bias state (x, z, mixed) gives x.
+Two views in one file, as standard-cell libraries write them: without `USE_POWER_PINS` a model
+has its logic ports only and is purely functional (`assign Y = A & B;`, flip-flops `always
+@(posedge CK)`, tie cells a constant), which is what a synthesised netlist (yosys's abc never
+connects pg_pins) simulates and what a formal equivalence reads. With `USE_POWER_PINS` defined the
+models also carry the cell's bias pins (VBP, VBN, VREF, those it has) and the bias as logic: VBP =
+0 (load gates pulled down: on), VBN = 1 (tail mirror on) and VREF = 1 are the awake levels the
+bias cell's model drives. In sleep (VBP pulled to VDD, VBN to VSS) loads and tails are off and
+the outputs float: the models give z. Any other bias state (x, z, mixed) gives x. The bias cell
+and the sleep driver have bias nets as their function's ports and carry them in both views.
 
-The check runs one iverilog simulation of every logic cell over every input vector and compares
-it with the DC truth table ngspice found on the extracted netlist at each corner (an output is 1
-above VREF = VDD - dV/2, 0 below).
+The check defines USE_POWER_PINS and runs one iverilog simulation of every logic and tie cell
+over every input vector and compares it with the DC truth table ngspice found on the extracted
+netlist at each corner (an output is 1 above VREF = VDD - dV/2, 0 below).
 """
 import argparse
 import json
@@ -41,18 +46,63 @@ def pins_of(desc: dict, use: tuple[str, ...]) -> list[str]:
     return [p for p, d in (desc.get("pins") or {}).items() if d.get("use") in use]
 
 
+BIAS = ("VBP", "VBN", "VREF")
+AWAKE = {"VBP": "1'b0", "VBN": "1'b1", "VREF": "1'b1"}
+ASLEEP = {"VBP": "1'b1", "VBN": "1'b0"}
+POWER = "USE_POWER_PINS"
+
+
+def bias_of(desc: dict) -> list[str]:
+    return [p for p in BIAS if p in (desc.get("pins") or {})]
+
+
+def header(cell: str, ports: list[str], bias: list[str]) -> list[str]:
+    """module line: the logic ports, the bias pins only under USE_POWER_PINS."""
+    lines = [f"module {cell} ({', '.join(ports)}"]
+    if bias:
+        lines += [f"`ifdef {POWER}", f"    , {', '.join(bias)}", "`endif"]
+    return lines + ["  );"]
+
+
+def bias_state(bias: list[str]) -> list[str]:
+    awake = " && ".join(f"({p} === {AWAKE[p]})" for p in bias)
+    asleep = " && ".join(f"({p} === {ASLEEP[p]})" for p in bias if p in ASLEEP)
+    return [f"  input {', '.join(bias)};", f"  wire awake = {awake};", f"  wire asleep = {asleep};"]
+
+
+def powered(value: str) -> str:
+    return f"awake ? {value} : (asleep ? 1'bz : 1'bx)"
+
+
 def logic_model(cell: str, desc: dict) -> str:
     spec = logic_spec(desc)
-    bias = [p for p in ("VBP", "VBN", "VREF") if p in (desc.get("pins") or {})]
-    ports = spec.inputs + spec.outputs + bias
-    lines = [f"module {cell} ({', '.join(ports)});",
-             f"  input {', '.join(spec.inputs + bias)};",
-             f"  output {', '.join(spec.outputs)};",
-             "  wire awake = (VBP === 1'b0) && (VBN === 1'b1) && (VREF === 1'b1);",
-             "  wire asleep = (VBP === 1'b1) && (VBN === 1'b0);"]
-    for o in spec.outputs:
-        lines.append(f"  assign {o} = awake ? {vexpr(spec.funcs[o])} : (asleep ? 1'bz : 1'bx);")
-    lines.append("endmodule\n")
+    bias = bias_of(desc)
+    lines = header(cell, spec.inputs + spec.outputs, bias)
+    lines += [f"  input {', '.join(spec.inputs)};", f"  output {', '.join(spec.outputs)};",
+              f"`ifdef {POWER}", *bias_state(bias)]
+    lines += [f"  assign {o} = {powered(vexpr(spec.funcs[o]))};" for o in spec.outputs]
+    lines += ["`else"] + [f"  assign {o} = {vexpr(spec.funcs[o])};" for o in spec.outputs]
+    lines += ["`endif", "endmodule\n"]
+    return "\n".join(lines)
+
+
+def tie_value(desc: dict) -> dict[str, str]:
+    """{output: '0' | '1'} of a tie cell."""
+    fn = desc.get("function") or {}
+    out = {o: str(v).strip() for o, v in fn.items()}
+    bad = {o: v for o, v in out.items() if v not in ("0", "1")}
+    if not out or bad:
+        raise ValueError(f"tie cell function {fn}: every output must be the constant 0 or 1")
+    return out
+
+
+def tie_model(cell: str, desc: dict) -> str:
+    val = tie_value(desc)
+    bias = bias_of(desc)
+    lines = header(cell, list(val), bias) + [f"  output {', '.join(val)};", f"`ifdef {POWER}", *bias_state(bias)]
+    lines += [f"  assign {o} = {powered(f'1{chr(39)}b{v}')};" for o, v in val.items()]
+    lines += ["`else"] + [f"  assign {o} = 1'b{v};" for o, v in val.items()]
+    lines += ["`endif", "endmodule\n"]
     return "\n".join(lines)
 
 
@@ -61,25 +111,28 @@ def seq_model(cell: str, desc: dict) -> str:
     ck, q, qb, d = sq["clock"], sq["q"], sq["qb"], sq.get("data")
     ins = ([d] if d else []) + [ck]
     nxt = {"latch": d, "dff": d, "div2": "~state"}[sq["type"]]
+    bias = bias_of(desc)
+    q0 = sq.get("state", {}).get(q, 0) if q in sq.get("state", {}) else 0
+    lines = header(cell, ins + [q, qb], bias)
+    lines += [f"  input {', '.join(ins)};", f"  output {q}, {qb};", "  reg state;", f"`ifdef {POWER}",
+              *bias_state(bias),
+              "  // the storage loop powers up in either state; the model starts where the bench's state",
+              "  // hint (cell.yaml) puts it, and sleep loses the state",
+              f"  initial state = 1'b{q0};"]
     if sq["type"] == "latch":
-        upd = f"  always @(*) if (awake && {ck} === 1'b1) state = {d};"
+        lines.append(f"  always @(*) if (awake && {ck} === 1'b1) state = {d};")
     else:
-        upd = f"  always @(posedge {ck}) if (awake) state <= {nxt};"
-    ports = ins + [q, qb, "VBP", "VBN", "VREF"]
-    return "\n".join([
-        f"module {cell} ({', '.join(ports)});",
-        f"  input {', '.join(ins + ['VBP', 'VBN', 'VREF'])};", f"  output {q}, {qb};",
-        "  wire awake = (VBP === 1'b0) && (VBN === 1'b1) && (VREF === 1'b1);",
-        "  wire asleep = (VBP === 1'b1) && (VBN === 1'b0);",
-        "  reg state;",
-        "  // the storage loop powers up in either state; the model starts where the bench's state",
-        "  // hint (cell.yaml) puts it, and sleep loses the state",
-        f"  initial state = 1'b{sq.get('state', {}).get(q, 0) if q in sq.get('state', {}) else 0};",
-        upd,
-        "  always @(posedge asleep) state <= 1'bx;",
-        f"  assign {q} = awake ? state : (asleep ? 1'bz : 1'bx);",
-        f"  assign {qb} = awake ? ~state : (asleep ? 1'bz : 1'bx);",
-        "endmodule\n"])
+        lines.append(f"  always @(posedge {ck}) if (awake) state <= {nxt};")
+    lines += ["  always @(posedge asleep) state <= 1'bx;",
+              f"  assign {q} = {powered('state')};", f"  assign {qb} = {powered('~state')};",
+              "`else",
+              "  // functional: the state powers up unknown (x), as a register of the design's RTL"]
+    if sq["type"] == "latch":
+        lines.append(f"  always @(*) if ({ck}) state = {d};")
+    else:
+        lines.append(f"  always @(posedge {ck}) state <= {nxt};")
+    lines += [f"  assign {q} = state;", f"  assign {qb} = ~state;", "`endif", "endmodule\n"]
+    return "\n".join(lines)
 
 
 def sleep_model(cell: str) -> str:
@@ -106,6 +159,8 @@ def models(cells: list[str]) -> str:
             raise SystemExit(f"afcml.verilog: {c}: no cells/{c}/cell.yaml")
         if desc.get("kind") == "logic":
             out.append(logic_model(c, desc))
+        elif desc.get("kind") == "tie":
+            out.append(tie_model(c, desc))
         elif desc.get("kind") == "sequential":
             out.append(seq_model(c, desc))
         elif desc.get("kind") == "bias":
@@ -115,29 +170,50 @@ def models(cells: list[str]) -> str:
     return "\n".join(out)
 
 
+def io_of(desc: dict) -> tuple[list[str], list[str]]:
+    """(inputs, outputs) of a logic or tie cell."""
+    if desc.get("kind") == "tie":
+        return [], list(tie_value(desc))
+    spec = logic_spec(desc)
+    return spec.inputs, spec.outputs
+
+
 def bench(cells: list[str]) -> str:
-    """One testbench: per logic cell an instance on its own nets, every input vector in turn;
-    prints `cell vector outputs` lines."""
+    """One testbench (read with USE_POWER_PINS): per logic and tie cell an instance on its own
+    nets, every input vector in turn (a tie cell's vector is `-`); prints `cell vector outputs`
+    lines, and `cell sleep outputs` with the bias asleep."""
     b = ["`timescale 1ns/1ps", "module tb;", "  reg VBP = 1'b0, VBN = 1'b1, VREF = 1'b1;"]
     body = []
     for c in cells:
         desc = cell_desc(c)
-        if desc.get("kind") != "logic":
+        if desc.get("kind") not in ("logic", "tie"):
             continue
-        spec = logic_spec(desc)
-        n = len(spec.inputs)
-        b.append(f"  reg [{n - 1}:0] v_{c};")
-        b.append(f"  wire [{len(spec.outputs) - 1}:0] o_{c};")
-        conn = [f".{x}(v_{c}[{n - 1 - i}])" for i, x in enumerate(spec.inputs)]
-        conn += [f".{o}(o_{c}[{len(spec.outputs) - 1 - j}])" for j, o in enumerate(spec.outputs)]
-        conn += [f".{p}({p})" for p in ("VBP", "VBN", "VREF")]
+        ins, outs = io_of(desc)
+        n = len(ins)
+        if n:
+            b.append(f"  reg [{n - 1}:0] v_{c};")
+        b.append(f"  wire [{len(outs) - 1}:0] o_{c};")
+        conn = [f".{x}(v_{c}[{n - 1 - i}])" for i, x in enumerate(ins)]
+        conn += [f".{o}(o_{c}[{len(outs) - 1 - j}])" for j, o in enumerate(outs)]
+        conn += [f".{p}({p})" for p in bias_of(desc)]
         b.append(f"  {c} u_{c} ({', '.join(conn)});")
-        body.append(f"    for (k = 0; k < {2 ** n}; k = k + 1) begin v_{c} = k; #1 "
-                    f"$display(\"{c} %b %b\", v_{c}, o_{c}); end")
-        body.append(f"    VBP = 1'b1; VBN = 1'b0; v_{c} = 0; #1 $display(\"{c} sleep %b\", o_{c}); "
-                    "VBP = 1'b0; VBN = 1'b1;")
+        if n:
+            body.append(f"    for (k = 0; k < {2 ** n}; k = k + 1) begin v_{c} = k; #1 "
+                        f"$display(\"{c} %b %b\", v_{c}, o_{c}); end")
+            body.append(f"    VBP = 1'b1; VBN = 1'b0; v_{c} = 0; #1 $display(\"{c} sleep %b\", o_{c}); "
+                        "VBP = 1'b0; VBN = 1'b1;")
+        else:
+            body.append(f"    #1 $display(\"{c} - %b\", o_{c});")
+            body.append(f"    VBP = 1'b1; VBN = 1'b0; #1 $display(\"{c} sleep %b\", o_{c}); "
+                        "VBP = 1'b0; VBN = 1'b1;")
     b += ["  integer k;", "  initial begin", *body, "    $finish;", "  end", "endmodule", ""]
     return "\n".join(b)
+
+
+def iverilog(d: str, *files: str) -> str:
+    """Compile and run with the bias pins in the models (USE_POWER_PINS); -> vvp's output."""
+    subprocess.run(["iverilog", f"-D{POWER}", "-o", "tb.vvp", *files], cwd=d, check=True)
+    return subprocess.run(["vvp", "-n", "tb.vvp"], cwd=d, check=True, capture_output=True, text=True).stdout
 
 
 def run_iverilog(model_text: str, cells: list[str]) -> dict[str, dict[str, str]]:
@@ -146,10 +222,9 @@ def run_iverilog(model_text: str, cells: list[str]) -> dict[str, dict[str, str]]
     with tempfile.TemporaryDirectory() as d:
         Path(d, "models.v").write_text(model_text)
         Path(d, "tb.v").write_text(bench(cells))
-        subprocess.run(["iverilog", "-o", "tb.vvp", "models.v", "tb.v"], cwd=d, check=True)
-        p = subprocess.run(["vvp", "-n", "tb.vvp"], cwd=d, check=True, capture_output=True, text=True)
+        out = iverilog(d, "models.v", "tb.v")
     res: dict[str, dict[str, str]] = {}
-    for line in p.stdout.splitlines():
+    for line in out.splitlines():
         t = line.split()
         if len(t) == 3 and t[0] in cells:
             res.setdefault(t[0], {})[t[1]] = t[2]
@@ -163,7 +238,7 @@ def seq_replay(model_text: str, cell: str, desc: dict, phases: list[dict], q0: i
     ins = ([sq["data"]] if sq.get("data") else []) + [sq["clock"]]
     tb = ["module tb;", f"  reg {', '.join(ins)};", "  reg VBP = 1'b0, VBN = 1'b1, VREF = 1'b1;",
           "  wire q, qb;",
-          f"  {cell} u ({', '.join(ins)}, q, qb, VBP, VBN, VREF);",
+          f"  {cell} u ({', '.join(ins + ['q', 'qb'] + bias_of(desc))});",
           "  initial begin", f"    {' '.join(f'{i} = 1b{phases[0][i]};' for i in ins)}".replace("1b", "1'b"),
           f"    u.state = 1'b{q0};", "    #1;"]
     for ph in phases:
@@ -172,9 +247,8 @@ def seq_replay(model_text: str, cell: str, desc: dict, phases: list[dict], q0: i
     with tempfile.TemporaryDirectory() as d:
         Path(d, "models.v").write_text(model_text)
         Path(d, "tb.v").write_text("\n".join(tb))
-        subprocess.run(["iverilog", "-o", "tb.vvp", "models.v", "tb.v"], cwd=d, check=True)
-        p = subprocess.run(["vvp", "-n", "tb.vvp"], cwd=d, check=True, capture_output=True, text=True)
-    return [line.split()[1] for line in p.stdout.splitlines() if line.startswith("Q ")]
+        out = iverilog(d, "models.v", "tb.v")
+    return [line.split()[1] for line in out.splitlines() if line.startswith("Q ")]
 
 
 def compare_seq(model_text, c, desc, sim_dir: Path, corners, vref: float, rep: dict):
@@ -206,12 +280,39 @@ def compare_seq(model_text, c, desc, sim_dir: Path, corners, vref: float, rep: d
         rep["cells"].setdefault(c, {})[k] = n_ok
 
 
+def compare_tie(c, desc, got: dict, sim_dir: Path, corners, vref: float, rep: dict):
+    """A tie cell: its model gives the constant of cell.yaml, z asleep, and the output level
+    ngspice found on the loaded extracted netlist (the record's level_V) is on that side of VREF."""
+    want = tie_value(desc)
+    if got.get("-") != "".join(want.values()):
+        rep["mismatches"].append(f"{c}: Verilog {got.get('-')}, cell.yaml {''.join(want.values())}")
+    if "sleep" not in got or not set(got["sleep"]) <= {"z"}:
+        rep["mismatches"].append(f"{c}: sleep outputs {got.get('sleep')}, expected all z")
+    for k in corners:
+        f = sim_dir / f"{c}_{k}.json"
+        if not f.exists():
+            rep["missing"].append(str(f))
+            continue
+        rec = json.loads(f.read_text())
+        if rec.get("outputs") != list(want) or not isinstance(rec.get("level_V"), (int, float)):
+            rep["mismatches"].append(f"{c} {k}: {f} has no output level of {', '.join(want)}")
+            continue
+        spice = "1" if rec["level_V"] > vref else "0"
+        if spice != got.get("-"):
+            rep["mismatches"].append(f"{c} {k}: Verilog {got.get('-')}, ngspice {spice} "
+                                     f"({rec['level_V']:.4g} V, VREF {vref:.4g} V)")
+        rep["cells"].setdefault(c, {})[k] = int(spice == got.get("-"))
+
+
 def compare(cells, rtl, sim_dir: Path, corners, vref: float, model_text: str | None = None) -> dict:
     rep = {"cells": {}, "mismatches": [], "missing": []}
     for c in cells:
         desc = cell_desc(c)
         if desc.get("kind") == "sequential" and model_text is not None:
             compare_seq(model_text, c, desc, sim_dir, corners, vref, rep)
+            continue
+        if desc.get("kind") == "tie":
+            compare_tie(c, desc, rtl.get(c, {}), sim_dir, corners, vref, rep)
             continue
         if desc.get("kind") != "logic":
             continue
