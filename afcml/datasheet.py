@@ -44,6 +44,7 @@ NEED = {   # fields a simulation record must carry, per kind
     "logic": ["pass", "swing", "delay_ps", "i_tail_uA", "vce_max_dut", "vce_min_dc", "headroom"],
     "sequential": ["pass", "static", "delay_ps", "i_supply_uA", "vce_max_dut", "vce_min_dc", "headroom"],
     "bias": ["pass", "dc", "vce_max", "vce_min_dc"],
+    "tie": ["pass", "level_V", "i_tail_uA", "vce_max"],
 }
 
 
@@ -140,6 +141,11 @@ def sim_figures(kind: str, path: Path, sup: dict) -> dict:
     if rec["pass"] is not True and "error" in rec:
         return {"pass": False, "failed": str(rec["error"]), "delays": {}, "file": str(path)}
     rec = load_json(path, NEED[kind])
+    if kind == "tie":   # an operating point: its level, current, and the Vce of the inputs it drives
+        f = {"pass": rec["pass"] is True, "level": rec["level_V"], "i_uA": rec["i_tail_uA"],
+             "i_stated": rec.get("i_tail_stated_uA"), "vce_max": rec["vce_max"], "delays": {}, "file": str(path)}
+        f["p_mW"] = f["i_uA"] * sup["vdd"] / 1e3
+        return f
     f = {"pass": rec["pass"] is True, "vce_min": rec["vce_min_dc"], "file": str(path)}
     if kind == "bias":
         f.update(i_uA=field(rec, path, "dc", "power_uW") / sup["vdd"], vce_max=rec["vce_max"],
@@ -340,11 +346,22 @@ def figure_rows(cells: list[dict], corners: list[str]) -> list[str]:
         row("min Vce, conducting HBT (V)", sim("vce_min", ".3f"))
         row("tail node min (V)", sim("tail_node_min", ".3f"))
         row("load drop max (V)", sim("load_drop_max", ".3f"))
+    if any(c.get("twin") for c in cells):
+        def twin(c, k):
+            t = c.get("twin")
+            if not t:
+                return "-"
+            arcs = [v for a, v in t["fig"][k]["delays"].items() if arc_output(a) == t["out"]]
+            return (f"{t['cell']}: {t['area']:.1f} um2, slowest bench arc into {t['out']} "
+                    f"{num(max(arcs) if arcs else None, '.1f')} ps")
+        row("two-output twin (same function's output)", twin)
+    if any("level" in f for c in cells for f in c["fig"].values()):
+        row("output level (V)", sim("level", ".4f"))
     if any("vref" in f for c in cells for f in c["fig"].values()):
         row("VREF (V)", sim("vref", ".4f"))
     if any(c["desc"].get("sequential", {}).get("type") == "div2" for c in cells):
         row("max toggle rate (GHz)", sim("fmax_GHz", ".3g"))
-    if any(c["kind"] in ("logic", "sequential", "sleep") for c in cells):
+    if any(c["kind"] in ("logic", "sequential", "sleep", "tie") for c in cells):
         row("sleep current (nA)", lambda c, k: num(c["sleep"].get(k), ".3g"))
     return rows
 
@@ -426,7 +443,7 @@ def index_page(fams: dict, corners: list[str], ctx: dict) -> str:
                 if c["desc"].get("sequential", {}).get("type") == "div2" else []
             out.append(f"| [{c['cell']}]({fam}.md) | {c['area']:.1f} | " + " | ".join(cols) + " | "
                        + (" / ".join(fm) if fm else "-") + " | "
-                       + (num(c["sleep"].get("typ"), ".3g") if c["kind"] in ("logic", "sequential", "sleep") else "-")
+                       + (num(c["sleep"].get("typ"), ".3g") if c["kind"] in ("logic", "sequential", "sleep", "tie") else "-")
                        + " |")
     return "\n".join(out) + "\n"
 
@@ -436,6 +453,17 @@ def index_page(fams: dict, corners: list[str], ctx: dict) -> str:
 def family(cell: str) -> str:
     base, _, drive = cell.rpartition("_")
     return base if drive.isdigit() and base else cell
+
+
+def same_output(desc: dict, tw_desc: dict, tw: str) -> str:
+    """The twin's output with the one-output cell's function (equal truth tables)."""
+    from afcml.sim import logic_spec
+    one, two = logic_spec(desc), logic_spec(tw_desc)
+    want = [one.value("Y", st) for st in one.states()]
+    for o in two.outputs:
+        if [two.value(o, st) for st in one.states()] == want:
+            return o
+    raise DatasheetError(f"{tw}: no output with the function Y = {desc['function']['Y']}")
 
 
 def cell_entry(cell: str, a, ctx: dict) -> tuple[dict, list[str]]:
@@ -453,6 +481,13 @@ def cell_entry(cell: str, a, ctx: dict) -> tuple[dict, list[str]]:
     sleep = {k: sleep_figures(ctx["leaks"], cell, k) for k in ctx["corners"]}
     e = {"cell": cell, "kind": kind, "desc": desc, "size": (w, h), "area": w * h, "fig": fig,
          "sleep": sleep, "vdd": ctx["vdd"]}
+    if desc.get("twin"):     # a one-output cell beside the two-output cell it is made from
+        tw = desc["twin"]
+        tw_desc = load_yaml(Path(a.cells_dir, tw, "cell.yaml"))
+        tw_w, tw_h = lef_area(Path(a.cells_dir, tw, f"{tw}.lef"), tw)
+        e["twin"] = {"cell": tw, "area": tw_w * tw_h, "out": same_output(desc, tw_desc, tw),
+                     "fig": {k: sim_figures(tw_desc["kind"], Path(a.build, "sim", f"{tw}_{k}.json"), ctx["sup"])
+                             for k in ctx["corners"]}}
     eq = ctx["equiv"].get(family(cell))
     e["compare"] = compare_rows(cell, eq, fig, w * h, ctx) if eq and fig else []
     return e, bad
@@ -498,8 +533,11 @@ def figures_record(fams: dict, corners: list[str]) -> dict:
                 f = c["fig"].get(k) or {}
                 ok = "failed" not in f
                 per[k] = {key: (f.get(key) if ok else None) for key in FIGURE_KEYS}
-                per[k]["sleep_nA"] = c["sleep"].get(k) if c["kind"] in ("logic", "sequential", "sleep") else None
-            out[c["cell"]] = {"kind": c["kind"], "corners": per, "kit_compare": bool(c["compare"])}
+                per[k]["sleep_nA"] = c["sleep"].get(k) if c["kind"] in ("logic", "sequential", "sleep", "tie") else None
+            out[c["cell"]] = {"kind": c["kind"], "corners": per, "kit_compare": bool(c["compare"]),
+                              "area_um2": round(c["area"], 3)}
+            if c.get("twin"):
+                out[c["cell"]]["twin"] = {"cell": c["twin"]["cell"], "area_um2": round(c["twin"]["area"], 3)}
     return {"corners": corners, "cells": out}
 
 

@@ -1,6 +1,6 @@
 """Gating bench: one period of the power-gating schedule of a block, for the power model.
 
-    python -m afcml.gating --block afcml_buf_1 --n 16 --driver build/pex/afcml_sleep_1.spice \
+    python -m afcml.gating --block afcml_bufd_1 --n 16 --driver build/pex/afcml_sleep_1.spice \
         --netlist-dir build/pex --bias build/pex/afcml_bias.spice --corners typ,slow --out X.json
 
 The circuit is the leak bench's (afcml.sleepsim): the bias cell's operating point as ideal sources

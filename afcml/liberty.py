@@ -234,8 +234,10 @@ def power_lines(rec: dict, sleep_uW: float) -> list[str]:
             f'    leakage_power () {{ mode ({SLEEP_MODE}, "awake"); value : {p:g}; }}']
 
 
-def pg_pin_lines() -> list[str]:
-    return [f"    pg_pin ({n}) {{ voltage_name : {n}; pg_type : {t}; }}" for n, t in PG_PINS.items()]
+def pg_pin_lines(pins=None) -> list[str]:
+    """The supply and bias pins the cell has (its cell.yaml; a tie cell lacks VREF, the high one VBN)."""
+    return [f"    pg_pin ({n}) {{ voltage_name : {n}; pg_type : {t}; }}" for n, t in PG_PINS.items()
+            if pins is None or n in pins]
 
 
 SUPPLY_REL = ["      related_power_pin : VDD;", "      related_ground_pin : VSS;"]
@@ -373,7 +375,7 @@ def cell_text(rec: dict, desc: dict, area: float, sleep_uW: float, vdd: float) -
     L = [f"  cell ({rec['cell']}) {{", f"    area : {area:g};"]
     if len(rec["outputs"]) > 1:
         L.append("    dont_use : true;  /* two outputs: ABC cannot map onto it; for hand-instantiated use */")
-    L += [*power_lines(rec, sleep_uW), *pg_pin_lines(), *input_pins(rec)]
+    L += [*power_lines(rec, sleep_uW), *pg_pin_lines(desc.get("pins")), *input_pins(rec)]
     for o in rec["outputs"]:
         L += output_pin_head(o, fn[o], rec)
         arcs = [(i, rec["arcs"][f"{i}->{o}"]) for i in rec["inputs"] if f"{i}->{o}" in rec["arcs"]]
@@ -383,6 +385,24 @@ def cell_text(rec: dict, desc: dict, area: float, sleep_uW: float, vdd: float) -
             L += arc_lines(arc, i, f"timing_sense : {arc['sense']}")
         L.append("    }")
     L.append("  }")
+    return L
+
+
+def tie_record(build: Path, cell: str, corner: str) -> dict:
+    """What the Liberty takes of a tie cell: its operating point bench (afcml.sim) at the corner.
+    Its static power is the supply current there (the low one's tail, the high one's fan-out base
+    currents); it has no arc, so its output's max_capacitance is the logic cells' largest load."""
+    rec = json.loads(Path(build, "sim", f"{cell}_{corner}.json").read_text())
+    return {"cell": cell, "pass": rec.get("pass"), "inputs": [], "outputs": ["Y"], "loads_fF": LOADS_FF,
+            "static_power_uW": sig(rec["power_uW"], 4), "level_V": rec.get("level_V")}
+
+
+def tie_cell_text(rec: dict, desc: dict, area: float, sleep_uW: float) -> list[str]:
+    fn = str(desc["function"]["Y"])
+    L = [f"  cell ({rec['cell']}) {{", f"    area : {area:g};",
+         f"    /* Y at the ECL {'high' if fn == '1' else 'low'} level ({rec['level_V']:g} V at this corner) */",
+         *power_lines(rec, sleep_uW), *pg_pin_lines(desc.get("pins"))]
+    L += output_pin_head("Y", fn, rec) + ["    }", "  }"]
     return L
 
 
@@ -437,6 +457,9 @@ def header_lines(corner: str, sup: dict, bias_v: dict, level: str, pulse_criteri
             "   switching power a timer adds.  Two power modes (mode_definition afcml_sleep): awake, and",
             "   asleep (a sleep driver holds VBP = VDD, VBN = VSS; the cell has no sleep pin of its own),",
             "   whose leakage_power is the larger of the VDD and VSS currents (afcml.sleepsim leak) x VDD.",
+            "   Synthesis: map onto the one-output cells and the tie cells (afcml_tiehi, afcml_tielo:",
+            "   yosys hilomap); a two-output cell (Y and YB) carries dont_use, since ABC cannot map onto",
+            "   it, and is for hand instantiation.",
             "   Limits: max_capacitance and max_transition are the largest characterised load and input",
             "   transition; past them a timer would extrapolate the tables.",
             "   Sequential cells (afcml/seqchar.py): clock-to-output from the clock's crossing; setup /",
@@ -494,9 +517,12 @@ def write(args) -> int:
     L, crit = [], None
     for cell in args.cells.split():
         desc = cell_desc(cell)
-        if desc.get("kind") not in ("logic", "sequential"):
+        if desc.get("kind") not in ("logic", "sequential", "tie"):
             continue
-        rec = json.loads(Path(args.build, "lib", f"{cell}_{args.corner}.json").read_text())
+        if desc["kind"] == "tie":
+            rec = tie_record(Path(args.build), cell, args.corner)
+        else:
+            rec = json.loads(Path(args.build, "lib", f"{cell}_{args.corner}.json").read_text())
         crit = crit or rec.get("pulse_criterion")
         if not rec.get("pass"):
             print(f"afcml.liberty: {cell} {args.corner}: characterisation has problems", file=sys.stderr)
@@ -508,6 +534,9 @@ def write(args) -> int:
         area = sig(plan["width"] * plan["height"], 6)
         if desc["kind"] == "logic":
             L += cell_text(rec, desc, area, sleep[cell], sup["vdd"])
+            continue
+        if desc["kind"] == "tie":
+            L += tie_cell_text(rec, desc, area, sleep[cell])
             continue
         try:
             fmax = toggle_rate(Path(args.build), cell, args.corner)

@@ -39,7 +39,7 @@ def sim_gate(r):
         return {"verdict": "missing"}
     return {"verdict": "pass" if r.get("pass") is True else "fail", **{
         k: r.get(k) for k in ("swing", "delay_ps", "vce_max", "vce_max_dut", "i_tail_uA",
-                              "tran_power_uW", "bias", "vce_min_dc", "headroom", "failures") if k in r}}
+                              "tran_power_uW", "bias", "vce_min_dc", "headroom", "level_V", "failures") if k in r}}
 
 
 def pex_gate(r):
@@ -66,7 +66,7 @@ def record(build, cell, corners, root=".", candidate=False):
     rec["gates"]["orig"] = {"verdict": "missing" if orig is None else
                             ("pass" if orig.get("original") is True else "fail")}
     rec["status"] = "candidate" if candidate else "library"
-    if desc.get("kind") in ("logic", "sequential", "bias") and not candidate:
+    if desc.get("kind") in ("logic", "sequential", "bias", "tie") and not candidate:
         rec["gates"]["pex"] = pex_gate(load(os.path.join(build, "pex", f"{cell}.json")))
         for k in corners:
             rec["gates"][f"sim_{k}"] = sim_gate(load(os.path.join(build, "sim", f"{cell}_{k}.json")))
@@ -76,6 +76,8 @@ def record(build, cell, corners, root=".", candidate=False):
 
 def figures(r, corner):
     g = r["gates"].get(f"sim_{corner}", {})
+    if "level_V" in g:          # a tie cell: its output level and the loads' largest Vce
+        return f"Y={g['level_V']:.3f}V/{g.get('vce_max', 0):.2f}V"
     if "delay_ps" not in g or not g.get("swing"):
         return ""
     return (f"{min(g['swing'].values()):.3f}V/{max(g['delay_ps'].values()):.1f}ps/"

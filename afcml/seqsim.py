@@ -17,7 +17,7 @@ VREF, which the benches then take from ideal sources set by `alter`), then
              loop regenerates.)  The internal storage nets get the .nodeset hints of cell.yaml
              (sequential.state) where the netlist has them;
   * tran.cir a transient over the same kind of sequence, inputs driven by copies of the buffer
-             cell (afcml_buf_1 / afcml_buf_4 by the cell's drive; ideal PWL into the buffer),
+             cell (afcml_bufd_1 / afcml_bufd_4 by the cell's drive; ideal PWL into the buffer),
              each output loaded by a buffer;
   * fmax.cir (div2 only) the clock frequency raised step by step (`alter` of the PULSE period
              and a new `tran` per step, all in the same process); the maximum toggle rate is the
@@ -47,8 +47,8 @@ from pathlib import Path
 from afcml.sim import (BIAS_CDL, BIAS_PINS, REPO, SUPPLY_YAML, NetlistError, SimError, Subckt,
                        _pwl, bench_args, bias_nodesets, cell_desc, conducting_vce_min, crossing, full_conn,
                        get_subckt, hbt_paths, header, headroom, instance, integrate, load_supply,
-                       r6, raw, read_netlist, run_ngspice, soa_lines, subckt_text, value_at,
-                       vce_report, window)
+                       r6, raw, read_netlist, run_ngspice, subckt_text, value_at,
+                       vce_report, verdict, window)
 
 SEQ_TYPES = {"latch": ["D", "CK"], "dff": ["D", "CK"], "div2": ["CK"]}
 OUT_PINS = ["Q", "QB"]
@@ -429,13 +429,7 @@ def check_seq(args, sup, kind, cell, buf, bias, subs_all, inputs, state=None) ->
             fails.append(f"toggle-rate sweep: the divider does not divide at the lowest frequency ({F_START / 1e9:g} GHz)")
         if res["fmax"]["first_fail_GHz"] is None:
             fails.append(f"toggle-rate sweep: still divides at {F_STOP / 1e9:g} GHz (the bench's limit)")
-    soa = soa_lines(log)
-    res["soa_warnings"] = soa[:50]
-    if soa:
-        fails.append(f"ngspice SOA warnings: {len(soa)} (first: {soa[0]})")
-    res["failures"] = fails
-    res["pass"] = not fails
-    return res
+    return verdict(res, fails, log)
 
 
 def _crossings(t, v, level, rising, t0):
@@ -497,7 +491,7 @@ def fmax_report(work: Path, log: str, mid, dv) -> dict:
 
 def main(argv=None) -> int:
     ap = argparse.ArgumentParser(prog="python -m afcml.seqsim", description=__doc__.split("\n\n")[0])
-    bench_args(ap, "buffer netlist for the drivers and loads (default cells/afcml_buf_N/afcml_buf_N.cdl, "
+    bench_args(ap, "buffer netlist for the drivers and loads (default cells/afcml_bufd_N/afcml_bufd_N.cdl, "
                    "N the cell's drive suffix)")
     args = ap.parse_args(argv)
     out = Path(args.out)
@@ -516,7 +510,7 @@ def main(argv=None) -> int:
         subs = read_netlist(Path(args.netlist))
         cell = get_subckt(subs, args.cell, inputs + OUT_PINS + BIAS_PINS, args.netlist)
         drive = args.cell.rsplit("_", 1)[-1]
-        bname = f"afcml_buf_{drive}" if drive in ("1", "4") else "afcml_buf_1"
+        bname = f"afcml_bufd_{drive}" if drive in ("1", "4") else "afcml_bufd_1"
         if args.drive is None:
             args.drive = str(REPO / "cells" / bname / f"{bname}.cdl")
         dsubs = read_netlist(Path(args.drive))

@@ -1,7 +1,7 @@
 """Simulation stage: schematic (CDL) or extracted (klayout-pex) cell netlist -> ngspice checks.
 
-    python -m afcml.sim --cell afcml_buf_1 --netlist cells/afcml_buf_1/afcml_buf_1.cdl
-        --corner typ --out build/sim/afcml_buf_1_typ.json
+    python -m afcml.sim --cell afcml_bufd_1 --netlist cells/afcml_bufd_1/afcml_bufd_1.cdl
+        --corner typ --out build/sim/afcml_bufd_1_typ.json
 
 One ngspice process per cell x corner.  Every bench includes the replica bias cell
 (cells/afcml_bias/afcml_bias.cdl by default) driving VBP/VBN/VREF, so the bias loop is part of
@@ -28,6 +28,9 @@ and the checks: every output of every state against VDD / VDD-dV, worst eye per 
 truth table, transient swing, delays, the stated supply current (tail + follower sinks), largest
 Vce of every HBT per state and over the transient, smallest Vce of a conducting DUT HBT, ngspice
 SOA warnings, power.
+
+Tie cells (cell.yaml kind: tie, function Y: "1" or "0") get an operating point with the tie cell
+driving TIE_FANOUT buffer inputs: Y at its level, the buffers reading it, the supply current.
 
 The bias cell itself (--cell afcml_bias) gets a start-up / stability bench: three copies with
 different VBP line capacitances, a VDD ramp, a current kick on VBP, and DC checks of its outputs.
@@ -492,6 +495,17 @@ def soa_lines(log: str) -> list[str]:
     return [l.strip() for l in log.splitlines() if "exceeded" in l or re.search(r"\bSOA\b", l)]
 
 
+def verdict(res: dict, fails: list[str], log: str) -> dict:
+    """The bench's record closed: ngspice's SOA warnings are failures too."""
+    soa = soa_lines(log)
+    res["soa_warnings"] = soa[:50]
+    if soa:
+        fails.append(f"ngspice SOA warnings: {len(soa)} (first: {soa[0]})")
+    res["failures"] = fails
+    res["pass"] = not fails
+    return res
+
+
 def vce_report(hbts, states: dict[str, dict]) -> dict:
     per = {}
     for path, c, b, e in hbts:
@@ -688,7 +702,7 @@ def logic_deck(cell: Subckt, bias: Subckt, sup: dict, corner: str, subs_all: dic
     from ideal sources set (`alter`) to exactly those values.  With the bias cell in the same
     circuit as the bench's copies the operating point failed (gmin and source stepping; also with
     the copies behind one-way buffers, and with the tails brought up by continuation) at the slow
-    corner for afcml_and2_1 and at typ for afcml_fa_1, while the copies on ideal bias sources and
+    corner for afcml_and2d_1 and at typ for afcml_fa_1, while the copies on ideal bias sources and
     the bias cell alone always converged.  So the bias loop sets every level of the checks, but
     its line loading and transient kick-back are the bias cell's own bench's business.
 
@@ -1013,13 +1027,87 @@ def check_logic(args, sup, cell, bias, subs_all, spec: LogicSpec, drv: Subckt | 
     if vmin_dc < chk["vce_min_dc"]:
         fails.append(f"HBT Vce min (DC, conducting) {vmin_dc:.3f} V at {vmin_where} < {chk['vce_min_dc']} V "
                      f"(saturation)")
-    soa = soa_lines(log)
-    res["soa_warnings"] = soa[:50]
-    if soa:
-        fails.append(f"ngspice SOA warnings: {len(soa)} (first: {soa[0]})")
-    res["failures"] = fails
-    res["pass"] = not fails
-    return res
+    return verdict(res, fails, log)
+
+
+TIE_VALUES = {"1": 1, "0": 0}   # a tie cell's function of Y
+# a tie cell drives this many input HBTs (copies of the drive buffer) in its bench
+TIE_FANOUT = 4
+
+
+def check_tie(args, sup, cell, bias, subs_all, value: int, drv: Subckt | None) -> dict:
+    """A tie cell's bench: the bias cell's operating point (alone, as in logic_deck), then the tie
+    cell on its own supply driving TIE_FANOUT buffer inputs on ideal bias sources at that point.
+    Checks: Y within the swing tolerance of its level (VDD for 1, VDD - dV for 0), every buffer it
+    drives reads that level (its Y at the level, YB at the other), the supply current against the
+    stated one, and the buffers' largest HBT Vce."""
+    corner = args.corner
+    vdd, dv = sup["vdd"], sup["dv"]
+    chk = sup["checks"]
+    tol = chk["swing_tol"] * dv
+    if drv is None:
+        raise NetlistError(f"{cell.name}: a tie cell's bench needs --drive (the buffer it drives)")
+    bconn = full_conn(bias, {"VBP": "vbp", "VBN": "vbn", "VREF": "vref", "VDD": "vddb", "VSS": "0"}, "bias")
+    bdeck = [header(sup, corner), subckt_text(bias, subs_all), f"VDDB vddb 0 {vdd}",
+             instance("XBIAS", bias, bconn)] + bias_nodesets("XBIAS", bias, vdd, dv, bconn)
+    common = {"VBP": "vbp", "VBN": "vbn", "VREF": "vref", "VSS": "0"}
+    dut = full_conn(cell, {**{k: v for k, v in common.items() if k in {p.upper() for p in cell.pins}},
+                           "VSS": "0", "VDD": "vddd", "Y": "o_y"}, "cell")
+    loads = {f"XL{k}": full_conn(drv, {**common, "VDD": "vdd", "A": "o_y", "Y": f"l{k}_y",
+                                       "YB": f"l{k}_yb"}, "buffer") for k in range(TIE_FANOUT)}
+    hbts = []
+    for n, cn in loads.items():
+        hbts += hbt_paths(n, drv, cn, subs_all)
+    tie = [header(sup, corner), subckt_text(cell, subs_all), subckt_text(drv, subs_all),
+           f"VDD vdd 0 {vdd}\nVDDD vddd 0 {vdd}",
+           f"VBPS vbp 0 {vdd - 1.9:.3f}\nVBNS vbn 0 1.4\nVREFS vref 0 {vdd - dv / 2:.4f}",
+           instance("XDUT", cell, dut)] + [instance(n, drv, cn) for n, cn in loads.items()] + [".end", ""]
+    bdeck.append("\n".join([
+        ".control", "set filetype=ascii", "op", "write bias.raw all",
+        "let vbp0 = v(vbp)", "let vbn0 = v(vbn)", "let vref0 = v(vref)",
+        'set vbp0 = "$&vbp0"', 'set vbn0 = "$&vbn0"', 'set vref0 = "$&vref0"',
+        "source tie.cir", "alter VBPS dc = $vbp0", "alter VBNS dc = $vbn0", "alter VREFS dc = $vref0",
+        "op", "write tie.raw all", ".endc", ".end", ""]))
+    work = Path(args.work) if args.work else Path(args.out).with_suffix("")
+    log, dt = run_ngspice("\n".join(bdeck), work, extra={"tie.cir": "\n".join(tie)})
+    bop = raw(work, "bias.raw")
+    op = raw(work, "tie.raw")
+    fails: list[str] = []
+    level = {1: vdd, 0: vdd - dv}
+    y = op["o_y"][0]
+    res = {"cell": cell.name, "corner": corner, "corner_def": sup["corners"][corner],
+           "netlist": str(args.netlist), "bias_netlist": str(args.bias), "ngspice_seconds": round(dt, 2),
+           "work_dir": str(work), "inputs": [], "outputs": ["Y"], "value": value, "fanout": TIE_FANOUT,
+           "level_V": r6(y), "expected_V": level[value], "tol_V": r6(tol),
+           "vref_margin_V": r6((y - sup["vref"]) if value else (sup["vref"] - y))}
+    if abs(y - level[value]) > tol:
+        fails.append(f"Y = {y:.4f} V, expected {level[value]:.4f} +- {tol:.4f} V")
+    res["loads"] = {}
+    for k in range(TIE_FANOUT):
+        ly, lyb = op[f"l{k}_y"][0], op[f"l{k}_yb"][0]
+        res["loads"][f"XL{k}"] = {"Y": r6(ly), "YB": r6(lyb)}
+        for o, v, want in (("Y", ly, value), ("YB", lyb, 1 - value)):
+            if abs(v - level[want]) > tol:
+                fails.append(f"load XL{k}: {o} = {v:.4f} V, expected {level[want]:.4f} +- {tol:.4f} V "
+                             f"(the level Y gives is read wrong)")
+    i_meas = -op["i(vddd)"][0]
+    res["i_tail_uA"] = r6(i_meas * 1e6)
+    res["power_uW"] = r6(i_meas * vdd * 1e6)
+    i_stated = float((sup.get("cells", {}).get(cell.name, {}) or {}).get("i_tail", 0.0))
+    res["i_tail_stated_uA"] = r6(i_stated * 1e6)
+    # relative to the stated current, or to a unit tail where none flows (a leak, not a tail)
+    ttol = chk.get("i_tail_tol", 0.25) * (i_stated or sup["i_tail_1"])
+    if abs(i_meas - i_stated) > ttol:
+        fails.append(f"supply current {i_meas * 1e6:.2f} uA vs stated {i_stated * 1e6:.1f} uA "
+                     f"(+- {ttol * 1e6:.1f} uA)")
+    res["bias"] = {k: r6(bop[k][0]) for k in ("vbp", "vbn", "vref")}
+    per = vce_report(hbts, {"op": op})
+    vmax = max(r["vce_max"] for v in per.values() for r in v.values())
+    res["vce_max"] = r6(vmax)
+    res["vce_max_device"] = max(per, key=lambda k: max(r["vce_max"] for r in per[k].values()))
+    if vmax > chk["vce_max"]:
+        fails.append(f"HBT Vce max {vmax:.3f} V ({res['vce_max_device']}) > {chk['vce_max']} V")
+    return verdict(res, fails, log)
 
 
 def check_bias(args, sup, bias, subs_all) -> dict:
@@ -1136,11 +1224,16 @@ def main(argv=None) -> int:
             res = check_bias(args, sup, bias, subs)
         else:
             desc = cell_desc(args.cell, args.cell_yaml)
-            if not (desc and desc.get("kind") == "logic" and desc.get("function")):
-                raise NetlistError(f"{args.cell}: no logic function in its cell.yaml")
-            spec = logic_spec(desc)
-            cell = get_subckt(subs, args.cell, spec.inputs + spec.outputs + BIAS_PINS, args.netlist)
-            spec = logic_spec(desc, cell)
+            tie = TIE_VALUES.get(str((desc or {}).get("function", {}).get("Y"))) \
+                if (desc or {}).get("kind") == "tie" else None
+            if tie is None and not (desc and desc.get("kind") == "logic" and desc.get("function")):
+                raise NetlistError(f"{args.cell}: no logic function (nor a tie's Y: \"1\" / \"0\") in its cell.yaml")
+            if tie is None:
+                spec = logic_spec(desc)
+                cell = get_subckt(subs, args.cell, spec.inputs + spec.outputs + BIAS_PINS, args.netlist)
+                spec = logic_spec(desc, cell)
+            else:
+                cell = get_subckt(subs, args.cell, ["Y", "VBP", "VDD", "VSS"], args.netlist)
             bsubs = read_netlist(Path(args.bias))
             bname = Path(args.bias).stem
             bias = get_subckt(bsubs, bname if bname.lower() in bsubs else next(iter(bsubs)), BIAS_PINS, args.bias)
@@ -1152,7 +1245,10 @@ def main(argv=None) -> int:
                 dsubs = read_netlist(Path(args.drive))
                 drv = get_subckt(dsubs, Path(args.drive).stem, BUFFER_PINS, args.drive)
                 dsubs = {k: v for k, v in dsubs.items() if k not in subs}
-            res = check_logic(args, sup, cell, bias, {**bsubs, **dsubs, **subs}, spec, drv)
+            if tie is None:
+                res = check_logic(args, sup, cell, bias, {**bsubs, **dsubs, **subs}, spec, drv)
+            else:
+                res = check_tie(args, sup, cell, bias, {**bsubs, **dsubs, **subs}, tie, drv)
             res["drive"] = drv.name if drv else cell.name
     except NetlistError as e:
         print(f"afcml.sim: netlist error: {e}", file=sys.stderr)

@@ -20,7 +20,7 @@ gate offset at which the cells' load (tail) devices leak level_rise times their 
 reported and resolved through float_r to VSS and, in a second circuit, to VDD; both must pass.
 
 wake (issue 4 (c)): the bias cell, a sleep driver (afcml_sleep_4) and a chain of n copies of a
-block cell (afcml_buf_4) on one chip VDD/VSS pad pair behind the package model; the block starts
+block cell (afcml_bufd_4) on one chip VDD/VSS pad pair behind the package model; the block starts
 asleep, SLEEP falls at t_wake and rises at t_sleep. Abrupt: SLEEPD = SLEEP; staged: SLEEPD follows
 SLEEP by stage_delay on both edges (the driver's intermediate states, see its CDL). Measured: the chip VDD and VSS bounce (largest excursion from
 the value just before the edge, until the next edge), the wake-up time (SLEEP edge to the block's
@@ -255,6 +255,10 @@ def load_cell(name: str, netlist: Path):
         spec = SimpleNamespace(inputs=SEQ_TYPES[kind], outputs=OUT_PINS)
         subs = read_netlist(netlist)
         return get_subckt(subs, name, spec.inputs + spec.outputs + BIAS_PINS, netlist), spec
+    if desc.get("kind") == "tie":
+        # no input; the bias pins it has (VBP; VBN for the low one) follow the driver's tracks
+        spec = SimpleNamespace(inputs=[], outputs=["Y"])
+        return get_subckt(read_netlist(netlist), name, ["Y", "VBP", "VDD", "VSS"], netlist), spec
     spec = logic_spec(desc)
     subs = read_netlist(netlist)
     sc = get_subckt(subs, name, spec.inputs + spec.outputs + BIAS_PINS, netlist)
@@ -492,7 +496,7 @@ def wake_circuit(sup, pkg, wk, corner, bias, drv, blk, spec, staged: bool) -> st
     # measured here are mA
     # gear integration: with trapezoidal the abrupt sleep entry stopped on "timestep too small";
     # rshunt 1e12 (the later option wins): with afcml.sim's 1e10 the operating point of a
-    # sleeping afcml_buf_1 block failed at typ (its asleep nodes rest on ~pA leakage)
+    # sleeping afcml_bufd_1 block failed at typ (its asleep nodes rest on ~pA leakage)
     b = [sim_header(sup, corner) + f".option method=gear rshunt=1e12\n* wake-up, {'staged' if staged else 'abrupt'}",
          subckt_text(b2, {}), subckt_text(d2, {}), subckt_text(c2, {})]
     pv, ps = pkg["vdd_pin"], pkg["vss_pin"]

@@ -2,7 +2,10 @@
 # afcml/seqchar.py characterises a latch / dff / div2 on its extracted netlist: clock-to-output
 # NLDM tables, setup and hold (one ngspice process per cell and corner); the Liberty writer
 # (Makefile, `liberty`) takes them beside the logic cells'.
-LIBCELLS := $(LOGIC) $(SEQ)
+LIBCELLS := $(LOGIC) $(SEQ) $(TIE)
+# a cell's characterisation record: NLDM for logic and sequential cells, the operating-point bench
+# for a tie cell (no arc)
+LIBREC = $(if $(filter $(TIE),$(1)),$(B)/sim/$(1)_$(2).json,$(B)/lib/$(1)_$(2).json)
 define SEQLIB_RULE
 $(B)/lib/$(1)_$(2).json: $(B)/pex/$(1).spice $(B)/pex/afcml_bias.spice afcml/seqchar.py afcml/sim.py afcml/seqsim.py tech/supply.yaml
 	@mkdir -p $$(@D); echo "[seqchar] $(1) $(2)"

@@ -1,18 +1,15 @@
-* afcml_and2_4: single-ended ECL AND2/NAND2 (Y = A&B, YB = !(A&B)), 4x tail current (I_TAIL_4).
-* Series gating, two levels. Level 1 (top): A against VREF. Level 2: B1 = B - Vbe against R1 = VREF - Vbe,
-* both shifted by matched emitter followers (QFB, QFR) with unit-current sinks on VBN.
-* B = 1 hands the tail to the A pair (A = 1 pulls YB low); B = 0 sends it through the cascode QC
-* (base VREF) into Y, so QBR never sees an output node (Vce <= 1.6 V: an output is ~1.5 V above T).
-* Loads sg13_hv_pmos (gate VBP), tails sg13_hv_nmos + rsil (gate VBN), as in afcml_buf_1.
-* Tree loads and tails are 4x (pmos W=32u ng=20, nmos W=32u ng=16, rsil w=2u);
-* the level-shift followers stay unit.
-.SUBCKT afcml_and2_4 A B Y YB VBP VBN VREF VDD VSS VNW
-QA YB A E1 sub! npn13G2 Nx=4 le=900n we=70n m=1
+* afcml_and2_4: single-ended ECL AND2 (Y = A&B), one output, 4x tail current (I_TAIL_4); the synthesis twin of afcml_and2d_4.
+* Same circuit as afcml_and2d_4 with its inverting output removed: the collectors that drove
+* that output go straight to VDD and its load is gone (no Miller load on their bases, one load less).
+* Series gating, two levels: level 1 A against VREF, level 2 B1 = B - Vbe against R1 = VREF - Vbe
+* (matched emitter followers QFB, QFR on unit sinks); B = 0 sends the tail through the cascode QC.
+* Loads sg13_hv_pmos (gate VBP, sleep: VDD), tails sg13_hv_nmos + rsil (gate VBN, sleep: VSS).
+.SUBCKT afcml_and2_4 A B Y VBP VBN VREF VDD VSS VNW
+QA VDD A E1 sub! npn13G2 Nx=4 le=900n we=70n m=1
 QAR Y VREF E1 sub! npn13G2 Nx=4 le=900n we=70n m=1
 QB E1 B1 T sub! npn13G2 Nx=4 le=900n we=70n m=1
 QBR EC R1 T sub! npn13G2 Nx=4 le=900n we=70n m=1
 QC Y VREF EC sub! npn13G2 Nx=4 le=900n we=70n m=1
-MPA YB VBP VDD VNW sg13_hv_pmos W=32u L=0.4u ng=20 m=1
 MPR Y VBP VDD VNW sg13_hv_pmos W=32u L=0.4u ng=20 m=1
 MNT T VBN NS sub! sg13_hv_nmos W=32u L=1u ng=16 m=1
 RS NS VSS sub! rsil w=2u l=10u m=1

@@ -9,7 +9,7 @@
 *   the C1 side, node EDS), holds when CK = 0 (hold pair QSH/QSHR on the R1 side, node EHS).
 * Each hold pair stores single-ended: it compares its own true node (M, S) against VREF, input side
 *   on the complement (MB, SB), reference side on the true node; both loads are present.
-* Output stage (tail TO): QO (base SB) on Q against QOR (base VREF) on QB, an inverter as afcml_buf_1.
+* Output stage (tail TO): QO (base SB) on Q against QOR (base VREF) on QB, an inverter as afcml_bufd_1.
 *   The storage nodes carry a clock-edge glitch (at each clock edge the tail node and the emitter
 *   node of the pair taking over recharge: ~0.15-0.2 dV on the low node); the output stage,
 *   switched hard by SB (dV/2 from VREF), passes it attenuated, and a load on Q/QB cannot disturb

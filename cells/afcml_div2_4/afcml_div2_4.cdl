@@ -13,7 +13,7 @@
 *   on the complement (MB, SB), reference side on the true node; both loads are present.
 * The feedback comes from the slave core (SB), not from the output stage, so the loop is two
 *   latches long.
-* Output stage (tail TO): QO (base SB) on Q against QOR (base VREF) on QB, an inverter as afcml_buf_4.
+* Output stage (tail TO): QO (base SB) on Q against QOR (base VREF) on QB, an inverter as afcml_bufd_4.
 *   The storage nodes carry a clock-edge glitch (at each clock edge the tail node and the emitter
 *   node of the pair taking over recharge: ~0.15-0.2 dV on the low node); the output stage,
 *   switched hard by SB (dV/2 from VREF), passes it attenuated, and a load on Q/QB cannot disturb

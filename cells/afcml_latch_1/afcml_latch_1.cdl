@@ -9,7 +9,7 @@
 *     pair compares the stored node L itself against VREF; L high (VDD) keeps the tail on LB (LB low,
 *     L's load carries no current, L stays at VDD); L low (VDD - dV) keeps it on QHR, i.e. on L itself.
 *     Both loads are present, so L/LB are complementary in every state.
-* Output stage (tail TO): QO (base LB) on Q against QOR (base VREF) on QB, an inverter as afcml_buf_1.
+* Output stage (tail TO): QO (base LB) on Q against QOR (base VREF) on QB, an inverter as afcml_bufd_1.
 *   The storage nodes carry a clock-edge glitch (at each clock edge the tail node and the emitter
 *   node of the pair taking over recharge: ~0.15-0.2 dV on the low node); the output stage,
 *   switched hard by LB (dV/2 from VREF), passes it attenuated, and a load on Q/QB cannot disturb

@@ -2,7 +2,7 @@
 * Series gating, two levels. Level 2: S1 = S - Vbe against R1 = VREF - Vbe (matched followers QFS, QFR)
 * steers the tail to the B pair (S = 1) or the A pair (S = 0); both pairs compare against VREF and
 * share the collectors (input side on YB, reference side on Y).
-* Loads sg13_hv_pmos (gate VBP), tails sg13_hv_nmos + rsil (gate VBN), as in afcml_buf_1.
+* Loads sg13_hv_pmos (gate VBP), tails sg13_hv_nmos + rsil (gate VBN), as in afcml_bufd_1.
 .SUBCKT afcml_mux2_1 A B S Y YB VBP VBN VREF VDD VSS VNW
 QB YB B ES1 sub! npn13G2 Nx=1 le=900n we=70n m=1
 QBR Y VREF ES1 sub! npn13G2 Nx=1 le=900n we=70n m=1

@@ -2,7 +2,7 @@
 * Series gating, two levels. Level 2: S1 = S - Vbe against R1 = VREF - Vbe (matched followers QFS, QFR)
 * steers the tail to the B pair (S = 1) or the A pair (S = 0); both pairs compare against VREF and
 * share the collectors (input side on YB, reference side on Y).
-* Loads sg13_hv_pmos (gate VBP), tails sg13_hv_nmos + rsil (gate VBN), as in afcml_buf_1.
+* Loads sg13_hv_pmos (gate VBP), tails sg13_hv_nmos + rsil (gate VBN), as in afcml_bufd_1.
 * Tree loads and tails are 4x (pmos W=32u ng=20, nmos W=32u ng=16, rsil w=2u);
 * the level-shift followers stay unit.
 .SUBCKT afcml_mux2_4 A B S Y YB VBP VBN VREF VDD VSS VNW

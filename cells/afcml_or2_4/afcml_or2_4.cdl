@@ -1,11 +1,12 @@
-* afcml_or2_4: single-ended ECL OR2/NOR2 (Y = A|B, YB = !(A|B)), 4x tail current (I_TAIL_4).
-* One level: A and B in parallel (collectors on YB) against VREF (collector Y), one tail.
-* Loads sg13_hv_pmos (gate VBP), tail sg13_hv_nmos + rsil (gate VBN), as in afcml_buf_1.
-.SUBCKT afcml_or2_4 A B Y YB VBP VBN VREF VDD VSS VNW
-QA YB A T sub! npn13G2 Nx=4 le=900n we=70n m=1
-QB YB B T sub! npn13G2 Nx=4 le=900n we=70n m=1
+* afcml_or2_4: single-ended ECL OR2 (Y = A|B), one output, 4x tail current (I_TAIL_4); the synthesis twin of afcml_or2d_4.
+* Same circuit as afcml_or2d_4 with its inverting output removed: the collectors that drove
+* that output go straight to VDD and its load is gone (no Miller load on their bases, one load less).
+* One level: A and B in parallel against VREF, one tail.
+* Loads sg13_hv_pmos (gate VBP, sleep: VDD), tails sg13_hv_nmos + rsil (gate VBN, sleep: VSS).
+.SUBCKT afcml_or2_4 A B Y VBP VBN VREF VDD VSS VNW
+QA VDD A T sub! npn13G2 Nx=4 le=900n we=70n m=1
+QB VDD B T sub! npn13G2 Nx=4 le=900n we=70n m=1
 QR Y VREF T sub! npn13G2 Nx=4 le=900n we=70n m=1
-MPA YB VBP VDD VNW sg13_hv_pmos W=32u L=0.4u ng=20 m=1
 MPR Y VBP VDD VNW sg13_hv_pmos W=32u L=0.4u ng=20 m=1
 MNT T VBN NS sub! sg13_hv_nmos W=32u L=1u ng=16 m=1
 RS NS VSS sub! rsil w=2u l=10u m=1

@@ -1,6 +1,6 @@
 * afcml_or3_1: single-ended ECL OR3/NOR3 (Y = A|B|C, YB = !(A|B|C)), unit tail current (I_TAIL_1).
 * One level: A, B and C in parallel (collectors on YB) against VREF (collector Y), one tail.
-* Loads sg13_hv_pmos (gate VBP), tail sg13_hv_nmos + rsil (gate VBN), as in afcml_buf_1.
+* Loads sg13_hv_pmos (gate VBP), tail sg13_hv_nmos + rsil (gate VBN), as in afcml_bufd_1.
 .SUBCKT afcml_or3_1 A B C Y YB VBP VBN VREF VDD VSS VNW
 QA YB A T sub! npn13G2 Nx=1 le=900n we=70n m=1
 QB YB B T sub! npn13G2 Nx=1 le=900n we=70n m=1

@@ -1,16 +1,16 @@
-* afcml_xor2_1: single-ended ECL XOR2/XNOR2 (Y = A^B, YB = !(A^B)), unit tail current (I_TAIL_1).
-* Series gating, two levels. Level 2: B1 = B - Vbe against R1 = VREF - Vbe (matched followers QFB, QFR)
-* steers the tail to one of two A pairs (A against VREF) whose collectors are cross-connected:
-* under B = 1 A = 1 pulls Y low, under B = 0 A = 1 pulls YB low.
-* Loads sg13_hv_pmos (gate VBP), tails sg13_hv_nmos + rsil (gate VBN), as in afcml_buf_1.
-.SUBCKT afcml_xor2_1 A B Y YB VBP VBN VREF VDD VSS VNW
+* afcml_xor2_1: single-ended ECL XOR2 (Y = A^B), one output, unit tail current (I_TAIL_1); the synthesis twin of afcml_xor2d_1.
+* Same circuit as afcml_xor2d_1 with its inverting output removed: the collectors that drove
+* that output go straight to VDD and its load is gone (no Miller load on their bases, one load less).
+* Series gating, two levels: B1 = B - Vbe against R1 = VREF - Vbe (followers QFB, QFR) steers the tail
+* to one of two A pairs whose collectors are cross-connected.
+* Loads sg13_hv_pmos (gate VBP, sleep: VDD), tails sg13_hv_nmos + rsil (gate VBN, sleep: VSS).
+.SUBCKT afcml_xor2_1 A B Y VBP VBN VREF VDD VSS VNW
 QA1 Y A EB1 sub! npn13G2 Nx=1 le=900n we=70n m=1
-QA1R YB VREF EB1 sub! npn13G2 Nx=1 le=900n we=70n m=1
-QA0 YB A EB0 sub! npn13G2 Nx=1 le=900n we=70n m=1
+QA1R VDD VREF EB1 sub! npn13G2 Nx=1 le=900n we=70n m=1
+QA0 VDD A EB0 sub! npn13G2 Nx=1 le=900n we=70n m=1
 QA0R Y VREF EB0 sub! npn13G2 Nx=1 le=900n we=70n m=1
 QB EB1 B1 T sub! npn13G2 Nx=1 le=900n we=70n m=1
 QBR EB0 R1 T sub! npn13G2 Nx=1 le=900n we=70n m=1
-MPA YB VBP VDD VNW sg13_hv_pmos W=8u L=0.4u ng=5 m=1
 MPR Y VBP VDD VNW sg13_hv_pmos W=8u L=0.4u ng=5 m=1
 MNT T VBN NS sub! sg13_hv_nmos W=8u L=1u ng=4 m=1
 RS NS VSS sub! rsil w=0.5u l=10u m=1

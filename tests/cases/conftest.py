@@ -43,7 +43,7 @@ def run(cmd, **kw):
 @pytest.fixture(scope="session")
 def built():
     """The flow's outputs the mutation tests start from (make brings them up to date)."""
-    r = run(["make", "build/gds/afcml_buf_1.gds", "build/gds/afcml_tap.gds",
-             "build/kit/rules.json", "build/plan/afcml_buf_1.json", "build/reports/drc/afcml_buf_1.json"])
+    r = run(["make", "build/gds/afcml_bufd_1.gds", "build/gds/afcml_tap.gds",
+             "build/kit/rules.json", "build/plan/afcml_bufd_1.json", "build/reports/drc/afcml_bufd_1.json"])
     assert r.returncode == 0, r.stdout + r.stderr
     return BUILD

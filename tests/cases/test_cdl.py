@@ -76,7 +76,7 @@ def test_rule_table_that_does_not_parse(tmp_path):
 def test_unroutable_net_names_file_and_line(tmp_path, built, monkeypatch):
     """With no free Metal3 track the planner stops naming the CDL line of a device on the net."""
     monkeypatch.setattr(plan.Router, "free_tracks", lambda self, net: [])
-    src = ROOT / "cells/afcml_buf_1/afcml_buf_1.cdl"
+    src = ROOT / "cells/afcml_bufd_1/afcml_bufd_1.cdl"
     with pytest.raises(plan.PlanError, match=rf"{src}:\d+: net \w+ cannot be routed"):
         plan.plan(str(src), str(built / "kit/rules.json"), str(ROOT / "tech/template.yaml"),
                   str(tmp_path / "work"))

@@ -15,7 +15,7 @@ from afcml.datasheet import kit_power_uW
 from conftest import PY, ROOT, run
 
 FIX = Path(__file__).parent / "datasheet" / "records"
-CELLS = ["afcml_buf_1", "afcml_dff_1", "afcml_div2_1"]
+CELLS = ["afcml_bufd_1", "afcml_dff_1", "afcml_div2_1"]
 
 
 def tiny_png(path):
@@ -74,16 +74,16 @@ def edit_json(path, fn):
 def test_pages_carry_the_records_figures(env):
     r = gen(env)
     assert r.returncode == 0, r.stderr
-    assert sorted(p.name for p in env["out"].glob("*.md")) == ["README.md", "afcml_buf.md", "afcml_dff.md",
+    assert sorted(p.name for p in env["out"].glob("*.md")) == ["README.md", "afcml_bufd.md", "afcml_dff.md",
                                                                 "afcml_div2.md"]
-    buf = (env["out"] / "afcml_buf.md").read_text()
+    buf = (env["out"] / "afcml_bufd.md").read_text()
     assert "| swing, worst eye (V) | 0.356 | 0.353 |" in buf            # min over Y, YB per corner
     assert "| A -> Y fall | 24.6 | 32.0 |" in buf
     assert "| sleep current (nA) | 0.0059 | 0.201 |" in buf
     assert "36.48 x 11.34 = 413.7 um2" in buf
     # the kit's buf_1 and inv_1 areas from its LEF (1.92 x 3.78, 1.44 x 3.78)
-    assert "| afcml_buf_1 | Y | typ | sg13g2_buf_1 | 413.7 / 7.26 |" in buf
-    assert "| afcml_buf_1 | YB | typ | sg13g2_inv_1 | 413.7 / 5.44 |" in buf
+    assert "| afcml_bufd_1 | Y | typ | sg13g2_buf_1 | 413.7 / 7.26 |" in buf
+    assert "| afcml_bufd_1 | YB | typ | sg13g2_inv_1 | 413.7 / 5.44 |" in buf
     div2 = (env["out"] / "afcml_div2.md").read_text()
     assert "| max toggle rate (GHz) | 14.2 | 10.9 |" in div2
     assert "Beside the kit" not in div2                                   # no kit divider
@@ -91,12 +91,12 @@ def test_pages_carry_the_records_figures(env):
     # ours: the worst arc into Q (44.5), not the slower CK -> QB (47.3)
     assert "sg13g2_dfrbp_1 | 2329.7 / 52.62 | 44.5* /" in dff
     assert "| sleep current (nA) | not measured | not measured |" in dff   # not in the leak file
-    assert (env["out"] / "img" / "afcml_buf_1.png").read_bytes()[:4] == b"\x89PNG"
+    assert (env["out"] / "img" / "afcml_bufd_1.png").read_bytes()[:4] == b"\x89PNG"
     # figures.json (read by the unmet list) holds what the pages show, null where they show none
     fig = json.loads((env["out"] / "figures.json").read_text())["cells"]
-    assert fig["afcml_buf_1"]["corners"]["typ"]["swing"] == pytest.approx(0.356, abs=5e-4)
-    assert fig["afcml_buf_1"]["corners"]["slow"]["sleep_nA"] == pytest.approx(0.201, rel=1e-2)
-    assert fig["afcml_buf_1"]["corners"]["typ"]["fmax_GHz"] is None and fig["afcml_buf_1"]["kit_compare"]
+    assert fig["afcml_bufd_1"]["corners"]["typ"]["swing"] == pytest.approx(0.356, abs=5e-4)
+    assert fig["afcml_bufd_1"]["corners"]["slow"]["sleep_nA"] == pytest.approx(0.201, rel=1e-2)
+    assert fig["afcml_bufd_1"]["corners"]["typ"]["fmax_GHz"] is None and fig["afcml_bufd_1"]["kit_compare"]
     assert fig["afcml_div2_1"]["corners"]["typ"]["fmax_GHz"] == pytest.approx(14.2, rel=1e-2)
     assert fig["afcml_dff_1"]["corners"]["typ"]["sleep_nA"] is None and not fig["afcml_div2_1"]["kit_compare"]
 
@@ -105,7 +105,7 @@ def test_no_leak_file_says_not_measured(env):
     (env["rec"] / "sleep" / "leak.json").unlink()
     r = gen(env)
     assert r.returncode == 0, r.stderr
-    assert "| sleep current (nA) | not measured | not measured |" in (env["out"] / "afcml_buf.md").read_text()
+    assert "| sleep current (nA) | not measured | not measured |" in (env["out"] / "afcml_bufd.md").read_text()
 
 
 def failing(e, *words):
@@ -121,8 +121,8 @@ def failing(e, *words):
 
 
 def test_missing_record(env):
-    (env["rec"] / "sim" / "afcml_buf_1_slow.json").unlink()
-    failing(env, "afcml_buf_1_slow.json", "cannot read")
+    (env["rec"] / "sim" / "afcml_bufd_1_slow.json").unlink()
+    failing(env, "afcml_bufd_1_slow.json", "cannot read")
 
 
 def test_malformed_record(env):
@@ -132,8 +132,8 @@ def test_malformed_record(env):
 
 
 def test_missing_field(env):
-    edit_json(env["rec"] / "sim" / "afcml_buf_1_typ.json", lambda d: d.pop("swing"))
-    failing(env, "afcml_buf_1_typ.json", "missing field(s) swing")
+    edit_json(env["rec"] / "sim" / "afcml_bufd_1_typ.json", lambda d: d.pop("swing"))
+    failing(env, "afcml_bufd_1_typ.json", "missing field(s) swing")
 
 
 def test_missing_nested_field(env):
@@ -142,8 +142,8 @@ def test_missing_nested_field(env):
 
 
 def test_mutation_eye_below_floor(env):
-    edit_json(env["rec"] / "sim" / "afcml_buf_1_typ.json", lambda d: d["swing"].update(YB=0.30))
-    failing(env, "afcml_buf_1 typ", "below the floor")
+    edit_json(env["rec"] / "sim" / "afcml_bufd_1_typ.json", lambda d: d["swing"].update(YB=0.30))
+    failing(env, "afcml_bufd_1 typ", "below the floor")
 
 
 def test_mutation_area_not_the_plan(env):
@@ -152,10 +152,10 @@ def test_mutation_area_not_the_plan(env):
 
 
 def test_mutation_lef_size_not_our_liberty(env):
-    lef = env["cells"] / "afcml_buf_1" / "afcml_buf_1.lef"
+    lef = env["cells"] / "afcml_bufd_1" / "afcml_bufd_1.lef"
     lef.write_text(lef.read_text().replace("SIZE 36.480 BY", "SIZE 36.960 BY"))
-    edit_json(env["rec"] / "plan" / "afcml_buf_1.json", lambda d: d.update(width=36.96))
-    failing(env, "afcml_buf_1: LEF area", "Liberty")
+    edit_json(env["rec"] / "plan" / "afcml_bufd_1.json", lambda d: d.update(width=36.96))
+    failing(env, "afcml_bufd_1: LEF area", "Liberty")
 
 
 def test_mutation_negative_delay(env):

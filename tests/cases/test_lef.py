@@ -15,7 +15,7 @@ from conftest import BUILD, PY, ROOT, run
 
 from afcml.lef import parse_lef
 
-CELLS = ["afcml_tap", "afcml_buf_1", "afcml_buf_4", "afcml_bias"]
+CELLS = ["afcml_tap", "afcml_bufd_1", "afcml_bufd_4", "afcml_bias"]
 TECH_LEF = "ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef"
 
 
@@ -62,28 +62,28 @@ def pin_block(text, pin):
 
 def test_checker_catches_pin_rect_moved_off_its_shape(layouts, tmp_path):
     """Y's Metal3 RECT moved 0.48 um right: it no longer coincides with the labelled shape."""
-    text = (ROOT / "cells/afcml_buf_1/afcml_buf_1.lef").read_text()
+    text = (ROOT / "cells/afcml_bufd_1/afcml_bufd_1.lef").read_text()
     m = pin_block(text, "Y")
     rect = re.search(r"RECT (\S+) (\S+) (\S+) (\S+) ;", m.group(0))
     x1, y1, x2, y2 = (float(v) for v in rect.groups())
     moved = m.group(0).replace(rect.group(0), f"RECT {x1 + 0.48:.3f} {y1:.3f} {x2 + 0.48:.3f} {y2:.3f} ;")
     bad = tmp_path / "moved.lef"
     bad.write_text(text[:m.start()] + moved + text[m.end():])
-    r = run(lef_cmd(layouts["afcml_buf_1"], "afcml_buf_1", "--check", str(bad)))
+    r = run(lef_cmd(layouts["afcml_bufd_1"], "afcml_bufd_1", "--check", str(bad)))
     assert r.returncode == 1, r.stdout + r.stderr
     assert "pin Y: RECT Metal3" in r.stderr and "on no shape labelled Y" in r.stderr
 
 
 def test_checker_catches_missing_pin_and_wrong_size(layouts, tmp_path):
-    text = (ROOT / "cells/afcml_buf_1/afcml_buf_1.lef").read_text()
+    text = (ROOT / "cells/afcml_bufd_1/afcml_bufd_1.lef").read_text()
     m = pin_block(text, "A")
     bad = tmp_path / "nopin.lef"
     bad.write_text(text[:m.start()] + text[m.end():])
-    r = run(lef_cmd(layouts["afcml_buf_1"], "afcml_buf_1", "--check", str(bad)))
+    r = run(lef_cmd(layouts["afcml_bufd_1"], "afcml_bufd_1", "--check", str(bad)))
     assert r.returncode == 1 and "labelled pin A is not in the LEF" in r.stderr, r.stderr
     bad = tmp_path / "size.lef"
     bad.write_text(re.sub(r"SIZE (\S+) BY", lambda s: f"SIZE {float(s.group(1)) + 0.48:.3f} BY", text))
-    r = run(lef_cmd(layouts["afcml_buf_1"], "afcml_buf_1", "--check", str(bad)))
+    r = run(lef_cmd(layouts["afcml_bufd_1"], "afcml_bufd_1", "--check", str(bad)))
     assert r.returncode == 1 and "SIZE" in r.stderr, r.stderr
 
 
@@ -92,7 +92,7 @@ def lef_uses(cell):
 
 
 def test_logic_cell_bias_pins_are_power_and_signals_signal():
-    use = lef_uses("afcml_buf_1")
+    use = lef_uses("afcml_bufd_1")
     assert {p: use[p] for p in ("VBP", "VBN", "VREF")} == dict.fromkeys(("VBP", "VBN", "VREF"), "POWER")
     assert use["A"] == use["Y"] == use["YB"] == "SIGNAL"
     assert use["VDD"] == "POWER" and use["VSS"] == "GROUND"
@@ -124,7 +124,7 @@ def test_bias_pin_use_follows_the_block_wiring():
 
 
 @pytest.mark.parametrize("cell, pin, was, planted", [
-    ("afcml_buf_1", "VBN", "POWER", "SIGNAL"),     # a block bias pin turned back to SIGNAL
+    ("afcml_bufd_1", "VBN", "POWER", "SIGNAL"),     # a block bias pin turned back to SIGNAL
     ("afcml_bias", "VBP", "SIGNAL", "POWER"),      # a routed bias output made a supply
 ])
 def test_checker_catches_a_bias_pin_use_mismatch(layouts, tmp_path, cell, pin, was, planted):
@@ -139,12 +139,12 @@ def test_checker_catches_a_bias_pin_use_mismatch(layouts, tmp_path, cell, pin, w
 
 
 def test_checker_catches_a_direction_mismatch(layouts, tmp_path):
-    text = (ROOT / "cells/afcml_buf_1/afcml_buf_1.lef").read_text()
+    text = (ROOT / "cells/afcml_bufd_1/afcml_bufd_1.lef").read_text()
     m = pin_block(text, "Y")
     bad = tmp_path / "dir.lef"
     bad.write_text(text[:m.start()] + m.group(0).replace("DIRECTION OUTPUT ;", "DIRECTION INPUT ;")
                    + text[m.end():])
-    r = run(lef_cmd(layouts["afcml_buf_1"], "afcml_buf_1", "--check", str(bad)))
+    r = run(lef_cmd(layouts["afcml_bufd_1"], "afcml_bufd_1", "--check", str(bad)))
     assert r.returncode == 1 and "pin Y: DIRECTION INPUT, cell.yaml says direction output" in r.stderr, r.stderr
 
 

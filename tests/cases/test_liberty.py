@@ -112,7 +112,7 @@ def test_sleep_leakage_in_every_cell_and_missing_cell_stops_the_writer(tmp_path)
     bad = tmp_path / "leak.json"
     bad.write_text(json.dumps(leak))
     out = tmp_path / "x.lib"
-    rc = liberty.main(["write", "--build", str(BUILD), "--cells", "afcml_buf_1 afcml_dff_4", "--corner", "typ",
+    rc = liberty.main(["write", "--build", str(BUILD), "--cells", "afcml_bufd_1 afcml_dff_4", "--corner", "typ",
                        "--leak", str(bad), "--out", str(out)])
     assert rc == 1 and not out.exists()
 
@@ -120,13 +120,13 @@ def test_sleep_leakage_in_every_cell_and_missing_cell_stops_the_writer(tmp_path)
 @needs_build
 @pytest.mark.parametrize("corner", CORNERS)
 def test_supply_power_of_a_toggling_cell_is_what_the_liberty_says(corner):
-    """make's re-simulation (build/reports/liberty_CORNER.json): afcml_buf_1 toggling at 1 GHz on
+    """make's re-simulation (build/reports/liberty_CORNER.json): afcml_bufd_1 toggling at 1 GHz on
     40 fF draws its static power; the file's leakage + switching + internal power says the same
     within 2 %, where the switching power alone is about as large as the static power (a missing
     or sign-swapped internal_power would be off by 100 % or 200 %)."""
     pw = json.loads((BUILD / "reports" / f"liberty_{corner}.json").read_text())["power"]
     lib = pw["liberty"]
-    assert pw["cell"] == "afcml_buf_1" and abs(pw["error"]) <= 0.02
+    assert pw["cell"] == "afcml_bufd_1" and abs(pw["error"]) <= 0.02
     assert lib["switching_uW"] > 0.5 * lib["leakage_uW"] and lib["internal_uW"] == pytest.approx(-lib["switching_uW"])
     wrong = lib["leakage_uW"] + lib["switching_uW"] - lib["internal_uW"]          # internal power sign-swapped
     assert abs(pw["sim_uW"] - wrong) / wrong > 0.5
@@ -176,14 +176,14 @@ def test_predicted_power_adds_leakage_switching_and_internal_tables():
 @pytest.fixture(scope="module")
 def offgrid():
     """make's re-simulation at 70 ps / 5 fF (off the grid, at the tables' far corner) of
-    afcml_or2_1's first input and afcml_dff_1's clock-to-Q and setup (build/reports/
+    afcml_or2d_1's first input and afcml_dff_1's clock-to-Q and setup (build/reports/
     liberty_offgrid_typ.json; the unmet list reads its setup entries, row uc4.liberty_offgrid)."""
     rep = json.loads(require(BUILD / "reports" / "liberty_offgrid_typ.json").read_text())
     assert rep["slew_ps"] == 70 and rep["load_fF"] == 5
     return rep
 
 
-@pytest.mark.parametrize("cell, n_arcs", [("afcml_or2_1", 4), ("afcml_dff_1", 2)])
+@pytest.mark.parametrize("cell, n_arcs", [("afcml_or2d_1", 4), ("afcml_dff_1", 2)])
 def test_resimulated_arc_within_10_percent(offgrid, cell, n_arcs):
     """Logic cell: its first sensitising segment; sequential cell: clock-to-Q (both edges)."""
     arcs = [a for a in offgrid["arcs"] if a["cell"] == cell]
@@ -227,12 +227,12 @@ def test_opensta_reads_the_liberty(corner, tmp_path):
 
 @need_tools("sta")
 def test_opensta_times_a_flip_flop_path(tmp_path):
-    """Two afcml_dff_1 through an afcml_buf_1: OpenSTA finds the register-to-register path and
+    """Two afcml_dff_1 through an afcml_bufd_1: OpenSTA finds the register-to-register path and
     takes the setup check and the clock-to-Q from the library."""
     v = tmp_path / "t.v"
     v.write_text("module t (ck, d, q);\n input ck, d; output q; wire a, b, nc1, nc2, nc3;\n"
                  " afcml_dff_1 r1 (.CK(ck), .D(d), .Q(a), .QB(nc1));\n"
-                 " afcml_buf_1 u1 (.A(a), .Y(b), .YB(nc2));\n"
+                 " afcml_bufd_1 u1 (.A(a), .Y(b), .YB(nc2));\n"
                  " afcml_dff_1 r2 (.CK(ck), .D(b), .Q(q), .QB(nc3));\nendmodule\n")
     tcl = tmp_path / "r.tcl"
     tcl.write_text(f"read_liberty {REPO / 'views' / 'afcml_typ.lib'}\nread_verilog {v}\nlink_design t\n"

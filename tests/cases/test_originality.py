@@ -10,7 +10,7 @@ import pytest
 
 from conftest import BUILD, KIT_PY, PY, run
 
-CELLS = ["afcml_tap", "afcml_buf_1", "afcml_buf_4", "afcml_bias"]
+CELLS = ["afcml_tap", "afcml_bufd_1", "afcml_bufd_4", "afcml_bias"]
 KIT_GDS = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"),
                        "ihp-sg13g2/libs.ref/sg13g2_stdcell/gds/sg13g2_stdcell.gds")
 

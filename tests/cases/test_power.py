@@ -100,8 +100,8 @@ def test_effective_caps_and_eq9():
 
 
 def good_records():
-    cells = {"afcml_buf_1": {"corners": {"typ": {"p_active_uW": 825.0, "vdd_is_uW": 825.0}}}}
-    gates = {"16 x afcml_buf_1 / d": {"typ": {"e_on_pJ": 2.0, "eq9_sc_pJ": 2.02, "e_off_pJ": 2.1,
+    cells = {"afcml_bufd_1": {"corners": {"typ": {"p_active_uW": 825.0, "vdd_is_uW": 825.0}}}}
+    gates = {"16 x afcml_bufd_1 / d": {"typ": {"e_on_pJ": 2.0, "eq9_sc_pJ": 2.02, "e_off_pJ": 2.1,
                                               "eq10_sc_pJ": 2.05, "cycle_pJ": 4.0, "eq9_10_sc_pJ": 4.07,
                                               "p_av_meas_mW": 7.1, "eq11_mW": 7.05}}}
     return cells, gates
@@ -119,14 +119,14 @@ def test_checker_passes_consistent_records():
     ("gates", "p_av_meas_mW", "P_AV of the schedule vs eq. 11")])
 def test_mutation_record_off_by_10_percent_is_caught(where, key, what):
     cells, gates = copy.deepcopy(good_records())
-    rec = cells["afcml_buf_1"]["corners"]["typ"] if where == "cells" else gates["16 x afcml_buf_1 / d"]["typ"]
+    rec = cells["afcml_bufd_1"]["corners"]["typ"] if where == "cells" else gates["16 x afcml_bufd_1 / d"]["typ"]
     rec[key] *= 1.10
     fails = power.checks(cells, gates, TOL)
     assert len(fails) == 1 and what in fails[0], fails
 
 
 def test_power_names_a_missing_input(tmp_path):
-    p = subprocess.run([sys.executable, "-m", "afcml.power", "--build", str(tmp_path), "--cells", "afcml_buf_1",
+    p = subprocess.run([sys.executable, "-m", "afcml.power", "--build", str(tmp_path), "--cells", "afcml_bufd_1",
                         "--gating", str(tmp_path / "g.json"), "--leak", str(tmp_path / "leak.json"),
                         "--cmos", str(tmp_path / "cmos.json"), "--out", str(tmp_path / "p.json")],
                        cwd=REPO, capture_output=True, text=True)
@@ -188,12 +188,12 @@ def extracted(cell):
 @needs_ngspice
 def test_leak_on_extracted_netlists_passes(tmp_path):
     drv = extracted("afcml_sleep_1")
-    extracted("afcml_buf_1")
-    p = run_mod("afcml.sleepsim", "leak", "--cells", "afcml_buf_1", "--corners", "typ", "--netlist-dir", str(PEX),
+    extracted("afcml_bufd_1")
+    p = run_mod("afcml.sleepsim", "leak", "--cells", "afcml_bufd_1", "--corners", "typ", "--netlist-dir", str(PEX),
                 "--driver", str(drv), "--bias", str(extracted("afcml_bias")), "--out", str(tmp_path / "l.json"))
     res = json.loads((tmp_path / "l.json").read_text())
     assert p.returncode == 0 and res["pass"], p.stdout + p.stderr
-    assert res["cell_netlists"]["afcml_buf_1"].endswith(".spice")
+    assert res["cell_netlists"]["afcml_bufd_1"].endswith(".spice")
 
 
 def float_extracted(src: Path, dst: Path) -> Path:
@@ -215,8 +215,8 @@ def float_extracted(src: Path, dst: Path) -> Path:
 @needs_ngspice
 def test_mutation_floating_sleep_pmos_gate_on_extracted_driver_fails(tmp_path):
     drv = float_extracted(extracted("afcml_sleep_1"), tmp_path / "float.spice")
-    extracted("afcml_buf_1")
-    p = run_mod("afcml.sleepsim", "leak", "--cells", "afcml_buf_1", "--corners", "typ", "--netlist-dir", str(PEX),
+    extracted("afcml_bufd_1")
+    p = run_mod("afcml.sleepsim", "leak", "--cells", "afcml_bufd_1", "--corners", "typ", "--netlist-dir", str(PEX),
                 "--driver", str(drv), "--bias", str(extracted("afcml_bias")), "--out", str(tmp_path / "l.json"))
     res = json.loads((tmp_path / "l.json").read_text())
     assert p.returncode == 1 and not res["pass"]
@@ -225,31 +225,31 @@ def test_mutation_floating_sleep_pmos_gate_on_extracted_driver_fails(tmp_path):
 
 
 def leak_record(vss_devices=("rsil",)):
-    awake = {"afcml_buf_1": {"i_vdd_uA": 248.0, "i_vss_uA": 250.0, "vss_devices": list(vss_devices)}}
-    cells = {"afcml_buf_1": {"i_vdd_nA": {"lo": 0.006, "hi": 0.005}}}
+    awake = {"afcml_bufd_1": {"i_vdd_uA": 248.0, "i_vss_uA": 250.0, "vss_devices": list(vss_devices)}}
+    cells = {"afcml_bufd_1": {"i_vdd_nA": {"lo": 0.006, "hi": 0.005}}}
     return {"corners": {"typ": {"resolutions": {"none": {"cells": cells}}, "awake": awake}}}
 
 
 def sim_record(tmp_path, p_uW=820.0):
     (tmp_path / "sim").mkdir(exist_ok=True)
-    (tmp_path / "sim" / "afcml_buf_1_typ.json").write_text(json.dumps({"power_uW": p_uW}))
+    (tmp_path / "sim" / "afcml_bufd_1_typ.json").write_text(json.dumps({"power_uW": p_uW}))
 
 
 def test_cell_powers_against_the_measured_tail_current(tmp_path):
     sim_record(tmp_path)
-    sup = {"vdd": 3.3, "cells": {"afcml_buf_1": {"i_tail": 0.00025}}}
-    r = power.cell_powers(tmp_path, ["afcml_buf_1"], ["typ"], sup, leak_record())["afcml_buf_1"]["corners"]["typ"]
+    sup = {"vdd": 3.3, "cells": {"afcml_bufd_1": {"i_tail": 0.00025}}}
+    r = power.cell_powers(tmp_path, ["afcml_bufd_1"], ["typ"], sup, leak_record())["afcml_bufd_1"]["corners"]["typ"]
     assert r["vdd_is_uW"] == pytest.approx(825.0) and r["ratio"] == pytest.approx(820 / 825)
     assert r["p_sleep_nW"] == pytest.approx(3.3 * 0.006)
-    assert power.checks({"afcml_buf_1": {"corners": {"typ": r}}}, {}, TOL) == []
+    assert power.checks({"afcml_bufd_1": {"corners": {"typ": r}}}, {}, TOL) == []
 
 
 def test_mutation_a_non_tail_device_on_vss_is_refused(tmp_path):
     """I_S is the VSS current only while nothing but the tail resistors reaches VSS."""
     sim_record(tmp_path)
-    sup = {"vdd": 3.3, "cells": {"afcml_buf_1": {"i_tail": 0.00025}}}
+    sup = {"vdd": 3.3, "cells": {"afcml_bufd_1": {"i_tail": 0.00025}}}
     with pytest.raises(power.InputError, match="tail resistors"):
-        power.cell_powers(tmp_path, ["afcml_buf_1"], ["typ"], sup, leak_record(("rsil", "sg13_hv_nmos")))
+        power.cell_powers(tmp_path, ["afcml_bufd_1"], ["typ"], sup, leak_record(("rsil", "sg13_hv_nmos")))
 
 
 def test_merge_of_corner_runs():

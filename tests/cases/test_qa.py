@@ -17,7 +17,7 @@ from conftest import BUILD, KIT_PY, PY, ROOT, run
 pytestmark = pytest.mark.slow
 
 CHECKS = ("cell_height", "cell_width", "rails", "tracks", "wells", "edges", "pins_on_grid")
-REAL = ("afcml_buf_1", "afcml_bias", "afcml_tap")
+REAL = ("afcml_bufd_1", "afcml_bias", "afcml_tap")
 TPL = yaml.safe_load((ROOT / "tech/template.yaml").read_text())
 PITCH = TPL["site"]["track_pitch_um"]
 
@@ -74,7 +74,7 @@ def pin(p, net, layer):
 
 def mutants():
     """name -> (cell, ops, the one check that must fail)."""
-    p = plan("afcml_buf_1")
+    p = plan("afcml_bufd_1")
     w, h = p["width"], p["height"]
     vdd, vss = pin(p, "VDD", "Metal1"), pin(p, "VSS", "Metal1")
     vbp, a = pin(p, "VBP", "Metal3"), pin(p, "A", "Metal3")
@@ -82,41 +82,41 @@ def mutants():
     d = 0.02
     return {
         # VDD rail, its pin and text one track pitch up: the cell is a pitch too tall
-        "height_vdd_rail_up": ("afcml_buf_1", [
+        "height_vdd_rail_up": ("afcml_bufd_1", [
             {"op": "move", "layers": [M1, M1PIN, M1TXT], "within": vdd, "dx": 0, "dy": PITCH}],
             "cell_height"),
         # every abutting shape 0.1 um longer at the right: width off the 0.48 um grid
-        "width_off_grid": ("afcml_buf_1", [
+        "width_off_grid": ("afcml_bufd_1", [
             {"op": "stretch", "layers": [M1, M1PIN, M3, M3PIN, NWELL, TGO], "x": w, "d": 0.1}],
             "cell_width"),
         # VSS rail drawn 2 x 0.02 um narrower, still centred on y = 0
-        "rail_narrowed": ("afcml_buf_1", [
+        "rail_narrowed": ("afcml_bufd_1", [
             {"op": "box", "layers": [M1], "within": vss,
              "to": [vss[0], vss[1] + d, vss[2], vss[3] - d]}], "rails"),
         # VDD rail 1 um short of the right edge
-        "rail_short": ("afcml_buf_1", [
+        "rail_short": ("afcml_bufd_1", [
             {"op": "box", "layers": [M1], "within": vdd,
              "to": [vdd[0], vdd[1], vdd[2] - 1.0, vdd[3]]}], "rails"),
         # the VDD text gone from the rail
-        "rail_unlabelled": ("afcml_buf_1", [
+        "rail_unlabelled": ("afcml_bufd_1", [
             {"op": "drop", "layers": [M1TXT], "within": vdd}], "rails"),
         # VBP track (shape, pin, text) one pitch up
-        "track_moved": ("afcml_buf_1", [
+        "track_moved": ("afcml_bufd_1", [
             {"op": "move", "layers": [M3, M3PIN, M3TXT], "within": vbp, "dx": 0, "dy": PITCH}],
             "tracks"),
         # VBP track drawn wider than Mn_a (pin left as it was)
-        "track_widened": ("afcml_buf_1", [
+        "track_widened": ("afcml_bufd_1", [
             {"op": "box", "layers": [M3], "within": vbp,
              "to": [vbp[0], vbp[1] - d, vbp[2], vbp[3] + d]}], "tracks"),
         # NWell band ends at the VDD boundary instead of well_overhang_um above it
-        "nwell_band_short": ("afcml_buf_1", [
+        "nwell_band_short": ("afcml_bufd_1", [
             {"op": "box", "layers": [NWELL], "within": well,
              "to": [well[0], well[1], well[2], h]}], "wells"),
         # a Metal1 bar across the right edge, mid-height
-        "metal1_across_edge": ("afcml_buf_1", [
+        "metal1_across_edge": ("afcml_bufd_1", [
             {"op": "add", "layer": M1, "box": [w - 0.5, h / 2, w + 0.5, h / 2 + 0.3]}], "edges"),
         # signal pin A (pin shape and text) 0.1 um off its track
-        "pin_off_track": ("afcml_buf_1", [
+        "pin_off_track": ("afcml_bufd_1", [
             {"op": "move", "layers": [M3PIN, M3TXT], "within": a, "dx": 0, "dy": 0.1}],
             "pins_on_grid"),
     }
@@ -171,7 +171,7 @@ def test_every_check_has_a_mutant(qa_built):
 
 @pytest.mark.parametrize("name", sorted(EXPECT))
 def test_damage_fails_its_check(name, damaged, tmp_path):
-    cell, check = "afcml_buf_1", EXPECT[name]
+    cell, check = "afcml_bufd_1", EXPECT[name]
     rc, out = qa(damaged / f"{name}.gds", cell, tmp_path)
     assert rc == 1 and out["status"] == "fail", out
     assert out["by_check"][check] > 0, out

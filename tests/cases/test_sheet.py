@@ -69,10 +69,10 @@ def test_rule_table_without_lu_a_is_named(tmp_path):
 def test_missing_dut_stops_with_its_path(tmp_path, capsys):
     rules = tmp_path / "rules.json"
     rules.write_text(json.dumps({"rules": {"LU_a": 20.0}}))
-    code = sheet.main(["--build", str(tmp_path), "--cells", "afcml_buf_1", "--rules", str(rules),
+    code = sheet.main(["--build", str(tmp_path), "--cells", "afcml_bufd_1", "--rules", str(rules),
                        "--out", str(tmp_path / "sheet" / "drc.json"), "--report-dir", str(tmp_path / "rep")])
     assert code == 2
-    assert str(tmp_path / "dut" / "afcml_buf_1.gds") in capsys.readouterr().err
+    assert str(tmp_path / "dut" / "afcml_bufd_1.gds") in capsys.readouterr().err
     assert not (tmp_path / "rep").exists() and not (tmp_path / "sheet" / "drc.json").exists()
 
 

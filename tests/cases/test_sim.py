@@ -3,6 +3,8 @@
   * both buffers pass every check at the typ corner (truth table, swing, delay, Vce, SOA, power);
   * the bias cell passes its start-up / stability bench at typ;
   * mutation: the buffer with A and VREF swapped on QA/QR (the outputs change polarity) must FAIL;
+  * the tie cells hold their ECL level and the buffers they drive read it; the level, the loads' levels
+    and the supply current each fail just past their limit and pass just inside it;
   * a netlist lacking a pin is refused with exit status 2 and a message naming the pin;
   * fast parser tests: CDL -> ngspice conversion and the HBT path bookkeeping.
 
@@ -14,6 +16,7 @@ import sys
 from pathlib import Path
 
 import pytest
+import yaml
 
 REPO = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(REPO))
@@ -26,8 +29,8 @@ from simtools import needs_ngspice, run_sim  # noqa: E402
 
 # ------------------------------------------------------------------------------------ fast
 def test_cdl_conversion():
-    subs = sim.read_netlist(REPO / "cells" / "afcml_buf_1" / "afcml_buf_1.cdl")
-    sc = subs["afcml_buf_1"]
+    subs = sim.read_netlist(REPO / "cells" / "afcml_bufd_1" / "afcml_bufd_1.cdl")
+    sc = subs["afcml_bufd_1"]
     for p in sim.BUFFER_PINS:
         assert p in [x.upper() for x in sc.pins]
     body = "\n".join(sc.body)
@@ -41,7 +44,7 @@ def test_cdl_conversion():
 def test_kpex_style_netlist(tmp_path):
     """An extracted-style netlist (X devices, C parasitics, VSUBS pin) reads and maps its HBTs."""
     n = tmp_path / "x.spice"
-    n.write_text(""".SUBCKT afcml_buf_1 VDD A Y YB VBP VBN VREF VSS VNW VSUBS
+    n.write_text(""".SUBCKT afcml_bufd_1 VDD A Y YB VBP VBN VREF VSS VNW VSUBS
 X0 YB A TAIL VSUBS npn13G2 Nx=1 le=0.9u we=0.07u
 X1 Y VREF TAIL VSUBS npn13G2 Nx=1 le=0.9u we=0.07u
 X2 YB VBP VDD VNW sg13_hv_pmos w=8u l=0.4u ng=4
@@ -52,7 +55,7 @@ C0 YB VSUBS 1.2e-15
 C1 Y YB 0.3e-15
 .ENDS
 """)
-    sc = sim.get_subckt(sim.read_netlist(n), "afcml_buf_1", sim.BUFFER_PINS, n)
+    sc = sim.get_subckt(sim.read_netlist(n), "afcml_bufd_1", sim.BUFFER_PINS, n)
     conn = sim.full_conn(sc, {"A": "a", "Y": "y", "YB": "yb", "VBP": "vbp", "VBN": "vbn",
                               "VREF": "vref", "VDD": "vdd", "VSS": "0"}, "t")
     assert conn["VNW"] == "vdd" and conn["VSUBS"] == "0"
@@ -61,22 +64,22 @@ C1 Y YB 0.3e-15
 
 
 def test_missing_pin_is_an_error(tmp_path):
-    src = (REPO / "cells" / "afcml_buf_1" / "afcml_buf_1.cdl").read_text()
+    src = (REPO / "cells" / "afcml_bufd_1" / "afcml_bufd_1.cdl").read_text()
     bad = tmp_path / "nopin.cdl"
-    bad.write_text(re.sub(r"(\.SUBCKT afcml_buf_1 .*?) VREF ", r"\1 ", src))
+    bad.write_text(re.sub(r"(\.SUBCKT afcml_bufd_1 .*?) VREF ", r"\1 ", src))
     out = tmp_path / "r.json"
-    p, res = run_sim("afcml_buf_1", bad, "typ", out)
+    p, res = run_sim("afcml_bufd_1", bad, "typ", out)
     assert p.returncode == 2
     assert "lacks pin(s) VREF" in p.stderr
     assert res["pass"] is False and "VREF" in res["error"]
 
 
 def test_unknown_extra_pin_is_an_error(tmp_path):
-    src = (REPO / "cells" / "afcml_buf_1" / "afcml_buf_1.cdl").read_text()
+    src = (REPO / "cells" / "afcml_bufd_1" / "afcml_bufd_1.cdl").read_text()
     bad = tmp_path / "extra.cdl"
-    bad.write_text(re.sub(r"(\.SUBCKT afcml_buf_1 .*)", r"\1 SLEEP", src))
+    bad.write_text(re.sub(r"(\.SUBCKT afcml_bufd_1 .*)", r"\1 SLEEP", src))
     with pytest.raises(sim.NetlistError, match="SLEEP"):
-        sc = sim.get_subckt(sim.read_netlist(bad), "afcml_buf_1", sim.BUFFER_PINS, bad)
+        sc = sim.get_subckt(sim.read_netlist(bad), "afcml_bufd_1", sim.BUFFER_PINS, bad)
         sim.full_conn(sc, {"A": "a", "Y": "y", "YB": "yb", "VBP": "vbp", "VBN": "vbn", "VREF": "vref",
                            "VDD": "vdd", "VSS": "0"}, "t")
 
@@ -84,7 +87,7 @@ def test_unknown_extra_pin_is_an_error(tmp_path):
 # ------------------------------------------------------------------------------------ ngspice
 @pytest.mark.slow
 @needs_ngspice
-@pytest.mark.parametrize("cell", ["afcml_buf_1", "afcml_buf_4"])
+@pytest.mark.parametrize("cell", ["afcml_bufd_1", "afcml_bufd_4"])
 def test_buffer_passes_typ(cell, tmp_path):
     out = tmp_path / f"{cell}_typ.json"
     p, res = run_sim(cell, REPO / "cells" / cell / f"{cell}.cdl", "typ", out)
@@ -121,15 +124,121 @@ def test_bias_cell_typ(tmp_path):
 @needs_ngspice
 def test_mutation_swapped_a_vref_fails(tmp_path):
     """QA's base on VREF and QR's base on A: both outputs invert; the check must fail."""
-    src = (REPO / "cells" / "afcml_buf_1" / "afcml_buf_1.cdl").read_text()
+    src = (REPO / "cells" / "afcml_bufd_1" / "afcml_bufd_1.cdl").read_text()
     mut = re.sub(r"^QA YB A TAIL", "QA YB VREF TAIL", src, flags=re.M)
     mut = re.sub(r"^QR Y VREF TAIL", "QR Y A TAIL", mut, flags=re.M)
     assert mut.count("QA YB VREF TAIL") == 1 and mut.count("QR Y A TAIL") == 1
-    cdl = tmp_path / "afcml_buf_1.cdl"
+    cdl = tmp_path / "afcml_bufd_1.cdl"
     cdl.write_text(mut)
     out = tmp_path / "mut.json"
-    p, res = run_sim("afcml_buf_1", cdl, "typ", out)
+    p, res = run_sim("afcml_bufd_1", cdl, "typ", out)
     assert p.returncode == 1, (p.stdout, p.stderr)
     assert res["pass"] is False
     assert any(f.startswith("DC ") for f in res["failures"])
     assert any(f.startswith("swing ") for f in res["failures"])
+
+
+# ------------------------------------------------------------------------------------ tie cells
+TIE_DRIVE = ("--drive", str(REPO / "cells" / "afcml_bufd_1" / "afcml_bufd_1.cdl"))
+
+
+def run_tie(cell, tmp_path, name, supply=None, cell_yaml=None):
+    extra = list(TIE_DRIVE)
+    if supply is not None:
+        p = tmp_path / f"{name}_supply.yaml"
+        p.write_text(yaml.safe_dump(supply))
+        extra += ["--supply", str(p)]
+    if cell_yaml is not None:
+        p = tmp_path / f"{name}_cell.yaml"
+        p.write_text(yaml.safe_dump(cell_yaml))
+        extra += ["--cell-yaml", str(p)]
+    return run_sim(cell, REPO / "cells" / cell / f"{cell}.cdl", "typ", tmp_path / f"{name}.json", *extra)
+
+
+@pytest.mark.slow
+@needs_ngspice
+@pytest.mark.parametrize("cell,value", [("afcml_tiehi", 1), ("afcml_tielo", 0)])
+def test_tie_cell_typ(cell, value, tmp_path):
+    """The tie cell's Y sits at its ECL level and every buffer it drives reads it."""
+    p, res = run_tie(cell, tmp_path, "t")
+    assert res is not None, p.stderr
+    assert p.returncode == 0 and res["pass"], (p.stdout, p.stderr, res.get("failures"))
+    sup = sim.load_supply()
+    want = sup["vdd"] if value else sup["vdd"] - sup["dv"]
+    assert res["expected_V"] == pytest.approx(want)
+    assert abs(res["level_V"] - want) <= sup["checks"]["swing_tol"] * sup["dv"]
+    assert res["vref_margin_V"] > 0.1
+    assert len(res["loads"]) == sim.TIE_FANOUT
+    for ld in res["loads"].values():          # Y follows the tie, YB is its complement
+        assert (ld["Y"] > ld["YB"] + 0.3) == bool(value)
+    # the low one carries a unit tail, the high one only the base currents of its loads
+    if value:
+        assert res["i_tail_uA"] < 0.05 * sup["i_tail_1"] * 1e6
+    else:
+        assert res["i_tail_uA"] == pytest.approx(sup["i_tail_1"] * 1e6, rel=sup["checks"]["i_tail_tol"])
+
+
+def _limit(tmp_path, cell, name, key, dev):
+    """swing_tol set so the tolerance is `key` x dev (just past: 0.98 fails, 1.02 passes)."""
+    sup = sim.load_supply()
+    sup["checks"]["swing_tol"] = key * dev / sup["dv"]
+    return run_tie(cell, tmp_path, name, supply=sup)
+
+
+@pytest.mark.slow
+@needs_ngspice
+def test_tie_level_limit_each_side(tmp_path):
+    """tielo: Y's distance from VDD - dV is its largest deviation; a tolerance 2 % under it
+    fails on Y alone (its loads still read it), 2 % over it passes. tiehi: its loads' YB are
+    the largest; 2 % under fails on the loads alone, Y passes."""
+    _, lo = run_tie("afcml_tielo", tmp_path, "lo")
+    dev = abs(lo["level_V"] - lo["expected_V"])
+    loads = max(abs(v - lvl) for ld in lo["loads"].values() for v, lvl in
+                ((ld["Y"], lo["expected_V"]), (ld["YB"], lo["expected_V"] + sim.load_supply()["dv"])))
+    assert loads < 0.9 * dev
+    p, res = _limit(tmp_path, "afcml_tielo", "lo_fail", 0.98, dev)
+    assert p.returncode == 1 and not res["pass"]
+    assert [f for f in res["failures"] if f.startswith("Y = ")] and \
+        not [f for f in res["failures"] if f.startswith("load")], res["failures"]
+    p, res = _limit(tmp_path, "afcml_tielo", "lo_pass", 1.02, dev)
+    assert p.returncode == 0 and res["pass"], res["failures"]
+
+    _, hi = run_tie("afcml_tiehi", tmp_path, "hi")
+    sup = sim.load_supply()
+    dev = max(abs(ld["YB"] - (sup["vdd"] - sup["dv"])) for ld in hi["loads"].values())
+    assert abs(hi["level_V"] - hi["expected_V"]) < 0.9 * dev
+    p, res = _limit(tmp_path, "afcml_tiehi", "hi_fail", 0.98, dev)
+    assert p.returncode == 1 and not res["pass"]
+    assert [f for f in res["failures"] if f.startswith("load")] and \
+        not [f for f in res["failures"] if f.startswith("Y = ")], res["failures"]
+    p, res = _limit(tmp_path, "afcml_tiehi", "hi_pass", 1.02, dev)
+    assert p.returncode == 0 and res["pass"], res["failures"]
+
+
+@pytest.mark.slow
+@needs_ngspice
+@pytest.mark.parametrize("side", [+1, -1])
+def test_tie_current_limit_each_side(side, tmp_path):
+    """tielo's stated current set so the measured one lies 2 % of the tolerance past it (fails)
+    and 2 % inside it (passes), above and below."""
+    _, ref = run_tie("afcml_tielo", tmp_path, "ref")
+    i = ref["i_tail_uA"] * 1e-6
+    tol = sim.load_supply()["checks"]["i_tail_tol"]
+    for k, ok in ((1.02, False), (0.98, True)):
+        sup = sim.load_supply()
+        sup["cells"]["afcml_tielo"]["i_tail"] = i / (1 + side * tol * k)
+        p, res = run_tie("afcml_tielo", tmp_path, f"i{k}", supply=sup)
+        assert res["pass"] is ok, res["failures"]
+        assert ok or any(f.startswith("supply current") for f in res["failures"])
+
+
+@pytest.mark.slow
+@needs_ngspice
+def test_tie_wrong_function_is_caught(tmp_path):
+    """afcml_tielo described as a tie to 1: its level and every load it drives are wrong."""
+    desc = yaml.safe_load((REPO / "cells" / "afcml_tielo" / "cell.yaml").read_text())
+    desc["function"] = {"Y": "1"}
+    p, res = run_tie("afcml_tielo", tmp_path, "wrong", cell_yaml=desc)
+    assert p.returncode == 1 and not res["pass"]
+    assert any(f.startswith("Y = ") for f in res["failures"])
+    assert sum(f.startswith("load") for f in res["failures"]) == 2 * sim.TIE_FANOUT

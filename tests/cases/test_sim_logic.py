@@ -6,7 +6,7 @@
   * ngspice (slow): every _1 logic cell passes the whole bench at typ (truth table on every output,
     swing, delays from every input to every output, Vce of every HBT, SOA, supply current), with
     the JSON keys that afcml/records.py reads;
-  * mutation: afcml_and2_1 with one series level's input and reference swapped (level 1: A/VREF on
+  * mutation: afcml_and2d_1 with one series level's input and reference swapped (level 1: A/VREF on
     QA/QAR; level 2: B1/R1 on QB/QBR) must FAIL the truth table.
 
 Run: .venv/bin/python -m pytest tests/cases/test_sim_logic.py   (-m "not slow" for the fast part)
@@ -148,12 +148,12 @@ def test_stated_supply_current_matches_the_cdl():
 @pytest.mark.parametrize("cell", [f"afcml_{b}_1" for b in BASES])
 def test_logic_cell_passes_typ(cell, tmp_path):
     out = tmp_path / f"{cell}_typ.json"
-    drive = REPO / "cells" / f"afcml_buf_{cell[-1]}" / f"afcml_buf_{cell[-1]}.cdl"
+    drive = REPO / "cells" / f"afcml_bufd_{cell[-1]}" / f"afcml_bufd_{cell[-1]}.cdl"
     p, res = run_sim(cell, REPO / "cells" / cell / f"{cell}.cdl", "typ", out, "--drive", str(drive))
     assert res is not None, p.stderr
     assert p.returncode == 0, (p.stdout, p.stderr, res.get("failures"))
     assert res["pass"] and not res["failures"]
-    assert res["drive"] == f"afcml_buf_{cell[-1]}"
+    assert res["drive"] == f"afcml_bufd_{cell[-1]}"
     sup = sim.load_supply()
     # the keys afcml/records.py reads
     for k in ("swing", "delay_ps", "vce_max", "vce_max_dut", "i_tail_uA", "tran_power_uW", "failures", "pass"):
@@ -182,7 +182,7 @@ def test_logic_cell_passes_typ(cell, tmp_path):
 @pytest.mark.parametrize("level", ["level1", "level2"])
 def test_mutation_swapped_level_fails(level, tmp_path):
     """One series level's input and reference swapped: the gate computes another function."""
-    src = (REPO / "cells" / "afcml_and2_1" / "afcml_and2_1.cdl").read_text()
+    src = (REPO / "cells" / "afcml_and2d_1" / "afcml_and2d_1.cdl").read_text()
     if level == "level1":
         pairs = [("QA YB A E1", "QA YB VREF E1"), ("QAR Y VREF E1", "QAR Y A E1")]
     else:
@@ -191,10 +191,10 @@ def test_mutation_swapped_level_fails(level, tmp_path):
     for a, b in pairs:
         assert mut.count(a + " ") == 1
         mut = mut.replace(a + " ", b + " ")
-    cdl = tmp_path / "afcml_and2_1.cdl"
+    cdl = tmp_path / "afcml_and2d_1.cdl"
     cdl.write_text(mut)
     out = tmp_path / "mut.json"
-    p, res = run_sim("afcml_and2_1", cdl, "typ", out)
+    p, res = run_sim("afcml_and2d_1", cdl, "typ", out)
     assert p.returncode == 1, (p.stdout, p.stderr)
     assert res["pass"] is False
     assert any(f.startswith("DC ") for f in res["failures"])

@@ -6,7 +6,7 @@
   * slow (ngspice): the four driver states at DC; the leak run-set on two cells passes with the
     sleep current under its derived bound; mutation: a copy of the driver with the sleep PMOS
     gate left floating must FAIL the sleep-leakage check (electrically, not only structurally);
-  * the flow's wake-up bench (16 afcml_buf_4 behind afcml_sleep_4, extracted, typ and slow):
+  * the flow's wake-up bench (16 afcml_bufd_4 behind afcml_sleep_4, extracted, typ and slow):
     staged wakes and sleeps (build/sleep/wake.json; fails when not built).
 
 Run: .venv/bin/python -m pytest tests/cases/test_sleep.py   (-m "not slow" for the fast ones)
@@ -131,7 +131,7 @@ def test_driver_states_dc(cell, tmp_path):
 @needs_ngspice
 def test_leak_passes_with_derived_bounds(tmp_path):
     out = tmp_path / "leak.json"
-    p = run_sleepsim("leak", "--cells", "afcml_buf_1,afcml_and2_4", "--corners", "typ,slow",
+    p = run_sleepsim("leak", "--cells", "afcml_bufd_1,afcml_and2d_4", "--corners", "typ,slow",
                      "--out", str(out))
     res = json.loads(out.read_text())
     assert p.returncode == 0, p.stdout + p.stderr
@@ -143,7 +143,7 @@ def test_leak_passes_with_derived_bounds(tmp_path):
             assert 0 < x["i_sleep_nA"] <= x["bound_nA"], (c, n)
             assert x["bound_nA"] < 1e3                # a leakage bound, not a loose number
     # the bound is derived from the devices at the corner: hotter corner, larger bound
-    b = {c: res["corners"][c]["resolutions"]["none"]["cells"]["afcml_buf_1"]["bound_nA"] for c in ("typ", "slow")}
+    b = {c: res["corners"][c]["resolutions"]["none"]["cells"]["afcml_bufd_1"]["bound_nA"] for c in ("typ", "slow")}
     assert b["slow"] > 5 * b["typ"]
 
 
@@ -153,7 +153,7 @@ def test_mutation_floating_sleep_pmos_gate_fails(tmp_path):
     """The sleep PMOS gate left floating: the sleep-leakage check must fail, and not only on the
     structural finding: with the undriven gate resolved to VDD the block's VBP leaves VDD."""
     out = tmp_path / "leak.json"
-    p = run_sleepsim("leak", "--cells", "afcml_buf_1", "--corners", "typ",
+    p = run_sleepsim("leak", "--cells", "afcml_bufd_1", "--corners", "typ",
                      "--driver", str(float_copy("afcml_sleep_1", tmp_path / "float.cdl")), "--out", str(out))
     res = json.loads(out.read_text())
     assert p.returncode == 1, p.stdout + p.stderr
@@ -165,7 +165,7 @@ def test_mutation_floating_sleep_pmos_gate_fails(tmp_path):
 
 @pytest.mark.parametrize("corner", ["typ", "slow"])
 def test_flow_wake_staged_block(corner):
-    """build/sleep/wake.json (make sleep: 16 x afcml_buf_4 behind afcml_sleep_4, extracted netlists):
+    """build/sleep/wake.json (make sleep: 16 x afcml_bufd_4 behind afcml_sleep_4, extracted netlists):
     the staged wake comes up and goes back to sleep with no HBT above vce_max, and bounces less
     than the abrupt one on both edges."""
     p = REPO / "build" / "sleep" / "wake.json"

@@ -58,7 +58,7 @@ def test_committed_table_loads_and_names_known_checks():
     ("rows:\n- {id: a, asks: x, check: none, why: y}\n- {id: b, asks: x, check: nosuch}\n", 3, "unknown check `nosuch`"),
     ("rows:\n- {id: a, asks: x, check: none, why: y}\n- {id: a, asks: z, check: none, why: y}\n", 3, "already used at line 2"),
     ("rows:\n- {id: a, asks: x, check: cell}\n", 2, "needs cell"),
-    ("rows:\n- {id: a, asks: x, check: array, cell: afcml_buf_1}\n", 2, "takes no cell"),
+    ("rows:\n- {id: a, asks: x, check: array, cell: afcml_bufd_1}\n", 2, "takes no cell"),
     ("rows:\n- {id: a, asks: x, check: none}\n", 2, "states `why`"),
     ("rows:\n- {id: a, check: none, why: y}\n", 2, "no `asks`"),
     ("rows:\n- {id: a, asks: x, check: pytest, tests: [tests/cases/test_unmet.py::test_nosuch]}\n", 2, "no test"),
@@ -86,7 +86,7 @@ def power_record(e_on_rel: float, ratio_stated: float) -> dict:
     blocks = yaml.safe_load((REPO / "tech" / "power.yaml").read_text())["gating"]["blocks"]
     gate = {"e_on_pJ": 1.0 * (1 + e_on_rel), "eq9_sc_pJ": 1.0}
     return {"run": "power", "tol": 0.05, "paper": {"i_s_uA": 16},
-            "cells": {"afcml_buf_1": {"i_s_stated_uA": 250.0, "corners": {
+            "cells": {"afcml_bufd_1": {"i_s_stated_uA": 250.0, "corners": {
                 "typ": {"p_active_uW": 825.0, "ratio_stated": 1.0},
                 "slow": {"p_active_uW": 825.0 * ratio_stated, "ratio_stated": ratio_stated}}}},
             "gating": {f"{b['n']} x {b['cell']} / {b['driver']}": {"typ": dict(gate, e_on_pJ=1.0), "slow": gate}
@@ -100,7 +100,7 @@ def test_e_on_just_past_the_limit_is_listed_and_just_inside_is_not(tmp_path):
     assert p.returncode == 0, p.stderr
     r = row_of(res, "uc3.e_on")
     assert not r["met"] and res["unmet"] == 1
-    assert any("E_ON 16 x afcml_buf_1 / afcml_sleep_1, slow: +5.1 % > 5 %" in x for x in r["problems"]), r
+    assert any("E_ON 16 x afcml_bufd_1 / afcml_sleep_1, slow: +5.1 % > 5 %" in x for x in r["problems"]), r
     assert "uc3.e_on" in p.stdout and "+5.1 % > 5 %" in p.stdout and "1 of 2 rows" in p.stdout
     put(build, "power/power.json", power_record(0.049, 1.0))
     p, res = run_unmet(tmp_path, E_ON_ROW, build)
@@ -113,7 +113,7 @@ def test_p_active_below_the_stated_tail_current_is_listed(tmp_path):
     put(build, "power/power.json", power_record(0.0, 0.949))
     _, res = run_unmet(tmp_path, E_ON_ROW, build)
     assert row_of(res, "uc3.p_active")["problems"] == [
-        "P_active afcml_buf_1, slow: 782.9 uW vs VDD x I_S stated 250 uA: -5.1 % > 5 %"]
+        "P_active afcml_bufd_1, slow: 782.9 uW vs VDD x I_S stated 250 uA: -5.1 % > 5 %"]
     put(build, "power/power.json", power_record(0.0, 0.951))
     _, res = run_unmet(tmp_path, E_ON_ROW, build)
     assert row_of(res, "uc3.p_active")["met"]
@@ -132,7 +132,7 @@ VCE_ROW = "rows:\n- {id: dev.vce, asks: no HBT above the kit's limit, check: vce
 
 
 def vce_build(build: Path, vce: float, abrupt_warnings: int = 0) -> None:
-    put(build, "sim/afcml_buf_1_typ.json", {"pass": True, "vce_max": vce})
+    put(build, "sim/afcml_bufd_1_typ.json", {"pass": True, "vce_max": vce})
     soa = {"warnings": abrupt_warnings, "vce_max_warned": 1.655 if abrupt_warnings else None}
     put(build, "sleep/wake.json", {"pass": True, "corners": {"typ": {"staged": {"soa": {"warnings": 0}},
                                                                      "abrupt": {"soa": soa}}}})
@@ -144,20 +144,20 @@ def test_vce_one_millivolt_above_the_kit_limit_is_listed(tmp_path):
     lim = unmet.kit_vce_max()
     build = tmp_path / "build"
     vce_build(build, lim + 0.001)
-    _, res = run_unmet(tmp_path, VCE_ROW, build, "--cells", "afcml_buf_1", "--corners", "typ")
-    assert row_of(res, "dev.vce")["problems"] == [f"afcml_buf_1 typ: Vce {lim + 0.001:.3f} V > {lim:g} V"]
+    _, res = run_unmet(tmp_path, VCE_ROW, build, "--cells", "afcml_bufd_1", "--corners", "typ")
+    assert row_of(res, "dev.vce")["problems"] == [f"afcml_bufd_1 typ: Vce {lim + 0.001:.3f} V > {lim:g} V"]
     vce_build(build, lim - 0.001)
-    _, res = run_unmet(tmp_path, VCE_ROW, build, "--cells", "afcml_buf_1", "--corners", "typ")
+    _, res = run_unmet(tmp_path, VCE_ROW, build, "--cells", "afcml_bufd_1", "--corners", "typ")
     assert row_of(res, "dev.vce")["met"]
     vce_build(build, lim - 0.001, abrupt_warnings=3)
-    _, res = run_unmet(tmp_path, VCE_ROW, build, "--cells", "afcml_buf_1", "--corners", "typ")
+    _, res = run_unmet(tmp_path, VCE_ROW, build, "--cells", "afcml_bufd_1", "--corners", "typ")
     assert row_of(res, "dev.vce")["problems"] == [
         f"wake abrupt, typ: 3 ngspice SOA warnings, Vce up to 1.655 V > {lim:g} V"]
     # a bench on our HBTs that does not record ngspice's SOA warnings shows nothing about Vce
     vce_build(build, lim - 0.001)
-    put(build, "lib/afcml_buf_1_typ.json", {"pass": True})
-    put(build, "power/gating_afcml_buf_1.json", {"run": "gating", "soa_warnings": []})
-    _, res = run_unmet(tmp_path, VCE_ROW, build, "--cells", "afcml_buf_1", "--corners", "typ")
+    put(build, "lib/afcml_bufd_1_typ.json", {"pass": True})
+    put(build, "power/gating_afcml_bufd_1.json", {"run": "gating", "soa_warnings": []})
+    _, res = run_unmet(tmp_path, VCE_ROW, build, "--cells", "afcml_bufd_1", "--corners", "typ")
     assert row_of(res, "dev.vce")["problems"] == [
         "Liberty characterisation (afcml.liberty char): 1 of 1 runs record no Vce (the bench does not read "
         "ngspice's SOA warnings)"]
@@ -311,7 +311,7 @@ def test_make_release_cuts_the_tarball_when_the_list_is_empty(tmp_path):
     assert p.returncode == 0, p.stdout + p.stderr
     tar = build / "release" / "afcml-t2.tar.gz"
     names = subprocess.run(["tar", "tzf", str(tar)], capture_output=True, text=True).stdout.split()
-    assert "views/afcml_typ.lib" in names and "cells/afcml_buf_1/afcml_buf_1.lef" in names
+    assert "views/afcml_typ.lib" in names and "cells/afcml_bufd_1/afcml_bufd_1.lef" in names
 
 
 # ------------------------------------------------------------------------------ nothing skipped

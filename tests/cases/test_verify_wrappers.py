@@ -265,7 +265,7 @@ def test_pex_check_flags_shorted_and_floating_terminals():
     diode = PEX_OK.replace("X$1 C B E", "X$1 B B E")
     assert not apex.check_netlist(diode, "T", labels)["ok"]
     assert apex.check_netlist(diode, "T", labels, diodes=1)["ok"]
-    assert apex.schematic_diodes("afcml_bias") == 1 and apex.schematic_diodes("afcml_buf_1") == 0
+    assert apex.schematic_diodes("afcml_bias") == 1 and apex.schematic_diodes("afcml_bufd_1") == 0
     floating = PEX_OK.replace(".SUBCKT T C B E sub!", ".SUBCKT T C B sub!").replace("X$1 C B E", "X$1 C B \\$I1")
     r = apex.check_netlist(floating, "T", labels)
     assert not r["ok"] and any("floating" in p for p in r["problems"])

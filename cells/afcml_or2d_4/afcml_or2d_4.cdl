@@ -1,0 +1,19 @@
+* afcml_or2d_4: single-ended ECL OR2/NOR2 (Y = A|B, YB = !(A|B)), 4x tail current (I_TAIL_4).
+* One level: A and B in parallel (collectors on YB) against VREF (collector Y), one tail.
+* Loads sg13_hv_pmos (gate VBP), tail sg13_hv_nmos + rsil (gate VBN), as in afcml_bufd_1.
+.SUBCKT afcml_or2d_4 A B Y YB VBP VBN VREF VDD VSS VNW
+QA YB A T sub! npn13G2 Nx=4 le=900n we=70n m=1
+QB YB B T sub! npn13G2 Nx=4 le=900n we=70n m=1
+QR Y VREF T sub! npn13G2 Nx=4 le=900n we=70n m=1
+MPA YB VBP VDD VNW sg13_hv_pmos W=32u L=0.4u ng=20 m=1
+MPR Y VBP VDD VNW sg13_hv_pmos W=32u L=0.4u ng=20 m=1
+MNT T VBN NS sub! sg13_hv_nmos W=32u L=1u ng=16 m=1
+RS NS VSS sub! rsil w=2u l=10u m=1
+* Ties: the cell is wider than a tap spacing allows, so it carries its own (LU_a/LU_b).
+RTP1 VSS sub! ptap1 w=0.78u l=0.78u m=1
+RTP2 VSS sub! ptap1 w=0.78u l=0.78u m=1
+RTP3 VSS sub! ptap1 w=0.78u l=0.78u m=1
+RTN1 VDD VNW ntap1 w=0.78u l=0.78u m=1
+RTN2 VDD VNW ntap1 w=0.78u l=0.78u m=1
+RTN3 VDD VNW ntap1 w=0.78u l=0.78u m=1
+.ENDS

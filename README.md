@@ -18,7 +18,7 @@ make test     # the test command (CI runs it): the whole flow, then pytest, then
 the EDA tools and the kit come from the machine (`PDK_ROOT=/opt/pdk`, kit `ihp-sg13g2`).
 Everything generated goes under `build/` (git-ignored). ngspice runs with `OMP_WAIT_POLICY=passive`
 and one OpenMP thread (`afcml/sim.py`, `mk/tools.mk`): the kit's OSDI models (psp103, r3_cmc) are
-evaluated in an OpenMP loop whose idle threads otherwise spin; measured on afcml_or2_1 at typ,
+evaluated in an OpenMP loop whose idle threads otherwise spin; measured on afcml_or2d_1 at typ,
 56 s of CPU against 4.2 s, same iterations and results. The flow is deterministic on a host, so the
 committed Liberty files are compared byte for byte: kpex numbered internal nets and devices
 differently from run to run on one GDS, and a reordered netlist moved pA sleep currents in their
@@ -48,7 +48,7 @@ is unmet by definition.
 ```
 ==== The unmet list: N of M rows of tech/spec.yaml not met (README: 'The unmet list') ====
 uc3.e_on  [spec uc3] E_ON against equation (9)
-    - E_ON 16 x afcml_buf_1 / afcml_sleep_1, slow: +5.9 % > 5 % (...)
+    - E_ON 16 x afcml_bufd_1 / afcml_sleep_1, slow: +5.9 % > 5 % (...)
 ```
 
 Each entry is the row's id, where it is asked (`spec ucN`: the specification's use case N; `project`: the working rules), what it asks, and under it each problem with
@@ -86,10 +86,26 @@ the list, and the swing and truth-table rows read the klayout-pex netlists.
 
 Library (every gate: kit DRC, kit LVS against the hand-written CDL, template QA, LEF, originality,
 klayout-pex extraction, ngspice on the extracted netlist at the typical and slow corners):
-`afcml_tap` (ptap1 + ntap1), `afcml_bias` (replica bias: VBP, VBN, VREF) and, each with both output
-polarities at a unit (`_1`) and a 4x (`_4`) tail current, `afcml_buf` (buffer/inverter),
-`afcml_or2`, `afcml_or3` (OR/NOR), `afcml_and2`, `afcml_and3` (AND/NAND), `afcml_xor2` (XOR/XNOR),
-`afcml_mux2` and `afcml_fa` (full adder, sum and carry).
+`afcml_tap` (ptap1 + ntap1), `afcml_bias` (replica bias: VBP, VBN, VREF) and, each at a unit (`_1`)
+and a 4x (`_4`) tail current:
+
+- one output (the cells synthesis maps onto; named as the kit names its cells): `afcml_buf`,
+  `afcml_inv`, `afcml_and2`, `afcml_nand2`, `afcml_or2`, `afcml_nor2`, `afcml_xor2`, `afcml_xnor2`.
+  Each is its two-output twin with one output removed: the collectors that drove the other output
+  go straight to VDD and its load is gone (no Miller load on those bases). Each one's datasheet page
+  sets it beside its twin: area, and the slowest bench arc into the output of the same function.
+  Measured so far: the same area or less, except afcml_or2_4 (+7 %: its ties pack worse); the same
+  speed or faster, except afcml_nand2 (about 2 ps slower into Y than the twin into YB);
+- two outputs, Y and its complement YB (for hand instantiation; the Liberty marks them `dont_use`,
+  since ABC cannot map a cell with two outputs): `afcml_bufd` (buffer/inverter), `afcml_or2d`,
+  `afcml_or3` (OR/NOR), `afcml_and2d`, `afcml_and3` (AND/NAND), `afcml_xor2d` (XOR/XNOR),
+  `afcml_mux2` and `afcml_fa` (full adder, sum and carry).
+
+Tie cells `afcml_tiehi` (Y = VDD: a gate's load with no current; carries its own taps) and
+`afcml_tielo` (Y = VDD - dV: a gate's load on a unit tail, so the level tracks a gate's low output
+over corners), each through the same gates; their bench (`afcml/sim.py`, kind `tie`) has the tie
+driving four buffer inputs: its level within the swing tolerance, the buffers reading it, its
+supply current.
 
 Sequential (same gates; bench `afcml/seqsim.py`: static phases, both outputs, clock-to-Q, and the
 divide-by-2's maximum toggle rate swept in one ngspice run): `afcml_latch` (D-latch, transparent at
@@ -113,10 +129,13 @@ two tap cells, as a row places them; cells wider than the latch-up reach carry t
 Every cell also sits in the abutment array (rows N/FS/N, mirrored in x). The table `make` prints
 is generated from `build/reports/<cell>.json`.
 
-Views. Verilog: one model per cell from `cell.yaml`; the bias pins carry "awake" (VBP = 0, VBN = 1,
-VREF = 1, as the bias cell's model drives them); in sleep (VBP = 1, VBN = 0) outputs are z. `make`
-runs iverilog over every input vector of every logic cell and compares with the ngspice truth table
-of the extracted netlist at both corners. Liberty: delays where input and output cross VREF (given as
+Views. Verilog: one model per cell from `cell.yaml`, in two views as the field writes them. Without
+`USE_POWER_PINS` a model has its logic ports only and is purely functional (what a synthesised
+netlist, which never connects pg_pins, simulates and is proven against); with `USE_POWER_PINS` it
+also has the bias pins the cell has, which carry "awake" (VBP = 0, VBN = 1, VREF = 1, as the bias
+cell's model drives them); in sleep (VBP = 1, VBN = 0) outputs are z. The tie cells are constants.
+`make` runs iverilog (with `USE_POWER_PINS`) over every input vector of every logic cell and compares
+with the ngspice truth table of the extracted netlist at both corners (a tie cell: with its level). Liberty: delays where input and output cross VREF (given as
 per cent of VDD), transitions 20-80 % of the swing, input slews 10/40/120 ps x loads 2/10/40 fF, every
 setting of the other inputs that sensitises an arc simulated and the slowest one's table written
 (a comment names it: afcml_fa_1 B->COB rise at 40 ps and 10 fF, typ, is 60.8 ps with A=1 CI=0, 27.5 ps in the other
@@ -199,7 +218,7 @@ What OpenSTA, OpenROAD and yosys need of the files, written by `afcml.liberty wr
 - `operating_conditions` per corner (process 1, VDD, the corner's temperature), the default.
 - Power: current-mode cells draw their tail current whatever their outputs do, so the cell's power
   is `cell_leakage_power`; each output carries `internal_power` of -0.5 C VDD^2 per transition,
-  which cancels the switching power a timer adds. `make` checks it in ngspice: afcml_buf_1
+  which cancels the switching power a timer adds. `make` checks it in ngspice: afcml_bufd_1
   toggling at 1 GHz on 40 fF draws its static power (`liberty verify --power-cell`, within 2 %),
   and OpenSTA's `report_power` of the block's netlist equals the sum of its cells' static power
   from the characterisation (within 1 %).
@@ -213,16 +232,22 @@ What OpenSTA, OpenROAD and yosys need of the files, written by `afcml.liberty wr
   widths only on clock pins with timing checks (not on the divider, which has no data pin: its
   `min_period` carries them), and `min_period` on all. `make` re-simulates afcml_dff_1's written
   widths 10 % wider (every capture passes) and 20 % narrower (one fails) (`--pulse-cell`).
-- Synthesis: the logic cells have two outputs and are `dont_use` (abc cannot map onto them; with
-  them offered, abc crashed). On `tests/cases/synth/counter4.v`, `synth; dfflibmap; abc -liberty`
-  maps all 8 flip-flops onto afcml_dff_1 and abc stops with "Current library is not available":
-  the logic is not mapped until single-output cells exist (row `uc4.synth_logic`).
+- Synthesis: the one-output cells and the tie cells are what yosys maps onto; the two-output cells
+  carry `dont_use` (abc cannot map a cell with two outputs; with them offered, abc crashed). On the
+  designs of `tests/cases/synth` (`counter4.v`, an 8-bit ripple adder `adder8.v`, a 16-bit parity
+  tree `parity16.v`) the plain `synth; dfflibmap -liberty; abc -liberty` runs unchanged and maps
+  onto afcml cells only, and each mapped netlist is proven equivalent to its RTL on the functional
+  models of `views/afcml.v` (yosys `equiv_make` / `equiv_simple` / `equiv_induct`, after
+  `clk2fflogic` on both sides so a flop on the wrong edge is caught too); a design with constants
+  takes `hilomap -hicell afcml_tiehi Y -locell afcml_tielo Y` (an ECL 0 is VDD - dV: no rail stands
+  for it). `make libuse` writes `build/reports/libuse_synth.json` (cells, area, verdict per design;
+  row `uc4.synth_logic`); the tests plant a wrong cell function and see the proof fail.
 
 ## Power model and sleep benches on extracted netlists (`make power`, part of `records`)
 
 `mk/power.mk`. The sleep drivers are extracted with the other cells (`make pex`). `make sleep`:
 `afcml.sleepsim leak` (every logic and sequential cell and afcml_sleep_1, `--netlist-dir build/pex`) and `wake`
-(16 x afcml_buf_4 behind afcml_sleep_4; the afcml_buf_1 block is not in the flow) on the extracted
+(16 x afcml_bufd_4 behind afcml_sleep_4; the afcml_bufd_1 block is not in the flow) on the extracted
 netlists at typ and slow -> `build/sleep/{leak,wake}.json` and `reports/sleep.md`.
 `make power`: seed 000's equations 4-13 on our cells -> `build/power/power.json`,
 `reports/power.md`, `reports/power_{cells,gating,crossover}.png`:

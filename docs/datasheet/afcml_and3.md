@@ -4,7 +4,7 @@ Kind: logic. Function: Y = A&B&C, YB = !(A&B&C).
 
 | figure | afcml_and3_1 typ | afcml_and3_1 slow | afcml_and3_4 typ | afcml_and3_4 slow |
 |---|---|---|---|---|
-| area (LEF SIZE) | 170.4 x 11.34 = 1932.3 um2 | 170.4 x 11.34 = 1932.3 um2 | 220.32 x 11.34 = 2498.4 um2 | 220.32 x 11.34 = 2498.4 um2 |
+| area (LEF SIZE) | 166.08 x 11.34 = 1883.3 um2 | 166.08 x 11.34 = 1883.3 um2 | 220.32 x 11.34 = 2498.4 um2 | 220.32 x 11.34 = 2498.4 um2 |
 | simulation verdict | pass | pass | pass | pass |
 | swing, worst eye (V) | 0.341 | 0.326 | 0.339 | 0.324 |
 | supply current (uA) | 1251.0 (stated 1250) | 1085.2 (stated 1250) | 1990.9 (stated 2000) | 1729.4 (stated 2000) |
@@ -24,7 +24,7 @@ Delays per arc on the bench (ps; input -> output, output edge; the bench holds t
 | A -> Y fall | 29.3 | 36.9 | 25.5 | 32.6 |
 | A -> YB fall | 21.2 | 27.1 | 19.9 | 25.3 |
 | A -> YB rise | 15.6 | 22.6 | 15.0 | 21.6 |
-| B -> Y rise | 49.1 | 67.6 | 48.7 | 67.7 |
+| B -> Y rise | 49.1 | 67.6 | 48.6 | 67.7 |
 | B -> Y fall | 50.4 | 67.9 | 49.8 | 67.7 |
 | B -> YB fall | 57.3 | 75.6 | 57.0 | 76.0 |
 | B -> YB rise | 43.2 | 60.4 | 43.9 | 61.6 |
@@ -39,10 +39,10 @@ Kit figures from its LEF SIZE and Liberty (typ 1.20 V 25 C, slow 1.08 V 125 C) a
 
 | cell | output | corner | kit cell | area ours / kit (um2) | delay ours / kit (ps) | power ours / kit (uW) | kit = ours at |
 |---|---|---|---|---|---|---|---|
-| afcml_and3_1 | Y | typ | sg13g2_and3_1 | 1932.3 / 12.70 | 59.2 / 141.3 | 4128 / 30.79 | 134 GHz |
-| afcml_and3_1 | Y | slow | sg13g2_and3_1 | 1932.3 / 12.70 | 78.0 / 220.6 | 3581 / 24.80 | 144 GHz |
-| afcml_and3_1 | YB | typ | sg13g2_nand3_1 | 1932.3 / 9.07 | 71.5 / 119.2 | 4128 / 23.56 | 175 GHz |
-| afcml_and3_1 | YB | slow | sg13g2_nand3_1 | 1932.3 / 9.07 | 91.7 / 188.0 | 3581 / 19.13 | 187 GHz |
+| afcml_and3_1 | Y | typ | sg13g2_and3_1 | 1883.3 / 12.70 | 59.2 / 141.3 | 4128 / 30.79 | 134 GHz |
+| afcml_and3_1 | Y | slow | sg13g2_and3_1 | 1883.3 / 12.70 | 78.0 / 220.6 | 3581 / 24.80 | 144 GHz |
+| afcml_and3_1 | YB | typ | sg13g2_nand3_1 | 1883.3 / 9.07 | 71.5 / 119.2 | 4128 / 23.56 | 175 GHz |
+| afcml_and3_1 | YB | slow | sg13g2_nand3_1 | 1883.3 / 9.07 | 91.7 / 188.0 | 3581 / 19.13 | 187 GHz |
 | afcml_and3_4 | Y | typ | sg13g2_and3_2 | 2498.4 / 12.70 | 53.6 / 150.7 | 6570 / 38.31 | 171 GHz |
 | afcml_and3_4 | Y | slow | sg13g2_and3_2 | 2498.4 / 12.70 | 72.4 / 235.7 | 5707 / 30.49 | 187 GHz |
 | afcml_and3_4 | YB | typ | sg13g2_nand3_1 | 2498.4 / 9.07 | 64.2 / 119.2 | 6570 / 23.56 | 279 GHz |
@@ -51,6 +51,6 @@ Kit figures from its LEF SIZE and Liberty (typ 1.20 V 25 C, slow 1.08 V 125 C) a
 ## Layout
 
 ![afcml_and3_1](img/afcml_and3_1.png)  
-afcml_and3_1, 170.4 x 11.34 um
+afcml_and3_1, 166.08 x 11.34 um
 ![afcml_and3_4](img/afcml_and3_4.png)  
 afcml_and3_4, 220.32 x 11.34 um

@@ -4,7 +4,7 @@ Kind: sequential. Sequential: dff.
 
 | figure | afcml_dff_1 typ | afcml_dff_1 slow | afcml_dff_4 typ | afcml_dff_4 slow |
 |---|---|---|---|---|
-| area (LEF SIZE) | 205.44 x 11.34 = 2329.7 um2 | 205.44 x 11.34 = 2329.7 um2 | 230.4 x 11.34 = 2612.7 um2 | 230.4 x 11.34 = 2612.7 um2 |
+| area (LEF SIZE) | 190.56 x 11.34 = 2161.0 um2 | 190.56 x 11.34 = 2161.0 um2 | 230.4 x 11.34 = 2612.7 um2 | 230.4 x 11.34 = 2612.7 um2 |
 | simulation verdict | pass | pass | pass | pass |
 | swing, worst eye (V) | 0.355 | 0.338 | 0.353 | 0.337 |
 | supply current (uA) | 1250.6 (stated 1250) | 1084.9 (stated 1250) | 2006.4 (stated 2000) | 1741.0 (stated 2000) |
@@ -31,14 +31,14 @@ Kit figures from its LEF SIZE and Liberty (typ 1.20 V 25 C, slow 1.08 V 125 C) a
 
 | cell | output | corner | kit cell | area ours / kit (um2) | delay ours / kit (ps) | power ours / kit (uW) | kit = ours at |
 |---|---|---|---|---|---|---|---|
-| afcml_dff_1 | Q | typ | sg13g2_dfrbp_1 | 2329.7 / 52.62 | 59.0 / 223.9 | 4127 / 128.67 | 32 GHz |
-| afcml_dff_1 | Q | slow | sg13g2_dfrbp_1 | 2329.7 / 52.62 | 78.2 / 342.4 | 3580 / 97.41 | 37 GHz |
+| afcml_dff_1 | Q | typ | sg13g2_dfrbp_1 | 2161.0 / 52.62 | 59.0 / 223.9 | 4127 / 128.67 | 32 GHz |
+| afcml_dff_1 | Q | slow | sg13g2_dfrbp_1 | 2161.0 / 52.62 | 78.2 / 342.4 | 3580 / 97.41 | 37 GHz |
 | afcml_dff_4 | Q | typ | sg13g2_dfrbp_2 | 2612.7 / 54.43 | 68.1 / 264.6 | 6621 / 150.98 | 44 GHz |
 | afcml_dff_4 | Q | slow | sg13g2_dfrbp_2 | 2612.7 / 54.43 | 90.9 / 403.9 | 5745 / 108.92 | 53 GHz |
 
 ## Layout
 
 ![afcml_dff_1](img/afcml_dff_1.png)  
-afcml_dff_1, 205.44 x 11.34 um
+afcml_dff_1, 190.56 x 11.34 um
 ![afcml_dff_4](img/afcml_dff_4.png)  
 afcml_dff_4, 230.4 x 11.34 um

@@ -4,7 +4,7 @@ Kind: sequential. Sequential: div2.
 
 | figure | afcml_div2_1 typ | afcml_div2_1 slow | afcml_div2_4 typ | afcml_div2_4 slow |
 |---|---|---|---|---|
-| area (LEF SIZE) | 208.32 x 11.34 = 2362.3 um2 | 208.32 x 11.34 = 2362.3 um2 | 230.4 x 11.34 = 2612.7 um2 | 230.4 x 11.34 = 2612.7 um2 |
+| area (LEF SIZE) | 190.56 x 11.34 = 2161.0 um2 | 190.56 x 11.34 = 2161.0 um2 | 230.4 x 11.34 = 2612.7 um2 | 230.4 x 11.34 = 2612.7 um2 |
 | simulation verdict | pass | pass | pass | pass |
 | swing, worst eye (V) | 0.355 | 0.338 | 0.353 | 0.337 |
 | supply current (uA) | 1251.0 (stated 1250) | 1085.5 (stated 1250) | 2006.5 (stated 2000) | 1741.2 (stated 2000) |
@@ -29,6 +29,6 @@ Delays per arc on the bench (ps; input -> output, output edge; the bench holds t
 ## Layout
 
 ![afcml_div2_1](img/afcml_div2_1.png)  
-afcml_div2_1, 208.32 x 11.34 um
+afcml_div2_1, 190.56 x 11.34 um
 ![afcml_div2_4](img/afcml_div2_4.png)  
 afcml_div2_4, 230.4 x 11.34 um

@@ -22,7 +22,7 @@ Delays per arc on the bench (ps; input -> output, output edge; the bench holds t
 |---|---|---|---|---|
 | A -> S fall | 31.6 | 40.0 | 26.9 | 34.2 |
 | A -> S rise | 21.1 | 30.4 | 19.5 | 27.4 |
-| A -> SB rise | 23.1 | 30.7 | 20.0 | 26.9 |
+| A -> SB rise | 23.1 | 30.7 | 19.9 | 26.9 |
 | A -> SB fall | 32.4 | 41.1 | 27.1 | 34.2 |
 | A -> CO rise | 27.3 | 36.7 | 23.3 | 31.3 |
 | A -> CO fall | 38.1 | 47.9 | 30.9 | 39.1 |

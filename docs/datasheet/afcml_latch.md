@@ -4,7 +4,7 @@ Kind: sequential. Sequential: latch.
 
 | figure | afcml_latch_1 typ | afcml_latch_1 slow | afcml_latch_4 typ | afcml_latch_4 slow |
 |---|---|---|---|---|
-| area (LEF SIZE) | 139.2 x 11.34 = 1578.5 um2 | 139.2 x 11.34 = 1578.5 um2 | 159.84 x 11.34 = 1812.6 um2 | 159.84 x 11.34 = 1812.6 um2 |
+| area (LEF SIZE) | 130.08 x 11.34 = 1475.1 um2 | 130.08 x 11.34 = 1475.1 um2 | 157.92 x 11.34 = 1790.8 um2 | 157.92 x 11.34 = 1790.8 um2 |
 | simulation verdict | pass | pass | pass | pass |
 | swing, worst eye (V) | 0.355 | 0.338 | 0.354 | 0.337 |
 | supply current (uA) | 1003.5 (stated 1000) | 870.1 (stated 1000) | 1759.8 (stated 1750) | 1526.6 (stated 1750) |
@@ -35,14 +35,14 @@ Kit figures from its LEF SIZE and Liberty (typ 1.20 V 25 C, slow 1.08 V 125 C) a
 
 | cell | output | corner | kit cell | area ours / kit (um2) | delay ours / kit (ps) | power ours / kit (uW) | kit = ours at |
 |---|---|---|---|---|---|---|---|
-| afcml_latch_1 | Q | typ | sg13g2_dlhq_1 | 1578.5 / 30.84 | 55.7 / 212.5 | 3312 / 67.49 | 49 GHz |
-| afcml_latch_1 | Q | slow | sg13g2_dlhq_1 | 1578.5 / 30.84 | 73.2 / 325.7 | 2871 / 54.06 | 53 GHz |
-| afcml_latch_4 | Q | typ | sg13g2_dlhq_1 | 1812.6 / 30.84 | 65.4 / 212.5 | 5807 / 67.49 | 86 GHz |
-| afcml_latch_4 | Q | slow | sg13g2_dlhq_1 | 1812.6 / 30.84 | 86.7 / 325.7 | 5038 / 54.06 | 93 GHz |
+| afcml_latch_1 | Q | typ | sg13g2_dlhq_1 | 1475.1 / 30.84 | 55.7 / 212.5 | 3312 / 67.49 | 49 GHz |
+| afcml_latch_1 | Q | slow | sg13g2_dlhq_1 | 1475.1 / 30.84 | 73.2 / 325.7 | 2871 / 54.06 | 53 GHz |
+| afcml_latch_4 | Q | typ | sg13g2_dlhq_1 | 1790.8 / 30.84 | 65.4 / 212.5 | 5807 / 67.49 | 86 GHz |
+| afcml_latch_4 | Q | slow | sg13g2_dlhq_1 | 1790.8 / 30.84 | 86.7 / 325.7 | 5038 / 54.06 | 93 GHz |
 
 ## Layout
 
 ![afcml_latch_1](img/afcml_latch_1.png)  
-afcml_latch_1, 139.2 x 11.34 um
+afcml_latch_1, 130.08 x 11.34 um
 ![afcml_latch_4](img/afcml_latch_4.png)  
-afcml_latch_4, 159.84 x 11.34 um
+afcml_latch_4, 157.92 x 11.34 um

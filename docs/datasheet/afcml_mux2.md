@@ -9,7 +9,7 @@ Kind: logic. Function: Y = S&B|!S&A, YB = !(S&B|!S&A).
 | swing, worst eye (V) | 0.341 | 0.326 | 0.339 | 0.324 |
 | supply current (uA) | 751.0 (stated 750) | 651.2 (stated 750) | 1489.8 (stated 1500) | 1294.7 (stated 1500) |
 | static power (mW) | 2.48 | 2.15 | 4.92 | 4.27 |
-| slowest arc on the bench (ps) | 42.6 | 54.6 | 40.0 | 52.9 |
+| slowest arc on the bench (ps) | 42.6 | 54.7 | 40.0 | 52.9 |
 | max Vce, any HBT (V) | 1.176 | 1.083 | 1.175 | 1.083 |
 | min Vce, conducting HBT (V) | 0.473 | 0.394 | 0.475 | 0.395 |
 | tail node min (V) | 1.488 | 1.661 | 1.488 | 1.661 |
@@ -23,13 +23,13 @@ Delays per arc on the bench (ps; input -> output, output edge; the bench holds t
 | A -> Y rise | 25.7 | 33.9 | 21.7 | 29.0 |
 | A -> Y fall | 33.7 | 42.4 | 28.6 | 36.4 |
 | A -> YB fall | 28.6 | 35.8 | 25.2 | 31.7 |
-| A -> YB rise | 22.8 | 31.7 | 20.0 | 28.1 |
+| A -> YB rise | 22.8 | 31.8 | 20.0 | 28.1 |
 | B -> Y rise | 25.3 | 33.6 | 21.5 | 28.8 |
 | B -> Y fall | 34.1 | 42.8 | 29.3 | 36.9 |
 | B -> YB fall | 28.6 | 35.7 | 25.0 | 31.5 |
 | B -> YB rise | 23.0 | 31.9 | 20.3 | 28.2 |
 | S -> Y rise | 33.4 | 45.8 | 30.5 | 42.8 |
-| S -> Y fall | 42.6 | 54.6 | 40.0 | 52.9 |
+| S -> Y fall | 42.6 | 54.7 | 40.0 | 52.9 |
 | S -> YB fall | 32.5 | 43.5 | 32.2 | 43.7 |
 | S -> YB rise | 24.8 | 37.0 | 27.5 | 41.0 |
 

@@ -1,33 +1,30 @@
 # afcml_or2
 
-Kind: logic. Function: Y = A|B, YB = !(A|B).
+Kind: logic. Function: Y = A|B.
 
 | figure | afcml_or2_1 typ | afcml_or2_1 slow | afcml_or2_4 typ | afcml_or2_4 slow |
 |---|---|---|---|---|
-| area (LEF SIZE) | 48 x 11.34 = 544.3 um2 | 48 x 11.34 = 544.3 um2 | 81.12 x 11.34 = 919.9 um2 | 81.12 x 11.34 = 919.9 um2 |
+| area (LEF SIZE) | 48 x 11.34 = 544.3 um2 | 48 x 11.34 = 544.3 um2 | 86.88 x 11.34 = 985.2 um2 | 86.88 x 11.34 = 985.2 um2 |
 | simulation verdict | pass | pass | pass | pass |
 | swing, worst eye (V) | 0.355 | 0.339 | 0.353 | 0.337 |
-| supply current (uA) | 253.0 (stated 250) | 219.4 (stated 250) | 1009.0 (stated 1000) | 874.7 (stated 1000) |
-| static power (mW) | 0.83 | 0.72 | 3.33 | 2.89 |
-| slowest arc on the bench (ps) | 25.6 | 32.6 | 23.9 | 30.4 |
-| max Vce, any HBT (V) | 0.993 | 0.900 | 0.994 | 0.900 |
-| min Vce, conducting HBT (V) | 0.438 | 0.353 | 0.439 | 0.355 |
+| supply current (uA) | 252.9 (stated 250) | 219.2 (stated 250) | 1008.6 (stated 1000) | 873.8 (stated 1000) |
+| static power (mW) | 0.83 | 0.72 | 3.33 | 2.88 |
+| slowest arc on the bench (ps) | 24.3 | 30.9 | 22.6 | 28.9 |
+| max Vce, any HBT (V) | 0.995 | 0.906 | 0.994 | 0.906 |
+| min Vce, conducting HBT (V) | 0.638 | 0.564 | 0.640 | 0.565 |
 | tail node min (V) | 2.306 | 2.394 | 2.306 | 2.394 |
-| load drop max (V) | 0.360 | 0.352 | 0.358 | 0.350 |
-| sleep current (nA) | 0.00896 | 0.288 | 0.00951 | 0.79 |
+| load drop max (V) | 0.356 | 0.343 | 0.354 | 0.341 |
+| two-output twin (same function's output) | afcml_or2d_1: 544.3 um2, slowest bench arc into Y 25.6 ps | afcml_or2d_1: 544.3 um2, slowest bench arc into Y 32.6 ps | afcml_or2d_4: 919.9 um2, slowest bench arc into Y 23.9 ps | afcml_or2d_4: 919.9 um2, slowest bench arc into Y 30.4 ps |
+| sleep current (nA) | 0.00955 | 0.288 | 0.00995 | 0.804 |
 
 Delays per arc on the bench (ps; input -> output, output edge; the bench holds the other inputs in one sensitising setting per input, the Liberty tables are the slowest of every setting):
 
 | arc | afcml_or2_1 typ | afcml_or2_1 slow | afcml_or2_4 typ | afcml_or2_4 slow |
 |---|---|---|---|---|
-| A -> Y rise | 18.5 | 24.9 | 16.9 | 22.9 |
-| A -> Y fall | 25.6 | 32.6 | 23.9 | 30.4 |
-| A -> YB fall | 23.7 | 30.6 | 21.3 | 27.7 |
-| A -> YB rise | 17.5 | 25.4 | 15.4 | 22.7 |
-| B -> Y rise | 18.5 | 24.9 | 16.9 | 22.9 |
-| B -> Y fall | 25.6 | 32.5 | 23.9 | 30.4 |
-| B -> YB fall | 23.8 | 30.7 | 21.3 | 27.6 |
-| B -> YB rise | 17.6 | 25.5 | 15.4 | 22.7 |
+| A -> Y rise | 17.9 | 24.0 | 16.4 | 22.1 |
+| A -> Y fall | 24.3 | 30.9 | 22.6 | 28.9 |
+| B -> Y rise | 17.9 | 24.0 | 16.4 | 22.1 |
+| B -> Y fall | 24.3 | 30.9 | 22.6 | 28.9 |
 
 ## Beside the kit's sg13g2_stdcell
 
@@ -35,18 +32,14 @@ Kit figures from its LEF SIZE and Liberty (typ 1.20 V 25 C, slow 1.08 V 125 C) a
 
 | cell | output | corner | kit cell | area ours / kit (um2) | delay ours / kit (ps) | power ours / kit (uW) | kit = ours at |
 |---|---|---|---|---|---|---|---|
-| afcml_or2_1 | Y | typ | sg13g2_or2_1 | 544.3 / 9.07 | 27.9 / 126.8 | 835 / 28.21 | 30 GHz |
-| afcml_or2_1 | Y | slow | sg13g2_or2_1 | 544.3 / 9.07 | 33.0 / 192.6 | 724 / 22.71 | 32 GHz |
-| afcml_or2_1 | YB | typ | sg13g2_nor2_1 | 544.3 / 7.26 | 26.7 / 101.9 | 835 / 20.77 | 40 GHz |
-| afcml_or2_1 | YB | slow | sg13g2_nor2_1 | 544.3 / 7.26 | 31.0 / 152.8 | 724 / 16.84 | 43 GHz |
-| afcml_or2_4 | Y | typ | sg13g2_or2_2 | 919.9 / 10.89 | 19.8 / 144.4 | 3330 / 35.93 | 93 GHz |
-| afcml_or2_4 | Y | slow | sg13g2_or2_2 | 919.9 / 10.89 | 23.9 / 217.1 | 2886 / 28.64 | 101 GHz |
-| afcml_or2_4 | YB | typ | sg13g2_nor2_2 | 919.9 / 10.89 | 19.6 / 73.5 | 3330 / 27.23 | 122 GHz |
-| afcml_or2_4 | YB | slow | sg13g2_nor2_2 | 919.9 / 10.89 | 23.2 / 108.2 | 2886 / 22.14 | 130 GHz |
+| afcml_or2_1 | Y | typ | sg13g2_or2_1 | 544.3 / 9.07 | 27.5 / 126.8 | 835 / 28.21 | 30 GHz |
+| afcml_or2_1 | Y | slow | sg13g2_or2_1 | 544.3 / 9.07 | 32.6 / 192.6 | 723 / 22.71 | 32 GHz |
+| afcml_or2_4 | Y | typ | sg13g2_or2_2 | 985.2 / 10.89 | 19.5 / 144.4 | 3328 / 35.93 | 93 GHz |
+| afcml_or2_4 | Y | slow | sg13g2_or2_2 | 985.2 / 10.89 | 23.7 / 217.1 | 2883 / 28.64 | 101 GHz |
 
 ## Layout
 
 ![afcml_or2_1](img/afcml_or2_1.png)  
 afcml_or2_1, 48 x 11.34 um
 ![afcml_or2_4](img/afcml_or2_4.png)  
-afcml_or2_4, 81.12 x 11.34 um
+afcml_or2_4, 86.88 x 11.34 um

@@ -24,7 +24,7 @@ Delays per arc on the bench (ps; input -> output, output edge; the bench holds t
 | A -> Y fall | 26.7 | 33.8 | 24.5 | 31.1 |
 | A -> YB fall | 24.9 | 32.3 | 23.1 | 30.0 |
 | A -> YB rise | 18.8 | 27.2 | 17.4 | 25.2 |
-| B -> Y rise | 18.8 | 25.6 | 17.0 | 23.3 |
+| B -> Y rise | 18.9 | 25.6 | 17.0 | 23.3 |
 | B -> Y fall | 26.6 | 33.7 | 24.5 | 31.1 |
 | B -> YB fall | 24.9 | 32.4 | 23.1 | 30.0 |
 | B -> YB rise | 18.9 | 27.3 | 17.4 | 25.3 |
