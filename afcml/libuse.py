@@ -208,6 +208,13 @@ def report_power_total(out: str) -> dict[str, float]:
     return dict(zip(("internal", "switching", "leakage", "total"), map(float, m.groups())))
 
 
+def report_power_instances(out: str) -> dict[str, dict[str, float]]:
+    """Watts per column of each instance line of `report_power -instances`."""
+    num = r"(-?[0-9.]+e[+-]\d+)"
+    return {m.group(5): dict(zip(("internal", "switching", "leakage", "total"), map(float, m.groups()[:4])))
+            for m in re.finditer(rf"^\s*{num}\s+{num}\s+{num}\s+{num}\s+(\S+)\s*$", out, re.M)}
+
+
 def power_verdict(got: float, want: float, tol: float = POWER_TOL) -> tuple[bool, float]:
     """(within tol, relative error) of a power against the one it must equal."""
     err = (got - want) / want
@@ -220,7 +227,9 @@ def sta_check(a) -> dict:
     out = run_sta(f"read_liberty {a.lib}\nputs \"afcml cells [llength [get_lib_cells */*]]\"", work / "read")
     rep["read_messages"] = messages(out)
     rep["problems"] += [f"OpenSTA reading {a.lib}: {m.strip()}" for m in rep["read_messages"]]
-    inst = Counter(cell for _, cell, _, _ in vlog2cdl.parse(a.netlist)[2])
+    insts = vlog2cdl.parse(a.netlist)[2]
+    inst = Counter(cell for _, cell, _, _ in insts)
+    ties = [i for _, cell, i, _ in insts if (cell_desc(cell) or {}).get("kind") == "tie"]
     recs = records(Path(a.build), a.corner, inst)
     lib_cells = set(libread.cells(libread.read(a.lib)))
     counted = {c: n for c, n in inst.items() if c in lib_cells}
@@ -229,12 +238,18 @@ def sta_check(a) -> dict:
     static_uW = sum(n * recs[c]["static_power_uW"] for c, n in counted.items() if c in recs)
     out = run_sta("\n".join([f"read_liberty {a.lib}", *(f"read_liberty {s}" for s in a.stub),
                              f"read_verilog {a.netlist}", f"link_design {a.top}", f"read_sdc {a.sdc}",
-                             "report_power -digits 6"]), work / "power")
+                             "report_power -digits 6",
+                             *([f"report_power -instances [get_cells {{{' '.join(ties)}}}] -digits 6"] if ties else [])]),
+                  work / "power")
     try:
         pw = report_power_total(out)
     except ValueError as e:
         rep["problems"].append(f"{e} ({work / 'power' / 'sta.log'})")
         pw = None
+    # OpenSTA gives a tie cell's constant output net an activity and switching power that no
+    # internal power cancels (it takes internal power only per related input): recorded apart
+    per = report_power_instances(out)
+    rep["tie_switching_W"] = sum(per[i]["switching"] for i in ties if i in per)
     rep.update({"instances": counted, "static_W": static_uW * 1e-6, "sta_W": pw})
     if pw:
         ok, err = power_verdict(pw["total"], static_uW * 1e-6)

@@ -299,7 +299,7 @@ def check_synth_logic(ctx, row):
     """yosys maps every design of tests/cases/synth onto the library's one-output and tie cells
     only (no dont_use cell) and each mapped netlist is proven equivalent to its RTL."""
     r = ctx.record("reports/libuse_synth.json", "make libuse")
-    designs = r.get("designs") or []
+    designs = list((r.get("designs") or {}).values())      # {top: that design's record}
     bad = [] if designs else ["no design was mapped (reports/libuse_synth.json has no designs)"]
     for d in designs:
         bad += [f"{d.get('top')}: {p}" for p in d.get("problems") or []]

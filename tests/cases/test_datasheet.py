@@ -89,7 +89,7 @@ def test_pages_carry_the_records_figures(env):
     assert "Beside the kit" not in div2                                   # no kit divider
     dff = (env["out"] / "afcml_dff.md").read_text()
     # ours: the worst arc into Q (44.5), not the slower CK -> QB (47.3)
-    assert "sg13g2_dfrbp_1 | 2329.7 / 52.62 | 44.5* /" in dff
+    assert "sg13g2_dfrbp_1 | 2161.0 / 52.62 | 44.5* /" in dff
     assert "| sleep current (nA) | not measured | not measured |" in dff   # not in the leak file
     assert (env["out"] / "img" / "afcml_bufd_1.png").read_bytes()[:4] == b"\x89PNG"
     # figures.json (read by the unmet list) holds what the pages show, null where they show none
@@ -230,7 +230,7 @@ def test_failed_run_is_shown_not_invented(env):
     div2 = (env["out"] / "afcml_div2.md").read_text()
     assert "| simulation verdict | pass | FAIL: ngspice failed (rc 1): timestep too small |" in div2
     assert "| max toggle rate (GHz) | 14.2 | not measured (run failed) |" in div2
-    assert "| [afcml_div2_1](afcml_div2.md) | 2362.3 | 0.344 | 1262 | 47.3 | run failed" \
+    assert "| [afcml_div2_1](afcml_div2.md) | 2161.0 | 0.344 | 1262 | 47.3 | run failed" \
         in (env["out"] / "README.md").read_text()
 
 

@@ -11,6 +11,7 @@ import sys
 from pathlib import Path
 
 import pytest
+import yaml
 
 REPO = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(REPO))
@@ -23,6 +24,9 @@ BUILD = REPO / "build"
 CORNERS = ["typ", "slow"]
 SEQ = [f"afcml_{b}_{d}" for b in ("latch", "dff", "div2") for d in (1, 4)]
 needs_build = need_files(BUILD / "views" / "afcml_typ.lib")
+KINDS = {p.parent.name: yaml.safe_load(p.read_text()).get("kind") for p in (REPO / "cells").glob("*/cell.yaml")}
+# the cells of the Liberty files: every logic, sequential and tie cell (40: 32 logic, 6 sequential, 2 tie)
+LIB_CELLS = sorted(c for c, k in KINDS.items() if k in ("logic", "sequential", "tie"))
 
 
 @needs_build
@@ -30,7 +34,9 @@ needs_build = need_files(BUILD / "views" / "afcml_typ.lib")
 def test_every_entry_matches_and_make_reverified(corner):
     lib = liberty.read_lib((REPO / "views" / f"afcml_{corner}.lib").read_text())
     cells = {k[0] for k in lib}
-    assert len(cells) == 22 and len(lib) >= 4 * 32 + 6 * 8 + 4 * 4 * 2
+    # every logic and sequential cell has tables (the tie cells have none)
+    tabled = {c for c in LIB_CELLS if KINDS[c] != "tie"}
+    assert cells == tabled and len(cells) == 38 and len(lib) >= 4 * 32 + 6 * 8 + 4 * 4 * 2
     for c in SEQ:
         for o in ("Q", "QB"):
             assert all((c, o, "CK", n) in lib for n in ("cell_rise", "cell_fall", "rise_transition",
@@ -103,7 +109,7 @@ def test_sleep_leakage_in_every_cell_and_missing_cell_stops_the_writer(tmp_path)
     last mode-less one) and asleep (six orders of magnitude below)."""
     text = (REPO / "views" / "afcml_typ.lib").read_text()
     modes = re.findall(r'leakage_power \(\) \{ mode \(afcml_sleep, "(\w+)"\); value : ([0-9.e+-]+); \}', text)
-    assert [m for m, _ in modes] == ["asleep", "awake"] * 22
+    assert [m for m, _ in modes] == ["asleep", "awake"] * len(LIB_CELLS)
     asleep, awake = [float(v) for m, v in modes if m == "asleep"], [float(v) for m, v in modes if m == "awake"]
     assert all(0 < s < 1e-6 * a for a, s in zip(awake, asleep))
     leak = json.loads((BUILD / "sleep" / "leak.json").read_text())
@@ -221,7 +227,7 @@ def test_opensta_reads_the_liberty(corner, tmp_path):
                    "puts \"cells [llength [get_lib_cells */*]]\"\nexit\n")
     p = subprocess.run(["sta", "-no_init", "-exit", str(tcl)], capture_output=True, text=True)
     out = p.stdout + p.stderr
-    assert "cells 22" in out, out
+    assert f"cells {len(LIB_CELLS)}" in out and len(LIB_CELLS) == 40, out
     assert "Error" not in out and "Warning" not in out, out
 
 

@@ -190,8 +190,16 @@ def test_opensta_power_of_the_block_equals_its_static_power(corner):
     cancelled by the cells' internal power, and the leakage is the static power."""
     r = json.loads(require(BUILD / "reports" / f"libuse_sta_{corner}.json").read_text())
     assert r["pass"] and r["read_messages"] == [] and abs(r["power_error"]) <= 0.01, r
-    assert r["sta_W"]["switching"] > 0 and r["sta_W"]["internal"] == pytest.approx(-r["sta_W"]["switching"], rel=1e-4)
-    assert sum(r["instances"].values()) == 22
+    # every output's switching power is cancelled by the cell's internal power, except on the tie
+    # cells' constant nets, to which OpenSTA gives an activity too (recorded apart, a few uW)
+    assert r["sta_W"]["switching"] > 0 and 0 < r["tie_switching_W"] < 1e-3 * r["sta_W"]["total"]
+    assert r["sta_W"]["internal"] == pytest.approx(-(r["sta_W"]["switching"] - r["tie_switching_W"]), rel=1e-4)
+    # every instance of the hand-written block netlist whose master is a Liberty cell (logic,
+    # sequential, tie; the bias cell and the sleep driver are the stub's), counted here by its own pattern
+    netlist = (REPO / "flow" / "afcml_block.v").read_text()
+    masters = re.findall(r"^\s*(afcml_\w+)\s+\w+\s*\(", netlist, re.M)
+    kind = {m: yaml.safe_load((REPO / "cells" / m / "cell.yaml").read_text())["kind"] for m in set(masters)}
+    assert sum(r["instances"].values()) == sum(kind[m] in ("logic", "sequential", "tie") for m in masters)
 
 
 # ---------------------------------------------------------------------------------- yosys

@@ -26,18 +26,29 @@ from afcml import sim  # noqa: E402
 
 from simtools import needs_ngspice, run_sim  # noqa: E402
 
-BASES = ["and2", "and3", "or2", "or3", "xor2", "mux2", "fa"]
+# two-output cells (each output with its complement, named output + "B") and one-output cells
+DUAL = ["and2d", "and3", "or2d", "or3", "xor2d", "mux2", "fa"]
+SINGLE = ["buf", "inv", "and2", "nand2", "or2", "nor2", "xor2", "xnor2"]
+BASES = DUAL + SINGLE
 CELLS = [f"afcml_{b}_{d}" for b in BASES for d in (1, 4)]
 
 # the intended functions, written independently of cell.yaml
 REF = {
-    "and2": lambda a, b: {"Y": a & b},
+    "and2d": lambda a, b: {"Y": a & b},
     "and3": lambda a, b, c: {"Y": a & b & c},
-    "or2": lambda a, b: {"Y": a | b},
+    "or2d": lambda a, b: {"Y": a | b},
     "or3": lambda a, b, c: {"Y": a | b | c},
-    "xor2": lambda a, b: {"Y": a ^ b},
+    "xor2d": lambda a, b: {"Y": a ^ b},
     "mux2": lambda a, b, s: {"Y": b if s else a},
     "fa": lambda a, b, ci: {"S": (a + b + ci) & 1, "CO": int(a + b + ci >= 2)},
+    "buf": lambda a: {"Y": a},
+    "inv": lambda a: {"Y": 1 - a},
+    "and2": lambda a, b: {"Y": a & b},
+    "nand2": lambda a, b: {"Y": 1 - (a & b)},
+    "or2": lambda a, b: {"Y": a | b},
+    "nor2": lambda a, b: {"Y": 1 - (a | b)},
+    "xor2": lambda a, b: {"Y": a ^ b},
+    "xnor2": lambda a, b: {"Y": 1 - (a ^ b)},
 }
 
 
@@ -62,11 +73,14 @@ def test_expression_parser():
 def test_cell_yaml_function_is_the_intended_one(cell):
     base = cell.split("_")[1]
     spec = sim.logic_spec(desc(cell))
+    dual = base in DUAL
     for env in spec.states():
         want = REF[base](*[env[i] for i in spec.inputs])
+        assert set(spec.outputs) == set(want) | ({o + "B" for o in want} if dual else set()), cell
         for o, v in want.items():
             assert spec.value(o, env) == v, (cell, env, o)
-            assert spec.value(o + "B", env) == 1 - v, (cell, env, o + "B")
+            if dual:
+                assert spec.value(o + "B", env) == 1 - v, (cell, env, o + "B")
 
 
 @pytest.mark.parametrize("base", BASES)

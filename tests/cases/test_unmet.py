@@ -216,31 +216,43 @@ rows:
 """
 
 
-def libuse_records(build: Path, power_error: float, abc: str) -> None:
+def libuse_records(build: Path, power_error: float, abc: str, verdict: str = "proven") -> None:
     for k in ("typ", "slow"):
         put(build, f"reports/libuse_lint_{k}.json", {"problems": [], "pass": True})
         ok = abs(power_error) <= 0.01
         put(build, f"reports/libuse_sta_{k}.json", {
             "problems": [] if ok else [f"OpenSTA report_power: {power_error:+.2%} (limit 1%)"], "pass": ok,
             "sta_W": {"total": 0.09 * (1 + power_error)}, "static_W": 0.09, "power_error": power_error})
+    # two designs as afcml.libuse synth records them; the counter carries the planted term
+    bad = {"no_cells": ["abc -liberty mapped no cell: m"], "crash": ["abc -liberty crashed: m"]}.get(abc, [])
+    if verdict != "proven":
+        bad.append(f"equivalence with the RTL: {verdict} (1 unproven $equiv cell)")
+    designs = {
+        "counter4": {"top": "counter4", "abc": abc, "cells": {"afcml_dff_1": 8, "afcml_inv_1": 3},
+                     "area": 25871.5, "equivalence": {"verdict": verdict}, "problems": bad, "pass": not bad},
+        "parity16": {"top": "parity16", "abc": "mapped", "cells": {"afcml_xor2_1": 6, "afcml_xnor2_1": 10},
+                     "area": 19160.0, "equivalence": {"verdict": "proven"}, "problems": [], "pass": True}}
     put(build, "reports/libuse_synth.json", {
-        "design": "counter4.v", "flops": {"afcml_dff_1": 8}, "abc": abc, "abc_message": "m",
-        "logic": {"afcml_inv_1": 3} if abc == "mapped" else {},
-        "problems": [] if abc != "crash" else ["abc -liberty crashed: m"], "pass": abc != "crash"})
+        "design": "counter4.v parity16.v", "flops": {"afcml_dff_1": 8}, "abc": abc, "abc_message": "m",
+        "designs": designs, "problems": [f"counter4: {p}" for p in bad], "pass": not bad})
 
 
-@pytest.mark.parametrize("power_error, abc, unmet_ids", [
-    (0.0101, "no_cells", {"uc4.liberty_synth", "uc4.synth_logic"}),    # OpenSTA 1 % past the static power
-    (-0.0099, "no_cells", {"uc4.synth_logic"}),                        # just inside; abc maps no logic
-    (0.0, "crash", {"uc4.liberty_synth", "uc4.synth_logic"}),
-    (0.0, "mapped", set()),
+@pytest.mark.parametrize("power_error, abc, verdict, unmet_ids", [
+    (0.0101, "mapped", "proven", {"uc4.liberty_synth"}),                  # OpenSTA 1 % past the static power
+    (-0.0099, "mapped", "proven", set()),                                 # just inside
+    (0.0, "no_cells", "proven", {"uc4.liberty_synth", "uc4.synth_logic"}),  # abc maps no logic
+    (0.0, "crash", "proven", {"uc4.liberty_synth", "uc4.synth_logic"}),
+    (0.0, "mapped", "not proven", {"uc4.liberty_synth", "uc4.synth_logic"}),  # one design not equivalent
 ])
-def test_liberty_rows_read_the_libuse_records(tmp_path, power_error, abc, unmet_ids):
+def test_liberty_rows_read_the_libuse_records(tmp_path, power_error, abc, verdict, unmet_ids):
     build = tmp_path / "build"
-    libuse_records(build, power_error, abc)
+    libuse_records(build, power_error, abc, verdict)
     p, res = run_unmet(tmp_path, LIBUSE_ROWS, build, "--corners", "typ slow")
     assert p.returncode == 0, p.stderr
     assert {r["id"] for r in res["rows"] if not r["met"]} == unmet_ids, res
+    logic = next(r for r in res["rows"] if r["id"] == "uc4.synth_logic")
+    if verdict != "proven":                      # the failing design is named, the other is not
+        assert logic["problems"] == ["counter4: equivalence with the RTL: not proven (1 unproven $equiv cell)"]
 
 
 def test_a_specified_cell_not_built_is_listed(tmp_path):
