@@ -411,6 +411,31 @@ def check_block(ctx, row):
                  f"{blk.get('route_violations')}, kit DRC {blk.get('drc_count')}, LVS match")
 
 
+def check_placeable(ctx, row):
+    """Tapless cells a placer may put anywhere: in the routed block the flow, not the netlist,
+    gives each tapless instance its taps (block.json `taps`), every one of them lies within the
+    latch-up reach of both kinds of tie, and each of the row's cells is such an instance."""
+    blk = ctx.record("reports/block.json", "make block")
+    taps = blk.get("taps") or {}
+    bad = [f"routed block: {g}" for g in blk.get("gate") or []]
+    bad += [f"tap insertion: {p}" for p in taps.get("problems") or []]
+    if not taps.get("count"):
+        bad.append("routed block: the flow inserted no tap cell")
+    reach = taps.get("reach_um") or {}
+    tapless = taps.get("tapless") or {}
+    for inst, t in sorted(tapless.items()):
+        for rule, far in (t.get("farthest_um") or {}).items():
+            if rule not in reach or far > reach[rule]:
+                bad.append(f"{inst} ({t.get('master')}): a site {far} um from its nearest tie, {rule} reach "
+                           f"{reach.get(rule)} um")
+    placed = {t.get("master") for t in tapless.values()}
+    bad += [f"{c}: no instance placed with the flow's taps in the routed block" for c in listed(row["cells"])
+            if c not in placed]
+    return bad, (f"{taps.get('count')} {taps.get('cell')} inserted for {len(tapless)} tapless instances, "
+                 f"farthest site {max((f for t in tapless.values() for f in (t.get('farthest_um') or {}).values()), default=None)} um "
+                 f"(reach {min(reach.values(), default=None)} um)")
+
+
 def _junit(ctx) -> dict[str, list[str]]:
     """Test function name (file::function) -> the outcomes of its cases, from pytest's report."""
     try:
@@ -716,6 +741,7 @@ CHECKS = {
     "power_plots": Check(check_power_plots),
     "datasheet": Check(check_datasheet, {"column"}, validate=_one_of("column", (*DS_KINDS, "kit"))),
     "block": Check(check_block),
+    "placeable": Check(check_placeable, {"cells"}),
     "pytest": Check(check_pytest, {"tests"}, validate=_validate_tests),
     "pytest_clean": Check(check_pytest_clean),
     "ci_fresh": Check(check_ci_fresh),

@@ -392,3 +392,32 @@ def or_true_stages() -> set:
 
 def test_every_stage_that_may_fail_writes_a_record_that_is_read():
     assert or_true_stages() == set(READERS)
+
+
+PLACEABLE = "rows:\n- {id: ring.placeable, asks: a placer's buffer, check: placeable, cells: [afcml_buf_1, afcml_inv_1]}\n"
+
+
+def placeable_block(build: Path, far: float, masters=("afcml_buf_1", "afcml_inv_1"), count: int = 4) -> None:
+    """A routed block's record: the flow's taps around each tapless instance, one site `far` um
+    from its nearest tie (both kinds), the others well inside the 20 um reach."""
+    tapless = {f"u{k}": {"master": m, "farthest_um": {"LU_a": 12.0, "LU_b": 12.0}} for k, m in enumerate(masters)}
+    if tapless:
+        tapless["u0"]["farthest_um"] = {"LU_a": 12.0, "LU_b": far}
+    put(build, "reports/block.json", {"pass": True, "gate": [], "masters": {}, "taps": {
+        "cell": "afcml_tap", "count": count, "reach_um": {"LU_a": 20.0, "LU_b": 20.0},
+        "tapless": tapless, "problems": []}})
+
+
+@pytest.mark.parametrize("far, masters, count, problem", [
+    (20.0, ("afcml_buf_1", "afcml_inv_1"), 4, None),                       # at the reach: met
+    (20.01, ("afcml_buf_1", "afcml_inv_1"), 4, "u0 (afcml_buf_1): a site 20.01 um from its nearest tie, LU_b reach 20.0 um"),
+    (12.0, ("afcml_buf_1",), 2, "afcml_inv_1: no instance placed with the flow's taps in the routed block"),
+    (12.0, ("afcml_buf_1", "afcml_inv_1"), 0, "routed block: the flow inserted no tap cell"),
+])
+def test_placeable_row_reads_the_blocks_taps(tmp_path, far, masters, count, problem):
+    build = tmp_path / "build"
+    placeable_block(build, far, masters, count)
+    _, res = run_unmet(tmp_path, PLACEABLE, build)
+    row = row_of(res, "ring.placeable")
+    assert row["problems"] == ([problem] if problem else []), row
+    assert row["met"] is (problem is None)
