@@ -3,8 +3,8 @@
 #    stripes and their via stacks to the Metal1 rails live there, never over a cell;
 #  - the bias cell alone in the top row (the rest of that row blocked): no stripe of the
 #    block's VBP / VBN runs there (flow/pdn.tcl), so its VBP / VBN tracks (the bias outputs
-#    VBP_I / VBN_I) never touch the block's tracks;
-#  - the tapless buffer between two tap cells, abutting, in row 0 (latch-up reach).
+#    VBP_I / VBN_I) never touch the block's tracks.
+# The taps of the tapless cells follow detailed placement (flow/taps.tcl, flow/pads.tcl).
 source $::env(AFCML_PARAMS)
 set block [ord::get_db_block]
 set dbu [[ord::get_db_tech] getDbUnitsPerMicron]
@@ -24,7 +24,6 @@ proc fix { block name x row } {
 }
 
 set rows [rows_by_y $block]
-set bottom [lindex $rows 0]
 set top [lindex $rows end]
 set x0 [expr {[$core xMin] + $chan}]
 set x1 [expr {[$core xMax] - $chan}]
@@ -37,8 +36,4 @@ odb::dbBlockage_create $block $x1 [$core yMin] [$core xMax] [$core yMax]
 set xb [fix $block bias0 $x0 $top]
 odb::dbBlockage_create $block $xb [[$top getBBox] yMin] $x1 [[$top getBBox] yMax]
 
-# tap | buf_1 | tap
-set x [fix $block u_tap_l $x0 $bottom]
-set x [fix $block u_buf_a1 $x $bottom]
-fix $block u_tap_r $x $bottom
 puts "afcml place.tcl: [llength $rows] rows; bias0 alone in the top row; channels [expr {$chan / double($dbu)}] um"
