@@ -425,7 +425,7 @@ def check_placeable(ctx, row):
     tapless = taps.get("tapless") or {}
     for inst, t in sorted(tapless.items()):
         for rule, far in (t.get("farthest_um") or {}).items():
-            if rule not in reach or far > reach[rule]:
+            if rule not in reach or far is None or far > reach[rule]:
                 bad.append(f"{inst} ({t.get('master')}): a site {far} um from its nearest tie, {rule} reach "
                            f"{reach.get(rule)} um")
     placed = {t.get("master") for t in tapless.values()}

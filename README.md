@@ -160,11 +160,22 @@ stop it with the file named. `make datasheet-docs` refreshes the committed snaps
 `flow/afcml_block.v` is a hand-written demonstrator that uses every row cell once: a divider
 chain (div2_4 -> div2_1 -> dff_4 as a toggle: f/2, f/4, f/8), a 2-bit adder of latched and
 buffered operands with a carry-lookahead replica of its carry (CHK = 0 in a working block), parity
-and selection into a registered output; the bias cell feeds `afcml_sleep_4`, which drives the
-block's VBP/VBN. OpenROAD-flow-scripts (ihp-sg13g2 platform, `flow/config.mk`: ADDITIONAL_LEFS,
-ADDITIONAL_GDS, ADDITIONAL_TYP_LIBS, no synthesis) places and routes it on EclSite3 rows:
-the bias cell alone in the top row, the tapless buffer between two taps, power channels at both
-core ends (`flow/place.tcl`); VBN, VBP, VREF are special POWER nets laid as Metal3 stripes on the
+and selection into a registered output, and a 2-bit magnitude comparator of the same operands (GT,
+NE, GE) built of the one-output cells, its cascade inputs tied by afcml_tiehi / afcml_tielo; the
+bias cell feeds `afcml_sleep_4`, which drives the block's VBP/VBN. OpenROAD-flow-scripts
+(ihp-sg13g2 platform, `flow/config.mk`: ADDITIONAL_LEFS, ADDITIONAL_GDS, ADDITIONAL_TYP_LIBS, no
+synthesis) places and routes it on EclSite3 rows: the bias cell alone in the top row, power
+channels at both core ends (`flow/place.tcl`). Taps are a flow step, not part of the netlist: the
+placer keeps room beside every tapless cell (cell.yaml `tapless: true`; `flow/pads.tcl`), and after
+detailed placement `flow/taps.tcl` puts an afcml_tap against each side of each one and fixes the
+group (the longest tapless run between two taps comes from LU_a / LU_b of the rule table and the
+tap's plan, `afcml/block.py tap_rule`; a wider tapless master is refused); `OpenROAD tapcell` was
+not used: its fixed pitch per row leaves gaps narrower than most of the library's cells. The report
+measures every tapless instance's farthest site from a tie on the routed DEF (row
+`ring.placeable`). Before sign-off one NWell band per row is added on the template's well heights
+(`afcml.block wellfill`, `flow/wellfill.rb`): where the gaps between cells of two facing rows were
+offset, the merged NWell narrowed to a corner and the kit's derived buried layer split into two
+pieces closer than NBL.b (2 errors); every NWell of the block is at VDD; VBN, VBP, VREF are special POWER nets laid as Metal3 stripes on the
 cells' own tracks and joined on Metal4 in the channels, VBP/VBN over the block rows only
 (`flow/pdn.tcl`); the cells' LEF writes the pins on those nets USE POWER (cell.yaml `use: bias`)
 and the bias voltages routed as ordinary nets, the bias cell's VBP/VBN into the sleep driver's
@@ -172,8 +183,9 @@ VBP_I/VBN_I, USE SIGNAL (`use: bias_signal`), so OpenROAD's global connections a
 them as read; SLEEP is an ordinary signal (the logic cells' SLEEP track is a pass-through).
 Nothing is resized, buffered or clock-tree-synthesised (dont_touch). The merged GDS goes through
 the kit DRC (`--no_density`) and the kit LVS (flat; the NWells are one net by their VNW labels;
-ports checked by label) against a CDL made by `afcml/vlog2cdl.py` from the same Verilog and the
-cells' hand-written CDL. `build/reports/block.json` holds cells, size, route violations,
+ports checked by label) against a CDL made by `afcml/vlog2cdl.py` from the same Verilog, the taps
+the flow added (`--final`: the final netlist must keep every hand-written instance, cell and net,
+and add taps only) and the cells' hand-written CDL. `build/reports/block.json` holds cells, size, route violations,
 check_power_grid per supply, the DRC count and the LVS verdict; `flow/rules.json` pins them.
 The router reads routing abstracts of the cells' LEF (`afcml/block.py abstract`); logic and
 sequential cells link through `views/afcml_typ.lib`, the bias cell, sleep driver and taps through a
