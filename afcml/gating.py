@@ -30,9 +30,9 @@ from pathlib import Path
 import yaml
 
 from afcml.fileio import run_to_json
-from afcml.sim import (NetlistError, SimError, Subckt, full_conn, instance, integrate, load_supply,
+from afcml.sim import (BIAS_FROM_OP, BIAS_SET, NetlistError, SimError, Subckt, full_conn, instance, integrate, load_supply,
                        r6, raw, run_ngspice, subckt_text, SUPPLY_YAML)
-from afcml.sleepsim import (BIAS_FROM_OP, _pwl, BIAS_SET, MOS, SLEEP_YAML, SUBPIN, bias_circuit, cell_netlist,
+from afcml.sleepsim import (_pwl, MOS, SLEEP_YAML, SUBPIN, bias_circuit, cell_netlist,
                             header, load_bias, load_cell, load_driver, parse_dev, with_sub_pin)
 from afcml.cmospower import POWER_YAML
 

@@ -33,7 +33,7 @@ import textwrap
 from pathlib import Path
 
 from afcml import seqchar
-from afcml.sim import (BIAS_PINS, NetlistError, SimError, cell_desc, eval_expr,
+from afcml.sim import (BIAS_PINS, BIAS_SET, NetlistError, SimError, bias_alone, cell_desc, eval_expr,
                        full_conn, get_subckt, header, instance, load_supply, logic_spec,
                        read_netlist, run_ngspice, subckt_text)
 
@@ -74,7 +74,7 @@ def conditions(spec) -> list[tuple[str, dict[str, int], list[str]]]:
 
 def dut_lines(cell, subs, sup, corner, spec) -> list[str]:
     """The circuit a logic bench sources: the cell on VDD, its bias from ideal sources (set to
-    afcml_bias's operating point by seqchar.BIAS_ALTER), inputs in_X and outputs out_Y."""
+    afcml_bias's operating point by BIAS_SET), inputs in_X and outputs out_Y."""
     vdd = sup["vdd"]
     conn = {"VBP": "vbp", "VBN": "vbn", "VREF": "vref", "VDD": "vdd", "VSS": "0",
             **{i: f"in_{i.lower()}" for i in spec.inputs}, **{o: f"out_{o.lower()}" for o in spec.outputs}}
@@ -87,12 +87,12 @@ def char_deck(cell, bias, sup, corner, subs, spec, slews_ps, loads_ff, segs):
     vdd, dv, vref = sup["vdd"], sup["dv"], sup["vref"]
     lo, hi = vdd - dv, vdd
     lv = {0: lo, 1: hi}
-    bdeck = seqchar.bias_top(bias, subs, sup, corner)
+    bdeck = bias_alone(bias, subs, sup, corner)[0]
     ch = dut_lines(cell, subs, sup, corner, spec)
     ch += [f"VI_{i} in_{i.lower()} 0 PULSE({lo} {lo} 0 1p 1p 1n 2n)" for i in spec.inputs]
     ch += [f"CL_{o} out_{o.lower()} 0 {loads_ff[0]}f" for o in spec.outputs]
     ch += [".end", ""]
-    ctl = [*seqchar.BIAS_OP, 'echo "R bias $vbp0 $vbn0 $vref0"', "source char.cir", *seqchar.BIAS_ALTER,
+    ctl = [*seqchar.BIAS_OP, 'echo "R bias $vbp0 $vbn0 $vref0"', "source char.cir", *BIAS_SET,
            "op", "let pstat = -i(vdd) * " + f"{vdd}", 'echo "R op static_power $&pstat"']
     l20, l80 = lo + 0.2 * dv, lo + 0.8 * dv
     runs = []
@@ -707,10 +707,10 @@ def resim_power(cell, desc, args, sup, bias, bsubs) -> dict:
     ch.append(f"VI_{x} in_{x.lower()} 0 PULSE({lo} {hi} {per / 4:g} {ramp:g} {ramp:g} {per / 2 - ramp:g} {per:g})")
     ch += [f"VI_{i} in_{i.lower()} 0 {(lo, hi)[held[i]]}" for i in spec.inputs if i != x]
     ch += [f"CL_{o} out_{o.lower()} 0 {POWER_LOAD_FF}f" for o in spec.outputs] + [".end", ""]
-    ctl = [*seqchar.BIAS_OP, "source power.cir", *seqchar.BIAS_ALTER,
+    ctl = [*seqchar.BIAS_OP, "source power.cir", *BIAS_SET,
            f"tran 1p {t1:g} 0 2p", f"meas tran iavg avg i(vdd) from={t0:g} to={t1:g}",
            'echo "R power $&iavg"', ".endc", ".end", ""]
-    log, _ = run_ngspice("\n".join(seqchar.bias_top(bias, bsubs, sup, args.corner) + ctl),
+    log, _ = run_ngspice("\n".join(bias_alone(bias, bsubs, sup, args.corner)[0] + ctl),
                          verify_dir(args, cell).with_name(f"{cell}_{args.corner}_power"),
                          extra={"power.cir": "\n".join(ch)})
     m = re.search(r"^R power (\S+)", log, re.M)

@@ -41,7 +41,7 @@ import json
 import sys
 from pathlib import Path
 
-from afcml.sim import (BIAS_PINS, NetlistError, SimError, bias_nodesets, cell_desc, crossing,
+from afcml.sim import (BIAS_FROM_OP, BIAS_PINS, BIAS_SET, NetlistError, SimError, bias_alone, cell_desc, crossing,
                        full_conn, get_subckt, header, instance, integrate, load_supply, raw,
                        read_netlist, run_ngspice, subckt_text, value_at)
 from afcml.seqsim import OUT_PINS, SEQ_TYPES, state_nodesets
@@ -290,7 +290,7 @@ def bisect_control(searches: list, alter, judge, t_stop: float, vecs: list[str],
     that leave the deck's verdict in `pass`."""
     tran = [f"tran {T_STEP:g} {t_stop:g} 0 {T_MAX:g}", "let n = length(time)", "let td = time[1,n-1]",
             "let tp = time[0,n-2]"]
-    ctl = [f"source {circuit}.cir", *BIAS_ALTER, *tran, f"write {circuit}_0.raw {' '.join(vecs)}"]
+    ctl = [f"source {circuit}.cir", *BIAS_SET, *tran, f"write {circuit}_0.raw {' '.join(vecs)}"]
     for s in searches:
         ctl += judge(s, f"{rng[1]:g}", True)
         ctl += [f'echo "B 0 {s.name} {rng[1]:g} $&pass"', f"set lo_{s.name} = {rng[0]:g}",
@@ -319,21 +319,13 @@ def cons_control(searches: list[Search], dslew: dict, t_stop: float, vecs: list[
                           lambda s, off, ref: judge_lines(s, vref, off, ref), t_stop, vecs)
 
 
-BIAS_OP = [".control", "set filetype=ascii", "op", "let vbp0 = v(vbp)", "let vbn0 = v(vbn)",
-           "let vref0 = v(vref)", 'set vbp0 = "$&vbp0"', 'set vbn0 = "$&vbn0"', 'set vref0 = "$&vref0"']
-BIAS_ALTER = ["alter VBPS dc = $vbp0", "alter VBNS dc = $vbn0", "alter VREFS dc = $vref0"]
+BIAS_OP = [".control", "set filetype=ascii", "op", *BIAS_FROM_OP]
 
 
 def arcs_control(t_stop: float, vecs: list[str]) -> list[str]:
-    return ["source arcs.cir", *BIAS_ALTER, "op", "let pstat = -i(vddp)", 'echo "R op $&pstat"',
+    return ["source arcs.cir", *BIAS_SET, "op", "let pstat = -i(vddp)", 'echo "R op $&pstat"',
             f"tran {T_STEP:g} {t_stop:g} 0 {T_MAX:g}", f"write arcs.raw {' '.join(vecs)}"]
 
-
-def bias_top(bias, bsubs, sup, corner) -> list[str]:
-    vdd, dv = sup["vdd"], sup["dv"]
-    bconn = full_conn(bias, {"VBP": "vbp", "VBN": "vbn", "VREF": "vref", "VDD": "vddb", "VSS": "0"}, "bias")
-    return [header(sup, corner), subckt_text(bias, bsubs), f"VDDB vddb 0 {vdd}",
-            instance("XBIAS", bias, bconn)] + bias_nodesets("XBIAS", bias, vdd, dv, bconn)
 
 
 # --------------------------------------------------------------------------------------------
@@ -769,7 +761,7 @@ def characterise(c: Cell, slews, loads, points, work: Path, pulse_slews=()) -> d
         pulses = pulse_circuit(pb, c.kind, [(t, cs) for t in PULSE_TESTS[c.kind] for cs in pulse_slews])
         extra["pulse.cir"] = pb.text()
         ctl += pulse_control(pulses, pb.vecs, sup)
-    deck = "\n".join(bias_top(c.bias, c.bsubs, sup, c.corner) + ctl + [".endc", ".end", ""])
+    deck = "\n".join(bias_alone(c.bias, c.bsubs, sup, c.corner)[0] + ctl + [".endc", ".end", ""])
     log, dt = run_ngspice(deck, work, extra=extra)
     d = raw(work, "arcs.raw")
     arcs, probs = parse_arcs(d, c.kind, st, slews, loads, sup)
@@ -823,7 +815,7 @@ def pulse_check(c: Cell, widths: dict, work: Path) -> list[dict]:
     b = c.bench()
     pulses = pulse_circuit(b, c.kind, [(t, k) for t, k, _ in given])
     fixed = {p.name: given[i // 2][2] for i, p in enumerate(pulses)}
-    deck = "\n".join(bias_top(c.bias, c.bsubs, c.sup, c.corner) + BIAS_OP
+    deck = "\n".join(bias_alone(c.bias, c.bsubs, c.sup, c.corner)[0] + BIAS_OP
                      + pulse_control(pulses, b.vecs, c.sup, fixed) + [".endc", ".end", ""])
     log, _ = run_ngspice(deck, work, extra={"pulse.cir": b.text()})
     steps = search_steps(log)

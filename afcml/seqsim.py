@@ -44,8 +44,8 @@ import re
 import sys
 from pathlib import Path
 
-from afcml.sim import (BIAS_CDL, BIAS_PINS, REPO, SUPPLY_YAML, NetlistError, SimError, Subckt,
-                       _pwl, bench_args, bias_nodesets, cell_desc, conducting_vce_min, crossing, full_conn,
+from afcml.sim import (BIAS_CDL, BIAS_FROM_OP, BIAS_PINS, BIAS_SET, REPO, SUPPLY_YAML, NetlistError, SimError, Subckt,
+                       _pwl, bench_args, bias_alone, cell_desc, conducting_vce_min, crossing, full_conn,
                        get_subckt, hbt_paths, header, headroom, instance, integrate, load_supply,
                        r6, raw, read_netlist, run_ngspice, subckt_text, value_at,
                        vce_report, verdict, window)
@@ -135,9 +135,7 @@ def seq_deck(kind: str, cell: Subckt, buf: Subckt, bias: Subckt, sup: dict, corn
     vdd, dv = sup["vdd"], sup["dv"]
     lo, hi = vdd - dv, vdd
     lv = {0: lo, 1: hi}
-    bconn = full_conn(bias, {"VBP": "vbp", "VBN": "vbn", "VREF": "vref", "VDD": "vddb", "VSS": "0"}, "bias")
-    bdeck = [header(sup, corner), subckt_text(bias, subs_all), f"VDDB vddb 0 {vdd}",
-             instance("XBIAS", bias, bconn)] + bias_nodesets("XBIAS", bias, vdd, dv, bconn)
+    bdeck, bconn = bias_alone(bias, subs_all, sup, corner)
     hb_bias = hbt_paths("XBIAS", bias, bconn, subs_all)
     common = {"VBP": "vbp", "VBN": "vbn", "VREF": "vref", "VSS": "0"}
 
@@ -196,12 +194,9 @@ def seq_deck(kind: str, cell: Subckt, buf: Subckt, bias: Subckt, sup: dict, corn
         keep |= {c, b_, e}
     keep.discard("0")
     vecs = " ".join(["i(vddd)"] + [f"v({x})" for x in sorted(keep)])
-    setb = ["alter VBPS dc = $vbp0", "alter VBNS dc = $vbn0", "alter VREFS dc = $vref0"]
-    ctl = [".control", "set filetype=ascii", "op", "write bias.raw all",
-           "let vbp0 = v(vbp)", "let vbn0 = v(vbn)", "let vref0 = v(vref)",
-           'set vbp0 = "$&vbp0"', 'set vbn0 = "$&vbn0"', 'set vref0 = "$&vref0"',
-           "source static.cir", *setb, f"tran 1p {st_stop:.6g} 0 {T_MAX_STATIC}", "write static.raw all",
-           "source tran.cir", *setb, f"tran 0.5p {t_stop:.6g} 0 {T_MAX_STEP}", f"write tran.raw {vecs}"]
+    ctl = [".control", "set filetype=ascii", "op", "write bias.raw all", *BIAS_FROM_OP,
+           "source static.cir", *BIAS_SET, f"tran 1p {st_stop:.6g} 0 {T_MAX_STATIC}", "write static.raw all",
+           "source tran.cir", *BIAS_SET, f"tran 0.5p {t_stop:.6g} 0 {T_MAX_STEP}", f"write tran.raw {vecs}"]
     extra = {"static.cir": "\n".join(st), "tran.cir": "\n".join(tr)}
     meta.update({"ph": ph, "t_stop": t_stop, "hbt_static": hb_st, "hbt_tran": hb_tr, "hbt_bias": hb_bias,
                  "hbt_dut": hb_dut["static"]})

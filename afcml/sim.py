@@ -338,7 +338,7 @@ def nv(data: dict[str, list[float]], net: str) -> list[float] | float:
 
 
 # --------------------------------------------------------------------------------------------
-# waveform helpers
+# waveforms
 # --------------------------------------------------------------------------------------------
 def crossing(t: list[float], v: list[float], level: float, rising: bool, t0: float, t1: float):
     for i in range(1, len(t)):
@@ -415,6 +415,23 @@ def bias_nodesets(inst: str, bias: Subckt, vdd: float, dv: float, pins: dict[str
             v = vdd - spec[1] * dv + (spec[2] if len(spec) > 2 else 0.0)
         out.append(f".nodeset v({inst.lower()}.{n})={v:.3f}")
     return out
+
+
+# A bench's bias outputs are ideal sources (VBPS, VBNS, VREFS) set to the bias cell's own operating
+# point: after an `op` of the bias cell alone (bias_alone), BIAS_FROM_OP keeps its outputs and
+# BIAS_SET, after the bench circuit is sourced, sets the sources to them.
+BIAS_FROM_OP = ["let vbp0 = v(vbp)", "let vbn0 = v(vbn)", "let vref0 = v(vref)",
+                'set vbp0 = "$&vbp0"', 'set vbn0 = "$&vbn0"', 'set vref0 = "$&vref0"']
+BIAS_SET = ["alter VBPS dc = $vbp0", "alter VBNS dc = $vbn0", "alter VREFS dc = $vref0"]
+
+
+def bias_alone(bias: Subckt, subs: dict, sup: dict, corner: str) -> tuple[list[str], dict[str, str]]:
+    """The bias cell alone on its own supply (outputs vbp, vbn, vref) with its operating-point
+    hints, and its connections: the circuit whose `op` sets a bench's bias sources."""
+    vdd, dv = sup["vdd"], sup["dv"]
+    bconn = full_conn(bias, {"VBP": "vbp", "VBN": "vbn", "VREF": "vref", "VDD": "vddb", "VSS": "0"}, "bias")
+    return [header(sup, corner), subckt_text(bias, subs), f"VDDB vddb 0 {vdd}",
+            instance("XBIAS", bias, bconn)] + bias_nodesets("XBIAS", bias, vdd, dv, bconn), bconn
 
 
 BIAS_CLINES = [0.0, 2e-12, 20e-12]
@@ -495,9 +512,9 @@ def soa_lines(log: str) -> list[str]:
     return [l.strip() for l in log.splitlines() if "exceeded" in l or re.search(r"\bSOA\b", l)]
 
 
-def verdict(res: dict, fails: list[str], log: str) -> dict:
-    """The bench's record closed: ngspice's SOA warnings are failures too."""
-    soa = soa_lines(log)
+def verdict(res: dict, fails: list[str], log: str, ignore=lambda line: False) -> dict:
+    """The bench's record closed: ngspice's SOA warnings (but those `ignore` names) are failures too."""
+    soa = [line for line in soa_lines(log) if not ignore(line)]
     res["soa_warnings"] = soa[:50]
     if soa:
         fails.append(f"ngspice SOA warnings: {len(soa)} (first: {soa[0]})")
@@ -711,10 +728,7 @@ def logic_deck(cell: Subckt, bias: Subckt, sup: dict, corner: str, subs_all: dic
     vdd, dv = sup["vdd"], sup["dv"]
     lo, hi = vdd - dv, vdd
     lv = {0: lo, 1: hi}
-    bconn = full_conn(bias, {"VBP": "vbp", "VBN": "vbn", "VREF": "vref", "VDD": "vddb", "VSS": "0"}, "bias")
-    # the bias cell alone
-    bdeck = [header(sup, corner), subckt_text(bias, subs_all), f"VDDB vddb 0 {vdd}",
-             instance("XBIAS", bias, bconn)] + bias_nodesets("XBIAS", bias, vdd, dv, bconn)
+    bdeck, bconn = bias_alone(bias, subs_all, sup, corner)      # the bias cell alone
     hb_bias = hbt_paths("XBIAS", bias, bconn, subs_all)
 
     def top() -> list[str]:
@@ -805,13 +819,10 @@ def logic_deck(cell: Subckt, bias: Subckt, sup: dict, corner: str, subs_all: dic
         keep |= {c, b_, e}
     keep.discard("0")
     vecs = " ".join(["i(vddt)"] + [f"v({x})" for x in sorted(keep)])
-    setb = ["alter VBPS dc = $vbp0", "alter VBNS dc = $vbn0", "alter VREFS dc = $vref0"]
     bdeck.append("\n".join([
-        ".control", "set filetype=ascii", "op", "write bias.raw all",
-        "let vbp0 = v(vbp)", "let vbn0 = v(vbn)", "let vref0 = v(vref)",
-        'set vbp0 = "$&vbp0"', 'set vbn0 = "$&vbn0"', 'set vref0 = "$&vref0"',
-        "source dc.cir", *setb, f"dc VSIDX 0 {2 ** nin - 1} 1", "write dc.raw all",
-        "source tran.cir", *setb, f"tran 0.5p {t_stop} 0 {L_TMAX}", f"write tran.raw {vecs}",
+        ".control", "set filetype=ascii", "op", "write bias.raw all", *BIAS_FROM_OP,
+        "source dc.cir", *BIAS_SET, f"dc VSIDX 0 {2 ** nin - 1} 1", "write dc.raw all",
+        "source tran.cir", *BIAS_SET, f"tran 0.5p {t_stop} 0 {L_TMAX}", f"write tran.raw {vecs}",
         ".endc", ".end", ""]))
     names = [state_name(st) for st in spec.states()]
     meta = {"segments": segs, "t_stop": t_stop, "states": names, "hbt_dc": hb_dc, "hbt_tran": hb_tr,
@@ -1047,9 +1058,7 @@ def check_tie(args, sup, cell, bias, subs_all, value: int, drv: Subckt | None) -
     tol = chk["swing_tol"] * dv
     if drv is None:
         raise NetlistError(f"{cell.name}: a tie cell's bench needs --drive (the buffer it drives)")
-    bconn = full_conn(bias, {"VBP": "vbp", "VBN": "vbn", "VREF": "vref", "VDD": "vddb", "VSS": "0"}, "bias")
-    bdeck = [header(sup, corner), subckt_text(bias, subs_all), f"VDDB vddb 0 {vdd}",
-             instance("XBIAS", bias, bconn)] + bias_nodesets("XBIAS", bias, vdd, dv, bconn)
+    bdeck, _ = bias_alone(bias, subs_all, sup, corner)
     common = {"VBP": "vbp", "VBN": "vbn", "VREF": "vref", "VSS": "0"}
     dut = full_conn(cell, {**{k: v for k, v in common.items() if k in {p.upper() for p in cell.pins}},
                            "VSS": "0", "VDD": "vddd", "Y": "o_y"}, "cell")
@@ -1063,11 +1072,8 @@ def check_tie(args, sup, cell, bias, subs_all, value: int, drv: Subckt | None) -
            f"VBPS vbp 0 {vdd - 1.9:.3f}\nVBNS vbn 0 1.4\nVREFS vref 0 {vdd - dv / 2:.4f}",
            instance("XDUT", cell, dut)] + [instance(n, drv, cn) for n, cn in loads.items()] + [".end", ""]
     bdeck.append("\n".join([
-        ".control", "set filetype=ascii", "op", "write bias.raw all",
-        "let vbp0 = v(vbp)", "let vbn0 = v(vbn)", "let vref0 = v(vref)",
-        'set vbp0 = "$&vbp0"', 'set vbn0 = "$&vbn0"', 'set vref0 = "$&vref0"',
-        "source tie.cir", "alter VBPS dc = $vbp0", "alter VBNS dc = $vbn0", "alter VREFS dc = $vref0",
-        "op", "write tie.raw all", ".endc", ".end", ""]))
+        ".control", "set filetype=ascii", "op", "write bias.raw all", *BIAS_FROM_OP,
+        "source tie.cir", *BIAS_SET, "op", "write tie.raw all", ".endc", ".end", ""]))
     work = Path(args.work) if args.work else Path(args.out).with_suffix("")
     log, dt = run_ngspice("\n".join(bdeck), work, extra={"tie.cir": "\n".join(tie)})
     bop = raw(work, "bias.raw")
@@ -1178,14 +1184,7 @@ def check_bias(args, sup, bias, subs_all) -> dict:
     if vmin < chk["vce_min_dc"]:
         fails.append(f"HBT Vce min {vmin:.3f} V < {chk['vce_min_dc']} V (saturation)")
     # SOA warnings during the VDD ramp (t < ramp) are the ramp itself, not the circuit
-    soa = [l for l in soa_lines(log)]
-    soa_run = [l for l in soa if not _soa_in_ramp(l)]
-    res["soa_warnings"] = soa_run[:50]
-    if soa_run:
-        fails.append(f"ngspice SOA warnings: {len(soa_run)} (first: {soa_run[0]})")
-    res["failures"] = fails
-    res["pass"] = not fails
-    return res
+    return verdict(res, fails, log, ignore=_soa_in_ramp)
 
 
 def _soa_in_ramp(line: str) -> bool:
@@ -1233,7 +1232,7 @@ def main(argv=None) -> int:
                 cell = get_subckt(subs, args.cell, spec.inputs + spec.outputs + BIAS_PINS, args.netlist)
                 spec = logic_spec(desc, cell)
             else:
-                cell = get_subckt(subs, args.cell, ["Y", "VBP", "VDD", "VSS"], args.netlist)
+                cell = get_subckt(subs, args.cell, list(desc["pins"]), args.netlist)
             bsubs = read_netlist(Path(args.bias))
             bname = Path(args.bias).stem
             bias = get_subckt(bsubs, bname if bname.lower() in bsubs else next(iter(bsubs)), BIAS_PINS, args.bias)

@@ -42,8 +42,8 @@ from types import SimpleNamespace
 
 import yaml
 
-from afcml.sim import (BIAS_CDL, BIAS_PINS, REPO, SUPPLY_YAML, NetlistError, SimError, Subckt,
-                       bias_nodesets, cell_desc, full_conn, get_subckt, instance, load_supply,
+from afcml.sim import (BIAS_CDL, BIAS_FROM_OP, BIAS_PINS, BIAS_SET, REPO, SUPPLY_YAML, NetlistError, SimError, Subckt,
+                       bias_alone, cell_desc, full_conn, get_subckt, instance, load_supply,
                        logic_spec, r6, raw, read_netlist, run_ngspice, soa_lines, subckt_text,
                        value_at)
 from afcml.sim import header as sim_header
@@ -256,9 +256,9 @@ def load_cell(name: str, netlist: Path):
         subs = read_netlist(netlist)
         return get_subckt(subs, name, spec.inputs + spec.outputs + BIAS_PINS, netlist), spec
     if desc.get("kind") == "tie":
-        # no input; the bias pins it has (VBP; VBN for the low one) follow the driver's tracks
+        # no input; the pins its cell.yaml lists (VBP; VBN for the low one) follow the driver's tracks
         spec = SimpleNamespace(inputs=[], outputs=["Y"])
-        return get_subckt(read_netlist(netlist), name, ["Y", "VBP", "VDD", "VSS"], netlist), spec
+        return get_subckt(read_netlist(netlist), name, list(desc["pins"]), netlist), spec
     spec = logic_spec(desc)
     subs = read_netlist(netlist)
     sc = get_subckt(subs, name, spec.inputs + spec.outputs + BIAS_PINS, netlist)
@@ -280,15 +280,7 @@ def load_driver(path: Path) -> Subckt:
 
 def bias_circuit(sup, corner, bias) -> str:
     """The bias cell alone (afcml.sim's header and operating-point hints)."""
-    vdd, dv = sup["vdd"], sup["dv"]
-    bconn = full_conn(bias, {"VBP": "vbp", "VBN": "vbn", "VREF": "vref", "VDD": "vddb", "VSS": "0"}, "bias")
-    return "\n".join([sim_header(sup, corner), subckt_text(bias, {}), f"VDDB vddb 0 {vdd}",
-                      instance("XBIAS", bias, bconn)] + bias_nodesets("XBIAS", bias, vdd, dv, bconn) + [".end\n"])
-
-
-BIAS_FROM_OP = ["let vbp0 = v(vbp)", "let vbn0 = v(vbn)", "let vref0 = v(vref)",
-                'set vbp0 = "$&vbp0"', 'set vbn0 = "$&vbn0"', 'set vref0 = "$&vref0"']
-BIAS_SET = ["alter VBPS dc = $vbp0", "alter VBNS dc = $vbn0", "alter VREFS dc = $vref0"]
+    return "\n".join(bias_alone(bias, {}, sup, corner)[0] + [".end\n"])
 
 
 def sleep_circuit(sup, corner, bias, drv, cells, resolve: str | None, lk) -> str:

@@ -251,15 +251,26 @@ def seq_replay(model_text: str, cell: str, desc: dict, phases: list[dict], q0: i
     return [line.split()[1] for line in out.splitlines() if line.startswith("Q ")]
 
 
-def compare_seq(model_text, c, desc, sim_dir: Path, corners, vref: float, rep: dict):
-    sq = desc["sequential"]
-    ins = ([sq["data"]] if sq.get("data") else []) + [sq["clock"]]
+def sim_records(c, sim_dir: Path, corners, rep: dict):
+    """(corner, file, record) of each of the cell's ngspice records; a missing one is noted."""
     for k in corners:
         f = sim_dir / f"{c}_{k}.json"
         if not f.exists():
             rep["missing"].append(str(f))
             continue
-        st = json.loads(f.read_text()).get("static", {})
+        yield k, f, json.loads(f.read_text())
+
+
+def check_sleep(c, got: dict, rep: dict) -> None:
+    if "sleep" not in got or not set(got["sleep"]) <= {"z"}:
+        rep["mismatches"].append(f"{c}: sleep outputs {got.get('sleep')}, expected all z")
+
+
+def compare_seq(model_text, c, desc, sim_dir: Path, corners, vref: float, rep: dict):
+    sq = desc["sequential"]
+    ins = ([sq["data"]] if sq.get("data") else []) + [sq["clock"]]
+    for k, f, rec in sim_records(c, sim_dir, corners, rep):
+        st = rec.get("static", {})
         phases = [st[f"s{j}"] for j in range(len(st))]
         if not phases:
             rep["mismatches"].append(f"{c} {k}: no static phases in {f}")
@@ -286,14 +297,8 @@ def compare_tie(c, desc, got: dict, sim_dir: Path, corners, vref: float, rep: di
     want = tie_value(desc)
     if got.get("-") != "".join(want.values()):
         rep["mismatches"].append(f"{c}: Verilog {got.get('-')}, cell.yaml {''.join(want.values())}")
-    if "sleep" not in got or not set(got["sleep"]) <= {"z"}:
-        rep["mismatches"].append(f"{c}: sleep outputs {got.get('sleep')}, expected all z")
-    for k in corners:
-        f = sim_dir / f"{c}_{k}.json"
-        if not f.exists():
-            rep["missing"].append(str(f))
-            continue
-        rec = json.loads(f.read_text())
+    check_sleep(c, got, rep)
+    for k, f, rec in sim_records(c, sim_dir, corners, rep):
         if rec.get("outputs") != list(want) or not isinstance(rec.get("level_V"), (int, float)):
             rep["mismatches"].append(f"{c} {k}: {f} has no output level of {', '.join(want)}")
             continue
@@ -318,14 +323,9 @@ def compare(cells, rtl, sim_dir: Path, corners, vref: float, model_text: str | N
             continue
         spec = logic_spec(desc)
         got = rtl.get(c, {})
-        if "sleep" not in got or not set(got["sleep"]) <= {"z"}:
-            rep["mismatches"].append(f"{c}: sleep outputs {got.get('sleep')}, expected all z")
-        for k in corners:
-            f = sim_dir / f"{c}_{k}.json"
-            if not f.exists():
-                rep["missing"].append(str(f))
-                continue
-            dc = json.loads(f.read_text()).get("dc", {})
+        check_sleep(c, got, rep)
+        for k, _, rec in sim_records(c, sim_dir, corners, rep):
+            dc = rec.get("dc", {})
             n_ok = 0
             for name, rec in dc.items():
                 env = {t[:-1]: int(t[-1]) for t in name.split("_")}

@@ -178,11 +178,17 @@ def test_tie_cell_typ(cell, value, tmp_path):
         assert res["i_tail_uA"] == pytest.approx(sup["i_tail_1"] * 1e6, rel=sup["checks"]["i_tail_tol"])
 
 
-def _limit(tmp_path, cell, name, key, dev):
-    """swing_tol set so the tolerance is `key` x dev (just past: 0.98 fails, 1.02 passes)."""
-    sup = sim.load_supply()
-    sup["checks"]["swing_tol"] = key * dev / sup["dv"]
-    return run_tie(cell, tmp_path, name, supply=sup)
+def _either_side(tmp_path, cell, dev, fails_on, passes):
+    """swing_tol set so the tolerance is 2 % under dev (fails, on the `fails_on` term only, the
+    `passes` term not) and 2 % over it (passes)."""
+    for key, ok in ((0.98, False), (1.02, True)):
+        sup = sim.load_supply()
+        sup["checks"]["swing_tol"] = key * dev / sup["dv"]
+        p, res = run_tie(cell, tmp_path, f"{cell}_{key}", supply=sup)
+        assert p.returncode == (0 if ok else 1) and res["pass"] is ok, res["failures"]
+        if not ok:
+            assert any(f.startswith(fails_on) for f in res["failures"]) and \
+                not any(f.startswith(passes) for f in res["failures"]), res["failures"]
 
 
 @pytest.mark.slow
@@ -191,28 +197,18 @@ def test_tie_level_limit_each_side(tmp_path):
     """tielo: Y's distance from VDD - dV is its largest deviation; a tolerance 2 % under it
     fails on Y alone (its loads still read it), 2 % over it passes. tiehi: its loads' YB are
     the largest; 2 % under fails on the loads alone, Y passes."""
+    sup = sim.load_supply()
     _, lo = run_tie("afcml_tielo", tmp_path, "lo")
     dev = abs(lo["level_V"] - lo["expected_V"])
     loads = max(abs(v - lvl) for ld in lo["loads"].values() for v, lvl in
-                ((ld["Y"], lo["expected_V"]), (ld["YB"], lo["expected_V"] + sim.load_supply()["dv"])))
+                ((ld["Y"], lo["expected_V"]), (ld["YB"], lo["expected_V"] + sup["dv"])))
     assert loads < 0.9 * dev
-    p, res = _limit(tmp_path, "afcml_tielo", "lo_fail", 0.98, dev)
-    assert p.returncode == 1 and not res["pass"]
-    assert [f for f in res["failures"] if f.startswith("Y = ")] and \
-        not [f for f in res["failures"] if f.startswith("load")], res["failures"]
-    p, res = _limit(tmp_path, "afcml_tielo", "lo_pass", 1.02, dev)
-    assert p.returncode == 0 and res["pass"], res["failures"]
+    _either_side(tmp_path, "afcml_tielo", dev, fails_on="Y = ", passes="load")
 
     _, hi = run_tie("afcml_tiehi", tmp_path, "hi")
-    sup = sim.load_supply()
     dev = max(abs(ld["YB"] - (sup["vdd"] - sup["dv"])) for ld in hi["loads"].values())
     assert abs(hi["level_V"] - hi["expected_V"]) < 0.9 * dev
-    p, res = _limit(tmp_path, "afcml_tiehi", "hi_fail", 0.98, dev)
-    assert p.returncode == 1 and not res["pass"]
-    assert [f for f in res["failures"] if f.startswith("load")] and \
-        not [f for f in res["failures"] if f.startswith("Y = ")], res["failures"]
-    p, res = _limit(tmp_path, "afcml_tiehi", "hi_pass", 1.02, dev)
-    assert p.returncode == 0 and res["pass"], res["failures"]
+    _either_side(tmp_path, "afcml_tiehi", dev, fails_on="load", passes="Y = ")
 
 
 @pytest.mark.slow
