@@ -208,7 +208,7 @@ def seq_deck(kind: str, cell: Subckt, buf: Subckt, bias: Subckt, sup: dict, corn
         fm.append(f"VPCK p_ck 0 PULSE({lo} {hi} 0 20p 20p 480p 1n)")
         fm += [nodeset.format(p="f_"), *state_nodesets("XFDUT", cell, state, lv), ".end", ""]
         extra["fmax.cir"] = "\n".join(fm)
-        ctl += ["source fmax.cir", *setb, *fmax_control(lo, hi, vdd - dv / 2, dv)]
+        ctl += ["source fmax.cir", *BIAS_SET, *fmax_control(lo, hi, vdd - dv / 2, dv)]
     ctl += [".endc", ".end", ""]
     bdeck.append("\n".join(ctl))
     return "\n".join(bdeck), extra, meta
